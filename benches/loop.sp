@@ -1,0 +1,77 @@
+* loop: each regulator loop broken in turn by Tian's method, no load and full column load, both modes
+.include benches/harness.spice
+
+ven en_in 0 dc {vdd}
+vmode mode_in 0 dc {vdd}
+vrdrx rdrx_in 0 dc 0
+vrstx rstx_in 0 dc 0
+vsel0 sel0_in 0 dc {vdd}
+vsel1 sel1_in 0 dc 0
+vsel2 sel2_in 0 dc 0
+vsel3 sel3_in 0 dc 0
+vsel4 sel4_in 0 dc 0
+vsel5 sel5_in 0 dc 0
+vsel6 sel6_in 0 dc 0
+vsel7 sel7_in 0 dc 0
+
+* injection at both breaks
+* A floating AC current across a break resistor is a series voltage injection of i R, and a
+* current into its forward side is the shunt injection. Both are zero at DC.
+iseries_fvf xdut.xreg.x xdut.xreg.xg dc 0 ac 0
+ishunt_fvf 0 xdut.xreg.xg dc 0 ac 0
+iseries_ota xdut.xreg.vo xdut.xreg.vb dc 0 ac 0
+ishunt_ota 0 xdut.xreg.vb dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let mode_fast = @vsupply[dc]
+let mode_lp = 0
+let reset_full = @vsupply[dc]
+let reset_noload = 0
+
+* no load is reset idle, full load is reset held with every SN on ERDR
+foreach mode fast lp
+  alter vmode dc = mode_{$mode}
+  foreach load noload full
+    alter vrdrx dc = reset_{$load}
+    alter vrstx dc = reset_{$load}
+
+    * FVF loop, return side x, forward side xg
+    alter iseries_fvf acmag = 1
+    ac dec 20 100 1g
+    let tv = -v(xdut.xreg.x) / v(xdut.xreg.xg)
+    set voltage_plot = $curplot
+    alter iseries_fvf acmag = 0
+    alter ishunt_fvf acmag = 1
+    ac dec 20 100 1g
+    let ireturn = (v(xdut.xreg.xg) - v(xdut.xreg.x)) / @r.xdut.xreg.rbreak_x[resistance]
+    let ti = ireturn / (1 - ireturn)
+    let tv = {$voltage_plot}.tv
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    alter ishunt_fvf acmag = 0
+    let tmag = mag(t)
+    let tphase = cph(t) * 180 / pi
+    wrdata loop_{$mode}_{$load}_fvf.txt tmag tphase
+
+    * OTA loop, return side vo, forward side vb
+    alter iseries_ota acmag = 1
+    ac dec 20 100 1g
+    let tv = -v(xdut.xreg.vo) / v(xdut.xreg.vb)
+    set voltage_plot = $curplot
+    alter iseries_ota acmag = 0
+    alter ishunt_ota acmag = 1
+    ac dec 20 100 1g
+    let ireturn = (v(xdut.xreg.vb) - v(xdut.xreg.vo)) / @r.xdut.xreg.rbreak_vb[resistance]
+    let ti = ireturn / (1 - ireturn)
+    let tv = {$voltage_plot}.tv
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    alter ishunt_ota acmag = 0
+    let tmag = mag(t)
+    let tphase = cph(t) * 180 / pi
+    wrdata loop_{$mode}_{$load}_ota.txt tmag tphase
+  end
+end
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding
+below came with a failing case worked through the plan, and each was fixed in the plan before
+the blocks were drawn up. The last column names the bench and row that now cover it. A second
+round on the plan added R14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With up to 1 pF of MIM on ERDR the ERDR pole falls to 27 to 30 MHz at full column load, so an
+       FVF loop crossing at 50 MHz keeps only 31 to 40 degrees of margin.
+     - blocks both phase-margin rows
+     - MIM on ERDR at most 0.3 pF, Is raised to 40 uA (fast) and 4 uA (LP), FVF crossover near 20 MHz
+       and 2 MHz, OTA loop at most a third of that, C(VB) at least three times M1's gate-to-well
+       capacitance
+     - ``loop``, both loops broken in turn at no load and full load, both modes (pm_fast, pm_lp)
+   * - R2
+     - A 2.02 us long LP reset does not fit a 20 us period, so RSTX never falls and the SN error has no
+       sampling point. A recovery judged against the value at the end of its own window can pass a slow
+       tail.
+     - blocks sn_reset_lp and both recovery rows
+     - The long reset runs in a stretched period of its own. The final value after a falling edge is
+       ERDR at the same event of the long reset, after a rising edge ERDR just before the next falling
+       edge. Supply current is averaged over normal periods only.
+     - ``reset_fast``, ``reset_lp`` (sn_reset, recovery, function, supply rows)
+   * - R3
+     - With EN low, VB was left floating high, so ERDR overshot to the compliance of Is and then waited
+       for the LP tail to slew VB down by 2.2 V (about 5.7 us at slow_cold against 5 us).
+     - blocks startup_lp
+     - EN low clamps VB, X and ERDR to VSS. The start-up budget adds bias settling, VB slew and ERDR
+       charge, under 3 us in LP mode.
+     - ``startup`` from a DC point with EN low, both modes (startup_fast, startup_lp)
+   * - R4
+     - The default gmin of 1e-12 S puts 3 to 3.6 pA across each SN, so the "1 pA" pixel runs at about
+       4.5 pA and the log slope reads about 20% low.
+     - corrupts the log response and the dim pixels
+     - gmin and abstol at most 1e-15 and reltol 1e-4, set once in the configuration
+     - ``log_response`` known answer: SN moves by Ut ln10 within 20% from 1 pA to 10 pA at tt
+       (dark_step_tt)
+   * - R5
+     - The plan had SN settling to its log level within the frame. Simulated log levels lie at 1.73 to
+       2.02 V at tt, and below 0.3 nA the approach from ERDR takes far longer than 20 us, so the in-frame
+       response is nearly linear. SEL kicks SN down by 8 to 24 mV.
+     - no row, but the stated operation was wrong
+     - Operation restated. The log response is a DC property and the in-frame response is stated
+       beside it. COL range corrected to 0.25 to 1.3 V.
+     - ``reset_fast``, ``reset_lp`` print SN and COL per pixel against the dark pixel, ``log_response``
+       gives the DC levels
+   * - R6
+     - Switching MODE from 1 to 0 cuts Ib tenfold, so Vsg(M1) and ERDR step by about 80 mV for the
+       0.4 us the LP OTA needs to recover, and a reset in that window lands every SN 80 mV low.
+     - breaks the 40 mV band in use
+     - M1's fingers switch with Ib's, so M1's current density and ERDR stay put
+     - ``mode_step`` (mode_step_erdr)
+   * - R7
+     - The source side of the FVF is class A. One pixel at 5 uA during a 2 us LP reset pulls ERDR
+       towards 0 V and resets every SN of the column there.
+     - beyond the 1 nA range, matters for an array
+     - Class-AB boost from VDD when X reaches its floor
+     - ``bright_pixel``, one pixel at 10 uA, both modes (bright_erdr)
+   * - R8
+     - The supply table left out the PMOS reference and cascode legs and overstated the drivers.
+     - margin only
+     - Table redone: 58 uA fast and 8 uA LP against 100 and 10
+     - ``reset_fast``, ``reset_lp`` at tt (supply_fast, supply_lp)
+   * - R9
+     - The ERDR error budget assumed 60 dB of loop gain, beyond a 5T OTA of about 20 um2 devices.
+     - margin only
+     - One 5 mV term for systematic offset and finite gain at 40 dB, 21 mV in all of 40
+     - ``erdr_dc`` with 30 mismatch samples at each corner (erdr rows)
+   * - R10
+     - At 85 C the 61 um2 junction leaks 41 pA at 1.4 V, so a slope fitted from 1 pA reads 55 mV per
+       decade at fast_hot against 97 at tt.
+     - distorts the stated slope
+     - The slope is fitted from 100 pA to 1 nA, and the dark level is printed
+     - ``log_response`` (slope_mv_per_decade, dark_v, log_monotonic)
+   * - R11
+     - With no row selected the column load draws nothing, so the supply figure reads about 10 uA low in
+       fast mode.
+     - supply rows would pass on a false figure
+     - One row is always selected while supply current is averaged, and COL must stay above 0.25 V
+       there
+     - ``reset_fast``, ``reset_lp`` (supply rows, col_headroom_fast, col_headroom_lp)
+   * - R12
+     - The window after the falling RDR edge contains the fall of RST, which pulls 3 to 6 fC out of ERDR
+       and would be counted against the edge.
+     - recovery ill-defined
+     - The falling-edge window ends where RST falls, with its final value from the same event of the
+       long reset
+     - ``reset_fast``, ``reset_lp`` (recovery rows)
+   * - R13
+     - Pixel M2 at 2/0.5 um and M3 at 0.42/0.5 um leave COL at 0.23 V with 10 uA at ss and -20 C, and the
+       load falls out of saturation.
+     - COL headroom at slow_cold
+     - M2 at least 4/0.5 um and M3 at least 1/0.5 um
+     - ``reset_fast`` at slow_cold (col_headroom_fast)
+   * - R14
+     - Both SN figures are taken when RSTX starts to fall, before the edges that can spoil the reset.
+       If RST fell 15 ns after RSTX while RDR rose 1 ns after RDRX, RDR would sit at VDD with RST still
+       high for 4 ns and pull SN up by about 0.7 V, and every row would still pass.
+     - no row saw a lost reset
+     - Both reset benches measure the guard on the lines themselves, from RDR at ERDR to RST rising and
+       from RST back at ERST to RDR rising, and a row requires 5 ns at every corner
+     - ``reset_fast``, ``reset_lp`` (guard_fast, guard_lp)
