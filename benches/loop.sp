@@ -31,6 +31,18 @@ let mode_lp = 0
 let reset_full = @vsupply[dc]
 let reset_noload = 0
 
+* Break resistances as simulated, temperature and corner included. A DC current through each
+* break has no other path, so p / i^2 gives its resistance.
+alter iseries_fvf dc = 1m
+alter iseries_ota dc = 1m
+op
+setplot const
+let r_fvf = @r.xdut.xreg.rbreak_x[p] / (@r.xdut.xreg.rbreak_x[i] * @r.xdut.xreg.rbreak_x[i])
+let r_ota = @r.xdut.xreg.rbreak_vb[p] / (@r.xdut.xreg.rbreak_vb[i] * @r.xdut.xreg.rbreak_vb[i])
+print r_fvf r_ota
+alter iseries_fvf dc = 0
+alter iseries_ota dc = 0
+
 * no load is reset idle, full load is reset held with every SN on ERDR
 foreach mode fast lp
   alter vmode dc = mode_{$mode}
@@ -46,7 +58,7 @@ foreach mode fast lp
     alter iseries_fvf acmag = 0
     alter ishunt_fvf acmag = 1
     ac dec 20 100 1g
-    let ireturn = (v(xdut.xreg.xg) - v(xdut.xreg.x)) / @r.xdut.xreg.rbreak_x[resistance]
+    let ireturn = (v(xdut.xreg.xg) - v(xdut.xreg.x)) / const.r_fvf
     let ti = ireturn / (1 - ireturn)
     let tv = {$voltage_plot}.tv
     let t = (tv * ti - 1) / (tv + ti + 2)
@@ -63,7 +75,7 @@ foreach mode fast lp
     alter iseries_ota acmag = 0
     alter ishunt_ota acmag = 1
     ac dec 20 100 1g
-    let ireturn = (v(xdut.xreg.vb) - v(xdut.xreg.vo)) / @r.xdut.xreg.rbreak_vb[resistance]
+    let ireturn = (v(xdut.xreg.vb) - v(xdut.xreg.vo)) / const.r_ota
     let ti = ireturn / (1 - ireturn)
     let tv = {$voltage_plot}.tv
     let t = (tv * ti - 1) / (tv + ti + 2)
