@@ -27,9 +27,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# A missed row ends signoff sim non-zero, but its waveforms still serve the plots.
 plots:
-	signoff sim $(CONFIG) reset_fast --corner tt
-	signoff sim $(CONFIG) log_response --corner tt
+	-signoff sim $(CONFIG) reset_fast --corner tt --samples 0
+	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
 		--log build/signoff/logdrive.sim.log_response/spec/log_response/tt/log.txt --out doc
 

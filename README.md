@@ -28,7 +28,49 @@ regulator's internal nodes to VSS.
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by
+`signoff run signoff/logdrive.toml` at tt (3.3 V behind 100 ohm, 27 C), and copied from the
+run's `spec/table.md` and `spec/values.csv`. The same run holds every binding row at slow_cold
+and fast_hot too, except the rows listed in `signoff/pending`.
+
+| row | figure at tt | limit | bench |
+|---|---|---|---|
+| SN reset level, fast / low-power | 1.4037 / 1.4020 V | 1.36 to 1.44 V | reset_fast, reset_lp |
+| ERDR at DC, fast / low-power | 1.4030 / 1.4020 V | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3914 to 1.4156 V | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3906 to 1.4144 V | 1.36 to 1.44 V | erdr_dc |
+| SN error at the end of the reset, fast / low-power | 0.72 / 0.025 mV | 10 mV | reset_fast, reset_lp |
+| ERDR recovery after an RDR edge, fast / low-power | 41 / 139 ns | 200 / 2000 ns | reset_fast, reset_lp |
+| PSRR at DC / 1 MHz, fast | 68.4 / 61.3 dB | 40 / 20 dB (30 dB stretch) | psrr |
+| phase margin, worst loop and load, fast / low-power | 78.4 / 87.7 deg | 45 deg | loop |
+| start-up to 2%, fast / low-power | 0.52 / 1.95 us | 5 us | startup |
+| supply current, fast / low-power | 59.9 / 6.96 uA | 100 / 10 uA | reset_fast, reset_lp |
+| shortest guard between RDR and RST, fast / low-power | 9.12 / 9.12 ns | 5 ns | reset_fast, reset_lp |
+| lowest COL while the supply is averaged, fast / low-power | 0.431 / 0.566 V | 0.25 V | reset_fast, reset_lp |
+| COL monotonic from 1 pA to 1 nA (stretch) | yes | | log_response |
+| log-region slope of COL, 100 pA to 1 nA | -81.5 mV/decade | stated | log_response |
+| dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | 0.8 to 1.2 | log_response |
+| ERDR excursion after a MODE change (stretch) | 123 mV (missed) | 40 mV | mode_step |
+| lowest ERDR with a 10 uA pixel in a reset (stretch) | 0.80 V (missed) | 1.36 V | bright_pixel |
+
+The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
+slope factor is larger than its body effect accounts for. The agreement of the Verilog-A model with
+the transistors is the third release and is not measured yet.
+
+In-frame response (reset_fast at tt, read at the rising edge of the long reset, 19.8 us after the
+last normal one): SN reads between 1.828 V (1 pA) and 1.743 V (1 nA). Below about 0.3 nA a pixel
+does not reach its log level within a 20 us frame, so the in-frame reading is nearly linear in
+light. The dark pixel reads 1.797 V there, 31 mV under the 1 pA pixel, because row 0's select
+rises 0.1 us before the read instant and its edge couples SN0 down. Just before that edge (60.9 us
+into the same run) the two read 1.8276 and 1.8278 V. The log response proper is a DC property and
+is given by the log_response bench and the plot below.
+
+![Fast-mode reset at tt](doc/reset_fast_tt.png)
+
+![DC log response at tt](doc/log_response_tt.png)
+
+The column holds 114 transistors: 53 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
+each of the eight pixels and 19 in the column load.
 
 ## Commands
 
