@@ -49,6 +49,16 @@ def report(figures):
         print(line)
 
 
+def run(script, figures, argv=None):
+    """Print a post-script's figures; on any MeasureError print nothing and return 1."""
+    try:
+        report(figures(run_folder(argv)))
+    except MeasureError as error:
+        note(f"{script}: {error}")
+        return 1
+    return 0
+
+
 def temperature(variable="SIGNOFF_TEMP"):
     text = os.environ.get(variable)
     if text is None or not text.strip():

@@ -29,12 +29,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    try:
-        measure.report(figures(measure.run_folder(argv)))
-    except measure.MeasureError as error:
-        measure.note(f"post_bright_pixel: {error}")
-        return 1
-    return 0
+    return measure.run("post_bright_pixel", figures, argv)
 
 
 if __name__ == "__main__":

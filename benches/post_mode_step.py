@@ -34,12 +34,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    try:
-        measure.report(figures(measure.run_folder(argv)))
-    except measure.MeasureError as error:
-        measure.note(f"post_mode_step: {error}")
-        return 1
-    return 0
+    return measure.run("post_mode_step", figures, argv)
 
 
 if __name__ == "__main__":

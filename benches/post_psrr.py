@@ -31,12 +31,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    try:
-        measure.report(figures(measure.run_folder(argv)))
-    except measure.MeasureError as error:
-        measure.note(f"post_psrr: {error}")
-        return 1
-    return 0
+    return measure.run("post_psrr", figures, argv)
 
 
 if __name__ == "__main__":
