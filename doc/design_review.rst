@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. Each finding
 below came with a failing case worked through the plan, and each was fixed in the plan before
 the blocks were drawn up. The last column names the bench and row that now cover it. A second
-round on the plan added R14.
+round on the plan added R14, which is fixed in the testbenches.
 
 .. list-table::
    :header-rows: 1

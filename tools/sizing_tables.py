@@ -4,13 +4,14 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import subprocess
 import sys
 
 import numpy as np
 
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined/sky130.lib.spice")
 OPTIONS = ".option gmin=1e-15 abstol=1e-15 reltol=1e-4"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 LENGTHS = (0.5, 1, 2)
@@ -215,6 +216,10 @@ def main():
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--vdd", type=float, default=3.3)
     args = parser.parse_args()
+
+    if not os.path.isfile(LIBRARY):
+        print(f"sizing_tables: no SKY130 library at {LIBRARY} (is PDK_ROOT set?)", file=sys.stderr)
+        return 1
 
     out = pathlib.Path(args.out).resolve()
     (out / "decks").mkdir(parents=True, exist_ok=True)
