@@ -20,11 +20,40 @@ First class-AB boost collapsed with ERDR
 
 ERDR dipped 586 mV when MODE went from fast to low-power
    X had to move 140 mV at only 0.8 V/us because M2 kept its size while its current fell tenfold.
-   M1, Ib and M2 are now each split 1:9 and MODE switches the nine-tenths part, so X stays at about
-   0.81 V in both modes. Three further attempts on the remaining transient (slower MODE edges,
-   switching M1 at its source, a delayed M2 switch) each made it worse and were reverted. It stays
-   at 68 mV in the regulator's own bench and 117 to 126 mV in the whole IP, where the column load's
-   nine fingers also kick BN (mode_step, all three corners).
+   Ib and M2 are now each split 1:9 and MODE switches the nine-tenths part, so X stays at about
+   0.81 V in both modes.
+
+ERDR followed BP after a MODE change
+   With the PMOS reference scaled by MODE, Is trailed Ib by the roughly 20 ns that BP needs to
+   settle, and the whole IP moved ERDR by 117 to 126 mV (mode_step, all three corners). Even with BN
+   held ideal, fast to low-power gave +89 mV and low-power to fast -82 mV. BP now stays at one level
+   in both modes, and Is and the OTA tail are switched at their drains in unit copies of the
+   reference device.
+
+M1's fast-mode drain node discharged into ERDR
+   With M1 split and drain-switched, its fast-mode drain node charged from ERDR at every change to
+   low-power (-48 mV with an ideal Is). M1 is now one 200 um device in both modes, so its Vsg moves by
+   one decade of Ib at a MODE change. A 64 fF capacitor from a late copy of the low-power signal to
+   VB steps VB by that amount (about 120 mV) at the edge, so the slow LP OTA has almost nothing left
+   to correct. Driven from the first MODE inverter it moved VB before Ib switched (+33 mV), so it sits
+   on a third inverter.
+
+MODE edges kicked the bias lines
+   Each MODE edge pulled about 42 fC out of BN within a nanosecond (17 fC from the switched Ib fingers,
+   25 fC from the column load fingers) and put 5 fC on BP, and ERDR follows BN almost one to one
+   through Ib. Small MIM capacitors from the mode signals (5 fF on BN, 2.6 fF on BP) return that
+   charge, 0.5 pF bypasses hold BN and BP, and the column load fingers went from 4/2 to 2/1 um (the
+   same squares, a quarter of the gate charge). An RC filter between BN and the column load fingers
+   also removed the kick but stretched low-power start-up to 4.56 us at slow_cold, so it was dropped.
+   The cancelling capacitors will need tuning again once the layout is extracted.
+
+Switch charge reached ERDR
+   A 10 um drain switch in the Is path put about 20 fC into the cascode and from there into ERDR
+   (+40 mV). It is now 2 um wide, at a 0.18 V drop. A 20 um source switch under the fast M2 fingers
+   pulled their source to -0.15 V on its gate edge and spiked M2 to 115 uA (-26 mV); it is now 6 um.
+   After these changes the MODE step is 15 to 28 mV (mode_step, tt to fast_hot). Switching the Is
+   fingers, the Ib fingers or the column load at their sources, driving the LP zero switch from the
+   MODE pin, and moving the Is switches to the late inverter were each tried and made it worse.
 
 Slow low-power recovery
    In LP mode ERDR took 200 ns to settle after a rising RDR edge and 590 ns after a falling one. A
@@ -33,7 +62,8 @@ Slow low-power recovery
 
 Bias lines kicked by switched PMOS fingers
    Switching PMOS fingers straight off the bias lines moved BP and BN at every MODE change. The
-   reference current is scaled instead, on the NMOS side.
+   first fix scaled the reference current on the NMOS side instead, which in turn made ERDR follow
+   BP (see above). The present design keeps BP fixed and switches unit PMOS copies at their drains.
 
 Reference collapse at ss
    A short-channel fast-mode reference device let Is fall to 12 uA at ss, 3.0 V, -20 C. It was put
@@ -44,10 +74,17 @@ Boost on at idle
    stretched the LP rising-edge recovery to 146 ns. It was resized.
 
 Bright pixel in low-power mode
-   With one pixel drawing 10 uA through a 2 us LP reset, ERDR falls to 0.80 V at tt (bright_pixel).
-   The LP slack on ERDR is only about 44 fC against an 8 uA shortfall, X falls at Ib / C(X) of
-   about 0.8 V/us, and the boost's mirror has 0.25 uA to move its gates. A boost fed from XG does not
-   reach the target within the LP current budget, and the row stays open.
+   With one pixel drawing 10 uA through a 2 us LP reset, ERDR fell to 0.80 V at tt and 0.56 V at
+   slow_cold (bright_pixel). A faster boost (0.37 uA reference, four times the mirror, a 16 um output
+   device that slews faster than the first 80 um one) raised the floor to 1.09 V at tt. X falls only
+   Ib x 30 kOhm (60 mV) at once and then at about 0.8 V/us, so the boost acts 20 to 60 ns after the
+   load appears while ERDR droops about 8 mV/ns. Meeting 1.36 V needs a response within a few
+   nanoseconds, and the stretch row stays open.
+
+Floating nodes with EN low
+   With every bias off, the boost mirror, the OTA tail and mirror and the Is drains are left floating,
+   and the start-up bench's DC point with EN low at slow_cold is found only by ngspice's transient
+   fallback. The start-up rows still pass, but clamps for those nodes are still to be added.
 
 Testbenches
 -----------
@@ -66,8 +103,9 @@ SN known answer does not hold on this kit
    g5v0d10v5 model's subthreshold slope factor is about 2.1 (gm/ID peak of 18.2 per volt in the
    sizing tables) against a body-effect slope of about 0.35 at this bias, and the ratio of the two
    sets the source-referenced slope. The same deck with gmin at 1e-12 reads 43.3 mV, so the check
-   still separates good simulator settings from bad ones, but the limit of 0.8 to 1.2 Ut ln10 cannot
-   be met by any pixel size and stays open.
+   still separates good simulator settings from bad ones, but the limit of 0.8 to 1.2 Ut ln10 is out of
+   reach. Three attempts with M1 at 0.42/1, 0.42/2 and 2/2 um (log_response at tt, run outside CI with
+   the pixel edited in a copy) read 1.50, 1.51 and 1.45 Ut ln10, and the row stays open.
 
 Drivers
 -------

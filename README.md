@@ -35,42 +35,43 @@ and fast_hot too, except the rows listed in `signoff/pending`.
 
 | row | figure at tt | limit | bench |
 |---|---|---|---|
-| SN reset level, fast / low-power | 1.4037 / 1.4020 V | 1.36 to 1.44 V | reset_fast, reset_lp |
-| ERDR at DC, fast / low-power | 1.4030 / 1.4020 V | 1.36 to 1.44 V | erdr_dc |
-| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3914 to 1.4156 V | 1.36 to 1.44 V | erdr_dc |
-| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3906 to 1.4144 V | 1.36 to 1.44 V | erdr_dc |
-| SN error at the end of the reset, fast / low-power | 0.72 / 0.025 mV | 10 mV | reset_fast, reset_lp |
-| ERDR recovery after an RDR edge, fast / low-power | 41 / 139 ns | 200 / 2000 ns | reset_fast, reset_lp |
-| PSRR at DC / 1 MHz, fast | 68.4 / 61.3 dB | 40 / 20 dB (30 dB stretch) | psrr |
-| phase margin, worst loop and load, fast / low-power | 78.4 / 87.7 deg | 45 deg | loop |
-| start-up to 2%, fast / low-power | 0.52 / 1.95 us | 5 us | startup |
-| supply current, fast / low-power | 59.9 / 6.96 uA | 100 / 10 uA | reset_fast, reset_lp |
+| SN reset level, fast / low-power | 1.4035 / 1.4014 V | 1.36 to 1.44 V | reset_fast, reset_lp |
+| ERDR at DC, fast / low-power | 1.4030 / 1.4014 V | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3894 to 1.4179 V | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3878 to 1.4162 V | 1.36 to 1.44 V | erdr_dc |
+| SN error at the end of the reset, fast / low-power | 0.51 / 0.048 mV | 10 mV | reset_fast, reset_lp |
+| ERDR recovery after an RDR edge, fast / low-power | 33 / 92 ns | 200 / 2000 ns | reset_fast, reset_lp |
+| PSRR at DC / 1 MHz, fast | 67.5 / 58.3 dB | 40 / 20 dB (30 dB stretch) | psrr |
+| phase margin, worst loop and load, fast / low-power | 86.3 / 85.7 deg | 45 deg | loop |
+| start-up to 2%, fast / low-power | 1.33 / 2.10 us | 5 us | startup |
+| supply current, fast / low-power | 52.8 / 8.45 uA | 100 / 10 uA | reset_fast, reset_lp |
 | shortest guard between RDR and RST, fast / low-power | 9.12 / 9.12 ns | 5 ns | reset_fast, reset_lp |
-| lowest COL while the supply is averaged, fast / low-power | 0.431 / 0.566 V | 0.25 V | reset_fast, reset_lp |
+| lowest COL while the supply is averaged, fast / low-power | 0.437 / 0.566 V | 0.25 V | reset_fast, reset_lp |
 | COL monotonic from 1 pA to 1 nA (stretch) | yes | | log_response |
-| log-region slope of COL, 100 pA to 1 nA | -81.5 mV/decade | stated | log_response |
+| log-region slope of COL, 100 pA to 1 nA | -81.1 mV/decade | stated | log_response |
 | dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | 0.8 to 1.2 | log_response |
-| ERDR excursion after a MODE change (stretch) | 123 mV (missed) | 40 mV | mode_step |
-| lowest ERDR with a 10 uA pixel in a reset (stretch) | 0.80 V (missed) | 1.36 V | bright_pixel |
+| ERDR excursion after a MODE change (stretch) | 15.2 mV | 40 mV | mode_step |
+| lowest ERDR with a 10 uA pixel in a reset (stretch) | 1.09 V (missed) | 1.36 V | bright_pixel |
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
 slope factor is larger than its body effect accounts for. The agreement of the Verilog-A model with
 the transistors is the third release and is not measured yet.
 
 In-frame response (reset_fast at tt, read at the rising edge of the long reset, 19.8 us after the
-last normal one): SN reads between 1.828 V (1 pA) and 1.743 V (1 nA). Below about 0.3 nA a pixel
-does not reach its log level within a 20 us frame, so the in-frame reading is nearly linear in
-light. The dark pixel reads 1.797 V there, 31 mV under the 1 pA pixel, because row 0's select
-rises 0.1 us before the read instant and its edge couples SN0 down. Just before that edge (60.9 us
-into the same run) the two read 1.8276 and 1.8278 V. The log response proper is a DC property and
-is given by the log_response bench and the plot below.
+last normal one): just before the row selects change, 60.89 us into the run, SN reads 1.8276 V for
+the dark pixel, 1.8278 V at 1 pA and 1.7204 V at 1 nA. Below about 0.3 nA a pixel does not reach its
+log level within a 20 us frame, so the in-frame reading is nearly linear in light. At the read
+instant itself (61 us) row 0's select has just risen and row 7's has just fallen, and their edges
+move SN0 down by 31 mV and SN7 up by 23 mV, which the printed sn_read_v figures include. The log
+response proper is a DC property and is given by the log_response bench and the plot below.
 
 ![Fast-mode reset at tt](doc/reset_fast_tt.png)
 
 ![DC log response at tt](doc/log_response_tt.png)
 
-The column holds 114 transistors: 53 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
-each of the eight pixels and 19 in the column load.
+The column holds 148 transistors: 87 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
+each of the eight pixels and 19 in the column load. The regulator also holds 9 MIM capacitors,
+one poly resistor and three metal links (two of them the loop-break points of the loop bench).
 
 ## Commands
 
