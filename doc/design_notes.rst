@@ -76,15 +76,17 @@ Boost on at idle
 Bright pixel in low-power mode
    With one pixel drawing 10 uA through a 2 us LP reset, ERDR fell to 0.80 V at tt and 0.56 V at
    slow_cold (bright_pixel). A faster boost (0.37 uA reference, four times the mirror, a 16 um output
-   device that slews faster than the first 80 um one) raised the floor to 1.09 V at tt. X falls only
+   device that slews faster than the first 80 um one) raised the floor to 1.09 V at tt (1.08 V once the power-down ties were added). X falls only
    Ib x 30 kOhm (60 mV) at once and then at about 0.8 V/us, so the boost acts 20 to 60 ns after the
    load appears while ERDR droops about 8 mV/ns. Meeting 1.36 V needs a response within a few
    nanoseconds, and the stretch row stays open.
 
 Floating nodes with EN low
-   With every bias off, the boost mirror, the OTA tail and mirror and the Is drains are left floating,
-   and the start-up bench's DC point with EN low at slow_cold is found only by ngspice's transient
-   fallback. The start-up rows still pass, but clamps for those nodes are still to be added.
+   With every bias off, the boost mirror, the OTA tail and mirror and the Is drains were left
+   floating, and the start-up bench's DC point with EN low at slow_cold was found only by ngspice's
+   transient fallback. Eight minimum ties, off while EN is high, now hold those nodes at a rail, and
+   the fallback is gone from every corner. The extra gate load on boost_p lowered the LP bright-pixel
+   floor from 1.09 to 1.08 V at tt.
 
 Testbenches
 -----------

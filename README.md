@@ -43,7 +43,7 @@ and fast_hot too, except the rows listed in `signoff/pending`.
 | ERDR recovery after an RDR edge, fast / low-power | 33 / 92 ns | 200 / 2000 ns | reset_fast, reset_lp |
 | PSRR at DC / 1 MHz, fast | 67.5 / 58.3 dB | 40 / 20 dB (30 dB stretch) | psrr |
 | phase margin, worst loop and load, fast / low-power | 86.3 / 85.7 deg | 45 deg | loop |
-| start-up to 2%, fast / low-power | 1.33 / 2.10 us | 5 us | startup |
+| start-up to 2%, fast / low-power | 1.34 / 2.11 us | 5 us | startup |
 | supply current, fast / low-power | 52.8 / 8.45 uA | 100 / 10 uA | reset_fast, reset_lp |
 | shortest guard between RDR and RST, fast / low-power | 9.12 / 9.12 ns | 5 ns | reset_fast, reset_lp |
 | lowest COL while the supply is averaged, fast / low-power | 0.437 / 0.566 V | 0.25 V | reset_fast, reset_lp |
@@ -51,7 +51,7 @@ and fast_hot too, except the rows listed in `signoff/pending`.
 | log-region slope of COL, 100 pA to 1 nA | -81.1 mV/decade | stated | log_response |
 | dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | 0.8 to 1.2 | log_response |
 | ERDR excursion after a MODE change (stretch) | 15.2 mV | 40 mV | mode_step |
-| lowest ERDR with a 10 uA pixel in a reset (stretch) | 1.09 V (missed) | 1.36 V | bright_pixel |
+| lowest ERDR with a 10 uA pixel in a reset (stretch) | 1.08 V (missed) | 1.36 V | bright_pixel |
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
 slope factor is larger than its body effect accounts for. The agreement of the Verilog-A model with
@@ -69,7 +69,7 @@ response proper is a DC property and is given by the log_response bench and the 
 
 ![DC log response at tt](doc/log_response_tt.png)
 
-The column holds 148 transistors: 87 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
+The column holds 156 transistors: 95 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
 each of the eight pixels and 19 in the column load. The regulator also holds 9 MIM capacitors,
 one poly resistor and three metal links (two of them the loop-break points of the loop bench).
 
