@@ -3,7 +3,7 @@ CONFIG := signoff/logdrive.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column test pytest signoff pending plots clean
+.PHONY: all tables column test pytest signoff pending plots crossings clean
 
 all: tables column
 
@@ -33,6 +33,24 @@ plots:
 	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
 		--log build/signoff/logdrive.sim.log_response/spec/log_response/tt/log.txt --out doc
+
+# Each bench once at the crossings of the specification's ranges, outside CI.
+# A missed row ends signoff sim non-zero, so the logs are read instead of the status,
+# and a run that gave no figure fails the target.
+CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response
+CROSSING_CORNERS := ss_passives_low ff_passives_high sf_cold fs_hot
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  ( for bench in $(CROSSING_BENCHES); do \
+	      signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	    done > build/crossings/$$corner.log 2>&1; true ) & \
+	done; wait
+	( for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner fast_hot --at vdd=3.0 --samples 0 --out build/crossings/fast_hot_3v0; \
+	  done > build/crossings/fast_hot_3v0.log 2>&1; true )
+	! grep -h "SIGNOFF ERROR\|gave no value\|exited with" build/crossings/*.log
+	grep -h "^row" build/crossings/*.log
 
 clean:
 	rm -rf build

@@ -80,6 +80,7 @@ one poly resistor and three metal links (two of them the loop-break points of th
 | `make` | builds the gm/ID and delay tables, then runs the whole column at tt in both modes and prints its figures |
 | `make test` | builds the tables, runs the measurement tests (pytest), runs `signoff run signoff/logdrive.toml` whole and prints `signoff/pending` |
 | `make plots` | reruns the fast reset and the log response at tt and redraws the two plots in `doc/` |
+| `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
 
 The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and
 matplotlib, and `signoff`, the project's sign-off tool. Only a run whose last line reads
@@ -95,4 +96,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `tools/` | the gm/ID and delay table generator and the plot script |
 | `tests/` | pytest for the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `crossings/` | the configuration of the extra corners that `make crossings` uses |
+| `doc/` | design review, design notes, crossings and plots |
