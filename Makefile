@@ -19,9 +19,12 @@ test: tables pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# pending is printed whatever the verdict
+# pending is printed whatever the verdict, and the verdict is repeated last
 signoff:
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	mkdir -p build
+	signoff run $(CONFIG) > build/signoff_run.log 2>&1; status=$$?; \
+	cat build/signoff_run.log; $(MAKE) --no-print-directory pending; \
+	tail -n 1 build/signoff_run.log; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
