@@ -23,14 +23,15 @@ resets the reset transistor works as the subthreshold load of a logarithmic pixe
 ```
 
 MODE = 1 selects fast mode (200 ns resets, for video line rates) and MODE = 0 low-power mode
-(2 us resets, for stills). Both run at a 20 us period. EN = 0 turns every bias off and clamps the
-regulator's internal nodes to VSS.
+(2 us resets, for stills). Both run at a 20 us period. EN = 0 turns every bias off, clamps VB, X,
+ERDR and BN to VSS and ties the regulator's other internal nodes to a rail.
 
 ## Results at the typical corner
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by
-`signoff run signoff/logdrive.toml` at tt (3.3 V behind 100 ohm, 27 C), and copied from the
-run's `spec/table.md` and `spec/values.csv`. The same run holds every binding row at slow_cold
+`signoff run signoff/logdrive.toml` at tt (3.3 V behind 100 ohm, 27 C), and copied from that
+run's `spec/table.md` and `spec/values.csv` (the run of `make test` on the commit that last
+changed this table). The same run holds every binding row at slow_cold
 and fast_hot too, except the rows listed in `signoff/pending`.
 
 | row | figure at tt | limit | bench |
