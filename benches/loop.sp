@@ -31,14 +31,15 @@ let mode_lp = 0
 let reset_full = @vsupply[dc]
 let reset_noload = 0
 
-* Break resistances as simulated, temperature and corner included. A DC current through each
-* break has no other path, so p / i^2 gives its resistance.
+* Break resistances as simulated, temperature and corner included. A DC current forced across
+* each break has no other path, so the drop over it gives its resistance. Node names survive
+* extraction where device names do not.
 alter iseries_fvf dc = 1m
 alter iseries_ota dc = 1m
 op
 setplot const
-let r_fvf = @r.xdut.xreg.rbreak_x[p] / (@r.xdut.xreg.rbreak_x[i] * @r.xdut.xreg.rbreak_x[i])
-let r_ota = @r.xdut.xreg.rbreak_vb[p] / (@r.xdut.xreg.rbreak_vb[i] * @r.xdut.xreg.rbreak_vb[i])
+let r_fvf = (op1.v(xdut.xreg.xg) - op1.v(xdut.xreg.x)) / 1m
+let r_ota = (op1.v(xdut.xreg.vb) - op1.v(xdut.xreg.vo)) / 1m
 print r_fvf r_ota
 alter iseries_fvf dc = 0
 alter iseries_ota dc = 0
