@@ -3,7 +3,7 @@ CONFIG := signoff/logdrive.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column test pytest signoff pending plots crossings clean
+.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings clean
 
 all: tables column
 
@@ -13,6 +13,18 @@ tables:
 column:
 	signoff sim $(CONFIG) reset_fast --corner $(CORNER)
 	signoff sim $(CONFIG) reset_lp --corner $(CORNER)
+
+# drawn blocks, with kit devices generated into build/
+layout:
+	$(PYTHON) layout/rdr_driver.py
+
+# Layout pictures from the drawn GDS, with KLayout's own Python
+PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUT_PLOTS := rdr_driver erdr_regulator
+layout-plots:
+	for cell in $(LAYOUT_PLOTS); do \
+	  $(PYTHON_EXE) tools/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 test: tables pytest signoff
 

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""RDR driver layout: kit devices from Magic's generator, wiring drawn on met1 and met2."""
+
+import os
+import subprocess
+
+import gdstk
+
+DEVICES = "build/devices/rdr_driver"
+OUT = "build/gds/rdr_driver.gds"
+
+NWELL = (64, 20)
+HVI = (75, 20)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+PIN = {MET1: (68, 16), MET2: (69, 16)}
+TEXT = {MET1: (68, 5), MET2: (69, 5)}
+
+# one column each: PMOS over NMOS, (instance, kind, w, l)
+COLUMNS = [
+    (("inputp", "pfet", 2.5, 0.5), ("inputn", "nfet", 1, 0.5)),
+    (("pullgatep", "pfet", 2, 0.5), ("pullgaten", "nfet", 0.42, 1)),
+    (("passgatep", "pfet", 0.42, 1), ("passgaten", "nfet", 1, 0.5)),
+    (("pullup", "pfet", 2, 0.5), ("pass", "nfet", 4, 0.5)),
+]
+PITCH = 4.0
+TRACK = 0.3
+TRACK_PITCH = 0.75
+CHANNEL_MARGIN = 0.6
+
+# channel tracks on met1, top to bottom
+TRACKS = ["RDRX", "INVERTED", "PULLUP_GATE", "PASS_GATE", "RDR"]
+
+
+def generate():
+    """Every device from Magic's generator, gate contact on the channel side, ring metal on the rail side."""
+    os.makedirs(DEVICES, exist_ok=True)
+    lines = []
+    for pair in COLUMNS:
+        for name, kind, width, length in pair:
+            top = 1 if kind == "nfet" else 0
+            lines += [
+                f"load {name} -silent",
+                "box 0 0 0 0",
+                f"set p [sky130::sky130_fd_pr__{kind}_g5v0d10v5_defaults]",
+                f"dict set p w {width}",
+                f"dict set p l {length}",
+                "dict set p nf 1",
+                f"dict set p topc {top}",
+                f"dict set p botc {1 - top}",
+                f"dict set p viagb {100 * top}",
+                f"dict set p viagt {100 * (1 - top)}",
+                f"magic::gencell sky130::sky130_fd_pr__{kind}_g5v0d10v5 device {{*}}$p",
+                f"gds write {name}.gds",
+            ]
+    lines.append("quit -noprompt")
+    with open(os.path.join(DEVICES, "generate.tcl"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "generate.tcl"], cwd=DEVICES,
+                   check=True, stdout=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
+
+
+def load(name):
+    """The generated device cell and its met1 shapes: ring strip, source and drain strips, gate pad."""
+    library = gdstk.read_gds(os.path.join(DEVICES, f"{name}.gds"))
+    cell = next(cell for cell in library.cells if cell.name != name)
+    shapes = [polygon.bounding_box() for polygon in cell.polygons
+              if (polygon.layer, polygon.datatype) == MET1]
+    ring = max(shapes, key=lambda box: box[1][0] - box[0][0])
+    strips = sorted((box for box in shapes if abs(box[0][0] + box[1][0]) > 0.2), key=lambda box: box[0][0])
+    gate = next(box for box in shapes if box is not ring and box not in strips)
+    return cell, {"ring": ring, "drain": strips[0], "source": strips[1], "gate": gate}
+
+
+def main():
+    generate()
+    library = gdstk.Library()
+    top = gdstk.Cell("rdr_driver")
+    library.add(top)
+
+    def rect(layer, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                layer=layer[0], datatype=layer[1]))
+
+    def via(x, y, width=0.32):
+        rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        rect(MET1, x - width / 2, y - 0.16, x + width / 2, y + 0.16)
+        rect(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def pin(layer, net, x0, y0, x1, y1):
+        rect(PIN[layer], x0, y0, x1, y1)
+        top.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=TEXT[layer][0],
+                            texttype=TEXT[layer][1]))
+
+    # placement
+    devices = {}
+    for pair in COLUMNS:
+        for name, kind, _, _ in pair:
+            cell, metal = load(name)
+            if cell.name not in [known.name for known in library.cells]:
+                library.add(cell)
+            devices[name] = (kind, cell, metal)
+    nmos_top = max(devices[nmos[0]][1].bounding_box()[1][1] * 2 for _, nmos in COLUMNS)
+    pmos_height = max(devices[pmos[0]][1].bounding_box()[1][1] * 2 for pmos, _ in COLUMNS)
+    lowest_track = nmos_top + CHANNEL_MARGIN + TRACK / 2
+    track_y = {net: lowest_track + (len(TRACKS) - 1 - index) * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    pmos_bottom = track_y[TRACKS[0]] + TRACK / 2 + CHANNEL_MARGIN
+    pmos_top = pmos_bottom + pmos_height
+
+    place = {}
+    for column, pair in enumerate(COLUMNS):
+        x = column * PITCH
+        for name, kind, _, _ in pair:
+            cell = devices[name][1]
+            half = cell.bounding_box()[1][1]
+            y = half if kind == "nfet" else pmos_top - half
+            top.add(gdstk.Reference(cell, (x, y)))
+            place[name] = (x, y)
+
+    def point(name, shape):
+        """Centre of a device's met1 shape, and that shape's box, in the top cell."""
+        (x, y), metal = place[name], devices[name][2][shape]
+        box = ((metal[0][0] + x, metal[0][1] + y), (metal[1][0] + x, metal[1][1] + y))
+        return ((box[0][0] + box[1][0]) / 2, (box[0][1] + box[1][1]) / 2), box
+
+    def gate_via(name):
+        """Via on the gate pad, grown away from the channel of the device."""
+        (x, _), box = point(name, "gate")
+        y = box[1][1] - 0.16 if devices[name][0] == "pfet" else box[0][1] + 0.16
+        via(x, y)
+        return x, y
+
+    def strip_via(name, shape):
+        (x, y), _ = point(name, shape)
+        via(x, y, width=0.26)
+        return x, y
+
+    def wire(x, y0, y1):
+        rect(MET2, x - 0.07, y0, x + 0.07, y1)
+
+    def drains_to_track(pmos, nmos, net):
+        """Both drains onto a track, with one via where the two wires land closer than the via spacing."""
+        y = track_y[net]
+        (xp, yp), (xn, yn) = strip_via(pmos, "drain"), strip_via(nmos, "drain")
+        wire(xp, yp, y)
+        wire(xn, yn, y)
+        via(xp, y)
+        if abs(xn - xp) > 0.5:
+            via(xn, y)
+        else:
+            rect(MET2, min(xn, xp) - 0.16, y - 0.16, max(xn, xp) + 0.16, y + 0.16)
+        return min(xp, xn)
+
+    def track(net, x0, x1):
+        y = track_y[net]
+        rect(MET1, x0 - 0.2, y - TRACK / 2, x1 + 0.2, y + TRACK / 2)
+        return y
+
+    def to_rail(name):
+        """Source strip stretched onto the guard ring's metal, which the rail covers."""
+        _, strip = point(name, "source")
+        _, ring = point(name, "ring")
+        if devices[name][0] == "pfet":
+            rect(MET1, strip[0][0], strip[1][1] - 0.1, strip[1][0], ring[0][1] + 0.1)
+        else:
+            rect(MET1, strip[0][0], strip[0][1] + 0.1, strip[1][0], ring[1][1] - 0.1)
+
+    left = -PITCH / 2
+    right = (len(COLUMNS) - 0.5) * PITCH
+
+    # wells: one n-well and thick-oxide marker over the PMOS row, one marker over the NMOS row
+    rect(NWELL, left + 0.3, pmos_bottom, right - 0.3, pmos_top)
+    rect(HVI, left + 0.3, pmos_bottom, right - 0.3, pmos_top)
+    rect(HVI, left + 0.3, 0, right - 0.3, nmos_top)
+
+    # rails
+    _, ring = point(COLUMNS[0][0][0], "ring")
+    rect(MET1, left, ring[0][1], right, ring[1][1] + 0.2)
+    pin(MET1, "VDD", left, ring[0][1], left + 0.6, ring[1][1] + 0.2)
+    _, ring = point(COLUMNS[0][1][0], "ring")
+    rect(MET1, left, ring[0][1] - 0.2, right, ring[1][1])
+    pin(MET1, "VSS", left, ring[0][1] - 0.2, left + 0.6, ring[1][1])
+    for pmos, nmos in COLUMNS:
+        to_rail(pmos[0])
+        if nmos[0] != "pass":
+            to_rail(nmos[0])
+
+    # inverters: shared gate, and both drains onto the output's track
+    outputs = {"inputp": "INVERTED", "pullgatep": "PULLUP_GATE", "passgatep": "PASS_GATE"}
+    drain_x = {}
+    for (pmos, _, _, _), (nmos, _, _, _) in COLUMNS[:3]:
+        x, y_top = gate_via(pmos)
+        _, y_bottom = gate_via(nmos)
+        wire(x, y_bottom, y_top)
+        drain_x[outputs[pmos]] = drains_to_track(pmos, nmos, outputs[pmos])
+    gate_x = [column * PITCH for column in range(len(COLUMNS))]
+
+    # RDRX in from the left
+    track("RDRX", left, gate_x[0])
+    via(gate_x[0], track_y["RDRX"])
+    pin(MET1, "RDRX", left, track_y["RDRX"] - TRACK / 2, left + 0.6, track_y["RDRX"] + TRACK / 2)
+
+    # INVERTED to both gate inverters
+    track("INVERTED", drain_x["INVERTED"], gate_x[2])
+    via(gate_x[1], track_y["INVERTED"])
+    via(gate_x[2], track_y["INVERTED"])
+
+    # output stage gates
+    x, y = gate_via("pullup")
+    wire(x, track_y["PULLUP_GATE"], y)
+    via(x, track_y["PULLUP_GATE"])
+    track("PULLUP_GATE", drain_x["PULLUP_GATE"], x)
+    x, y = gate_via("pass")
+    wire(x, y, track_y["PASS_GATE"])
+    via(x, track_y["PASS_GATE"])
+    track("PASS_GATE", drain_x["PASS_GATE"], x)
+
+    # RDR out to the right
+    xd = drains_to_track("pullup", "pass", "RDR")
+    y = track("RDR", xd, right)
+    pin(MET1, "RDR", right - 0.6, y - TRACK / 2, right, y + TRACK / 2)
+
+    # ERDR on the pass device's source
+    xs, ys = strip_via("pass", "source")
+    rect(MET2, xs - 0.16, ys - 0.16, right, ys + 0.16)
+    pin(MET2, "ERDR", right - 0.6, ys - 0.16, right, ys + 0.16)
+
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    library.write_gds(OUT)
+
+
+if __name__ == "__main__":
+    main()
