@@ -20,11 +20,9 @@ layout:
 
 # Layout pictures from the drawn GDS, with KLayout's own Python
 PYTHON_EXE ?= /opt/eda/bin/python
-LAYOUT_PLOTS := rdr_driver erdr_regulator
 layout-plots:
-	for cell in $(LAYOUT_PLOTS); do \
-	  $(PYTHON_EXE) tools/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
-	done
+	$(PYTHON_EXE) tools/layout_png.py build/gds/rdr_driver.gds doc/rdr_driver_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/gds/erdr_regulator.gds doc/erdr_regulator_layout.png
 
 test: tables pytest signoff
 
