@@ -65,7 +65,10 @@ def generate():
 def load(name):
     """The generated device cell and its met1 shapes: ring strip, source and drain strips, gate pad."""
     library = gdstk.read_gds(os.path.join(DEVICES, f"{name}.gds"))
-    cell = next(cell for cell in library.cells if cell.name != name)
+    cells = [cell for cell in library.cells if cell.name != name]
+    if len(cells) != 1:
+        raise SystemExit(f"rdr_driver.py: Magic wrote no single device into {name}.gds")
+    cell = cells[0]
     shapes = [polygon.bounding_box() for polygon in cell.polygons
               if (polygon.layer, polygon.datatype) == MET1]
     ring = max(shapes, key=lambda box: box[1][0] - box[0][0])
@@ -126,7 +129,7 @@ def main():
         return ((box[0][0] + box[1][0]) / 2, (box[0][1] + box[1][1]) / 2), box
 
     def gate_via(name):
-        """Via on the gate pad, grown away from the channel of the device."""
+        """Via on the gate pad, grown away from the source and drain strips."""
         (x, _), box = point(name, "gate")
         y = box[1][1] - 0.16 if devices[name][0] == "pfet" else box[0][1] + 0.16
         via(x, y)
