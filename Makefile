@@ -14,7 +14,7 @@ column:
 	signoff sim $(CONFIG) reset_fast --corner $(CORNER)
 	signoff sim $(CONFIG) reset_lp --corner $(CORNER)
 
-# drawn blocks, with kit devices generated into build/
+# Drawn blocks, with their kit devices generated into build/
 layout:
 	$(PYTHON) layout/rdr_driver.py
 
