@@ -1,5 +1,6 @@
 # Logdrive
 CONFIG := signoff/logdrive.toml
+CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
@@ -24,17 +25,27 @@ layout-plots:
 	$(PYTHON_EXE) tools/layout_png.py build/gds/rdr_driver.gds doc/rdr_driver_layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/gds/erdr_regulator.gds doc/erdr_regulator_layout.png
 
-test: tables pytest signoff
+test: tables pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# pending is printed whatever the verdict, and the verdict is repeated last
+# Every configuration runs whole, pending is printed whatever the verdicts, and each
+# configuration's verdict is repeated last
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) > build/signoff_run.log 2>&1; status=$$?; \
-	cat build/signoff_run.log; $(MAKE) --no-print-directory pending; \
-	tail -n 1 build/signoff_run.log; exit $$status
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff_$$name.log 2>&1 || status=1; \
+	  cat build/signoff_$$name.log; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "$$name: $$(tail -n 1 build/signoff_$$name.log)"; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
