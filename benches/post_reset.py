@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reset accuracy, ERDR recovery, guards, supply and pixel reads of reset_fast and reset_lp."""
 
+import math
 import os
 import sys
 
@@ -12,6 +13,13 @@ import measure  # noqa: E402
 PIXELS = 8
 BAND = 0.010
 NS = 1e9
+
+# No SEL edge may lie within CLEAR of a pixel read, because a select edge kicks SN by tens
+# of mV. A read with an edge within NEAR moves to BACK_OFF before that edge. NEAR is wider
+# than CLEAR so that an edge lying about CLEAR away does not make the read depend on rounding.
+CLEAR = 100e-9
+NEAR = 150e-9
+BACK_OFF = 200e-9
 
 
 def read(folder):
@@ -122,24 +130,61 @@ def guard(edges):
     return min(gaps) * NS
 
 
-def pixel_reads(data, pulses, longest):
+def select_edges(data):
+    """Every crossing of every row select through half its high level, sorted."""
     t = data["time"]
-    if longest == 0:
-        raise measure.MeasureError("the long reset is the first pulse, so there is no period before it")
-    start, read = pulses[longest - 1]["rise"], pulses[longest]["rise"]
-
-    sn_read, col_read = [], []
+    edges = []
     for k in range(PIXELS):
         select = data[f"sel{k}"]
         high = np.max(select)
         if high <= 0:
             raise measure.MeasureError(f"sel{k} never goes high")
-        release = measure.last_crossing(t, select, 0.5 * high, "fall", start, read,
-                                        f"falling edge of sel{k} in the period before the long reset")
-        sn_read.append(measure.interp(t, data[f"sn{k}"], read))
-        col_read.append(measure.interp(t, data["col"], release))
+        edges.extend(measure.crossings(t, select, 0.5 * high, "either"))
+    return np.sort(np.array(edges))
 
-    figures = [(f"sn_read_v_{k}", sn_read[k]) for k in range(PIXELS)]
+
+def clear_instant(edges, target, earliest, what):
+    """The read instant: target, or moved back until no SEL edge lies within NEAR of it."""
+    read = target
+    for _ in range(len(edges) + 1):
+        near = edges[np.abs(edges - read) < NEAR]
+        if len(near) == 0:
+            break
+        read = float(near[0]) - BACK_OFF
+    if read < earliest:
+        raise measure.MeasureError(f"no instant for {what} between {earliest:g} and {target:g} "
+                                   f"lies {CLEAR * NS:g} ns clear of every SEL edge")
+    nearest = float(np.min(np.abs(edges - read))) if len(edges) else math.inf
+    if nearest <= CLEAR:
+        raise measure.MeasureError(f"{what} at {read:g} s lies {nearest * NS:.3g} ns from a SEL edge")
+    return read
+
+
+def pixel_reads(data, pulses, longest):
+    t = data["time"]
+    if longest == 0:
+        raise measure.MeasureError("the long reset is the first pulse, so there is no period before it")
+    start, end = pulses[longest - 1]["rise"], pulses[longest]["rise"]
+    edges = select_edges(data)
+
+    # SN of every pixel at one instant, as late in the frame as the selects allow
+    read = clear_instant(edges, end, pulses[longest - 1]["fall"], "the SN read")
+    sn_read = [measure.interp(t, data[f"sn{k}"], read) for k in range(PIXELS)]
+
+    # COL late in each row's own slot
+    col_read = []
+    for k in range(PIXELS):
+        select = data[f"sel{k}"]
+        level = 0.5 * np.max(select)
+        release = measure.last_crossing(t, select, level, "fall", start, end,
+                                        f"falling edge of sel{k} in the period before the long reset")
+        rise = measure.last_crossing(t, select, level, "rise", t[0], release,
+                                       f"rising edge of sel{k} before its release at {release:g} s")
+        at = clear_instant(edges, release, rise, f"the COL read of row {k}")
+        col_read.append(measure.interp(t, data["col"], at))
+
+    figures = [("sn_read_at_us", 1e6 * read)]
+    figures += [(f"sn_read_v_{k}", sn_read[k]) for k in range(PIXELS)]
     figures += [(f"col_read_v_{k}", col_read[k]) for k in range(PIXELS)]
     figures += [(f"sn_vs_dark_mv_{k}", 1e3 * (sn_read[k] - sn_read[0])) for k in range(1, PIXELS)]
     figures += [(f"col_vs_dark_mv_{k}", 1e3 * (col_read[k] - col_read[0])) for k in range(1, PIXELS)]

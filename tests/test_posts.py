@@ -46,15 +46,18 @@ RESET_ORDER = (["rdrx_in", "rstx_in", "vdd", "vref", "rdr", "rst", "erdr", "erst
                + [f"sn{k}" for k in range(8)] + [f"sel{k}" for k in range(8)] + ["isupply"])
 
 
-def reset_columns(starts=(100, 1100, 2100), widths=(200, 200, 600), end=3500, bumps=None, holds=None,
-                  dips=None, rst_shift=None, rdr_shift=None, sn_top=None, glitch=False):
+def reset_columns(starts=(100, 4100, 8100), widths=(200, 200, 600), end=9500, bumps=None, holds=None,
+                  dips=None, rst_shift=None, rdr_shift=None, sn_top=None, glitch=False, slot=400,
+                  short_slot=None, late_select=False):
     """A reset run with known answers.
 
     Per pulse: RDR falls from P+2 to P+4 ns (midpoint at P+3, 10% point at P+3.8), RST
     rises from P+12 (10% at P+12.1) and falls from P+w+12 (midpoint P+w+12.5, 10% P+w+12.9),
     RDR rises from P+w+22 (10% P+w+22.2, midpoint P+w+23). ERDR jumps by `bump` after the
     falling edge and decays at 1 mV/ns to `hold`, and dips by `dip` after the rising edge and
-    recovers at 0.5 mV/ns.
+    recovers at 0.5 mV/ns. Row k is selected from P+250+k*slot for one slot, in every period
+    before the long reset, and COL is flat while it is. `short_slot` cuts one row's last slot
+    to 150 ns. `late_select` raises sel0 at the long reset's RDRX edge and kicks SN0 down there.
     """
     count = len(starts)
     longest = int(np.argmax(widths))
@@ -101,7 +104,7 @@ def reset_columns(starts=(100, 1100, 2100), widths=(200, 200, 600), end=3500, bu
             # SN moves between the 99% and the 50% fall of RSTX, so sampling at the wrong one shows
             trace.add(f"sn{k}", (start + 2, trace.points[f"sn{k}"][-1][1]), (start + 14, top),
                       (start + width + 9.6, top), (start + width + 10, top + 0.05),
-                      (following - 5, level), (following + 1, level))
+                      (following - 300, level), (following + 1, level))
 
     # row selects and column, in every period before the long reset, and three dips of COL
     # (before the supply window, inside it and after it)
@@ -113,13 +116,17 @@ def reset_columns(starts=(100, 1100, 2100), widths=(200, 200, 600), end=3500, bu
         start = starts[index]
         col.append((start + 250, 0.9))
         for k in range(8):
-            rise, release = start + 250 + 80 * k, start + 330 + 80 * k
+            rise = start + 250 + slot * k
+            release = rise + (150 if index == longest - 1 and k == short_slot else slot)
             trace.add(f"sel{k}", (rise - 0.5, 0), (rise + 0.5, SOURCE), (release - 0.5, SOURCE),
                       (release + 0.5, 0))
             value = 1.05 - 0.02 * k - 0.1 * index
             col += [(rise + 1, value), (release, value)]
-        col.append((start + 891, 0.9))
+        col.append((start + 251 + 8 * slot, 0.9))
     trace.add("col", *sorted(col))
+    if late_select:
+        trace.add("sel0", (starts[longest] - 0.5, 0), (starts[longest] + 0.5, SOURCE),
+                  (starts[longest] + 399.5, SOURCE), (starts[longest] + 400.5, 0))
 
     # supply, 10 uA with one 1 pC spike inside the window and 100 uA outside it
     first, last = starts[1], starts[longest]
@@ -128,12 +135,17 @@ def reset_columns(starts=(100, 1100, 2100), widths=(200, 200, 600), end=3500, bu
                   (first + 405, 210e-6), (first + 410, 10e-6), (last, 10e-6), (last + 1, 100e-6))
     else:
         trace.add("isupply", (0, 10e-6))
-    return trace.columns(RESET_ORDER, end)
+
+    columns = trace.columns(RESET_ORDER, end)
+    if late_select:
+        kicked = (columns["time"] > starts[longest] * 1e-9) & (columns["time"] <= (starts[longest] + 1) * 1e-9)
+        columns["sn0"] = np.where(kicked, columns["sn0"] - 0.03, columns["sn0"])
+    return columns
 
 
 def expected_reset(**changes):
     figures = {"sn_level_v": 1.4045, "sn_error_mv": 1.0, "erdr_recovery_ns": 45.0, "guard_ns": 8.3,
-               "supply_ua": 11.0, "col_min_v": 0.3}
+               "supply_ua": 10.25, "col_min_v": 0.3, "sn_read_at_us": 8.1}
     for k in range(8):
         figures[f"sn_read_v_{k}"] = 1.75 + 0.01 * k
         figures[f"col_read_v_{k}"] = 0.95 - 0.02 * k
@@ -223,10 +235,10 @@ def test_reset_guard_smallest(run_post, tmp_path, write_table, rst_shift, rdr_sh
 
 
 def test_reset_four_pulses(run_post, tmp_path, write_table):
-    code, figures, errors = run_reset(run_post, tmp_path, write_table, starts=(100, 1100, 2100, 3100),
-                                      widths=(200, 200, 200, 600), end=4500)
+    code, figures, errors = run_reset(run_post, tmp_path, write_table, starts=(100, 4100, 8100, 12100),
+                                      widths=(200, 200, 200, 600), end=13500)
     assert code == 0, errors
-    changes = {"supply_ua": 10.5}
+    changes = {"supply_ua": 10.125, "sn_read_at_us": 12.1}
     for k in range(8):
         changes[f"sn_read_v_{k}"] = 1.8 + 0.01 * k
         changes[f"col_read_v_{k}"] = 0.85 - 0.02 * k
@@ -234,11 +246,45 @@ def test_reset_four_pulses(run_post, tmp_path, write_table):
 
 
 def test_reset_long_pulse_not_last(run_post, tmp_path, write_table):
-    code, figures, errors = run_reset(run_post, tmp_path, write_table, starts=(100, 1100, 2100, 3100),
-                                      widths=(200, 200, 600, 200), end=4500)
+    code, figures, errors = run_reset(run_post, tmp_path, write_table, starts=(100, 4100, 8100, 12100),
+                                      widths=(200, 200, 600, 200), end=13500)
     assert code == 0, errors
     check(figures, expected_reset())
     assert "end of the trace" in errors
+
+
+def test_reset_reads_move_off_a_select_edge(run_post, tmp_path, write_table):
+    # sel0 rises at the long reset's RDRX edge (8.1 us) and kicks SN0 down 30 mV there, so a
+    # read at that edge would give 1.735 V. The read moves 200 ns back to 7.9 us.
+    code, figures, errors = run_reset(run_post, tmp_path, write_table, late_select=True)
+    assert code == 0, errors
+    check(figures, expected_reset(sn_read_at_us=7.9))
+
+
+def test_reset_col_read_fails_in_a_short_slot(run_post, tmp_path, write_table):
+    code, figures, errors = run_reset(run_post, tmp_path, write_table, short_slot=5)
+    assert code != 0 and figures == {}
+    assert "COL read of row 5" in errors and len(errors.splitlines()) == 1
+
+
+@pytest.mark.parametrize("target, earliest, expected", [
+    (1310, 0, 800),
+    (1460, 0, 1460),
+    (1420, 0, 800),
+    (910, 0, 800),
+])
+def test_clear_instant_steps_back_past_every_near_edge(target, earliest, expected):
+    post_reset = pytest.importorskip("post_reset")
+    edges = np.array([1000, 1150, 1300]) * 1e-9
+    read = post_reset.clear_instant(edges, target * 1e-9, earliest * 1e-9, "the test read")
+    assert read == pytest.approx(expected * 1e-9, abs=1e-15)
+
+
+def test_clear_instant_fails_before_earliest():
+    post_reset = pytest.importorskip("post_reset")
+    edges = np.array([1000, 1150, 1300]) * 1e-9
+    with pytest.raises(post_reset.measure.MeasureError, match="no instant for the test read"):
+        post_reset.clear_instant(edges, 1310e-9, 850e-9, "the test read")
 
 
 @pytest.mark.parametrize("options, reason", [
@@ -270,16 +316,16 @@ def broken_reset(kind):
     elif kind == "time reversed":
         columns["time"] = t[::-1].copy()
     elif kind == "rdr stuck high":
-        columns["rdr"] = np.where((t > 1000e-9) & (t < 2000e-9), VDD, columns["rdr"])
+        columns["rdr"] = np.where((t > 4000e-9) & (t < 5000e-9), VDD, columns["rdr"])
     elif kind == "no rstx in pulse":
-        columns["rstx_in"] = np.where((t > 1000e-9) & (t < 2000e-9), 0.0, columns["rstx_in"])
+        columns["rstx_in"] = np.where((t > 4000e-9) & (t < 5000e-9), 0.0, columns["rstx_in"])
     elif kind == "rdrx high at start":
         columns["rdrx_in"][0] = SOURCE
     elif kind == "trace ends in pulse":
-        keep = t < 2500e-9
+        keep = t < 8500e-9
         columns = {name: values[keep] for name, values in columns.items()}
     elif kind == "sel never falls":
-        columns["sel4"] = np.where(t > 1100e-9, 0.0, columns["sel4"])
+        columns["sel4"] = np.where(t > 4100e-9, 0.0, columns["sel4"])
     return columns
 
 
