@@ -1,14 +1,16 @@
 * logdrive testbench harness: supply, references, pin resistors, photodiodes and loads
 .include spice/column.spice
 .include spice/logdrive.spice
+.include benches/bias_mirror.spice
 
 * supply through 100 ohm
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 100
 
 * bias and references
-* IBIAS is drawn from the VDD pin so that it counts in the supply current.
-ibias vdd ibias dc 1u
+* IBIAS comes from a PMOS mirror on the VDD pin, so that supply ripple and start-up reach
+* the bias path and both of its legs count in the supply current.
+xbias vdd ibias bias_mirror
 vvref vref_in 0 dc 1.4
 rvref vref_in vref 10k
 verst erst_in 0 dc 2.5
