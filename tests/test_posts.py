@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POSTS = ["post_erdr_dc", "post_reset", "post_psrr", "post_loop", "post_startup", "post_log_response",
-         "post_mode_step", "post_bright_pixel"]
+         "post_mode_step", "post_bright_pixel", "post_regulator_dc"]
 
 
 class Piecewise:
@@ -383,6 +383,48 @@ def test_erdr_dc_fails_on_bad_file(run_post, tmp_path, text):
     (tmp_path / "erdr_dc.txt").write_text(text)
     code, figures, errors = run_post("post_erdr_dc", tmp_path)
     assert code != 0 and figures == {} and errors.startswith("post_erdr_dc: ")
+
+
+# regulator_dc
+
+@pytest.mark.parametrize("fast, lp, worst", [
+    (1.385, 1.41, 1.385),
+    (1.41, 1.385, 1.385),
+    (1.42, 1.39, 1.42),
+    (1.39, 1.42, 1.42),
+])
+def test_regulator_dc_worst_mode(run_post, tmp_path, write_values, fast, lp, worst):
+    write_values(tmp_path / "regulator_dc.txt", {"erdr_fast": fast, "erdr_lp": lp, "vref": 1.4})
+    code, figures, errors = run_post("post_regulator_dc", tmp_path)
+    assert code == 0, errors
+    check(figures, {"erdr_v": worst, "erdr_fast_v": fast, "erdr_lp_v": lp})
+    assert list(figures) == ["erdr_v", "erdr_fast_v", "erdr_lp_v"]
+
+
+@pytest.mark.parametrize("fast, lp, vref, worst", [
+    (1.385, 1.41, 1.40, 1.385),
+    (1.385, 1.41, 1.43, 1.385),
+    (1.40, 1.45, 1.43, 1.40),
+    (1.45, 1.40, 1.43, 1.40),
+])
+def test_regulator_dc_follows_vref(run_post, tmp_path, write_values, fast, lp, vref, worst):
+    write_values(tmp_path / "regulator_dc.txt", {"erdr_fast": fast, "erdr_lp": lp, "vref": vref})
+    code, figures, errors = run_post("post_regulator_dc", tmp_path)
+    assert code == 0, errors
+    check(figures, {"erdr_v": worst, "erdr_fast_v": fast, "erdr_lp_v": lp})
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("erdr_fast = 1.4\nvref = 1.4\n", "missing value erdr_lp"),
+    ("erdr_fast = 1.4\nerdr_lp = nan\nvref = 1.4\n", "finite"),
+    ("erdr_fast = 1.4\nerdr_lp = 1.4\nerdr_lp = 1.3\nvref = 1.4\n", "twice"),
+    ("erdr_fast = 1.4\nerdr_lp 1.4\nvref = 1.4\n", "line 2"),
+])
+def test_regulator_dc_fails_on_bad_file(run_post, tmp_path, text, reason):
+    (tmp_path / "regulator_dc.txt").write_text(text)
+    code, figures, errors = run_post("post_regulator_dc", tmp_path)
+    assert code != 0 and figures == {}
+    assert errors.startswith("post_regulator_dc: ") and reason in errors
 
 
 # psrr
