@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding
-below came with a failing case worked through the plan, and each was fixed in the plan before
-the blocks were drawn up. The last column names the bench and row that now cover it. A second
-round on the plan added R14, which is fixed in the testbenches.
+The architecture was reviewed before any design work by reviewers who had no part in it. Each
+finding below came with a failing case worked through the architecture, and each was fixed there
+before the blocks were drawn up. The last column names the bench and row that now cover it. A
+second round added R14, which is fixed in the testbenches. The review of the first release added
+R15 to R17, which are fixed in the sign-off configuration and the testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,29 @@ round on the plan added R14, which is fixed in the testbenches.
      - Both reset benches measure the guard on the lines themselves, from RDR at ERDR to RST rising and
        from RST back at ERST to RDR rising, and a row requires 5 ns at every corner
      - ``reset_fast``, ``reset_lp`` (guard_fast, guard_lp)
+   * - R15
+     - The locked goal named the bench figure ``log_response.slope_mv_per_decade``. A configuration
+       of kind models collects only ``spec.ROW`` figures for its goals, so the goal was reported as not
+       measured, and the run could close only with a pending row that put the fault on the tool.
+     - no clean verdict
+     - The locked limits hold a stretch row log_slope on that figure, and the goal names
+       ``spec.log_slope``. The project's own copy of the row and its pending row are removed.
+     - ``log_response`` at every corner (log_slope, goal ``spec.log_slope``)
+   * - R16
+     - Both reset benches read every SN at the long reset's RDRX edge (61 us), 100 ns after row 0's
+       select rose and row 7's fell, and read COL at each row's select release. SEL0 moved SN0 down by
+       31 mV, so the 1 pA pixel read 31 mV above the dark one.
+     - in-frame figures of the wrong sign
+     - The post-script finds every SEL edge, moves each read 200 ns before any edge within 150 ns of
+       it, and fails if a read still lies within 100 ns of an edge. SN is read 200 ns before row 0's
+       select rises, and COL 200 ns before the end of each row's slot.
+     - ``reset_fast``, ``reset_lp`` (sn_read_at_us and the per-pixel reads), and a post-script test
+       with a SEL edge and a 30 mV kick on SN0 at the old read time
+   * - R17
+     - IBIAS came from an ideal current source in the harness, so supply ripple and start-up never
+       reached the bias path, and PSRR and start-up were judged without it.
+     - PSRR and start-up optimistic
+     - Every bench takes IBIAS from a PMOS mirror of two pfet_g5v0d10v5 (W/L = 4/4 um) on the VDD pin
+       behind the 100 ohm, with its diode sunk by an ideal 1 uA. Both legs count in the supply current.
+     - ``psrr``, ``startup``, ``reset_fast``, ``reset_lp``, ``erdr_dc`` and ``regulator_dc`` (psrr,
+       startup, supply, erdr and regulator_erdr rows)

@@ -58,13 +58,34 @@ The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model'
 slope factor is larger than its body effect accounts for. The agreement of the Verilog-A model with
 the transistors is the third release and is not measured yet.
 
-In-frame response (reset_fast at tt, read at the rising edge of the long reset, 19.8 us after the
-last normal one): just before the row selects change, 60.89 us into the run, SN reads 1.8276 V for
-the dark pixel, 1.8278 V at 1 pA and 1.7204 V at 1 nA. Below about 0.3 nA a pixel does not reach its
-log level within a 20 us frame, so the in-frame reading is nearly linear in light. At the read
-instant itself (61 us) row 0's select has just risen and row 7's has just fallen, and their edges
-move SN0 down by 31 mV and SN7 up by 23 mV, which the printed sn_read_v figures include. The log
-response proper is a DC property and is given by the log_response bench and the plot below.
+In-frame response. Both reset benches read every SN at one instant in the frame before the long
+reset, 60.70 us into the run. That is 200 ns before row 0's select rises and the latest instant
+that lies clear of every select edge, because a SEL edge kicks its own pixel's SN by 20 to 30 mV.
+The readings below are the sn_read_v figures of reset_fast and reset_lp at tt in the run of
+`signoff run signoff/logdrive.toml` on the commit that added this paragraph.
+
+| pixel | photocurrent | SN, fast | SN, low-power |
+|---|---|---|---|
+| 0 | dark | 1.82720 V | 1.81936 V |
+| 1 | 1 pA | 1.82742 V | 1.82225 V |
+| 2 | 3.16 pA | 1.82678 V | 1.82159 V |
+| 3 | 10 pA | 1.82526 V | 1.82016 V |
+| 4 | 31.6 pA | 1.82118 V | 1.81635 V |
+| 5 | 100 pA | 1.80991 V | 1.80580 V |
+| 6 | 316 pA | 1.78326 V | 1.78002 V |
+| 7 | 1 nA | 1.71965 V | 1.72158 V |
+
+From 1 pA upwards SN falls with light in both modes. Below about 0.3 nA a pixel does not reach its
+log level within a 20 us frame, so the in-frame reading is nearly linear in light. The dark pixel
+reads below the 1 pA pixel, by 0.22 mV in fast mode and 2.9 mV in low-power mode. Every row's select
+history leaves its own offset on SN, and row 0 is the one selected through the reset. With the
+photocurrents removed from the same two decks (run in ngspice outside CI), pixel 0 reads 0.42 mV
+(fast) and 3.1 mV (low-power) below pixel 1, and pixel 7, whose row is selected at the read, 30 mV
+and 20 mV below pixel 0. The sn_vs_dark figures are therefore meaningful only from about 10 pA up in
+fast mode and from about 30 pA up in low-power mode.
+COL is read 200 ns before the end of each row's own slot, so each row has integrated for a different
+time since the reset and the col_read_v figures are not compared across rows. The log response
+proper is a DC property and is given by the log_response bench and the plot below.
 
 ![Fast-mode reset at tt](doc/reset_fast_tt.png)
 
