@@ -38,6 +38,9 @@ iph7 sn7 0 dc 1n
 
 .control
 set num_threads=1
+* wrdata prints 9 digits by default, so time points about 1e-14 s apart can print as one
+* instant and stop the post-script. numdgt=15 gives 16 digits.
+set numdgt=15
 save v(rdrx_in) v(rstx_in) v(vdd) v(vref_in) v(xdut.rdr) v(xdut.rst) v(erdr) v(erst) v(col)
 + v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) v(sn7)
 + v(sel0_in) v(sel1_in) v(sel2_in) v(sel3_in) v(sel4_in) v(sel5_in) v(sel6_in) v(sel7_in)
