@@ -18,14 +18,17 @@ vrstx rstx_in 0 pwl(0 0 1.01u 0 1.011u {vdd} 3.011u {vdd} 3.012u 0
 + 61.01u 0 61.011u {vdd} 81.011u {vdd} 81.012u 0)
 
 * row select, 2.5 us slots with 5 ns overlap
-vsel0 sel0_in 0 pulse(0 {vdd} 0.9u 1n 1n 2.505u 20u)
-vsel1 sel1_in 0 pulse(0 {vdd} 3.4u 1n 1n 2.505u 20u)
-vsel2 sel2_in 0 pulse(0 {vdd} 5.9u 1n 1n 2.505u 20u)
-vsel3 sel3_in 0 pulse(0 {vdd} 8.4u 1n 1n 2.505u 20u)
-vsel4 sel4_in 0 pulse(0 {vdd} 10.9u 1n 1n 2.505u 20u)
-vsel5 sel5_in 0 pulse(0 {vdd} 13.4u 1n 1n 2.505u 20u)
-vsel6 sel6_in 0 pulse(0 {vdd} 15.9u 1n 1n 2.505u 20u)
-vsel7 sel7_in 0 pulse(0 {vdd} 18.4u 1n 1n 2.505u 20u)
+* Each select edge leaves its own charge on SN, so the two rows with a special history go to the
+* brightest pixels, whose light outweighs it: row 7 is selected through the reset and row 6 at
+* the read.
+vsel7 sel7_in 0 pulse(0 {vdd} 0.9u 1n 1n 2.505u 20u)
+vsel0 sel0_in 0 pulse(0 {vdd} 3.4u 1n 1n 2.505u 20u)
+vsel1 sel1_in 0 pulse(0 {vdd} 5.9u 1n 1n 2.505u 20u)
+vsel2 sel2_in 0 pulse(0 {vdd} 8.4u 1n 1n 2.505u 20u)
+vsel3 sel3_in 0 pulse(0 {vdd} 10.9u 1n 1n 2.505u 20u)
+vsel4 sel4_in 0 pulse(0 {vdd} 13.4u 1n 1n 2.505u 20u)
+vsel5 sel5_in 0 pulse(0 {vdd} 15.9u 1n 1n 2.505u 20u)
+vsel6 sel6_in 0 pulse(0 {vdd} 18.4u 1n 1n 2.505u 20u)
 
 * photocurrents, pixel 0 dark
 iph1 sn1 0 dc 1p

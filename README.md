@@ -59,33 +59,31 @@ slope factor is larger than its body effect accounts for. The agreement of the V
 the transistors is the third release and is not measured yet.
 
 In-frame response. Both reset benches read every SN at one instant in the frame before the long
-reset, 60.70 us into the run. That is 200 ns before row 0's select rises and the latest instant
-that lies clear of every select edge, because a SEL edge kicks its own pixel's SN by 20 to 30 mV.
-The readings below are the sn_read_v figures of reset_fast and reset_lp at tt in the run of
-`signoff run signoff/logdrive.toml` on the commit that added this paragraph.
+reset, 60.70 us into the run, which is the latest instant that lies at least 100 ns clear of every
+select edge. A SEL edge kicks its own pixel's SN by 20 to 30 mV, and each row's select history leaves
+its own offset of up to 3 mV on SN, so the two rows with a special history carry the two brightest
+pixels: row 7 (1 nA) is selected through the reset and row 6 (316 pA) at the read. The readings below
+are the sn_read_v figures of reset_fast and reset_lp at tt (`signoff sim signoff/logdrive.toml
+reset_fast --corner tt`, and the same for reset_lp, on the commit that last changed this table).
 
 | pixel | photocurrent | SN, fast | SN, low-power |
 |---|---|---|---|
-| 0 | dark | 1.82720 V | 1.81936 V |
-| 1 | 1 pA | 1.82742 V | 1.82225 V |
-| 2 | 3.16 pA | 1.82678 V | 1.82159 V |
-| 3 | 10 pA | 1.82526 V | 1.82016 V |
-| 4 | 31.6 pA | 1.82118 V | 1.81635 V |
-| 5 | 100 pA | 1.80991 V | 1.80580 V |
-| 6 | 316 pA | 1.78326 V | 1.78002 V |
-| 7 | 1 nA | 1.71965 V | 1.72158 V |
+| 0 | dark | 1.8276 V | 1.8224 V |
+| 1 | 1 pA | 1.8272 V | 1.8220 V |
+| 2 | 3.16 pA | 1.8265 V | 1.8213 V |
+| 3 | 10 pA | 1.8250 V | 1.8199 V |
+| 4 | 31.6 pA | 1.8209 V | 1.8160 V |
+| 5 | 100 pA | 1.8097 V | 1.8054 V |
+| 6 | 316 pA | 1.7565 V | 1.7603 V |
+| 7 | 1 nA | 1.7286 V | 1.7287 V |
 
-From 1 pA upwards SN falls with light in both modes. Below about 0.3 nA a pixel does not reach its
-log level within a 20 us frame, so the in-frame reading is nearly linear in light. The dark pixel
-reads below the 1 pA pixel, by 0.22 mV in fast mode and 2.9 mV in low-power mode. Every row's select
-history leaves its own offset on SN, and row 0 is the one selected through the reset. With the
-photocurrents removed from the same two decks (run in ngspice outside CI), pixel 0 reads 0.42 mV
-(fast) and 3.1 mV (low-power) below pixel 1, and pixel 7, whose row is selected at the read, 30 mV
-and 20 mV below pixel 0. The sn_vs_dark figures are therefore meaningful only from about 10 pA up in
-fast mode and from about 30 pA up in low-power mode.
-COL is read 200 ns before the end of each row's own slot, so each row has integrated for a different
-time since the reset and the col_read_v figures are not compared across rows. The log response
-proper is a DC property and is given by the log_response bench and the plot below.
+SN falls with light from pixel to pixel in both modes. Below about 0.3 nA a pixel does not reach its
+log level within a 20 us frame, so the in-frame reading is nearly linear in light (0.42 mV for 1 pA
+in fast mode). Pixel 6 reads about 30 mV lower than its light alone would give, because its row is
+selected at the read. COL is read 200 ns before the end of each row's own slot, so each row has
+integrated for a different time since the reset and the col_read_v figures are not compared across
+rows. The log response proper is a DC property and is given by the log_response bench and the plot
+below.
 
 ![Fast-mode reset at tt](doc/reset_fast_tt.png)
 
