@@ -21,6 +21,7 @@ iph0 sn0 0 dc 10u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(erdr) v(rstx_in)
 
 tran 1n 6u 0 5n

@@ -74,6 +74,7 @@ tran 1n 41.5u 0 10n
 
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata driver_edge.txt rdrx_in rst_in rdr erdr
 .endc
 .end

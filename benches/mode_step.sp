@@ -37,6 +37,7 @@ save v(mode_in) v(erdr) v(rdrx_in)
 tran 1n 40u 0 10n
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata mode_step.txt mode_in erdr rdrx_in
 .endc
 .end

@@ -18,6 +18,7 @@ vsel7 sel7_in 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(en_in) v(erdr) v(xdut.xreg.vb)
 
 tran 1n 21u 0 10n

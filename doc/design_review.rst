@@ -126,8 +126,10 @@ R15 to R17, which are fixed in the sign-off configuration and the testbenches.
        31 mV, so the 1 pA pixel read 31 mV above the dark one.
      - in-frame figures of the wrong sign
      - The post-script finds every SEL edge, moves each read 200 ns before any edge within 150 ns of
-       it, and fails if a read still lies within 100 ns of an edge. SN is read 200 ns before row 0's
-       select rises, and COL 200 ns before the end of each row's slot.
+       it, and fails if a read still lies within 100 ns of an edge. SN is read 200 ns before the last
+       slot's select rises, and COL 200 ns before the end of each row's slot. Each row's select
+       history still leaves up to 3 mV on its SN, so the rows selected through the reset and at the
+       read carry the two brightest pixels, and SN then falls with light pixel by pixel at tt.
      - ``reset_fast``, ``reset_lp`` (sn_read_at_us and the per-pixel reads), and a post-script test
        with a SEL edge and a 30 mV kick on SN0 at the old read time
    * - R17
