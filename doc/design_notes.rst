@@ -109,6 +109,23 @@ SN known answer does not hold on this kit
    reach. Three attempts with M1 at 0.42/1, 0.42/2 and 2/2 um (log_response at tt, run outside CI with
    the pixel edited in a copy) read 1.50, 1.51 and 1.45 Ut ln10, and the row stays open.
 
+Select history offsets SN by up to 3 mV
+   With the reads moved clear of every select edge, the dark pixel still read 0.22 mV (fast) and
+   2.9 mV (low-power) below the 1 pA pixel (reset_fast and reset_lp at tt). Copies of both decks with
+   every photocurrent removed, run in ngspice outside CI, showed the cause: each row's select history
+   leaves its own offset on SN, 0.42 mV (fast) and 3.1 mV (low-power) for the row selected through
+   the reset, and 20 to 30 mV for the row selected at the read. The row selected through the reset
+   and the row selected at the read now carry the 1 nA and 316 pA pixels, whose light outweighs it.
+
+Repeated time points stopped a post-script
+   wrdata prints 9 digits by default, and an all-dark copy of reset_fast printed one instant twice at
+   18.401 us, which the post-script rightly refused. Every transient bench now sets numdgt=15.
+
+PSRR at 1 MHz fell by 3.5 dB with the bias mirror
+   Taking IBIAS from a PMOS mirror on the VDD pin instead of an ideal source moved psrr_1mhz from
+   58.3 to 54.8 dB and the low-power supply from 8.45 to 9.63 uA (psrr, reset_lp at tt). The mirror's
+   reference leg adds 1 uA to the supply. Both rows still hold, so nothing was changed.
+
 Drivers
 -------
 
@@ -132,3 +149,19 @@ Sizing tables
 gm/ID peak taken from the leakage floor
    The first summary of ``tools/sizing_tables.py`` reported its gm/ID peak at Vgs = 0, where the
    drain current is leakage. The summary now looks only above 1e-10 A/um.
+
+Layout
+------
+
+Magic's device generator wrote empty cells
+   Run in batch right after ``load NAME``, the first ``magic::gencell`` complained that the box tool
+   was missing and wrote an empty GDS. The layout scripts now set ``box 0 0 0 0`` after each load,
+   and fail when a generated device is empty.
+
+RDR driver drains missed their track
+   The first RDR driver layout left PULLUP_GATE and PASS_GATE unmatched in LVS, with met2.2 spacing
+   errors (2 in KLayout, 18 in Magic). One drain wire was drawn at the PMOS strip's x, but the l = 1
+   devices have their strips at +/-0.645 um instead of +/-0.395 um, so it missed the NMOS drain and
+   ran 0.02 um from a via pad. Each drain now has its own met2 wire to its output track. Where two of
+   them then landed 0.25 um apart on one track, via.2 failed (0.10 against 0.17 um), so they share one
+   via with a merged met2 pad.
