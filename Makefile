@@ -4,7 +4,7 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings clean
+.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings clean compare
 
 all: tables column
 
@@ -78,3 +78,23 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Every bench at every corner on the schematic, against the last whole sign-off runs
+# (make signoff), outside CI. A missed row ends signoff sim non-zero, so the table is
+# built from what the runs wrote, and a run that wrote nothing shows as "not run".
+COMPARE_CORNERS := tt slow_cold fast_hot
+COMPARE_BENCHES := logdrive:erdr_dc logdrive:reset_fast logdrive:reset_lp logdrive:psrr logdrive:loop \
+	logdrive:startup logdrive:log_response logdrive:mode_step logdrive:bright_pixel \
+	erdr_regulator:regulator_dc rdr_driver:driver_edge
+compare:
+	rm -rf build/compare
+	for corner in $(COMPARE_CORNERS); do \
+	  ( for item in $(COMPARE_BENCHES); do \
+	      config=$${item%%:*}; bench=$${item#*:}; \
+	      signoff sim signoff/$$config.toml $$bench --corner $$corner --schematic \
+	        --out build/compare/$$config.$$bench.$$corner; \
+	    done > build/compare.$$corner.log 2>&1; true ) & \
+	done; wait
+	$(PYTHON) tools/extracted_table.py --configs $(CONFIGS) --schematic build/compare \
+		--extracted $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/spec/values.csv) \
+		--out doc/extracted_table.rst

@@ -1,0 +1,56 @@
+"""Worst-corner pick and table of tools/extracted_table.py."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import extracted_table  # noqa: E402
+
+
+@pytest.mark.parametrize("row, found, expected", [
+    ({"min": 45}, {"tt": 86.0, "slow_cold": 60.0}, ("slow_cold", 60.0)),
+    ({"min": 45}, {"slow_cold": 60.0, "tt": 86.0}, ("slow_cold", 60.0)),
+    ({"max": 200}, {"tt": 30.0, "fast_hot": 45.0}, ("fast_hot", 45.0)),
+    ({"max": 200}, {"fast_hot": 45.0, "tt": 30.0}, ("fast_hot", 45.0)),
+    ({"min": 1.36, "max": 1.44}, {"tt": 1.41, "fast_hot": 1.37}, ("fast_hot", 1.37)),
+    ({"min": 1.36, "max": 1.44}, {"fast_hot": 1.37, "tt": 1.435}, ("tt", 1.435)),
+])
+def test_worst_is_nearest_the_limit(row, found, expected):
+    assert extracted_table.worst(row, found) == expected
+
+
+def test_nothing_measured():
+    assert extracted_table.worst({"max": 1}, {}) is None
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_shift(tmp_path):
+    config = write(tmp_path / "a.toml", '[[spec]]\nname = "pm"\nfigure = "loop.pm"\nmin = 45\nunit = "deg"\n')
+    schematic = tmp_path / "schematic" / "spec"
+    schematic.mkdir(parents=True)
+    write(schematic / "values.csv", "row,where,value,unit,netlist\npm,tt,80,deg,schematic\npm,slow_cold,60,deg,schematic\n")
+    extracted = write(tmp_path / "values.csv", "row,where,value,unit,netlist\npm,tt,70,deg,extracted\npm,slow_cold,48,deg,extracted\n")
+    out = tmp_path / "table.rst"
+    assert extracted_table.main(["--configs", str(config), "--schematic", str(tmp_path / "schematic"),
+                                 "--extracted", str(extracted), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "60 (slow_cold)" in text and "48 (slow_cold)" in text and "-20.0%" in text
+
+
+def test_missing_schematic_runs_fail(tmp_path):
+    config = write(tmp_path / "a.toml", "")
+    extracted = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n")
+    assert extracted_table.main(["--configs", str(config), "--schematic", str(tmp_path / "none"),
+                                 "--extracted", str(extracted), "--out", str(tmp_path / "t.rst")]) == 1
+
+
+def test_garbled_values_fail(tmp_path):
+    garbled = write(tmp_path / "values.csv", "this is not a table\n1,2\n")
+    with pytest.raises(ValueError):
+        extracted_table.read_values(garbled)
