@@ -3,16 +3,20 @@ CONFIG := signoff/logdrive.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column test pytest signoff pending plots crossings clean
+.PHONY: all tables column layout test pytest signoff pending plots crossings clean
 
 all: tables column
 
 tables:
 	$(PYTHON) tools/sizing_tables.py --corner tt --temp 27 --vdd 3.3 --out build/tables
 
-column:
+column: layout
 	signoff sim $(CONFIG) reset_fast --corner $(CORNER)
 	signoff sim $(CONFIG) reset_lp --corner $(CORNER)
+
+# drawn blocks, each a gdstk script that writes build/gds/CELL.gds, which logdrive.toml simulates extracted
+layout:
+	$(PYTHON) layout/erdr_regulator.py
 
 test: tables pytest signoff
 
@@ -20,7 +24,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # pending is printed whatever the verdict, and the verdict is repeated last
-signoff:
+signoff: layout
 	mkdir -p build
 	signoff run $(CONFIG) > build/signoff_run.log 2>&1; status=$$?; \
 	cat build/signoff_run.log; $(MAKE) --no-print-directory pending; \
@@ -31,7 +35,7 @@ pending:
 	@cat signoff/pending
 
 # A missed row ends signoff sim non-zero, but its waveforms still serve the plots.
-plots:
+plots: layout
 	-signoff sim $(CONFIG) reset_fast --corner tt --samples 0
 	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
@@ -42,7 +46,7 @@ plots:
 # and a run that gave no figure fails the target.
 CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response
 CROSSING_CORNERS := ss_passives_low ff_passives_high sf_cold fs_hot
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  ( for bench in $(CROSSING_BENCHES); do \
