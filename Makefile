@@ -11,12 +11,13 @@ all: tables column
 tables:
 	$(PYTHON) tools/sizing_tables.py --corner tt --temp 27 --vdd 3.3 --out build/tables
 
-column:
+column: layout
 	signoff sim $(CONFIG) reset_fast --corner $(CORNER)
 	signoff sim $(CONFIG) reset_lp --corner $(CORNER)
 
 # Drawn blocks, with their kit devices generated into build/
 layout:
+	$(PYTHON) layout/erdr_regulator.py
 	$(PYTHON) layout/rdr_driver.py
 
 # Layout pictures from the drawn GDS, with KLayout's own Python
@@ -32,7 +33,7 @@ pytest:
 
 # Every configuration runs whole, pending is printed whatever the verdicts, and each
 # configuration's verdict is repeated last
-signoff:
+signoff: layout
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -52,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 # A missed row ends signoff sim non-zero, but its waveforms still serve the plots.
-plots:
+plots: layout
 	-signoff sim $(CONFIG) reset_fast --corner tt --samples 0
 	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
@@ -63,7 +64,7 @@ plots:
 # and a run that gave no figure fails the target.
 CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response
 CROSSING_CORNERS := ss_passives_low ff_passives_high sf_cold fs_hot
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  ( for bench in $(CROSSING_BENCHES); do \
