@@ -87,7 +87,7 @@ COMPARE_CORNERS := tt slow_cold fast_hot
 COMPARE_BENCHES := logdrive:erdr_dc logdrive:reset_fast logdrive:reset_lp logdrive:psrr logdrive:loop \
 	logdrive:startup logdrive:log_response logdrive:mode_step logdrive:bright_pixel \
 	erdr_regulator:regulator_dc rdr_driver:driver_edge
-compare:
+compare: layout
 	rm -rf build/compare
 	for corner in $(COMPARE_CORNERS); do \
 	  ( for item in $(COMPARE_BENCHES); do \
