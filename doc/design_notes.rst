@@ -165,3 +165,18 @@ RDR driver drains missed their track
    ran 0.02 um from a via pad. Each drain now has its own met2 wire to its output track. Where two of
    them then landed 0.25 um apart on one track, via.2 failed (0.10 against 0.17 um), so they share one
    via with a merged met2 pad.
+
+Narrow pair fingers gave 22 mV of offset
+   The first regulator layout split each input-pair device into four 2.5 um fingers. Extracted, fast
+   ERDR rose to 1.4257 V and the fast mismatch row failed at 1.4424 V (erdr_dc at tt). Fingers of
+   2.5 um fall in another model bin of the g5v0d10v5 PMOS, whose higher output conductance gave about
+   22 mV of systematic offset. The pair is now drawn in 5 um fingers, two per device, and ERDR is
+   back on its schematic value. The mirror's 1.5 um fingers move ERDR by only 0.9 mV.
+
+Start-up 15% slower once extracted
+   Start-up went from 1.34 to 1.55 us (fast) and from 2.11 to 2.39 us (LP) on the extracted
+   regulator (startup at tt). Removing one net's parasitics at a time showed that most of it is the
+   wiring of bp, BN, bpc and the tail, and 0.1 to 0.45 us of it is each bypass MIM's top plate
+   fringing to its own bottom plate (52 fF on bp, 50 fF on BN), which no placement removes. Both
+   rows keep more than half their margin, so nothing was changed.
+
