@@ -54,3 +54,16 @@ def test_garbled_values_fail(tmp_path):
     garbled = write(tmp_path / "values.csv", "this is not a table\n1,2\n")
     with pytest.raises(ValueError):
         extracted_table.read_values(garbled)
+
+
+def test_row_corners_limit_the_pick(tmp_path):
+    config = write(tmp_path / "a.toml", '[[spec]]\nname = "supply"\nfigure = "r.i"\nmax = 10\ncorners = ["tt"]\n')
+    schematic = tmp_path / "schematic" / "spec"
+    schematic.mkdir(parents=True)
+    write(schematic / "values.csv", "row,where,value,unit,netlist\nsupply,tt,9,uA,schematic\nsupply,fast_hot,12,uA,schematic\n")
+    extracted = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nsupply,tt,9.5,uA,schematic\n")
+    out = tmp_path / "table.rst"
+    assert extracted_table.main(["--configs", str(config), "--schematic", str(tmp_path / "schematic"),
+                                 "--extracted", str(extracted), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "9 (tt)" in text and "fast_hot" not in text

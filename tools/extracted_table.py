@@ -82,8 +82,10 @@ def table(configs, schematic, extracted):
     for config in configs:
         for row in rows_of(config):
             name = row["name"]
-            before = worst(row, {where: value for (key, where), value in schematic.items() if key == name})
-            after = worst(row, {where: value for (key, where), value in extracted.items() if key == name})
+            corners = row.get("corners")
+            kept = lambda values: {where: value for (key, where), value in values.items()
+                                   if key == name and (corners is None or where.split(",")[0] in corners)}
+            before, after = worst(row, kept(schematic)), worst(row, kept(extracted))
             if before is None and after is None:
                 continue
             shift = ""

@@ -93,28 +93,59 @@ The column holds 156 transistors: 95 in the regulator, 8 and 10 in the RDR and R
 each of the eight pixels and 19 in the column load. The regulator also holds 9 MIM capacitors,
 one poly resistor and three metal links (two of them the loop-break points of the loop bench).
 
+## Layout
+
+The regulator and the RDR driver are drawn by `layout/erdr_regulator.py` and
+`layout/rdr_driver.py`. Each script has Magic's device generator make the kit devices, places them
+from a fixed table and draws the wiring itself, and signoff checks the result in KLayout's DRC
+deck, Magic's full rules and netgen, then simulates Magic's extraction (capacitance only) in every
+bench of all three configurations. The RST driver, the pixels and the column load are still
+simulated from their schematics with estimated wire loads.
+
+| cell | size | area | wiring capacitance | devices |
+|---|---|---|---|---|
+| erdr_regulator | 165.1 x 118.8 um | 19619 um2 | 1146 fF | 95 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
+| rdr_driver | 16.4 x 15.9 um | 261 um2 | 27.6 fF | 8 MOSFETs |
+
+In the regulator the OTA input pair is drawn in common centroid (dummy, A, B, B, A, dummy, each
+device as two 5 um fingers), the mirror pair interdigitated (dummy, AA, BB, BB, AA, dummy), and
+the 45 unit PMOS of Is and the OTA tail, with the reference device xbp in their middle, as one
+48-finger array on bp with a dummy at each end. M1's n-well is on ERDR and the pair's on its tail,
+each 2.5 um from its neighbours. The MIMs form the bottom row. Every pin rises to one met3 track
+per net in the channel above its row, and nets that span rows are joined by met4 spines. The
+ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top cell.
+
+![Regulator layout](doc/erdr_regulator_layout.png)
+
+![RDR driver layout](doc/rdr_driver_layout.png)
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID and delay tables, then runs the whole column at tt in both modes and prints its figures |
-| `make test` | builds the tables, runs the measurement tests (pytest), runs `signoff run signoff/logdrive.toml` whole and prints `signoff/pending` |
+| `make` | builds the gm/ID and delay tables, draws the two layouts, then runs the whole column at tt in both modes and prints its figures |
+| `make layout` | draws the regulator and the RDR driver into `build/gds/` (gdstk, with kit devices from Magic's generator) |
+| `make test` | builds the tables, runs the measurement tests (pytest), draws the layouts, runs `signoff run` whole on `signoff/erdr_regulator.toml`, `signoff/rdr_driver.toml` and `signoff/logdrive.toml`, prints `signoff/pending` and repeats each verdict |
 | `make plots` | reruns the fast reset and the log response at tt and redraws the two plots in `doc/` |
+| `make layout-plots` | draws the two layout pictures in `doc/` with KLayout |
+| `make compare` | runs every bench at every corner on the schematic and tabulates the worst corners against the last `make test` (outside CI, `doc/extracted_table.rst`) |
 | `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and
-matplotlib, and `signoff`, the project's sign-off tool. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending` with its reason.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending` with its reason. `make test` runs three configurations, and each of
+them is signed off only by its own SIGNOFF PASS.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the `column` and `logdrive` levels above them |
+| `layout/` | one gdstk script for each drawn block |
 | `benches/` | ngspice testbenches, their shared harness and the Python post-scripts that measure the figures |
-| `tools/` | the gm/ID and delay table generator and the plot script |
-| `tests/` | pytest for the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/` | the gm/ID and delay table generator, the plot scripts and the extracted-figure table |
+| `tests/` | pytest for the measurement code, and the planted faults in `tests/cases/faults/` |
+| `signoff/` | the three sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners that `make crossings` uses |
-| `doc/` | design review, design notes, crossings and plots |
+| `doc/` | design review, design notes, crossings, extracted figures, plots and layout pictures |
