@@ -30,22 +30,38 @@ def write(path, text):
     return path
 
 
-def test_table_shift(tmp_path):
-    config = write(tmp_path / "a.toml", '[[spec]]\nname = "pm"\nfigure = "loop.pm"\nmin = 45\nunit = "deg"\n')
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def run_table(tmp_path, spec, schematic_rows, extracted_rows):
+    config = write(tmp_path / "a.toml", spec)
     schematic = tmp_path / "schematic" / "spec"
     schematic.mkdir(parents=True)
-    write(schematic / "values.csv", "row,where,value,unit,netlist\npm,tt,80,deg,schematic\npm,slow_cold,60,deg,schematic\n")
-    extracted = write(tmp_path / "values.csv", "row,where,value,unit,netlist\npm,tt,70,deg,extracted\npm,slow_cold,48,deg,extracted\n")
+    write(schematic / "values.csv", HEADER + schematic_rows)
+    extracted = write(tmp_path / "values.csv", HEADER + extracted_rows)
     out = tmp_path / "table.rst"
     assert extracted_table.main(["--configs", str(config), "--schematic", str(tmp_path / "schematic"),
                                  "--extracted", str(extracted), "--out", str(out)]) == 0
-    text = out.read_text()
+    return out.read_text()
+
+
+def test_table_shift(tmp_path):
+    text = run_table(tmp_path, '[[spec]]\nname = "pm"\nfigure = "loop.pm"\nmin = 45\nunit = "deg"\n',
+                     "pm,tt,80,deg,schematic\npm,slow_cold,60,deg,schematic\n",
+                     "pm,tt,70,deg,extracted\npm,slow_cold,48,deg,extracted\n")
     assert "60 (slow_cold)" in text and "48 (slow_cold)" in text and "-20.0%" in text
+
+
+def test_row_corners_limit_the_pick(tmp_path):
+    text = run_table(tmp_path, '[[spec]]\nname = "supply"\nfigure = "r.i"\nmax = 10\ncorners = ["tt"]\n',
+                     "supply,tt,9,uA,schematic\nsupply,fast_hot,12,uA,schematic\n",
+                     "supply,tt,9.5,uA,schematic\n")
+    assert "9 (tt)" in text and "fast_hot" not in text
 
 
 def test_missing_schematic_runs_fail(tmp_path):
     config = write(tmp_path / "a.toml", "")
-    extracted = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n")
+    extracted = write(tmp_path / "values.csv", HEADER)
     assert extracted_table.main(["--configs", str(config), "--schematic", str(tmp_path / "none"),
                                  "--extracted", str(extracted), "--out", str(tmp_path / "t.rst")]) == 1
 
@@ -54,16 +70,3 @@ def test_garbled_values_fail(tmp_path):
     garbled = write(tmp_path / "values.csv", "this is not a table\n1,2\n")
     with pytest.raises(ValueError):
         extracted_table.read_values(garbled)
-
-
-def test_row_corners_limit_the_pick(tmp_path):
-    config = write(tmp_path / "a.toml", '[[spec]]\nname = "supply"\nfigure = "r.i"\nmax = 10\ncorners = ["tt"]\n')
-    schematic = tmp_path / "schematic" / "spec"
-    schematic.mkdir(parents=True)
-    write(schematic / "values.csv", "row,where,value,unit,netlist\nsupply,tt,9,uA,schematic\nsupply,fast_hot,12,uA,schematic\n")
-    extracted = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nsupply,tt,9.5,uA,schematic\n")
-    out = tmp_path / "table.rst"
-    assert extracted_table.main(["--configs", str(config), "--schematic", str(tmp_path / "schematic"),
-                                 "--extracted", str(extracted), "--out", str(out)]) == 0
-    text = out.read_text()
-    assert "9 (tt)" in text and "fast_hot" not in text
