@@ -26,6 +26,7 @@ MIM, RHP, RM1 = "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35", 
 M1, V1, M2, V2, M3, V3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM = (89, 44)
 GAP, MARGIN, PITCH, TRACK, SPINE = 2.5, 2.0, 0.72, 0.4, 1.2  # um
+NEAR = ["is_fast", "tail_fast", "boost_ref", "ib_fast", "m2_fast"]  # drains switched by MODE, tracks nearest their row
 LABELLED = ["VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "ERDR", "BN", "VB", "VO", "X", "XG"]
 
 
@@ -69,9 +70,12 @@ CELLS = {
     "p2": (P, dict(w=2, l=0.5, nf=5, doverlap=0), *own(
         ("enb", "EN", "VDD"), ("eni", "enb", "VDD"), ("modeb", "MODE", "VDD"),
         ("is", "modeb", "is_fast"), ("boost_n", "modei", "boost_ref")), "VDD"),
-    "p1": (P, dict(w=1, l=0.5, nf=8, doverlap=0), *own(
+    "p1": (P, dict(w=1, l=0.5, nf=7, doverlap=0), *own(
         ("bpc", "bpc", "bp"), ("boost_p", "boost_p", "VDD"), ("bp", "eni", "VDD"), ("bpc", "eni", "VDD"),
-        ("is", "eni", "VDD"), ("is_fast", "eni", "VDD"), ("boost_ref", "eni", "VDD"), ("boost_p", "eni", "VDD")), "VDD"),
+        ("is", "eni", "VDD"), ("is_fast", "eni", "VDD"), ("boost_p", "eni", "VDD")), "VDD"),
+    # boost_ref sits at VDD in fast mode and dumps its wiring into boost_n as LP mode starts, so its tie
+    # stays beside xboost_ref and the net keeps to one short track
+    "tie_boost_ref": (P, dict(w=1, l=0.5), ["VDD", "boost_ref"], ["eni"], "VDD"),
     "bn_ref": (N, dict(w=4, l=2, nf=2), ["BN", "VSS", "bpc"], ["BN", "BN"], "VSS"),
     "ib": (N, dict(w=4, l=1), ["VSS", "X"], ["BN"], "VSS"),
     "ib_fast": (N, dict(w=6, l=1, nf=6), alt("VSS", "ib_fast", 6), ["BN"] * 6, "VSS"),
@@ -102,7 +106,7 @@ CELLS = {
 ROWS = [  # bottom to top; the MIMs first, so that no spine crosses a met4 plate
     ["bypass_bn", "cancel_bn", "bypass_bp", "cancel_bp", "kick", "ce", "cvb", "cx1", "cx2"],
     ["cascode", "bn_ref", "p1", "units", "pair", "mirror"],
-    ["rbias", "p4", "p2", "boost_ref", "boost", "ib_fast", "ib", "m1", "rbreak_vb"],
+    ["rbias", "p4", "p2", "boost_ref", "tie_boost_ref", "boost", "ib_fast", "ib", "m1", "rbreak_vb"],
     ["n1", "n4", "m2_switch", "m2_fast", "m2", "rbreak_x", "rc"],
 ]
 
@@ -198,7 +202,7 @@ def build():
     m4_risers = []
     y = 0.0
     for row_index, row in enumerate(ROWS):
-        x, placed = 0.0, []
+        x, placed, refs = 0.0, [], []
         for name in row:
             spec = CELLS[name]
             if spec[0] == "mim":
@@ -207,15 +211,19 @@ def build():
             else:
                 cell = made[name]
             rotation = 1.5707963267948966 if spec[0] == RHP else 0
-            ref = gdstk.Reference(cell, rotation=rotation)
+            refs.append((name, spec, cell, rotation, gdstk.Reference(cell, rotation=rotation)))
+        tallest = max(ref.bounding_box()[1][1] - ref.bounding_box()[0][1] for *_, ref in refs)
+        for name, spec, cell, rotation, ref in refs:
+            # Each cell sits at the top of its row, so that its risers to the channel are short. Long
+            # risers on the switched drains (is_fast, tail_fast) held charge that a MODE edge put into ERDR.
             (bx0, by0), (bx1, by1) = ref.bounding_box()
-            ref.origin = (round(x - bx0, 3), round(y - by0, 3))
+            ref.origin = (round(x - bx0, 3), round(y + tallest - by1, 3))
             top.add(ref)
             flat = gdstk.Cell("flat").add(gdstk.Reference(cell, ref.origin, rotation)).flatten()
             placed += [((p[0], snap(p[1]), snap(p[2]), *p[3:]), name) for p in pins(name, flat, spec)]
             x += bx1 - bx0 + GAP
         height = max(ref.bounding_box()[1][1] for ref in top.references if ref.bounding_box()[0][1] >= y - 1e-6) - y
-        nets = sorted({p[0][0] for p in placed}, key=lambda n: min(p[0][1] for p in placed if p[0][0] == n))
+        nets = sorted({p[0][0] for p in placed}, key=lambda n: (n not in NEAR, min(p[0][1] for p in placed if p[0][0] == n)))
         ty = {net: y + height + MARGIN + PITCH * i for i, net in enumerate(nets)}
         landings = defaultdict(list)  # net: riser x's that land on its track by via2
         for pin, name in placed:
