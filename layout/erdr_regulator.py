@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
-"""ERDR regulator layout: build/gds/erdr_regulator.gds.
+"""ERDR regulator layout, written to build/gds/erdr_regulator.gds."""
 
-Every transistor, MIM capacitor and resistor is a cell from Magic's own device generator (run once in
-batch, into build/gen/), read with gdstk and placed by a fixed table. Only the two MIM capacitors below
-the generator's 2 um minimum are drawn here. The wiring is fixed too: each cell sits in a row, each of
-its pins (source/drain stripe, gate pad or gate bar, guard ring, resistor end, MIM plate) rises on met2
-(met4 for a MIM) to one met3 track per net in the channel above its row, and a net with tracks in
-several channels is joined by a met4 spine where it lengthens those tracks least. The MIMs are the
-bottom row, so that no spine crosses their met4.
-"""
+# Each pin rises on met2 (met4 from a MIM) to one met3 track per net in the channel above its row,
+# and a net with tracks in several channels is joined by a met4 spine. The MIMs are the bottom row
+# so that no spine crosses their met4. The two MIMs under the generator's 2 um minimum are drawn here.
 
 import os
 import pathlib
