@@ -180,3 +180,22 @@ Start-up 15% slower once extracted
    fringing to its own bottom plate (52 fF on bp, 50 fF on BN), which no placement removes. Both
    rows keep more than half their margin, so nothing was changed.
 
+MODE step tripled once the regulator was extracted
+   The extracted regulator gave 27.3, 30.7 and 76.3 mV of ERDR excursion after a MODE change
+   (mode_step at tt, slow_cold and fast_hot) against 15 to 28 mV on the schematic. At fast_hot,
+   boost_ref sits at VDD in fast mode, where its switch is off. When low-power mode started, its
+   17.6 fF of wiring emptied into boost_n and fired the boost, which lifted ERDR by 76 mV. At tt and
+   slow_cold, the 90 fF on is_fast, held at VDD in low-power mode, emptied through the cascode into
+   ERDR when fast mode returned. Each cell now sits at the top of its row, the switched drains take
+   the tracks nearest their row, and boost_ref's tie sits beside xboost_ref. That cut boost_ref to
+   6.3 fF and is_fast to 57 fF, and the step is now 21.9, 26.3 and 32.9 mV. Moving the mirror's tie
+   beside the mirror as well gave 23.3, 27.4 and 31.7 mV, so it was dropped. What is left at tt and
+   slow_cold is the low-power edge, where the deficit of Is and the kick through the slower modei and
+   lowpower edges no longer overlap and show as two pulses of about 20 mV each.
+
+Wiring on boost_n slows the boost
+   With the regulator extracted, bright_pixel falls to 0.84 V at slow_cold (1.11 V on the
+   schematic). The 21 fF of wiring on boost_n delays the boost, and without it ERDR holds at 1.09 V.
+   The same capacitance keeps the boost from firing at the start of low-power mode (without it
+   mode_step reads 209 mV at fast_hot), so it stays.
+
