@@ -18,11 +18,18 @@ import extracted_table  # noqa: E402
     ({"min": 1.36, "max": 1.44}, {"fast_hot": 1.37, "tt": 1.435}, ("tt", 1.435)),
 ])
 def test_worst_is_nearest_the_limit(row, found, expected):
-    assert extracted_table.worst(row, found) == expected
+    assert extracted_table.worst(row, list(found.items())) == expected
 
 
 def test_nothing_measured():
-    assert extracted_table.worst({"max": 1}, {}) is None
+    assert extracted_table.worst({"max": 1}, []) is None
+
+
+def test_both_ends_of_a_mismatch_row(tmp_path):
+    text = run_table(tmp_path, '[[spec]]\nname = "erdr"\nfigure = "d.v"\nmin = 1.36\nmax = 1.44\n',
+                     'erdr,"tt, 3sigma of 30 samples",1.365,V,schematic\nerdr,"tt, 3sigma of 30 samples",1.41,V,schematic\n',
+                     'erdr,"tt, 3sigma of 30 samples",1.39,V,schematic\nerdr,"tt, 3sigma of 30 samples",1.43,V,schematic\n')
+    assert "1.365 (tt, 3sigma of 30 samples)" in text and "1.43 (tt, 3sigma of 30 samples)" in text
 
 
 def write(path, text):

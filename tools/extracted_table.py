@@ -21,7 +21,8 @@ def rows_of(config):
 
 
 def read_values(path, netlist=None):
-    values = {}
+    """[(row, where, value)]; a mismatch row gives two records, mean - 3 sigma and mean + 3 sigma."""
+    values = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -33,12 +34,12 @@ def read_values(path, netlist=None):
                 value = float(record["value"])
             except ValueError:
                 continue
-            values[(record["row"], record["where"])] = value
+            values.append((record["row"], record["where"], value))
     return values
 
 
 def worst(row, found):
-    """The corner and value nearest the row's limit, or None when nothing was measured."""
+    """The (corner, value) of found nearest the row's limit, or None when nothing was measured."""
     if not found:
         return None
     low, high = row.get("min"), row.get("max")
@@ -49,8 +50,8 @@ def worst(row, found):
         return min(margins)
 
     if low is None and high is None:
-        return min(found.items())
-    return min(found.items(), key=margin)
+        return min(found)
+    return min(found, key=margin)
 
 
 def limit_text(row):
@@ -83,8 +84,8 @@ def table(configs, schematic, extracted):
         for row in rows_of(config):
             name = row["name"]
             corners = row.get("corners")
-            kept = lambda values: {where: value for (key, where), value in values.items()
-                                   if key == name and (corners is None or where.split(",")[0] in corners)}
+            kept = lambda values: [(where, value) for key, where, value in values
+                                   if key == name and (corners is None or where.split(",")[0] in corners)]
             before, after = worst(row, kept(schematic)), worst(row, kept(extracted))
             if before is None and after is None:
                 continue
@@ -107,16 +108,16 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    schematic = {}
+    schematic = []
     paths = sorted(pathlib.Path(args.schematic).rglob("values.csv"))
     if not paths:
         print(f"no values.csv under {args.schematic}", file=sys.stderr)
         return 1
     for path in paths:
-        schematic.update(read_values(path, netlist="schematic"))
-    extracted = {}
+        schematic += read_values(path, netlist="schematic")
+    extracted = []
     for path in args.extracted:
-        extracted.update(read_values(path))
+        extracted += read_values(path)
 
     pathlib.Path(args.out).write_text(table(args.configs, schematic, extracted))
     return 0
