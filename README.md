@@ -26,45 +26,52 @@ MODE = 1 selects fast mode (200 ns resets, for video line rates) and MODE = 0 lo
 (2 us resets, for stills). Both run at a 20 us period. EN = 0 turns every bias off, clamps VB, X,
 ERDR and BN to VSS and ties the regulator's other internal nodes to a rail.
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice by
-`signoff run signoff/logdrive.toml` at tt (3.3 V behind 100 ohm, 27 C), and copied from that
-run's `spec/table.md` and `spec/values.csv` (the run of `make test` on the commit that last
-changed this table). The same run holds every binding row at slow_cold
-and fast_hot too, except the rows listed in `signoff/pending`.
+The regulator and the RDR driver are simulated from Magic's extraction of their layouts
+(capacitance only), and the RST driver, the pixels and the column load from their schematics with
+estimated wire loads. Every figure below comes from that extracted netlist, simulated in ngspice by
+`make test` (`signoff run` on `signoff/logdrive.toml`, `signoff/erdr_regulator.toml` and
+`signoff/rdr_driver.toml`) on the commit that last changed this table, and copied from each run's
+`spec/values.csv`. The corners are tt (3.3 V behind 100 ohm, 27 C), slow_cold (ss, 3.0 V, -20 C,
+high R and C) and fast_hot (ff, 3.6 V, 85 C, low R and C). The worst column gives the corner
+nearest the limit. `doc/extracted.rst` sets each worst figure beside the schematic's.
 
-| row | figure at tt | limit | bench |
-|---|---|---|---|
-| SN reset level, fast / low-power | 1.4035 / 1.4014 V | 1.36 to 1.44 V | reset_fast, reset_lp |
-| ERDR at DC, fast / low-power | 1.4030 / 1.4014 V | 1.36 to 1.44 V | erdr_dc |
-| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3894 to 1.4179 V | 1.36 to 1.44 V | erdr_dc |
-| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3878 to 1.4162 V | 1.36 to 1.44 V | erdr_dc |
-| SN error at the end of the reset, fast / low-power | 0.51 / 0.048 mV | 10 mV | reset_fast, reset_lp |
-| ERDR recovery after an RDR edge, fast / low-power | 33 / 92 ns | 200 / 2000 ns | reset_fast, reset_lp |
-| PSRR at DC / 1 MHz, fast | 67.5 / 58.3 dB | 40 / 20 dB (30 dB stretch) | psrr |
-| phase margin, worst loop and load, fast / low-power | 86.3 / 85.7 deg | 45 deg | loop |
-| start-up to 2%, fast / low-power | 1.34 / 2.11 us | 5 us | startup |
-| supply current, fast / low-power | 52.8 / 8.45 uA | 100 / 10 uA | reset_fast, reset_lp |
-| shortest guard between RDR and RST, fast / low-power | 9.12 / 9.12 ns | 5 ns | reset_fast, reset_lp |
-| lowest COL while the supply is averaged, fast / low-power | 0.437 / 0.566 V | 0.25 V | reset_fast, reset_lp |
-| COL monotonic from 1 pA to 1 nA (stretch) | yes | | log_response |
-| log-region slope of COL, 100 pA to 1 nA | -81.1 mV/decade | stated | log_response |
-| dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | 0.8 to 1.2 | log_response |
-| ERDR excursion after a MODE change (stretch) | 15.2 mV | 40 mV | mode_step |
-| lowest ERDR with a 10 uA pixel in a reset (stretch) | 1.08 V (missed) | 1.36 V | bright_pixel |
+| row | at tt | worst corner | limit | bench |
+|---|---|---|---|---|
+| SN reset level, fast / low-power | 1.4044 / 1.4017 V | 1.4085 V (slow_cold) / 1.3996 V (fast_hot) | 1.36 to 1.44 V | reset_fast, reset_lp |
+| ERDR at DC, fast / low-power | 1.4039 / 1.4017 V | 1.4083 V (slow_cold) / 1.3997 V (fast_hot) | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3889 to 1.4163 V | 1.3873 (fast_hot) to 1.4208 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3866 to 1.4142 V | 1.3848 (fast_hot) to 1.4176 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
+| ERDR of the regulator alone, worse mode, mean +/- 3 sigma of 30 samples | 1.3883 to 1.4187 V | 1.3853 (fast_hot) to 1.4226 V (slow_cold) | 1.36 to 1.44 V | regulator_dc |
+| RDR against ERDR at the end of a 200 ns reset, driver alone | 0.24 mV | 0.24 mV (tt) | 10 mV | driver_edge |
+| SN error at the end of the reset, fast / low-power | 0.45 / 0.050 mV | 0.62 / 0.072 mV (fast_hot) | 10 mV | reset_fast, reset_lp |
+| ERDR recovery after an RDR edge, fast / low-power | 34 / 95 ns | 34 / 123 ns (fast_hot) | 200 / 2000 ns | reset_fast, reset_lp |
+| PSRR at DC, fast | 63.6 dB | 56.0 dB (slow_cold) | 40 dB | psrr |
+| PSRR at 1 MHz, fast | 48.8 dB | 48.2 dB (fast_hot) | 20 dB (30 dB stretch) | psrr |
+| phase margin, worst loop and load, fast / low-power | 86.3 / 85.0 deg | 86.1 / 83.1 deg (fast_hot) | 45 deg | loop |
+| start-up to 2%, fast / low-power | 1.52 / 2.37 us | 1.81 / 2.69 us (slow_cold) | 5 us | startup |
+| supply current, fast / low-power | 55.1 / 9.67 uA | typical corner only | 100 / 10 uA | reset_fast, reset_lp |
+| shortest guard between RDR and RST, fast / low-power | 8.49 / 8.49 ns | 7.69 / 7.69 ns (slow_cold) | 5 ns | reset_fast, reset_lp |
+| lowest COL while the supply is averaged, fast / low-power | 0.436 / 0.565 V | 0.361 / 0.458 V (slow_cold) | 0.25 V | reset_fast, reset_lp |
+| COL monotonic from 1 pA to 1 nA (stretch) | yes | yes at every corner | | log_response |
+| log-region slope of COL, 100 pA to 1 nA (stretch) | -81.1 mV/decade | -67.7 (slow_cold) to -84.9 (fast_hot) | stated | log_response |
+| dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | typical corner only | 0.8 to 1.2 | log_response |
+| ERDR excursion after a MODE change (stretch) | 21.9 mV | 32.9 mV (fast_hot) | 40 mV | mode_step |
+| lowest ERDR with a 10 uA pixel in a reset (stretch) | 0.850 V (missed) | 0.838 V (slow_cold, missed) | 1.36 V | bright_pixel |
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
 slope factor is larger than its body effect accounts for. The agreement of the Verilog-A model with
-the transistors is the third release and is not measured yet.
+the transistors is the third release and is not measured yet. IBIAS comes from a PMOS mirror of
+the VDD pin in every bench, and its reference leg counts in the supply current.
 
 In-frame response. Both reset benches read every SN at one instant in the frame before the long
 reset, 60.70 us into the run, which is the latest instant that lies at least 100 ns clear of every
 select edge. A SEL edge kicks its own pixel's SN by 20 to 30 mV, and each row's select history leaves
 its own offset of up to 3 mV on SN, so the two rows with a special history carry the two brightest
 pixels: row 7 (1 nA) is selected through the reset and row 6 (316 pA) at the read. The readings below
-are the sn_read_v figures of reset_fast and reset_lp at tt (`signoff sim signoff/logdrive.toml
-reset_fast --corner tt`, and the same for reset_lp, on the commit that last changed this table).
+are the sn_read_v figures of reset_fast and reset_lp at tt, with the regulator and the RDR driver
+extracted, from the same `make test` run as the table above.
 
 | pixel | photocurrent | SN, fast | SN, low-power |
 |---|---|---|---|
