@@ -2,7 +2,7 @@ Extracted figures
 =================
 
 The regulator and the RDR driver are simulated from Magic's extraction of their layouts in every
-bench, with capacitance only (1146 fF of wiring in the regulator, 27.6 fF in the driver). The RST
+bench, with capacitance only (1060 fF of wiring in the regulator, 27.6 fF in the driver). The RST
 driver, the pixels and the column load are still schematics with estimated wire loads. The table
 below gives each row's figure at its worst corner, nearest its limit, once from the schematic of
 every block and once with the two blocks extracted. The schematic side comes from ``make
@@ -15,8 +15,10 @@ commit that last changed the table. Mismatch rows give mean plus or minus 3 sigm
 Shifts of more than 10%
 -----------------------
 
-Each cause below was found by rerunning the bench's deck from its run folder in ngspice, outside
-CI, with the extracted capacitance of one block or one net removed.
+Seven binding rows and two stretch rows shift by more than 10%, and none of the binding rows comes
+near its limit. The 1 MHz PSRR moves by 9.3%. Each cause below was found by rerunning the bench's
+deck from its run folder in ngspice, outside CI, with the extracted capacitance of one block or one
+net removed.
 
 driver_low_level
    RDR ends 0.24 mV from ERDR instead of 0.16 mV. Only the driver's own 27.6 fF of wiring differs
@@ -27,11 +29,6 @@ sn_reset_fast and sn_reset_lp
    settles a little more slowly with the regulator's wiring. Without the regulator's extracted
    capacitance the error is 0.53 mV, and without the driver's it stays at 0.61 mV.
 
-psrr_1mhz
-   The 1 MHz PSRR falls from 53.1 dB (slow_cold, schematic) to 47.3 dB (fast_hot, extracted)
-   because the regulator's wiring couples VDD into its bias lines. At fast_hot, removing the wiring
-   of BN, bp, bpc or VDD alone gives back 1.1 to 2.8 dB each, and removing all of it gives 54.8 dB.
-
 startup_fast and startup_lp
    Start-up is 13 to 15% slower. Most of it is the wiring of the bias nodes bp, BN and bpc and of
    the OTA tail, and part is each bypass MIM's top plate fringing to its own bottom plate (52 fF on
@@ -41,3 +38,17 @@ guard_fast and guard_lp
    The shortest guard falls by 0.9 ns at slow_cold because the driver's wiring slows its output
    edges. Without the driver's extracted capacitance the guard at fast_hot goes back from 8.80 to
    9.31 ns.
+
+mode_step_erdr (stretch)
+   The first drawn regulator gave 76 mV at fast_hot, where the wiring of boost_ref, held at VDD in
+   fast mode, emptied into boost_n at the start of low-power mode and fired the boost. Placing every
+   cell at the top of its row and the switched drains on the nearest tracks brought it to 32.9 mV.
+   What is left at tt and slow_cold comes from the low-power edge, where the deficit of Is and the
+   kick through the slower modei and lowpower edges no longer overlap.
+
+bright_erdr (stretch)
+   The lowest ERDR with a 10 uA pixel falls from 1.09 V to 0.84 V because the 21 fF of wiring on
+   boost_n delays the boost's onset. Without it ERDR holds at 1.09 V, but the same capacitance keeps
+   the boost from firing at the start of low-power mode, so it stays. The row was missed on the
+   schematic already and is listed as open.
+
