@@ -111,7 +111,7 @@ simulated from their schematics with estimated wire loads.
 
 | cell | size | area | wiring capacitance | devices |
 |---|---|---|---|---|
-| erdr_regulator | 165.1 x 118.8 um | 19619 um2 | 1146 fF | 95 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
+| erdr_regulator | 165.1 x 118.2 um | 19517 um2 | 1060 fF | 95 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
 | rdr_driver | 16.4 x 15.9 um | 261 um2 | 27.6 fF | 8 MOSFETs |
 
 In the regulator the OTA input pair is drawn in common centroid (dummy, A, B, B, A, dummy, each
