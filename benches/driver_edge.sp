@@ -1,6 +1,7 @@
 * driver_edge: the RDR driver alone into the column, 200 ns resets
 .include spice/pixel.spice
 .include spice/column.spice
+.include spice/column_load.spice
 
 * supply through 100 ohm
 vsupply supply 0 dc {vdd}
@@ -24,7 +25,7 @@ vrst rst_in 0 pwl(0 2.5 1.01u 2.5 1.011u {vdd} 1.211u {vdd} 1.212u 2.5
 rrst rst_in rst 1k
 
 * row select, 2.5 us slots with 5 ns overlap
-* Row 0 starts selected, so that the 10 uA sink always has a follower to pull on.
+* Row 0 starts selected, so that the column load always has a follower to pull on.
 vsel0 sel0_in 0 pulse({vdd} 0 2.505u 1n 1n 17.494u 20u)
 vsel1 sel1_in 0 pulse(0 {vdd} 2.5u 1n 1n 2.505u 20u)
 vsel2 sel2_in 0 pulse(0 {vdd} 5u 1n 1n 2.505u 20u)
@@ -42,8 +43,10 @@ rsel5 sel5_in sel5 1k
 rsel6 sel6_in sel6 1k
 rsel7 sel7_in sel7 1k
 
-* column sink and next stage
-isink col 0 dc 10u
+* column load in fast mode, its BN from a bench diode like the regulator's, and the next stage
+ibn vdd bn dc 1u
+xbn bn bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the regulator's xbn, 1 uA per load finger
+xload col bn vdd 0 column_load
 ccol col 0 1p
 
 * photodiodes and photocurrents, pixel 0 dark

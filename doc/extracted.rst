@@ -21,7 +21,7 @@ deck from its run folder in ngspice, outside CI, with the extracted capacitance 
 net removed.
 
 driver_low_level
-   RDR ends 0.24 mV from ERDR instead of 0.16 mV. Only the driver's own 27.6 fF of wiring differs
+   RDR ends 0.24 mV from ERDR (tt) instead of at most 0.17 mV (slow_cold). Only the driver's own 27.6 fF of wiring differs
    between the two runs, and the figure stays under 3% of its limit.
 
 sn_reset_fast and sn_reset_lp
