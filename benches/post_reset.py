@@ -97,11 +97,12 @@ def line_edges(data, pulses):
     return edges
 
 
-def recovery(data, pulses, edges, longest, checked):
+def recovery_by_edge(data, pulses, edges, longest, checked):
+    """Longest ERDR recovery after the falling and after the rising RDR edges, in ns."""
     t, erdr = data["time"], data["erdr"]
     held = measure.interp(t, erdr, edges[longest]["rst_fall"])
 
-    worst = 0.0
+    worst = {"falling": 0.0, "rising": 0.0}
     for index in checked:
         # The rising-edge window stops at the next RDRX rise, where its final value is taken,
         # because the next pulse's dump already moves ERDR before RDR reaches its midpoint.
@@ -118,8 +119,12 @@ def recovery(data, pulses, edges, longest, checked):
             length, settled = measure.settle_time(t, erdr, final, BAND, start, stop)
             if not settled:
                 measure.note(f"ERDR had not settled {length * NS:.4g} ns after the {name} RDR edge of reset {index}")
-            worst = max(worst, length)
-    return worst * NS
+            worst[name] = max(worst[name], length * NS)
+    return worst
+
+
+def recovery(data, pulses, edges, longest, checked):
+    return max(recovery_by_edge(data, pulses, edges, longest, checked).values())
 
 
 def guard(edges):
