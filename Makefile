@@ -4,7 +4,7 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings clean compare
+.PHONY: all tables column layout layout-plots test pytest signoff pending plots noise crossings clean compare
 
 all: tables column
 
@@ -58,6 +58,11 @@ plots: layout
 	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
 		--log build/signoff/logdrive.sim.log_response/spec/log_response/tt/log.txt --out doc
+
+# Noise estimates from .noise at tt, with their report and plot
+noise: layout
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) tools/noise_report.py --run build/signoff/logdrive.sim.noise/spec/noise/tt --out doc
 
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,

@@ -134,6 +134,7 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | `make layout` | draws the regulator and the RDR driver into `build/gds/` (gdstk, with kit devices from Magic's generator) |
 | `make test` | builds the tables, runs the measurement tests (pytest), draws the layouts, runs `signoff run` whole on `signoff/erdr_regulator.toml`, `signoff/rdr_driver.toml` and `signoff/logdrive.toml`, prints `signoff/pending` and repeats each verdict |
 | `make plots` | reruns the fast reset and the log response at tt and redraws the two plots in `doc/` |
+| `make noise` | runs the noise bench at tt and writes the ERDR and SN reset-level noise estimates to `doc/noise.rst` and `doc/erdr_noise.png` |
 | `make layout-plots` | draws the two layout pictures in `doc/` with KLayout |
 | `make compare` | runs every bench at every corner on the schematic and tabulates the worst corners against the last `make test` (outside CI, `doc/extracted_table.rst`) |
 | `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
@@ -155,4 +156,4 @@ them is signed off only by its own SIGNOFF PASS.
 | `tests/` | pytest for the measurement code, and the planted faults in `tests/cases/faults/` |
 | `signoff/` | the three sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners that `make crossings` uses |
-| `doc/` | design review, design notes, crossings, extracted figures, plots and layout pictures |
+| `doc/` | design review, design notes, crossings, extracted figures, noise estimates, plots and layout pictures |
