@@ -4,7 +4,8 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings clean compare
+.PHONY: all tables column layout layout-plots test pytest signoff pending plots datasheet-plots datasheet-table \
+	crossings clean compare
 
 all: tables column
 
@@ -58,6 +59,20 @@ plots: layout
 	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
 		--log build/signoff/logdrive.sim.log_response/spec/log_response/tt/log.txt --out doc
+
+# Datasheet curves, with the regulator and the RDR driver extracted. A missed row ends
+# signoff sim non-zero, but its data still serve the plots.
+DATASHEET_BENCHES := reset_fast reset_lp psrr zout loop startup log_response
+datasheet-plots: layout
+	-for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
+	done
+	$(PYTHON) tools/datasheet_plots.py --runs build/signoff --corner tt --out doc
+
+# Electrical characteristics from the last whole sign-off runs (make signoff)
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py --out doc/datasheet_table.rst \
+		build/signoff/logdrive/spec build/signoff/erdr_regulator/spec build/signoff/rdr_driver/spec
 
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,

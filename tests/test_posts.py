@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POSTS = ["post_erdr_dc", "post_reset", "post_psrr", "post_loop", "post_startup", "post_log_response",
-         "post_mode_step", "post_bright_pixel", "post_regulator_dc"]
+         "post_mode_step", "post_bright_pixel", "post_regulator_dc", "post_zout"]
 
 
 class Piecewise:

@@ -1,0 +1,280 @@
+Logdrive datasheet
+==================
+
+Logdrive drives the reset transistors of one linear-logarithmic 3T-APS column on SKY130. Every
+device is a g5v0d10v5 transistor. A capless flipped-voltage-follower (FVF) regulator makes the
+reset-drain low level ERDR (1.4 V) from the 3.3 V rail. The RDR driver switches the shared reset
+drain between VDD and ERDR, and the RST driver switches the shared reset gate between VDD and ERST
+(2.5 V, a pin). During a reset every sense node (SN) of the column is pulled down to ERDR, so the
+accuracy of ERDR is the accuracy of every reset. Between resets the reset gate sits at ERST and the
+reset transistor works as the subthreshold load of a logarithmic pixel. The IP contains the column
+of eight 3T pixels and its source-follower load. The photodiodes are not part of it and attach at
+SN0 to SN7.
+
+MODE = 1 selects fast mode (200 ns resets, for video line rates) and MODE = 0 low-power mode
+(2 us resets, for stills). Both run at a 20 us period. MODE scales every bias current of the
+regulator and of the column load by 10.
+
+::
+
+    VDD --[100 ohm, testbench]--+------------------------------------------+
+                                |                                          |
+    IBIAS -> +------------------+---+   ERDR    +------------+  RDR        |
+    VREF --> | erdr_regulator       |---------->| rdr_driver |-----+       |
+    EN ----> | 5T OTA -> FVF        |     RDRX->+------------+     |  +----+----------+
+    MODE --> | bias, MODE/EN decode |                              +->| column        |
+             +----------+-----------+   ERST    +------------+  RST    | 8 x pixel     |--> SN0..7
+                        | BN         ---------->| rst_driver |-------->| (3T)          |<-- SEL0..7
+                        v               RSTX -->+------------+         +-------+-------+
+             +----------------------+                                          |
+             | column_load          |<------------------- COL -----------------+----> COL (1 pF)
+             +----------------------+
+
+Pins
+----
+
+The pins are those of the ``logdrive`` subcircuit, in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - Rail of every block, including the column.
+   * - VSS
+     - supply
+     - 0 V
+     - Ground and substrate.
+   * - EN
+     - in
+     - 3.3 V CMOS
+     - Enable of the regulator and of the column load. EN = 0 turns every bias off and clamps
+       VB, X, ERDR and BN to VSS.
+   * - MODE
+     - in
+     - 3.3 V CMOS
+     - 1 selects fast mode, 0 low-power mode.
+   * - IBIAS
+     - in
+     - 1 uA into the pin
+     - Bias reference, sunk by an NMOS diode inside the regulator.
+   * - VREF
+     - in
+     - 1.4 V
+     - Reference of ERDR, taken by the gate of an OTA input device.
+   * - ERST
+     - in
+     - 2.5 V
+     - Low level of RST.
+   * - RDRX
+     - in
+     - 3.3 V CMOS
+     - Reset-drain timing, active high. RDR is at ERDR while RDRX is high.
+   * - RSTX
+     - in
+     - 3.3 V CMOS
+     - Reset-gate timing, active high. RST is at VDD while RSTX is high.
+   * - SEL0 to SEL7
+     - in
+     - 3.3 V CMOS
+     - Row select, active high.
+   * - ERDR
+     - out
+     - 1.4 V
+     - Regulator output, pinned out for test and for a later array.
+   * - COL
+     - out
+     - 0.25 to 1.3 V
+     - Column output of the selected row, sunk by the column load (10 uA fast, 1 uA low-power).
+   * - SN0 to SN7
+     - analog
+     -
+     - Sense nodes, where the photodiodes attach.
+
+Operating conditions
+--------------------
+
+Every figure below was simulated with the pins fed as in this table. The supply comes through
+100 ohm, so the supply current sets its own drop. IBIAS comes from a PMOS mirror of the VDD pin,
+and its reference leg counts in the supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Value
+     - As simulated
+   * - Supply VDD
+     - 3.0 to 3.6 V
+     - 3.3 V at tt, 3.0 V at slow_cold, 3.6 V at fast_hot, each through 100 ohm
+   * - Temperature
+     - -20 to 85 C
+     - 27 C at tt, -20 C at slow_cold, 85 C at fast_hot
+   * - Process
+     -
+     - tt, ss with high R and C (slow_cold), ff with low R and C (fast_hot)
+   * - IBIAS
+     - 1 uA
+     - PMOS mirror (4/4 um) of the VDD pin
+   * - VREF
+     - 1.4 V
+     - source through 10 kohm
+   * - ERST
+     - 2.5 V
+     - source through 1 kohm, 10 pF to VSS
+   * - Logic inputs
+     - 0 and VDD
+     - sources through 1 kohm, 1 ns edges
+   * - COL load
+     - 1 pF
+     - capacitor to VSS
+   * - Photocurrent per pixel
+     - 1 pA to 1 nA
+     - current source beside a 61 um2 n-diffusion to p-well junction
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the three sign-off configurations, from the last ``signoff run`` of
+each (``make signoff``, then ``make datasheet-table``). Min and max are taken over the three
+corners and typical is the tt figure. Rows that the specification states at the typical corner
+alone have no min or max. For a mismatch row (30 fixed-seed samples) min and max are mean minus and
+plus 3 sigma, and typical is the mean at tt.
+
+The Netlist column repeats the label that signoff gives each figure. signoff labels every figure
+of the whole column (``signoff/logdrive.toml``) as schematic, although those benches simulate
+Magic's extraction of the regulator and of the RDR driver (capacitance only) together with the
+schematics of the RST driver, the pixels and the column load. Each run's ``cells.spice`` says which
+netlist it used. The regulator and the driver alone are judged on their extraction in their own
+configurations.
+
+.. include:: datasheet_table.rst
+
+The dark SN step misses its 0.8 to 1.2 share of Ut ln10, because the g5v0d10v5 model's
+subthreshold slope factor is larger than its body effect accounts for. With one pixel at 10 uA in
+a reset, ERDR falls to 0.85 V at tt, because the regulator's source boost acts 20 to 60 ns after
+the load appears. Both rows are listed as open.
+
+Driving RDRX and RSTX
+---------------------
+
+A reset is one pulse on RSTX, 200 ns wide in fast mode and 2 us wide in low-power mode, every
+20 us. RDRX is the same pulse widened by 10 ns at each end, so RDR falls to ERDR before RST rises
+and RST is back at ERST before RDR rises. In the fast-mode testbench a reset looks like this:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time
+     - Effect
+   * - RDRX rises
+     - 1.000 us
+     - RDR falls to ERDR, SN starts to follow it through the reset transistor in weak inversion
+   * - RSTX rises
+     - 1.010 us
+     - RST rises to VDD, hard reset of every SN to ERDR
+   * - RSTX falls
+     - 1.210 us
+     - RST falls to ERST, SN holds ERDR
+   * - RDRX falls
+     - 1.220 us
+     - RDR rises to VDD, integration starts
+
+The order matters in both directions. If RST were at VDD while RDR sat at VDD, SN would be
+soft-reset towards VDD minus a threshold. If RDR rose while RST was still high, SN would be pulled
+up by about 0.7 V within a few nanoseconds and the reset level would be lost. The guards are
+measured on the lines themselves, from RDR within 10% of its swing of ERDR to RST leaving ERST by
+10%, and from RST back within 10% of ERST to RDR leaving ERDR by 10%. At least 5 ns must remain
+at every corner. With the 10 ns guard at the pins the shortest measured guard is 8.5 ns at tt and
+7.7 ns at slow_cold in both modes, so the drivers take at most 2.3 ns of each guard.
+
+A SEL edge kicks the SN of its own row by 20 to 30 mV. The reset testbenches therefore read SN at
+least 100 ns clear of every SEL edge.
+
+After EN rises, with RDRX low, the first reset must wait 5 us. ERDR is within 2% of its final
+value after 1.5 us (fast) and 2.4 us (low-power) at tt, and after at most 2.7 us at slow_cold.
+
+MODE may change between resets. The testbench changes it 1 us before the next RDRX edge in both
+directions, and ERDR settles back within 10 mV in 119 ns at tt and 224 ns at fast_hot, after an
+excursion of 22 mV at tt and 33 mV at fast_hot. A MODE change must therefore come at least 1 us
+before the next RDRX rising edge.
+
+Typical curves
+--------------
+
+Every curve comes from ``make datasheet-plots``, which runs ``signoff sim signoff/logdrive.toml
+BENCH --corner tt --samples 0`` for each bench and then ``tools/datasheet_plots.py``. The regulator
+and the RDR driver are Magic's extraction of their layouts, the other blocks are schematics, and
+the corner is tt (3.3 V through 100 ohm, 27 C).
+
+.. image:: datasheet_reset_fast.png
+
+A fast-mode reset (reset_fast, second reset of the run). The falling RDR edge dumps the charge of
+the line and of every SN into ERDR, and the RST edge 10 ns later kicks it again. ERDR is back
+within 10 mV after 34 ns.
+
+.. image:: datasheet_reset_lp.png
+
+The same reset in low-power mode (reset_lp). The dump is the same and the regulator is ten times
+slower, so ERDR recovers in 95 ns.
+
+.. image:: datasheet_psrr.png
+
+PSRR from the VDD pin to ERDR in fast mode, with the reset held so that the whole column loads
+ERDR (psrr). It is 64 dB at DC and 49 dB at 1 MHz, and its lowest point is about 24 dB near
+20 MHz.
+
+.. image:: datasheet_zout.png
+
+Output impedance of ERDR with the reset held, from a 1 A AC current into the ERDR pin (zout). It
+is 1.6 ohm (fast) and 8.4 ohm (low-power) at DC and 159 ohm and 9.7 kohm at 1 MHz, and peaks at
+2.4 kohm near 22 MHz (fast) and 16 kohm near 3.5 MHz (low-power). Above the peak the
+capacitance on ERDR takes over.
+
+.. image:: datasheet_loop_fast.png
+
+.. image:: datasheet_loop_lp.png
+
+Loop gain of the FVF loop and of the OTA loop, each broken in turn, with no load and with the
+reset held (loop). In fast mode the FVF loop crosses over at 12 MHz and the OTA loop at 2.3 MHz,
+and in low-power mode at 2.7 to 3.0 MHz and 0.72 MHz. The smallest phase margin is 86 degrees
+(fast) and 85 degrees (low-power).
+
+.. image:: datasheet_startup.png
+
+ERDR after EN rises at 1 us, with RDRX low (startup). In low-power mode the EN edge kicks ERDR up
+to 1.3 V for a few nanoseconds, and ERDR then sags to 0.7 V until the OTA has brought VB up.
+
+.. image:: datasheet_log_response.png
+
+DC response of row 3 to its photocurrent with the resets idle (log_response). SN follows its log
+level and COL falls by 81 mV per decade from 100 pA to 1 nA. Within a 20 us frame a pixel below
+about 0.3 nA does not reach this level, so the in-frame response is nearly linear there.
+
+Layout
+------
+
+The regulator (165.1 x 118.2 um) and the RDR driver (16.4 x 15.9 um) are drawn and pass KLayout's
+DRC, Magic's DRC and netgen's LVS in their own sign-off configurations. In the regulator the OTA
+input pair is drawn in common centroid. The RST driver, the pixels and the column load are not
+drawn yet.
+
+.. image:: erdr_regulator_layout.png
+
+.. image:: rdr_driver_layout.png
+
+Logic
+-----
+
+The IP has no synthesised logic. MODE and EN are decoded by a few transistor gates inside the
+regulator, and the column load takes MODE straight on the gates of its finger switches. All of
+them are simulated as transistors in every bench. There is
+therefore no logic testbench, no logic fault and no OpenROAD flow.

@@ -135,6 +135,8 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | `make test` | builds the tables, runs the measurement tests (pytest), draws the layouts, runs `signoff run` whole on `signoff/erdr_regulator.toml`, `signoff/rdr_driver.toml` and `signoff/logdrive.toml`, prints `signoff/pending` and repeats each verdict |
 | `make plots` | reruns the fast reset and the log response at tt and redraws the two plots in `doc/` |
 | `make layout-plots` | draws the two layout pictures in `doc/` with KLayout |
+| `make datasheet-plots` | reruns the datasheet benches at tt (zout among them) and redraws the datasheet curves in `doc/` |
+| `make datasheet-table` | writes `doc/datasheet_table.rst` from the last `make signoff` runs of the three configurations |
 | `make compare` | runs every bench at every corner on the schematic and tabulates the worst corners against the last `make test` (outside CI, `doc/extracted_table.rst`) |
 | `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
 
