@@ -4,7 +4,8 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout layout-plots test pytest signoff pending plots noise crossings clean compare
+.PHONY: all tables column layout layout-plots test pytest signoff pending plots noise datasheet-plots \
+	datasheet-table crossings clean compare
 
 all: tables column
 
@@ -63,6 +64,20 @@ plots: layout
 noise: layout
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) tools/noise_report.py --run build/signoff/logdrive.sim.noise/spec/noise/tt --out doc
+
+# Datasheet curves, with the regulator and the RDR driver extracted. A missed row ends
+# signoff sim non-zero, but its data still serve the plots.
+DATASHEET_BENCHES := reset_fast reset_lp psrr zout loop startup log_response
+datasheet-plots: layout
+	-for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
+	done
+	$(PYTHON) tools/datasheet_plots.py --runs build/signoff --corner tt --out doc
+
+# Electrical characteristics from the last whole sign-off runs (make signoff)
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py --out doc/datasheet_table.rst \
+		build/signoff/logdrive/spec build/signoff/erdr_regulator/spec build/signoff/rdr_driver/spec
 
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,
