@@ -4,7 +4,7 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings clean compare
+.PHONY: all tables column layout layout-plots test pytest signoff pending plots crossings records clean compare
 
 all: tables column
 
@@ -76,6 +76,17 @@ crossings: layout
 	  done > build/crossings/fast_hot_3v0.log 2>&1; true )
 	! grep -h "SIGNOFF ERROR\|gave no value\|exited with" build/crossings/*.log
 	grep -h "^row" build/crossings/*.log
+
+# Long records of the column, outside CI. A failed run still writes its page, and then
+# the target fails.
+RECORDS_PER_MODE ?= 50
+RECORDS_RUN := signoff sim records/records.toml records --corner tt --samples 0 -D per_mode=$(RECORDS_PER_MODE)
+records: layout
+	mkdir -p build/records
+	-$(RECORDS_RUN) > build/records/signoff.log 2>&1
+	cat build/records/signoff.log
+	$(PYTHON) records/records_doc.py --run build/signoff/records.sim.records/spec/records/tt \
+		--log build/records/signoff.log --command "$(RECORDS_RUN)" --corner tt --out doc
 
 clean:
 	rm -rf build

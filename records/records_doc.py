@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Writes doc/records.rst and its plots from the last run of the records bench."""
+
+import argparse
+import json
+import os
+import sys
+
+import numpy as np
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import reduce  # noqa: E402
+from frames import DIMMEST, BRIGHTEST, MODES, PERIOD  # noqa: E402
+from reduce import measure  # noqa: E402
+
+MODE_NAMES = {"fast": "fast", "lp": "low-power"}
+
+# table rows: label, figure suffix, unit
+RECORD_ROWS = [
+    ("Frames", "frames", ""),
+    ("SN reset level, mean", "sn_mean_v", "V"),
+    ("SN reset level, standard deviation", "sn_std_mv", "mV"),
+    ("SN reset level, least", "sn_min_v", "V"),
+    ("SN reset level, greatest", "sn_max_v", "V"),
+    ("ERDR at the end of reset, mean", "erdr_end_mean_v", "V"),
+    ("ERDR at the end of reset, standard deviation", "erdr_end_std_mv", "mV"),
+    ("ERDR at the end of reset, least", "erdr_end_min_v", "V"),
+    ("ERDR at the end of reset, greatest", "erdr_end_max_v", "V"),
+    ("ERDR over the record, least", "erdr_min_v", "V"),
+    ("ERDR over the record, greatest", "erdr_max_v", "V"),
+    ("ERDR recovery after RDR falls, mean", "recovery_fall_mean_ns", "ns"),
+    ("ERDR recovery after RDR falls, longest", "recovery_fall_max_ns", "ns"),
+    ("ERDR recovery after RDR rises, mean", "recovery_rise_mean_ns", "ns"),
+    ("ERDR recovery after RDR rises, longest", "recovery_rise_max_ns", "ns"),
+    ("Edges not settled in their window", "recovery_unsettled", ""),
+]
+AC_ROWS = [
+    ("PSRR at 1 Hz", "psrr_dc_db", "dB"),
+    ("PSRR at 1 MHz", "psrr_1mhz_db", "dB"),
+    ("PSRR, least", "psrr_min_db", "dB"),
+    ("Frequency of the least PSRR", "psrr_min_hz", "Hz"),
+    ("Output impedance at 1 Hz", "zout_dc_ohm", "Ohm"),
+    ("Output impedance at 1 MHz", "zout_1mhz_ohm", "Ohm"),
+    ("Output impedance, greatest", "zout_max_ohm", "Ohm"),
+    ("Frequency of the greatest output impedance", "zout_max_hz", "Hz"),
+]
+
+
+def figure_names():
+    return [f"{mode}_{suffix}" for mode in MODES for _, suffix, _ in RECORD_ROWS + AC_ROWS]
+
+
+def read_figures(folder):
+    return measure.read_values(os.path.join(folder, "figures.txt"), figure_names())
+
+
+def table(rows, figures):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit"]
+    lines += [f"     - {MODE_NAMES[mode].capitalize()} mode" for mode in MODES]
+    for label, suffix, unit in rows:
+        lines += [f"   * - {label}", f"     - {unit}"]
+        lines += [f"     - {figures[f'{mode}_{suffix}']:.5g}" for mode in MODES]
+    return lines
+
+
+def plot_record(folder, out):
+    data = reduce.read_record(folder)
+    t = data["time"]
+    fast = data["mode_in"] > 0.5 * np.max(data["vdd"])
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    axis.plot(t * 1e3, data["erdr"], linewidth=0.5)
+    low, high = axis.get_ylim()
+    axis.fill_between(t * 1e3, low, high, where=fast, color="tab:orange", alpha=0.15, linewidth=0,
+                      label="fast mode")
+    axis.set_ylim(low, high)
+    axis.set_xlabel("time (ms)")
+    axis.set_ylabel("ERDR (V)")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "records_erdr.png"), dpi=80)
+    plt.close(figure)
+
+
+def plot_ac(folder, out):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+    for mode in MODES:
+        ripple = reduce.read_sweep(os.path.join(folder, f"psrr_{mode}.txt"), ["erdr_mag", "vdd_mag"])
+        probe = reduce.read_sweep(os.path.join(folder, f"zout_{mode}.txt"), ["zout_mag"])
+        upper.semilogx(ripple["frequency"], 20 * np.log10(ripple["vdd_mag"] / ripple["erdr_mag"]),
+                       label=f"{MODE_NAMES[mode]} mode")
+        lower.loglog(probe["frequency"], probe["zout_mag"], label=f"{MODE_NAMES[mode]} mode")
+    upper.set_ylabel("PSRR (dB)")
+    lower.set_ylabel("|Zout| (Ohm)")
+    lower.set_xlabel("frequency (Hz)")
+    for axis in (upper, lower):
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "records_ac.png"), dpi=80)
+    plt.close(figure)
+
+
+def tail(path, count=12):
+    try:
+        with open(path, errors="replace") as handle:
+            return [line.rstrip() for line in handle][-count:]
+    except OSError:
+        return [f"({os.path.basename(path)} was not written)"]
+
+
+def first_line(path):
+    try:
+        with open(path) as handle:
+            return handle.readline().lstrip("* ").strip()
+    except OSError:
+        return "regulator not written"
+
+
+def write(args):
+    heading = ["Long records", "============", ""]
+    about_run = (f"The run was ``{args.command}`` at the {args.corner} corner, which ``make records`` "
+                 "starts outside CI.")
+    lines = [f".. Generated by records/records_doc.py (make records); edit the script, not this file.", ""]
+    lines += heading
+    lines += [
+        "These records run the whole column for many frames, longer than CI can afford, with the "
+        "regulator as one subcircuit that can be swapped for its model. The testbench is the "
+        "harness of the reset benches (the kit's drivers, pixels and column load, with ideal "
+        "sources only behind the pin resistors), and it includes the regulator that "
+        "``records/run_records.py`` hands it.",
+        "",
+        "Every frame lasts 20 us and starts with a reset 1 us in, 200 ns wide in fast mode and "
+        "2 us wide in low-power mode, with RDRX leading and trailing RSTX by 10 ns. The frames "
+        "of the two modes are shuffled with a fixed seed. Each frame gives every pixel its own "
+        f"photocurrent, drawn log-uniformly from {DIMMEST * 1e12:g} pA to {BRIGHTEST * 1e9:g} nA. "
+        "The photocurrents ramp to the next frame's values over 100 ns at 9.65 us into the frame "
+        "before, and MODE changes at 14.65 us, so no reset sees a change and MODE has settled "
+        "for 6.35 us when the next reset starts. The row selects cycle through 2.5 us slots as "
+        "in the reset benches.",
+        "",
+    ]
+
+    try:
+        figures = read_figures(args.run)
+        with open(os.path.join(args.run, "about.json")) as handle:
+            about = json.load(handle)
+        plot_record(args.run, args.out)
+        plot_ac(args.run, args.out)
+    except (measure.MeasureError, OSError, ValueError, KeyError) as error:
+        lines += ["Last run", "--------", "",
+                  f"The last run failed, so this page holds no figures. {about_run} "
+                  f"The regulator was the {first_line(os.path.join(args.run, 'regulator.spice'))}. "
+                  f"The figures could not be read ({error}). The end of the bench's log reads:", "",
+                  "::", ""]
+        lines += [f"   {line}" for line in tail(os.path.join(args.run, "command.log"))]
+        lines += ["", "The end of the signoff log reads:", "", "::", ""]
+        lines += [f"   {line}" for line in tail(args.log)]
+        with open(os.path.join(args.out, "records.rst"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return 1
+
+    source = (f"Every figure on this page comes from the {about['regulator']} at the {about['corner']} "
+              f"corner, not from the Verilog-A model. {about_run} It ran {2 * about['per_mode']} frames "
+              f"({about['per_mode'] * 2 * PERIOD * 1e3:g} ms) with seed {about['seed']} and took "
+              f"{about['minutes']:.1f} minutes.")
+    lines += ["Run", "---", "", source, ""]
+
+    lines += [
+        "Reset level and ERDR", "--------------------", "",
+        "SN of every pixel and ERDR are read where RSTX begins to fall at the end of each reset, "
+        "moved back where needed so that no select edge lies within 150 ns, as the reset benches "
+        "do. The least and greatest ERDR over the record take every sample while MODE is in that "
+        "mode, so the RDR edges and MODE changes are included. Recovery is the time from RDR "
+        "crossing its midpoint until ERDR stays within 10 mV of its final level. After the falling "
+        "edge the final level is ERDR at the end of the same reset, and after the rising edge it "
+        "is ERDR where the next RDRX pulse starts or where MODE next changes, whichever is first.",
+        "",
+    ]
+    lines += table(RECORD_ROWS, figures)
+    lines += ["", f".. figure:: records_erdr.png", "",
+              f"   ERDR over the record, {about['regulator']}, {about['corner']}. "
+              "Fast-mode stretches are shaded.", ""]
+
+    lines += [
+        "PSRR and output impedance", "-------------------------", "",
+        "The regulator is swept by AC from 1 Hz to 100 MHz in each mode with RDRX and RSTX held "
+        "high and row 0 selected, so the whole column in reset loads ERDR, as in the PSRR bench. "
+        "PSRR is the ripple at the VDD pin over that at ERDR, with the supply behind its 100 Ohm. "
+        "The output impedance is ERDR over an AC test current into ERDR that carries no DC, so it "
+        "includes the column load.",
+        "",
+    ]
+    lines += table(AC_ROWS, figures)
+    lines += ["", ".. figure:: records_ac.png", "",
+              f"   PSRR and output impedance of ERDR, {about['regulator']}, {about['corner']}.", ""]
+
+    with open(os.path.join(args.out, "records.rst"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, help="run folder of the records bench")
+    parser.add_argument("--log", required=True, help="output of signoff sim")
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", default="doc")
+    return write(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

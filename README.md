@@ -137,6 +137,7 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | `make layout-plots` | draws the two layout pictures in `doc/` with KLayout |
 | `make compare` | runs every bench at every corner on the schematic and tabulates the worst corners against the last `make test` (outside CI, `doc/extracted_table.rst`) |
 | `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
+| `make records` | runs the column for 50 frames in each mode with random light, and sweeps ERDR's PSRR and output impedance, at tt (outside CI, results in `doc/records.rst`) |
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
 with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run
@@ -155,4 +156,5 @@ them is signed off only by its own SIGNOFF PASS.
 | `tests/` | pytest for the measurement code, and the planted faults in `tests/cases/faults/` |
 | `signoff/` | the three sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners that `make crossings` uses |
+| `records/` | the configuration, deck writer, reduction and page generator of `make records` |
 | `doc/` | design review, design notes, crossings, extracted figures, plots and layout pictures |
