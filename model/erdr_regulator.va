@@ -11,6 +11,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     electrical fast1, fast2, fast3, lp1, lp2, lp3;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
+    // shunt drive, in units of its own weak-inversion slope
+    electrical drive_fast, drive_lp;
 
     // operating point of the fit
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
@@ -37,9 +39,16 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real lp_g3 = 0.0;                                 // S
     parameter real lp_f3 = 1e7 from (0:inf);                    // Hz
 
-    // shunt bias: the sunk current grows as i_shunt (exp(-i / i_shunt) - 1)
+    // shunt: the sunk current grows as i_shunt (exp(-i / i_shunt) - 1) and decays no
+    // faster than exp(-t / t_release)
     parameter real fast_i_shunt = 1 from (0:inf);               // A
     parameter real lp_i_shunt = 1 from (0:inf);                 // A
+    parameter real fast_t_release = 1e-12 from (0:inf);         // s
+    parameter real lp_t_release = 1e-12 from (0:inf);           // s
+    parameter real t_follow = 20e-12 from (0:inf);              // s, rise of the shunt drive
+    // follower: its current grows as exp(gm_id v) above the set point and stops below it
+    parameter real fast_gm_id = 1e-3 from (0:inf);              // 1/V
+    parameter real lp_gm_id = 1e-3 from (0:inf);                // 1/V
 
     // output current limits
     parameter real fast_i_source = 30e-6 from (0:inf);          // A
@@ -77,7 +86,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real g_off = 1e-3 from (0:inf);                   // S, ERDR and BN clamps
     parameter real r_link = 0.06 from (0:inf);                  // Ohm, IBIAS to BN
 
-    real fast, enable, error, supply, sunk, i_fast, i_lp, i_reg, i_limited;
+    real fast, enable, error, error_fast, error_lp, supply, sunk, target, step, rate, i_fast, i_lp, i_reg, i_limited;
     real i_source, i_sink, width, excess_source, excess_sink, i_supply_fast, i_supply_lp;
     real x;
 
@@ -101,29 +110,46 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         error = V(VREF, VSS) + fast * fast_offset + (1 - fast) * lp_offset - V(ERDR, VSS);
         supply = V(VDD, VSS) - vdd_nominal;
 
+        // follower law, linear for small errors
+        error_fast = (1 - limexp(-fast_gm_id * error)) / fast_gm_id;
+        error_lp = (1 - limexp(-lp_gm_id * error)) / lp_gm_id;
+
         // output admittance branches: V(node) + ddt(V(node)) / (2 pi f) = g * error
-        I(fast1) <+ V(fast1) - enable * fast_g1 * error;
+        I(fast1) <+ V(fast1) - enable * fast_g1 * error_fast;
         I(fast1) <+ ddt(V(fast1)) / (`M_TWO_PI * fast_f1);
-        I(fast2) <+ V(fast2) - enable * fast_g2 * error;
+        I(fast2) <+ V(fast2) - enable * fast_g2 * error_fast;
         I(fast2) <+ ddt(V(fast2)) / (`M_TWO_PI * fast_f2);
-        I(fast3) <+ V(fast3) - enable * fast_g3 * error;
+        I(fast3) <+ V(fast3) - enable * fast_g3 * error_fast;
         I(fast3) <+ ddt(V(fast3)) / (`M_TWO_PI * fast_f3);
-        I(lp1) <+ V(lp1) - enable * lp_g1 * error;
+        I(lp1) <+ V(lp1) - enable * lp_g1 * error_lp;
         I(lp1) <+ ddt(V(lp1)) / (`M_TWO_PI * lp_f1);
-        I(lp2) <+ V(lp2) - enable * lp_g2 * error;
+        I(lp2) <+ V(lp2) - enable * lp_g2 * error_lp;
         I(lp2) <+ ddt(V(lp2)) / (`M_TWO_PI * lp_f2);
-        I(lp3) <+ V(lp3) - enable * lp_g3 * error;
+        I(lp3) <+ V(lp3) - enable * lp_g3 * error_lp;
         I(lp3) <+ ddt(V(lp3)) / (`M_TWO_PI * lp_f3);
 
-        i_fast = fast_g_direct * error + V(fast1) + V(fast2) + V(fast3);
-        i_lp = lp_g_direct * error + V(lp1) + V(lp2) + V(lp3);
+        i_fast = fast_g_direct * error_fast + V(fast1) + V(fast2) + V(fast3);
+        i_lp = lp_g_direct * error_lp + V(lp1) + V(lp2) + V(lp3);
 
         // The shunt device works in weak inversion, so the current that it sinks grows
         // exponentially with the linear demand while the current that it gives back stays linear.
+        // Its gate follows a rise of the demand at once but falls no faster than 1 / t_release
+        // (in units of its slope), because Ib alone discharges the compensation capacitance.
+        // The drive stops a little past the sink limit, where the clamp below takes over anyway.
         sunk = min(i_fast, 0);
-        i_fast = i_fast - sunk - fast_i_shunt * (limexp(-sunk / fast_i_shunt) - 1);
+        target = min(-sunk / fast_i_shunt, ln(1 + fast_i_sink / fast_i_shunt) + 1);
+        step = target - V(drive_fast);
+        rate = t_follow / fast_t_release;
+        I(drive_fast) <+ t_follow * ddt(V(drive_fast)) - step + min(step, 0) - rate * tanh(min(step, 0) / rate);
+        i_fast = i_fast - sunk - fast_i_shunt * (exp(V(drive_fast)) - 1);
+
         sunk = min(i_lp, 0);
-        i_lp = i_lp - sunk - lp_i_shunt * (limexp(-sunk / lp_i_shunt) - 1);
+        target = min(-sunk / lp_i_shunt, ln(1 + lp_i_sink / lp_i_shunt) + 1);
+        step = target - V(drive_lp);
+        rate = t_follow / lp_t_release;
+        I(drive_lp) <+ t_follow * ddt(V(drive_lp)) - step + min(step, 0) - rate * tanh(min(step, 0) / rate);
+        i_lp = i_lp - sunk - lp_i_shunt * (exp(V(drive_lp)) - 1);
+
         i_reg = enable * (fast * i_fast + (1 - fast) * i_lp);
 
         // source and sink limits

@@ -128,6 +128,9 @@ def main():
             figures.append((f"recovery_{mode}_{edge}_transistor_ns", transistor[mode][edge]))
             figures.append((f"recovery_{mode}_{edge}_model_ns", model[mode][edge]))
     figures.append(("recovery_error_pct", recovery_error(transistor, model)))
+    for mode, (rms, timing) in fitted["step_mismatch"].items():
+        figures.append((f"fit_step_{mode}_rms_mv", 1e3 * rms))
+        figures.append((f"fit_step_{mode}_recovery_error_pct", 100 * timing))
     for mode, (zout_db, psrr_db) in regulator_fit.fit_errors(data, fitted).items():
         figures.append((f"fit_zout_{mode}_error_db", zout_db))
         figures.append((f"fit_psrr_{mode}_error_db", psrr_db))

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,6 +18,40 @@ LIMIT_EXCURSION = 0.05
 # VF runs in frequency units of 1 MHz, so that the least-squares columns are of one scale
 FREQUENCY_SCALE = 2 * np.pi * 1e6
 FIT_ITERATIONS = 20
+
+# Charge steps for the shunt fit, shaped like the charge that a reset puts on ERDR: 75 fC in 2 ns
+# (the RDR line, about 40 fF, from VDD) and 10 ns later 190 fC in 6 ns (eight sense nodes of about
+# 58 fF, 0.4 V above ERDR), beside 0.5 pF (the column in reset). The same event repeats at half
+# size. Each entry is (start, width, current).
+STEP_LOAD = 0.5e-12
+STEP_PULSES = ((0.5e-6, 2e-9, 37.5e-6), (0.51e-6, 6e-9, 31.7e-6),
+               (2e-6, 2e-9, 18.75e-6), (2.01e-6, 6e-9, 15.85e-6))
+STEP_EDGE = 0.2e-9
+# pulses within STEP_EVENT of each other form one event, and the fit starts STEP_SETTLE after it
+STEP_EVENT = 20e-9
+STEP_SETTLE = 0.0
+RECOVERY_BAND = 0.010
+# The fit minimises the worse relative recovery-time error of the two events plus this much
+# per mV of RMS difference, which picks one answer where recovery times tie.
+STEP_RMS_WEIGHT = 0.1
+STEP_STOP = 3.5e-6
+STEP_RESOLUTION = 0.5e-9
+STEP_LONGEST = 2e-9
+# Search ranges of the step-response parameters (low, high, grid points per decade): the
+# follower's gm/ID in 1/V, the shunt bias in A and its release time in s. Model runs go
+# PARALLEL_RUNS at a time, one thread each.
+DYNAMICS = {"gm_id": (2.0, 128.0, 5 / 3), "i_shunt": (0.3e-6, 3e-3, 4), "t_release": (30e-12, 300e-9, 4)}
+REFINEMENT_ROUNDS = 2
+GOLDEN_STEPS = 8
+PARALLEL_RUNS = 4
+
+
+def step_pwl():
+    points = [(0.0, 0.0)]
+    for start, width, current in STEP_PULSES:
+        points += [(start, 0.0), (start + STEP_EDGE, current), (start + STEP_EDGE + width, current),
+                   (start + 2 * STEP_EDGE + width, 0.0)]
+    return " ".join(f"{time:.6g} {current:.6g}" for time, current in points)
 
 
 class FitError(measure.MeasureError):
@@ -54,10 +89,10 @@ let him = imag(v(erdr) / v(vdd))
 wrdata psrr_{mode}.txt hre him
 alter vsupply ac = 0
 
-dc iout 0 -100u -0.25u
+dc iout 0 -50u -0.5u
 let erdr_v = v(erdr)
 wrdata source_{mode}.txt erdr_v
-dc iout 0 5m 5u
+dc iout 0 1.5m 10u
 let erdr_v = v(erdr)
 wrdata sink_{mode}.txt erdr_v
 """)
@@ -108,7 +143,43 @@ wrdata bn_ac.txt bnre bnim
 """
 
 
-def run_ngspice(deck, folder, name):
+def step_deck(header, netlist, vdd):
+    blocks = []
+    for mode in MODES:
+        level = f"{vdd:g}" if mode == "fast" else "0"
+        blocks.append(f"""
+alter vmode dc = {level}
+tran {STEP_RESOLUTION:g} {STEP_STOP:g} 0 {STEP_LONGEST:g}
+let erdr_v = v(erdr)
+linearize erdr_v
+wrdata step_{mode}.txt erdr_v
+""")
+    return f"""* erdr_regulator alone: charge steps into ERDR
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, "benches", "bias_mirror.spice")}
+vsupply supply 0 dc {{vdd}}
+rsupply supply vdd 100
+xbias vdd ibias bias_mirror
+vvref vref_in 0 dc 1.4
+rvref vref_in vref 10k
+ven en 0 dc {{vdd}}
+vmode mode 0 dc {{vdd}}
+istep 0 erdr pwl({step_pwl()})
+cstep erdr 0 {STEP_LOAD:g}
+xreg vdd 0 en mode ibias vref erdr bn erdr_regulator
+.control
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+{"".join(blocks)}
+.endc
+.end
+"""
+
+
+def run_ngspice(deck, folder, name, strict=False):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -118,9 +189,11 @@ def run_ngspice(deck, folder, name):
                                 stderr=subprocess.STDOUT).returncode
     with open(log, errors="replace") as handle:
         text = handle.read()
+    # An unknown model parameter is only a warning in ngspice, so a strict run fails on it. The
+    # kit's own cards give such warnings, so only runs of the model alone are strict.
     failed = [line for line in text.splitlines()
               if line.lower().startswith("error") or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower()]
+              or "timestep too small" in line.lower() or (strict and "unrecognized parameter" in line.lower())]
     if status != 0 or failed:
         raise FitError(f"{name}: ngspice failed ({status}): {'; '.join(failed[:3])}")
     return log
@@ -144,7 +217,9 @@ def read_characterisation(folder):
             raise FitError(f"zout_{mode}.txt and psrr_{mode}.txt have different frequencies")
         source = measure.read_table(os.path.join(folder, f"source_{mode}.txt"), ["i-sweep", "erdr_v"])
         sink = measure.read_table(os.path.join(folder, f"sink_{mode}.txt"), ["i-sweep", "erdr_v"])
+        step = measure.read_table(os.path.join(folder, f"step_{mode}.txt"), ["time", "erdr_v"], axis="time")
         data[mode] = {"op": op, "frequency": frequency, "zout": zout, "psrr": psrr,
+                      "step": (step["time"], step["erdr_v"]),
                       "source": (-source["i-sweep"], source["erdr_v"]),
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
@@ -306,6 +381,158 @@ def fit_errors(data, fitted):
     return errors
 
 
+# shunt bias, by matching the charge steps
+
+def model_step_deck(values, mode, vdd, ibias):
+    level = f"{vdd:g}" if mode == "fast" else "0"
+    card = "\n".join(f"+ {name}={value:.9g}" for name, value in values.items())
+    return f"""* erdr_regulator model alone: charge steps, {mode} mode
+.model erdr_regulator_fitted erdr_regulator_model
+{card}
+vsupply supply 0 dc {vdd:g}
+rsupply supply vdd 100
+ibias 0 ibias dc {ibias:.6g}
+vvref vref_in 0 dc 1.4
+rvref vref_in vref 10k
+ven en 0 dc {vdd:g}
+vmode mode 0 dc {level}
+istep 0 erdr pwl({step_pwl()})
+cstep erdr 0 {STEP_LOAD:g}
+nmodel vdd 0 en mode ibias vref erdr bn erdr_regulator_fitted
+.control
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+tran {STEP_RESOLUTION:g} {STEP_STOP:g} 0 {STEP_LONGEST:g}
+let erdr_v = v(erdr)
+linearize erdr_v
+wrdata model_step.txt erdr_v
+.endc
+.end
+"""
+
+
+def step_events(time):
+    """Start and stop of each charge event: pulses within STEP_EVENT of another form one event."""
+    starts = sorted({start for start, _, _ in STEP_PULSES
+                     if not any(0 < start - other <= STEP_EVENT for other, _, _ in STEP_PULSES)})
+    if not starts or time[-1] <= starts[-1]:
+        raise FitError("the step response ends before its last event")
+    return [(start, starts[index + 1] if index + 1 < len(starts) else time[-1])
+            for index, start in enumerate(starts)]
+
+
+def step_recoveries(time, erdr):
+    """Time from each event's start until ERDR stays within the recovery band of its level at the event's end."""
+    times = []
+    for start, stop in step_events(time):
+        final = measure.interp(time, erdr, stop)
+        length, settled = measure.settle_time(time, erdr, final, RECOVERY_BAND, start, stop)
+        if not settled:
+            raise FitError(f"ERDR has not settled before {stop:g} s in the step response")
+        times.append(length)
+    return times
+
+
+def step_mismatch(reference, candidate):
+    """RMS difference of two ERDR step responses after each event's first STEP_SETTLE, in V,
+    and the largest relative difference of their recovery times."""
+    time, erdr = reference
+    chosen = np.zeros(len(time), dtype=bool)
+    for start, stop in step_events(time):
+        chosen |= (time >= start + STEP_SETTLE) & (time < stop)
+    other = np.interp(time, candidate[0], candidate[1])
+    rms = float(np.sqrt(np.mean((other[chosen] - erdr[chosen]) ** 2)))
+    wanted = step_recoveries(time, erdr)
+    if min(wanted) <= 0:
+        raise FitError("an event of the transistors' step response never leaves the recovery band")
+    got = step_recoveries(time, other)
+    return rms, max(abs(a - b) / b for a, b in zip(got, wanted))
+
+
+def golden_minimum(cost, low, high, steps):
+    """Minimum of a unimodal cost on [low, high] by golden-section search."""
+    ratio = (np.sqrt(5) - 1) / 2
+    a, b = low, high
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    cost_c, cost_d = cost(c), cost(d)
+    for _ in range(steps):
+        if cost_c <= cost_d:
+            b, d, cost_d = d, c, cost_c
+            c = b - ratio * (b - a)
+            cost_c = cost(c)
+        else:
+            a, c, cost_c = c, d, cost_d
+            d = a + ratio * (b - a)
+            cost_d = cost(d)
+    return (c, cost_c) if cost_c <= cost_d else (d, cost_d)
+
+
+def fit_dynamics(data, values, folder, vdd):
+    """Follower slope, shunt bias and release time of each mode whose model step response lies
+    closest to the transistors'."""
+    fitted = dict(values)
+    mismatch = {}
+    for mode in MODES:
+        ibias = data[mode]["op"]["ibias_a"]
+        names = [f"{mode}_{name}" for name in DYNAMICS]
+        recovery = {}
+
+        def costs(points):
+            points = [tuple(float(x) for x in point) for point in points]
+
+            def one(job):
+                slot, point = job
+                run = os.path.join(folder, f"dynamics_{mode}_{slot}")
+                os.makedirs(run, exist_ok=True)
+                trial = dict(fitted, **{name: 10.0 ** x for name, x in zip(names, point)})
+                run_ngspice(model_step_deck(trial, mode, vdd, ibias), run, "model_step", strict=True)
+                table = measure.read_table(os.path.join(run, "model_step.txt"), ["time", "erdr_v"], axis="time")
+                return step_mismatch(data[mode]["step"], (table["time"], table["erdr_v"]))
+
+            results = []
+            for first in range(0, len(points), PARALLEL_RUNS):
+                batch = list(enumerate(points[first:first + PARALLEL_RUNS]))
+                with ThreadPoolExecutor(max_workers=len(batch)) as pool:
+                    results += list(pool.map(one, batch))
+            for point, (spread, timing) in zip(points, results):
+                recovery[point] = (spread, timing)
+            return [timing + STEP_RMS_WEIGHT * spread / 1e-3 for spread, timing in results]
+
+        # coarse grid over all three, then golden sections along each in turn
+        axes = [np.linspace(np.log10(low), np.log10(high), int(round(np.log10(high / low) * points)) + 1)
+                for low, high, points in DYNAMICS.values()]
+        grid = [(a, b, c) for a in axes[0] for b in axes[1] for c in axes[2]]
+        coarse = costs(grid)
+        best = list(grid[int(np.argmin(coarse))])
+        least = min(coarse)
+        for _ in range(REFINEMENT_ROUNDS):
+            for k, axis in enumerate(axes):
+                spacing = axis[1] - axis[0]
+
+                def along(x, k=k):
+                    point = list(best)
+                    point[k] = x
+                    return costs([point])[0]
+
+                x, value = golden_minimum(along, max(best[k] - spacing, axis[0]),
+                                          min(best[k] + spacing, axis[-1]), GOLDEN_STEPS)
+                if value < least:
+                    best[k], least = x, value
+
+        # The release time may sit at its lower end, where the shunt simply follows the demand.
+        for k, (name, (low, high, _)) in enumerate(DYNAMICS.items()):
+            at_low = best[k] <= np.log10(low) + 1e-6
+            at_high = best[k] >= np.log10(high) - 1e-6
+            if at_high or (at_low and name != "t_release"):
+                raise FitError(f"the {mode} {name} fits at the end of its range ({10 ** best[k]:.3g})")
+        for name, x in zip(names, best):
+            fitted[name] = float(10.0 ** x)
+        mismatch[mode] = recovery[tuple(float(x) for x in best)]
+    return fitted, mismatch
+
+
 # model card
 
 def parameters(fitted):
@@ -367,6 +594,9 @@ def without_subckt(netlist_text, name):
 
 def characterise_and_fit(header, netlist, folder, vdd):
     run_ngspice(characterisation_deck(header, netlist, vdd), folder, "characterisation")
+    run_ngspice(step_deck(header, netlist, vdd), folder, "step")
     data = read_characterisation(folder)
     fitted = fit(data)
-    return data, fitted, parameters(fitted)
+    values, mismatch = fit_dynamics(data, parameters(fitted), folder, vdd)
+    fitted["step_mismatch"] = mismatch
+    return data, fitted, values
