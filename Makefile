@@ -4,7 +4,7 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout layout-plots test pytest signoff pending plots noise datasheet-plots \
+.PHONY: all tables column layout model layout-plots test pytest signoff pending plots noise datasheet-plots \
 	datasheet-table crossings records clean compare
 
 all: tables column
@@ -12,7 +12,7 @@ all: tables column
 tables:
 	$(PYTHON) tools/sizing_tables.py --corner tt --temp 27 --vdd 3.3 --out build/tables
 
-column: layout
+column: layout model
 	signoff sim $(CONFIG) reset_fast --corner $(CORNER)
 	signoff sim $(CONFIG) reset_lp --corner $(CORNER)
 
@@ -21,20 +21,25 @@ layout:
 	$(PYTHON) layout/erdr_regulator.py
 	$(PYTHON) layout/rdr_driver.py
 
+# Behavioural model of the regulator, loaded by every simulation of the column
+model:
+	mkdir -p build
+	openvaf model/erdr_regulator.va -o build/erdr_regulator.osdi
+
 # Layout pictures from the drawn GDS, with KLayout's own Python
 PYTHON_EXE ?= /opt/eda/bin/python
 layout-plots:
 	$(PYTHON_EXE) tools/layout_png.py build/gds/rdr_driver.gds doc/rdr_driver_layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/gds/erdr_regulator.gds doc/erdr_regulator_layout.png
 
-test: tables pytest layout signoff
+test: tables pytest layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, pending is printed whatever the verdicts, and each
 # configuration's verdict is repeated last
-signoff: layout
+signoff: layout model
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -54,21 +59,21 @@ pending:
 	@cat signoff/pending
 
 # A missed row ends signoff sim non-zero, but its waveforms still serve the plots.
-plots: layout
+plots: layout model
 	-signoff sim $(CONFIG) reset_fast --corner tt --samples 0
 	-signoff sim $(CONFIG) log_response --corner tt --samples 0
 	$(PYTHON) tools/plots.py --reset build/signoff/logdrive.sim.reset_fast/spec/reset_fast/tt/reset.txt \
 		--log build/signoff/logdrive.sim.log_response/spec/log_response/tt/log.txt --out doc
 
 # Noise estimates from .noise at tt, with their report and plot
-noise: layout
+noise: layout model
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) tools/noise_report.py --run build/signoff/logdrive.sim.noise/spec/noise/tt --out doc
 
 # Datasheet curves, with the regulator and the RDR driver extracted. A missed row ends
 # signoff sim non-zero, but its data still serve the plots.
 DATASHEET_BENCHES := reset_fast reset_lp psrr zout loop startup log_response
-datasheet-plots: layout
+datasheet-plots: layout model
 	-for bench in $(DATASHEET_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
 	done
@@ -84,7 +89,7 @@ datasheet-table:
 # and a run that gave no figure fails the target.
 CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response
 CROSSING_CORNERS := ss_passives_low ff_passives_high sf_cold fs_hot
-crossings: layout
+crossings: layout model
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  ( for bench in $(CROSSING_BENCHES); do \
@@ -101,7 +106,7 @@ crossings: layout
 # the target fails.
 RECORDS_PER_MODE ?= 50
 RECORDS_RUN := signoff sim records/records.toml records --corner tt --samples 0 -D per_mode=$(RECORDS_PER_MODE)
-records: layout
+records: layout model
 	mkdir -p build/records
 	-$(RECORDS_RUN) > build/records/signoff.log 2>&1
 	cat build/records/signoff.log
@@ -118,7 +123,7 @@ COMPARE_CORNERS := tt slow_cold fast_hot
 COMPARE_BENCHES := logdrive:erdr_dc logdrive:reset_fast logdrive:reset_lp logdrive:psrr logdrive:loop \
 	logdrive:startup logdrive:log_response logdrive:mode_step logdrive:bright_pixel \
 	erdr_regulator:regulator_dc rdr_driver:driver_edge
-compare: layout
+compare: layout model
 	rm -rf build/compare
 	for corner in $(COMPARE_CORNERS); do \
 	  ( for item in $(COMPARE_BENCHES); do \

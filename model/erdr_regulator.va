@@ -46,6 +46,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real fast_t_release = 1e-12 from (0:inf);         // s
     parameter real lp_t_release = 1e-12 from (0:inf);           // s
     parameter real t_follow = 20e-12 from (0:inf);              // s, rise of the shunt drive
+    parameter real leak = 0.001 from (0:inf);                   // release leak, per unit drive
     // follower: its current grows as exp(gm_id v) above the set point and stops below it
     parameter real fast_gm_id = 1e-3 from (0:inf);              // 1/V
     parameter real lp_gm_id = 1e-3 from (0:inf);                // 1/V
@@ -136,19 +137,30 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         // Its gate follows a rise of the demand at once but falls no faster than 1 / t_release
         // (in units of its slope), because Ib alone discharges the compensation capacitance.
         // The drive stops a little past the sink limit, where the clamp below takes over anyway.
+        // A saturated release has no slope, which leaves an operating point singular. A leak of
+        // one percent of the release rate per unit of drive keeps it solvable, and the static
+        // operating point takes the drive at its target.
         sunk = min(i_fast, 0);
         target = min(-sunk / fast_i_shunt, ln(1 + fast_i_sink / fast_i_shunt) + 1);
         step = target - V(drive_fast);
         rate = t_follow / fast_t_release;
-        I(drive_fast) <+ t_follow * ddt(V(drive_fast)) - step + min(step, 0) - rate * tanh(min(step, 0) / rate);
-        i_fast = i_fast - sunk - fast_i_shunt * (exp(V(drive_fast)) - 1);
+        if (analysis("static"))
+            I(drive_fast) <+ -step;
+        else
+            I(drive_fast) <+ t_follow * ddt(V(drive_fast)) - step + min(step, 0)
+                             - rate * (tanh(min(step, 0) / rate) + leak * min(step, 0));
+        i_fast = i_fast - sunk - fast_i_shunt * (limexp(V(drive_fast)) - 1);
 
         sunk = min(i_lp, 0);
         target = min(-sunk / lp_i_shunt, ln(1 + lp_i_sink / lp_i_shunt) + 1);
         step = target - V(drive_lp);
         rate = t_follow / lp_t_release;
-        I(drive_lp) <+ t_follow * ddt(V(drive_lp)) - step + min(step, 0) - rate * tanh(min(step, 0) / rate);
-        i_lp = i_lp - sunk - lp_i_shunt * (exp(V(drive_lp)) - 1);
+        if (analysis("static"))
+            I(drive_lp) <+ -step;
+        else
+            I(drive_lp) <+ t_follow * ddt(V(drive_lp)) - step + min(step, 0)
+                             - rate * (tanh(min(step, 0) / rate) + leak * min(step, 0));
+        i_lp = i_lp - sunk - lp_i_shunt * (limexp(V(drive_lp)) - 1);
 
         i_reg = enable * (fast * i_fast + (1 - fast) * i_lp);
 

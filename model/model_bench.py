@@ -77,28 +77,21 @@ def recovery_error(transistor, model):
     return worst
 
 
-# units of the printed parameters
-SCALES = {"c_": (1e12, "pf"), "g": (1e3, "ms"), "f": (1e-3, "khz"), "i_": (1e6, "ua"), "offset": (1e3, "mv")}
+# printed units of the parameters, by the start of their names after any mode
+UNITS = [("gm_id", 1.0, "per_v"), ("boost_gain", 1.0, "a_per_a"), ("c_", 1e12, "pf"), ("t_", 1e9, "ns"), ("i_", 1e6, "ua"),
+         ("offset", 1e3, "mv"), ("g", 1e3, "ms"), ("f", 1e-3, "khz"), ("bn_gm_id", 1.0, "per_v"),
+         ("bn_current", 1e6, "ua"), ("bn_voltage", 1.0, "v"), ("vdd", 1.0, "v")]
 
 
 def parameter_figures(values):
     figures = []
     for name, value in values.items():
         base = name.split("_", 1)[1] if name.startswith(("fast_", "lp_")) else name
-        if base.startswith("c_"):
-            scale, unit = SCALES["c_"]
-        elif base.startswith("i_") or base == "bn_current":
-            scale, unit = SCALES["i_"]
-        elif base == "offset":
-            scale, unit = SCALES["offset"]
-        elif base.startswith("g") and base != "gm_id":
-            scale, unit = SCALES["g"]
-        elif base.startswith("f"):
-            scale, unit = SCALES["f"]
-        elif name == "bn_gm_id":
-            scale, unit = 1.0, "per_v"
+        for start, scale, unit in UNITS:
+            if base.startswith(start) and not (start == "g" and base.startswith("gm_id")):
+                break
         else:
-            scale, unit = 1.0, "v"
+            raise measure.MeasureError(f"model parameter {name} has no printed unit")
         figures.append((f"model_{name}_{unit}", value * scale))
     return figures
 

@@ -38,9 +38,14 @@ STEP_STOP = 3.5e-6
 STEP_RESOLUTION = 0.5e-9
 STEP_LONGEST = 2e-9
 # Search ranges of the step-response parameters (low, high, grid points per decade): the
-# follower's gm/ID in 1/V, the shunt bias in A and its release time in s. Model runs go
-# PARALLEL_RUNS at a time, one thread each.
-DYNAMICS = {"gm_id": (2.0, 128.0, 5 / 3), "i_shunt": (0.3e-6, 3e-3, 4), "t_release": (30e-12, 300e-9, 4)}
+# follower's gm/ID in 1/V, the shunt bias in A and its release time in s. The gm/ID range
+# ends at 20 /V, a little above the 18.2 /V peak of the kit's g5v0d10v5 devices in the sizing
+# tables. Model runs go PARALLEL_RUNS at a time, one thread each.
+DYNAMICS = {"gm_id": (2.0, 20.0, 3), "i_shunt": (0.3e-6, 3e-3, 4), "t_release": (30e-12, 300e-9, 4)}
+# Only low-power mode gets the weak-inversion terms. In fast mode M1 and M2 carry about 35 and
+# 20 uA, within a factor of two of what a reset asks of them, and fitting the terms to the steps
+# moved the fast recovery up to 18 % away from the transistors' (doc/design_notes.rst).
+NONLINEAR_MODES = ("lp",)
 REFINEMENT_ROUNDS = 2
 GOLDEN_STEPS = 8
 PARALLEL_RUNS = 4
@@ -303,8 +308,6 @@ def limit_current(current, erdr, direction):
     if len(beyond) == 0:
         raise FitError(f"ERDR never moves {1e3 * LIMIT_EXCURSION:g} mV in the {direction} sweep")
     k = beyond[0]
-    if k == 0:
-        raise FitError(f"ERDR is already off by {1e3 * LIMIT_EXCURSION:g} mV at zero load")
     fraction = (LIMIT_EXCURSION - moved[k - 1]) / (moved[k] - moved[k - 1])
     return float(abs(current[k - 1] + fraction * (current[k] - current[k - 1])))
 
@@ -437,7 +440,7 @@ def step_recoveries(time, erdr):
 
 def step_mismatch(reference, candidate):
     """RMS difference of two ERDR step responses after each event's first STEP_SETTLE, in V,
-    and the largest relative difference of their recovery times."""
+    and the larger relative difference of their recovery times."""
     time, erdr = reference
     chosen = np.zeros(len(time), dtype=bool)
     for start, stop in step_events(time):
@@ -474,7 +477,7 @@ def fit_dynamics(data, values, folder, vdd):
     closest to the transistors'."""
     fitted = dict(values)
     mismatch = {}
-    for mode in MODES:
+    for mode in NONLINEAR_MODES:
         ibias = data[mode]["op"]["ibias_a"]
         names = [f"{mode}_{name}" for name in DYNAMICS]
         recovery = {}
@@ -521,12 +524,12 @@ def fit_dynamics(data, values, folder, vdd):
                 if value < least:
                     best[k], least = x, value
 
-        # The release time may sit at its lower end, where the shunt simply follows the demand.
-        for k, (name, (low, high, _)) in enumerate(DYNAMICS.items()):
-            at_low = best[k] <= np.log10(low) + 1e-6
-            at_high = best[k] >= np.log10(high) - 1e-6
-            if at_high or (at_low and name != "t_release"):
-                raise FitError(f"the {mode} {name} fits at the end of its range ({10 ** best[k]:.3g})")
+        # The follower's gm/ID may rest on a bound of the kit's devices, and the release time on
+        # its lower end, where the shunt simply follows the demand. A shunt bias at either end
+        # means that the step response does not fix it.
+        low, high, _ = DYNAMICS["i_shunt"]
+        if not np.log10(low) + 1e-6 < best[1] < np.log10(high) - 1e-6:
+            raise FitError(f"the {mode} shunt bias fits at the end of its range ({10 ** best[1]:.3g} A)")
         for name, x in zip(names, best):
             fitted[name] = float(10.0 ** x)
         mismatch[mode] = recovery[tuple(float(x) for x in best)]

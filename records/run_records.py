@@ -11,6 +11,8 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import frames as framing  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import regulator_fit  # noqa: E402
 import reduce  # noqa: E402
 from reduce import measure  # noqa: E402
 
@@ -51,15 +53,17 @@ def split_subckt(text, name):
 
 
 def regulator_subckt(folder, header, netlist):
-    """SPICE text that defines erdr_regulator for the records, and what it is.
-
-    For now this is the transistor regulator of signoff's netlist, extracted where drawn. The
-    Verilog-A model's fit, characterised at the same corner, will hand its own text in here.
-    """
+    """SPICE text that puts the regulator's behavioural model, fitted at this corner, in place of
+    erdr_regulator, and what it is."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fit_folder = os.path.join(folder, "fit")
+    os.makedirs(fit_folder, exist_ok=True)
+    _, _, values = regulator_fit.characterise_and_fit(header, netlist, fit_folder, vdd)
     with open(netlist) as handle:
         block, _ = split_subckt(handle.read(), "erdr_regulator")
     kind = "extracted" if "extracted" in block.splitlines()[0].lower() else "schematic"
-    return f"transistor regulator, {kind}", block
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    return f"Verilog-A model fitted at {corner} to the {kind} regulator", regulator_fit.model_subckt(values)
 
 
 # decks

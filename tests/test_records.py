@@ -244,18 +244,11 @@ xreset RDR RST SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 """
 
 
-def test_regulator_split(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(NETLIST)
-    kind, text = run_records.regulator_subckt(str(tmp_path), "header.spice", str(path))
-    assert kind == "transistor regulator, extracted"
+def test_regulator_split():
+    text, rest = run_records.split_subckt(NETLIST, "erdr_regulator")
     assert text.splitlines()[1].startswith(".subckt erdr_regulator")
     assert text.splitlines()[-1] == ".ends erdr_regulator"
-    _, rest = run_records.split_subckt(NETLIST, "erdr_regulator")
     assert "erdr_regulator" not in rest and ".subckt pixel" in rest
-
-    path.write_text(NETLIST.replace(", extracted by Magic", ""))
-    assert run_records.regulator_subckt(str(tmp_path), "", str(path))[0] == "transistor regulator, schematic"
 
 
 @pytest.mark.parametrize("text", [NETLIST.replace("erdr_regulator", "other"),
