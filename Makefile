@@ -4,7 +4,7 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout model layout-plots test pytest signoff pending plots noise datasheet-plots \
+.PHONY: all tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
 	datasheet-table crossings records clean compare
 
 all: tables column
@@ -69,6 +69,10 @@ plots: layout model
 noise: layout model
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) tools/noise_report.py --run build/signoff/logdrive.sim.noise/spec/noise/tt --out doc
+
+# The model bench's figures at every corner, from the last whole sign-off run (make signoff)
+model-table:
+	$(PYTHON) tools/model_table.py --run build/signoff/logdrive/spec --out doc/model_table.rst
 
 # Datasheet curves, with the regulator and the RDR driver extracted. A missed row ends
 # signoff sim non-zero, but its data still serve the plots.

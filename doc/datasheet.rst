@@ -278,3 +278,84 @@ The IP has no synthesised logic. MODE and EN are decoded by a few transistor gat
 regulator, and the column load takes MODE straight on the gates of its finger switches. All of
 them are simulated as transistors in every bench. There is
 therefore no logic testbench, no logic fault and no OpenROAD flow.
+
+Behavioural model
+-----------------
+
+``model/erdr_regulator.va`` models the regulator with its own pins in Verilog-A, compiled by
+OpenVAF: ERDR's DC level, its output impedance against frequency (a capacitance, a direct
+conductance and three low-pass branches a mode), the source and sink limits, the PSRR against
+frequency, the quiescent current and BN as the column load's bias. In low-power mode it adds the
+weak-inversion behaviour of the follower and the shunt, which sets how fast a reset's charge is
+sunk. Its parameters are fitted at each corner from simulations of the extracted regulator alone,
+and ``doc/model.rst`` gives its equations, the fit and the fitted figures at every corner.
+
+The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches with the
+transistor regulator and with the model, the real drivers and column in both. Fast-mode recovery
+agrees within 7 % at every corner. In low-power mode the model recovers 23.6 % slower than the
+transistors at tt (117.6 against 95.2 ns), 22.8 % slower at slow_cold (90.6 against 73.8 ns) and
+15 % faster at fast_hot (104.5 against 122.8 ns), so the specification's 20 % is missed at tt and
+slow_cold, and that row is open.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so these are estimates from ``.noise`` with the column held
+in reset, at tt, with the regulator and the RDR driver extracted (``make noise``,
+``doc/noise.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast
+     - Low-power
+     - Unit
+   * - ERDR noise density at 100 kHz
+     - 64
+     - 91
+     - nV/sqrt(Hz)
+   * - ERDR noise density at 1 MHz
+     - 53
+     - 85
+     - nV/sqrt(Hz)
+   * - ERDR noise, 1 kHz to 100 MHz
+     - 151
+     - 185
+     - uV rms
+   * - SN reset level, ERDR part through the reset path
+     - 152
+     - 185
+     - uV rms
+   * - SN reset level, kT/C of SN (58 fF)
+     - 267
+     - 266
+     - uV rms
+   * - SN reset level, root-sum-square
+     - 307
+     - 324
+     - uV rms
+
+The ERDR part is common to the eight pixels of the column, which are reset together. The kit gives
+fully-on g5v0d10v5 NMOS switches negative thermal noise in ``.noise``, so kT/C is computed by hand
+rather than read from ngspice, which gives 259 and 277 uV rms at SN.
+
+Long records
+------------
+
+``make records`` runs, outside CI and on the model fitted at tt, 50 frames in each mode with a
+random photocurrent per pixel and MODE changes between frames, and sweeps PSRR and output impedance
+from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results.
+
+Open items
+----------
+
+These stand in ``signoff/pending``:
+
+* ``model_recovery``: the model's agreement with the transistors on ERDR recovery is 23.6 % at tt
+  and 22.8 % at slow_cold against the 20 % limit (15 % at fast_hot).
+* ``dark_step_tt``: the dark SN step from 1 pA to 10 pA is 1.56 Ut ln10 at tt against 0.8 to 1.2,
+  out of reach with this kit's device model.
+* ``bright_erdr`` (stretch): with one pixel at 10 uA through a low-power reset ERDR falls to
+  0.85 V at tt.
+

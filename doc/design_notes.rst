@@ -199,3 +199,56 @@ Wiring on boost_n slows the boost
    The same capacitance keeps the boost from firing at the start of low-power mode (without it
    mode_step reads 209 mV at fast_hot), so it stays.
 
+
+Model agreement on ERDR recovery
+   The model's recovery time is compared with the transistors' by the model bench
+   (``signoff sim signoff/logdrive.toml model``), which fits the model to the regulator alone at the
+   corner and then runs both reset benches twice. The attempts, in order:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model
+        - Fit
+        - recovery_error_pct (tt / slow_cold / fast_hot)
+      * - linear output admittance (three low-pass branches) with current limits
+        - AC and DC only
+        - 107 / not run / not run (low-power 197 against 95 ns)
+      * - plus a shunt whose sunk current grows exponentially
+        - shunt bias by RMS of two charge steps
+        - 74.6 / not run / not run (low-power 24 ns)
+      * - plus a release limit on the shunt drive
+        - same
+        - 34.7 / not run / not run
+      * - plus the follower's exponential law
+        - recovery time of the steps plus RMS, whole waveform
+        - 14.6 / 22.8 / 18.2
+      * - same, the charge behind 2 kohm like the column
+        - same
+        - 11.0 / 23.3 / 39.5
+      * - same, direct charge, timing of the full-size step only
+        - same
+        - 24.8 / 22.9 / 22.8
+      * - weak-inversion terms in low-power mode only
+        - same, both steps
+        - 23.6 / 22.8 / 15.0
+      * - plus a delayed source boost in low-power mode
+        - same, in two stages
+        - 23.4 / 22.8 / 14.2
+
+   The linear model, fitted within 0.3 dB of the transistors' output impedance from 1 Hz to 1 GHz,
+   recovered twice as slowly in low-power mode, because the shunt device works in weak inversion
+   and sinks a reset's charge far faster than its small-signal conductance says. In fast mode the
+   weak-inversion terms moved the recovery up to 18 % away from the transistors' (fast_hot), and
+   without them it lies within 7 % at every corner, so fast mode stays linear. The boost found no
+   use in the fit and was dropped. At slow_cold the transistors' first low-power reset undershoots
+   by 11.2 mV, 1.2 mV past the 10 mV band, and the model's by 10.7 mV. The recovery time is then
+   the time that a nearly flat tail takes to climb back across the band edge, 73.8 ns for the
+   transistors and 90.6 ns for the model, while the other resets of the same run recover in 23.0
+   and 25.8 ns. At tt the model's low-power tail is slower (117.6 against 95.2 ns). The row stays
+   open with these figures.
+
+   Two more failures were met on the way. The saturated release of the shunt drive left the
+   operating point singular at slow_cold, and ngspice's transient fallback then ran for minutes. A
+   leak of a tenth of a percent of the release rate keeps it solvable. An unknown model parameter
+   is only a warning in ngspice, so the fit's own runs of the model fail on that warning.

@@ -44,7 +44,7 @@ STEP_LONGEST = 2e-9
 DYNAMICS = {"gm_id": (2.0, 20.0, 3), "i_shunt": (0.3e-6, 3e-3, 4), "t_release": (30e-12, 300e-9, 4)}
 # Only low-power mode gets the weak-inversion terms. In fast mode M1 and M2 carry about 35 and
 # 20 uA, within a factor of two of what a reset asks of them, and fitting the terms to the steps
-# moved the fast recovery up to 18 % away from the transistors' (doc/design_notes.rst).
+# moved the fast recovery up to 18 % away from the transistors' (Design notes, model agreement).
 NONLINEAR_MODES = ("lp",)
 REFINEMENT_ROUNDS = 2
 GOLDEN_STEPS = 8

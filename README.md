@@ -59,10 +59,10 @@ nearest the limit. `doc/extracted.rst` sets each worst figure beside the schemat
 | dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | typical corner only | 0.8 to 1.2 | log_response |
 | ERDR excursion after a MODE change (stretch) | 21.9 mV | 32.9 mV (fast_hot) | 40 mV | mode_step |
 | lowest ERDR with a 10 uA pixel in a reset (stretch) | 0.850 V (missed) | 0.838 V (slow_cold, missed) | 1.36 V | bright_pixel |
+| Verilog-A model against the transistors on ERDR recovery | 23.6 % (missed) | 23.6 % (tt, missed), 22.8 % (slow_cold, missed), 15.0 % (fast_hot) | 20 % | model |
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
-slope factor is larger than its body effect accounts for. The agreement of the Verilog-A model with
-the transistors is the third release and is not measured yet. IBIAS comes from a PMOS mirror of
+slope factor is larger than its body effect accounts for. IBIAS comes from a PMOS mirror of
 the VDD pin in every bench, and its reference leg counts in the supply current.
 
 In-frame response. Both reset benches read every SN at one instant in the frame before the long
@@ -100,6 +100,23 @@ The column holds 156 transistors: 95 in the regulator, 8 and 10 in the RDR and R
 each of the eight pixels and 19 in the column load. The regulator also holds 9 MIM capacitors,
 one poly resistor and three metal links (two of them the loop-break points of the loop bench).
 
+## Model
+
+`model/erdr_regulator.va` is a Verilog-A model of the regulator with its own pins, compiled by
+OpenVAF (`make model`) and loaded by every simulation of the column. It models ERDR's DC level, its
+output impedance and PSRR against frequency, its source and sink limits, its supply current and BN,
+and in low-power mode the weak-inversion follower and shunt that sink a reset's charge.
+`model/regulator_fit.py` fits it at each corner to the extracted regulator alone (operating point,
+AC, DC load sweeps and charge steps), and the model bench then runs both reset benches with the
+transistors and with the model. Fast-mode recovery agrees within 7 % at every corner. Low-power
+recovery agrees within 15 % at fast_hot but is 23.6 % slower at tt and 22.8 % slower at slow_cold,
+so the row stays open (`doc/model.rst`, `doc/design_notes.rst`). `make records` runs the long
+records on the model, outside CI (`doc/records.rst`).
+
+The IP has no synthesised logic. MODE and EN are decoded by transistor gates inside the blocks, so
+there is no logic testbench, no logic fault and no OpenROAD flow. `doc/datasheet.rst` is the
+datasheet.
+
 ## Layout
 
 The regulator and the RDR driver are drawn by `layout/erdr_regulator.py` and
@@ -131,8 +148,10 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | command | what it does |
 |---|---|
 | `make` | builds the gm/ID and delay tables, draws the two layouts, then runs the whole column at tt in both modes and prints its figures |
+| `make model` | compiles the regulator's Verilog-A model into `build/erdr_regulator.osdi` (OpenVAF) |
+| `make model-table` | writes `doc/model_table.rst`, the model bench's figures at every corner, from the last `make signoff` run |
 | `make layout` | draws the regulator and the RDR driver into `build/gds/` (gdstk, with kit devices from Magic's generator) |
-| `make test` | builds the tables, runs the measurement tests (pytest), draws the layouts, runs `signoff run` whole on `signoff/erdr_regulator.toml`, `signoff/rdr_driver.toml` and `signoff/logdrive.toml`, prints `signoff/pending` and repeats each verdict |
+| `make test` | builds the tables, runs the measurement tests (pytest), draws the layouts, compiles the model, runs `signoff run` whole on `signoff/erdr_regulator.toml`, `signoff/rdr_driver.toml` and `signoff/logdrive.toml`, prints `signoff/pending` and repeats each verdict |
 | `make plots` | reruns the fast reset and the log response at tt and redraws the two plots in `doc/` |
 | `make noise` | runs the noise bench at tt and writes the ERDR and SN reset-level noise estimates to `doc/noise.rst` and `doc/erdr_noise.png` |
 | `make layout-plots` | draws the two layout pictures in `doc/` with KLayout |
@@ -140,9 +159,9 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | `make datasheet-table` | writes `doc/datasheet_table.rst` from the last `make signoff` runs of the three configurations |
 | `make compare` | runs every bench at every corner on the schematic and tabulates the worst corners against the last `make test` (outside CI, `doc/extracted_table.rst`) |
 | `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
-| `make records` | runs the column for 50 frames in each mode with random light, and sweeps ERDR's PSRR and output impedance, at tt (outside CI, results in `doc/records.rst`) |
+| `make records` | runs the column for 50 frames in each mode with random light on the regulator's model fitted at tt, and sweeps the model's PSRR and output impedance (outside CI, results in `doc/records.rst`) |
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
+The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
 with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending` with its reason. `make test` runs three configurations, and each of
@@ -154,10 +173,11 @@ them is signed off only by its own SIGNOFF PASS.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the `column` and `logdrive` levels above them |
 | `layout/` | one gdstk script for each drawn block |
+| `model/` | the regulator's Verilog-A model, its characterisation and fit, and the model bench |
 | `benches/` | ngspice testbenches, their shared harness and the Python post-scripts that measure the figures |
-| `tools/` | the gm/ID and delay table generator, the plot scripts and the extracted-figure table |
+| `tools/` | the gm/ID and delay table generator, the plot scripts, the extracted-figure, datasheet and model tables, and the noise report |
 | `tests/` | pytest for the measurement code, and the planted faults in `tests/cases/faults/` |
 | `signoff/` | the three sign-off configurations, their locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners that `make crossings` uses |
 | `records/` | the configuration, deck writer, reduction and page generator of `make records` |
-| `doc/` | design review, design notes, crossings, extracted figures, noise estimates, records, plots and layout pictures |
+| `doc/` | datasheet, model, design review, design notes, crossings, extracted figures, noise estimates, records, plots and layout pictures |
