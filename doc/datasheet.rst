@@ -345,7 +345,12 @@ Long records
 
 ``make records`` runs, outside CI and on the model fitted at tt, 50 frames in each mode with a
 random photocurrent per pixel and MODE changes between frames, and sweeps PSRR and output impedance
-from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results.
+from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results. Over that record, on the model, SN's
+reset level has a standard deviation of 3.7 uV (fast) and 3.4 uV (low-power) over all pixels and
+frames, so the photocurrent and the mode history barely move it. ERDR stays between 1.384 and
+1.477 V in fast mode and between 1.387 and 1.526 V in low-power mode, its edges included, and
+recovers in at most 35 and 128 ns. The low-power figure carries the model's 23 % slower recovery
+at tt.
 
 Open items
 ----------

@@ -128,7 +128,7 @@ def write(args):
     lines += heading
     lines += [
         "These records run the whole column for many frames, longer than CI can afford, with the "
-        "regulator as one subcircuit that can be swapped for its model. The testbench is the "
+        "regulator's Verilog-A model, fitted at the same corner, in the regulator's place. The testbench is the "
         "harness of the reset benches (the kit's drivers, pixels and column load, with ideal "
         "sources only behind the pin resistors), and it includes the regulator that "
         "``records/run_records.py`` hands it.",
@@ -163,8 +163,8 @@ def write(args):
             handle.write("\n".join(lines) + "\n")
         return 1
 
-    source = (f"Every figure on this page comes from the {about['regulator']} at the {about['corner']} "
-              f"corner, not from the Verilog-A model. {about_run} It ran {2 * about['per_mode']} frames "
+    source = (f"Every figure on this page comes from the model: the {about['regulator']}, with the "
+              f"drivers, pixels and column load as transistors. {about_run} It ran {2 * about['per_mode']} frames "
               f"({about['per_mode'] * 2 * PERIOD * 1e3:g} ms) with seed {about['seed']} and took "
               f"{about['minutes']:.1f} minutes.")
     lines += ["Run", "---", "", source, ""]
