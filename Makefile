@@ -84,8 +84,13 @@ datasheet-plots: layout model
 	$(PYTHON) tools/datasheet_plots.py --runs build/signoff --corner tt --out doc
 
 # Electrical characteristics from the last whole sign-off runs (make signoff)
+# signoff labels every figure of the whole column as schematic, so the table names what ran.
 datasheet-table:
 	$(PYTHON) tools/datasheet_table.py --out doc/datasheet_table.rst \
+		--netlist "build/signoff/logdrive/spec=regulator and RDR driver extracted, rest schematic" \
+		--netlist "model_recovery=model against the transistors, regulator and RDR driver extracted" \
+		--netlist "build/signoff/erdr_regulator/spec=extracted layout" \
+		--netlist "build/signoff/rdr_driver/spec=extracted layout" \
 		build/signoff/logdrive/spec build/signoff/erdr_regulator/spec build/signoff/rdr_driver/spec
 
 # Each bench once at the crossings of the specification's ranges, outside CI.

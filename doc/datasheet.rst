@@ -148,12 +148,12 @@ corners and typical is the tt figure. Rows that the specification states at the 
 alone have no min or max. For a mismatch row (30 fixed-seed samples) min and max are mean minus and
 plus 3 sigma, and typical is the mean at tt.
 
-The Netlist column repeats the label that signoff gives each figure. signoff labels every figure
-of the whole column (``signoff/logdrive.toml``) as schematic, although those benches simulate
-Magic's extraction of the regulator and of the RDR driver (capacitance only) together with the
-schematics of the RST driver, the pixels and the column load. Each run's ``cells.spice`` says which
-netlist it used. The regulator and the driver alone are judged on their extraction in their own
-configurations.
+The Netlist column names what was simulated. The whole column (``signoff/logdrive.toml``) runs
+Magic's extraction of the regulator and of the RDR driver (capacitance only) with the schematics of
+the RST driver, the pixels and the column load, although signoff's own label for those figures
+reads schematic. Each run's ``cells.spice`` says which netlist it used. The regulator and the
+driver alone are judged on their extraction in their own configurations, and the model row sets
+the model against the same transistors.
 
 .. include:: datasheet_table.rst
 

@@ -93,3 +93,21 @@ def test_main_fails_without_writing(tmp_path):
     out = tmp_path / "table.rst"
     assert datasheet_table.main([str(tmp_path / "nothing"), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_netlist_override_by_row_and_folder(tmp_path):
+    folder = copy_case(tmp_path)
+    rows = parsed(datasheet_table.table([folder], {"pm_fast": "model against the transistors"}))
+    assert rows["phase margin, fast mode"][-1] == "model against the transistors"
+    assert rows["ERDR with DC mismatch (min and max are mean -/+ 3 sigma)"][-1] == "schematic"
+    rows = parsed(datasheet_table.table([folder], {str(folder): "extracted regulator"}))
+    assert rows["phase margin, fast mode"][-1] == "extracted regulator"
+
+
+def test_netlist_option_needs_key_and_text(tmp_path):
+    folder = copy_case(tmp_path)
+    out = tmp_path / "table.rst"
+    assert datasheet_table.main([str(folder), "--out", str(out), "--netlist", "pm_fast"]) == 1
+    assert not out.exists()
+    assert datasheet_table.main([str(folder), "--out", str(out), "--netlist", "pm_fast=model"]) == 0
+    assert "model" in out.read_text()
