@@ -40,7 +40,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real lp_f3 = 1e7 from (0:inf);                    // Hz
 
     // shunt: the sunk current grows as i_shunt (exp(-i / i_shunt) - 1) and decays no
-    // faster than exp(-t / t_release)
+    // faster than exp(-t / t_release). These defaults, and the follower's, leave a mode linear.
     parameter real fast_i_shunt = 1 from (0:inf);               // A
     parameter real lp_i_shunt = 1 from (0:inf);                 // A
     parameter real fast_t_release = 1e-12 from (0:inf);         // s
@@ -138,7 +138,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         // (in units of its slope), because Ib alone discharges the compensation capacitance.
         // The drive stops a little past the sink limit, where the clamp below takes over anyway.
         // A saturated release has no slope, which leaves an operating point singular. A leak of
-        // one percent of the release rate per unit of drive keeps it solvable, and the static
+        // a tenth of a percent of the release rate per unit of drive keeps it solvable, and the static
         // operating point takes the drive at its target.
         sunk = min(i_fast, 0);
         target = min(-sunk / fast_i_shunt, ln(1 + fast_i_sink / fast_i_shunt) + 1);
