@@ -51,6 +51,24 @@ GOLDEN_STEPS = 8
 PARALLEL_RUNS = 4
 
 
+CONTROL_HEAD = """set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+"""
+
+
+def step_sources(enable, mode):
+    """Reference, enable, MODE and the charge steps of a step deck, around the regulator."""
+    return f"""vvref vref_in 0 dc 1.4
+rvref vref_in vref 10k
+ven en 0 dc {enable}
+vmode mode 0 dc {mode}
+istep 0 erdr pwl({step_pwl()})
+cstep erdr 0 {STEP_LOAD:g}
+"""
+
+
 def step_pwl():
     points = [(0.0, 0.0)]
     for start, width, current in STEP_PULSES:
@@ -128,11 +146,7 @@ xreg vdd_pin 0 en mode ibias vref erdr bn erdr_regulator
 ibn 0 ibias dc 0
 
 .control
-set num_threads=1
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
-{"".join(mode_blocks)}
+{CONTROL_HEAD}{"".join(mode_blocks)}
 alter vmode dc = {vdd:g}
 dc ibn -0.2u 0.2u 0.05u
 let bn_v = v(bn)
@@ -166,19 +180,9 @@ wrdata step_{mode}.txt erdr_v
 vsupply supply 0 dc {{vdd}}
 rsupply supply vdd 100
 xbias vdd ibias bias_mirror
-vvref vref_in 0 dc 1.4
-rvref vref_in vref 10k
-ven en 0 dc {{vdd}}
-vmode mode 0 dc {{vdd}}
-istep 0 erdr pwl({step_pwl()})
-cstep erdr 0 {STEP_LOAD:g}
-xreg vdd 0 en mode ibias vref erdr bn erdr_regulator
+{step_sources("{vdd}", "{vdd}")}xreg vdd 0 en mode ibias vref erdr bn erdr_regulator
 .control
-set num_threads=1
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
-{"".join(blocks)}
+{CONTROL_HEAD}{"".join(blocks)}
 .endc
 .end
 """
@@ -395,19 +399,9 @@ def model_step_deck(values, mode, vdd, ibias):
 vsupply supply 0 dc {vdd:g}
 rsupply supply vdd 100
 ibias 0 ibias dc {ibias:.6g}
-vvref vref_in 0 dc 1.4
-rvref vref_in vref 10k
-ven en 0 dc {vdd:g}
-vmode mode 0 dc {level}
-istep 0 erdr pwl({step_pwl()})
-cstep erdr 0 {STEP_LOAD:g}
-nmodel vdd 0 en mode ibias vref erdr bn erdr_regulator_fitted
+{step_sources(f"{vdd:g}", level)}nmodel vdd 0 en mode ibias vref erdr bn erdr_regulator_fitted
 .control
-set num_threads=1
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
-tran {STEP_RESOLUTION:g} {STEP_STOP:g} 0 {STEP_LONGEST:g}
+{CONTROL_HEAD}tran {STEP_RESOLUTION:g} {STEP_STOP:g} 0 {STEP_LONGEST:g}
 let erdr_v = v(erdr)
 linearize erdr_v
 wrdata model_step.txt erdr_v
