@@ -73,6 +73,7 @@ noise: layout model
 # The model bench's figures at every corner, from the last whole sign-off run (make signoff)
 model-table:
 	$(PYTHON) tools/model_table.py --run build/signoff/logdrive/spec --out doc/model_table.rst
+	$(PYTHON) tools/model_plot.py --run build/signoff/logdrive/spec --out doc/model_agreement.png
 
 # Datasheet curves, with the regulator and the RDR driver extracted. A missed row ends
 # signoff sim non-zero, but its data still serve the plots.

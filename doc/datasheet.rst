@@ -283,19 +283,22 @@ Behavioural model
 -----------------
 
 ``model/erdr_regulator.va`` models the regulator with its own pins in Verilog-A, compiled by
-OpenVAF: ERDR's DC level, its output impedance against frequency (a capacitance, a direct
-conductance and three low-pass branches a mode), the source and sink limits, the PSRR against
-frequency, the quiescent current and BN as the column load's bias. In low-power mode it adds the
-weak-inversion behaviour of the follower and the shunt, which sets how fast a reset's charge is
-sunk. Its parameters are fitted at each corner from simulations of the extracted regulator alone,
-and ``doc/model.rst`` gives its equations, the fit and the fitted figures at every corner.
+OpenVAF: ERDR's DC level, its output impedance against frequency, the source and sink limits, the
+PSRR against frequency, the quiescent current and BN as the column load's bias. Fast mode is a
+fitted output admittance (a capacitance, a direct conductance and three low-pass branches).
+Low-power mode is the flipped voltage follower itself, with VB, X and the compensation node as
+internal nodes and M1 and M2 in weak inversion, because a reset's recovery in that mode rests on
+the charge that the compensation holds. Its parameters are fitted at each corner from simulations
+of the extracted regulator alone, and ``doc/model.rst`` gives its equations, the fit and the fitted
+figures at every corner.
 
 The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches with the
-transistor regulator and with the model, the real drivers and column in both. Fast-mode recovery
-agrees within 7 % at every corner. In low-power mode the model recovers 23.6 % slower than the
-transistors at tt (117.6 against 95.2 ns), 22.8 % slower at slow_cold (90.6 against 73.8 ns) and
-15 % faster at fast_hot (104.5 against 122.8 ns), so the specification's 20 % is missed at tt and
-slow_cold, and that row is open.
+transistor regulator and with the model, the real drivers and column in both. In the ``make test``
+sign-off run the recovery times agree within 5.6 % at tt, 11.9 % at slow_cold and 6.1 % at
+fast_hot, against the specification's 20 %. In low-power mode the model recovers in 99.3 against
+95.2 ns at tt, 82.6 against 73.8 ns at slow_cold and 125.5 against 122.8 ns at fast_hot.
+
+.. image:: model_agreement.png
 
 Noise
 -----
@@ -346,19 +349,16 @@ Long records
 ``make records`` runs, outside CI and on the model fitted at tt, 50 frames in each mode with a
 random photocurrent per pixel and MODE changes between frames, and sweeps PSRR and output impedance
 from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results. Over that record, on the model, SN's
-reset level has a standard deviation of 3.7 uV (fast) and 3.4 uV (low-power) over all pixels and
+reset level has a standard deviation of 3.9 uV (fast) and 3.7 uV (low-power) over all pixels and
 frames, so the photocurrent and the mode history barely move it. ERDR stays between 1.384 and
-1.477 V in fast mode and between 1.387 and 1.526 V in low-power mode, its edges included, and
-recovers in at most 35 and 128 ns. The low-power figure carries the model's 23 % slower recovery
-at tt.
+1.477 V in fast mode and between 1.385 and 1.523 V in low-power mode, its edges included, and
+recovers in at most 35 and 106 ns.
 
 Open items
 ----------
 
 These stand in ``signoff/pending``:
 
-* ``model_recovery``: the model's agreement with the transistors on ERDR recovery is 23.6 % at tt
-  and 22.8 % at slow_cold against the 20 % limit (15 % at fast_hot).
 * ``dark_step_tt``: the dark SN step from 1 pA to 10 pA is 1.56 Ut ln10 at tt against 0.8 to 1.2,
   out of reach with this kit's device model.
 * ``bright_erdr`` (stretch): with one pixel at 10 uA through a low-power reset ERDR falls to

@@ -235,20 +235,51 @@ Model agreement on ERDR recovery
       * - plus a delayed source boost in low-power mode
         - same, in two stages
         - 23.4 / 22.8 / 14.2
+      * - low-power mode as the follower itself: ERDR, VB, X and the compensation node with M1, M2,
+          Ib, Is, the OTA and the boost
+        - transfer impedances from ERDR to its four nodes, M2's law and the boost from X in the
+          load sweeps, M1's slope from the charge steps
+        - 5.6 / 11.9 / 6.1
 
-   The linear model, fitted within 0.3 dB of the transistors' output impedance from 1 Hz to 1 GHz,
-   recovered twice as slowly in low-power mode, because the shunt device works in weak inversion
-   and sinks a reset's charge far faster than its small-signal conductance says. In fast mode the
-   weak-inversion terms moved the recovery up to 18 % away from the transistors' (fast_hot), and
-   without them it lies within 7 % at every corner, so fast mode stays linear. The boost found no
-   use in the fit and was dropped. At slow_cold the transistors' first low-power reset undershoots
-   by 11.2 mV, 1.2 mV past the 10 mV band, and the model's by 10.7 mV. The recovery time is then
-   the time that a nearly flat tail takes to climb back across the band edge, 73.8 ns for the
-   transistors and 90.6 ns for the model, while the other resets of the same run recover in 23.0
-   and 25.8 ns. At tt the model's low-power tail is slower (117.6 against 95.2 ns). The row stays
-   open with these figures.
+   The first eight attempts described low-power mode from ERDR alone, and none came within 20 % at
+   both tt and slow_cold. The linear model, fitted within 0.3 dB of the transistors' output
+   impedance from 1 Hz to 1 GHz, recovered twice as slowly in low-power mode, because the shunt
+   device works in weak inversion and sinks a reset's charge far faster than its small-signal
+   conductance says. The weak-inversion terms added to it brought tt to 14.6 % but left slow_cold
+   near 23 % in every variant.
 
-   Two more failures were met on the way. The saturated release of the shunt drive left the
-   operating point singular at slow_cold, and ngspice's transient fallback then ran for minutes. A
-   leak of a tenth of a percent of the release rate keeps it solvable. An unknown model parameter
-   is only a warning in ngspice, so the fit's own runs of the model fail on that warning.
+   A run of the low-power reset at tt with VB, X and the compensation node saved (outside CI) showed
+   why. 40 ns after the edge, when the charge has gone, X is still about 12 mV and the compensation
+   node about 27 mV above rest, because Cc took charge through Rc during the spike and gives it back
+   to X. M1 then carries less than Ib, so ERDR sits below VB plus M1's resting Vsg, and VB, coupled
+   to ERDR through M1's gate, has dipped 4 mV too; together they make the 15 to 19 mV undershoot.
+   The OTA then lifts VB by about 7 mV over 300 ns, which gives the slow positive tail.
+   A terminal model cannot hold this state, so the ninth attempt models the follower's own nodes.
+   Its small-signal part fits the transfer impedances from ERDR to ERDR, VB, X and the compensation
+   node within 0.23 dB at ERDR at every corner, and the fitted Rc and Cc (36 kohm and 2.2 pF at tt)
+   lie near the schematic's 30 kohm and 2.5 pF. Fast mode keeps the admittance model, which agrees
+   within 7 % at every corner. At slow_cold the two waveforms lie on each other, but the first reset
+   undershoots the 10 mV band by about 1 mV in both, so a fraction of a mV moves the recovery time by
+   several ns (73.8 against 82.6 ns).
+
+   Failures met on the way:
+
+   * The saturated release of the shunt drive (attempts four to eight) left the operating point
+     singular at slow_cold, and ngspice's transient fallback then ran for minutes. A leak of a tenth
+     of a percent of the release rate kept it solvable.
+   * An unknown model parameter is only a warning in ngspice, so the fit's own runs of the model fail
+     on that warning.
+   * The follower model's exponentials took ngspice's operating-point search from VSS to trial points
+     with M1 carrying 1e29 A, and at some slopes it settled on X at 1e28 V and ERDR at 1e17 V, where
+     the soft source and sink limits cancelled in floating point; one transient from such a point
+     ran for minutes without ending. Each exponential now bends over to 1 mA, VB and X have soft rails
+     (VSS to VDD, VSS to ERDR), the two limits are applied one after the other so that a current far
+     beyond a limit comes out as the limit, and ERDR's own conductance stays outside the limits.
+   * The first records run on the follower model (``make records``, outside CI) drove ERDR to 3.03 V
+     at every change into fast mode. The fast branches, which run in both modes, saw fast mode's
+     offset in low-power mode, 2.3 mV away from ERDR there, and the 626 mS branch wound up to a
+     source current far past the limit. The error now takes the offset of the mode in force, as it
+     did before the follower model.
+   * The boost's largest current at first had a parameter of its own, which the source sweep cannot
+     fix (the fit ran it to 6.8 A): the boost is largest when M2 has let go entirely, so it is now the
+     gain times the let-go current.

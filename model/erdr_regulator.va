@@ -7,12 +7,13 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     inout VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN;
     electrical VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN;
 
-    // output admittance branches, one set a mode
-    electrical fast1, fast2, fast3, lp1, lp2, lp3;
+    // fast mode: output admittance branches
+    electrical fast1, fast2, fast3;
+    // low-power mode: VB, X, the compensation node and M2's degenerated source, each as its
+    // deviation from the operating point, taken from ground (VSS in every bench)
+    electrical vb_lp, x_lp, cx_lp, s2_lp;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
-    // shunt drive, in units of its own weak-inversion slope
-    electrical drive_fast, drive_lp;
 
     // operating point of the fit
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
@@ -22,8 +23,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real fast_offset = 0.0;                           // V
     parameter real lp_offset = 0.0;                             // V
 
-    // output impedance: capacitance, direct conductance and three low-pass branches
-    parameter real c_out = 0.6e-12 from (0:inf);                // F
+    // fast mode output admittance: capacitance, direct conductance and three low-pass branches
+    parameter real c_out = 0.6e-12 from (0:inf);                // F, ERDR to VSS in fast mode
     parameter real fast_g_direct = 0.0;                         // S
     parameter real fast_g1 = 0.5;                               // S
     parameter real fast_f1 = 1e4 from (0:inf);                  // Hz
@@ -31,25 +32,37 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real fast_f2 = 1e6 from (0:inf);                  // Hz
     parameter real fast_g3 = 0.0;                               // S
     parameter real fast_f3 = 1e7 from (0:inf);                  // Hz
-    parameter real lp_g_direct = 0.0;                           // S
-    parameter real lp_g1 = 0.1;                                 // S
-    parameter real lp_f1 = 1e3 from (0:inf);                    // Hz
-    parameter real lp_g2 = 0.0;                                 // S
-    parameter real lp_f2 = 1e5 from (0:inf);                    // Hz
-    parameter real lp_g3 = 0.0;                                 // S
-    parameter real lp_f3 = 1e7 from (0:inf);                    // Hz
 
-    // shunt: the sunk current grows as i_shunt (exp(-i / i_shunt) - 1) and decays no
-    // faster than exp(-t / t_release). These defaults, and the follower's, leave a mode linear.
-    parameter real fast_i_shunt = 1 from (0:inf);               // A
-    parameter real lp_i_shunt = 1 from (0:inf);                 // A
-    parameter real fast_t_release = 1e-12 from (0:inf);         // s
-    parameter real lp_t_release = 1e-12 from (0:inf);           // s
-    parameter real t_follow = 20e-12 from (0:inf);              // s, rise of the shunt drive
-    parameter real leak = 0.001 from (0:inf);                   // release leak, per unit drive
-    // follower: its current grows as exp(gm_id v) above the set point and stops below it
-    parameter real fast_gm_id = 1e-3 from (0:inf);              // 1/V
-    parameter real lp_gm_id = 1e-3 from (0:inf);                // 1/V
+    // low-power mode: the flipped voltage follower. Is feeds ERDR; M1 (gate VB, source ERDR)
+    // passes current to X, where Ib sinks it and Rc-Cc compensates; M2 (gate X) shunts ERDR;
+    // the OTA holds VB; the boost sources more when M2 lets go.
+    parameter real lp_c_erdr = 0.45e-12 from (0:inf);           // F, ERDR to VSS
+    parameter real lp_g_erdr = 1e-6 from [0:inf);               // S, ERDR to VSS (Is cascode, M2 drain)
+    parameter real lp_i_b = 2e-6 from (0:inf);                  // A, Ib, M1's operating current
+    parameter real lp_n_ut1 = 0.058 from (0:inf);               // V, M1's weak-inversion slope
+    parameter real lp_g_ds1 = 0.0 from [0:inf);                 // S, M1 drain to source
+    parameter real lp_i_m2 = 2e-6 from (0:inf);                 // A, M2's operating current
+    parameter real lp_n_ut2 = 0.064 from (0:inf);               // V, M2's weak-inversion slope
+    parameter real lp_r_s2 = 0.0 from [0:inf);                  // Ohm, M2's source degeneration
+    parameter real lp_c_erdr_x = 50e-15 from [0:inf);           // F, ERDR to X (M1's drain to its well)
+    parameter real lp_c_x = 50e-15 from [0:inf);                // F, X to VSS
+    parameter real lp_g_x = 1e-6 from [0:inf);                  // S, X to VSS
+    parameter real lp_r_c = 30e3 from (0:inf);                  // Ohm, compensation resistor
+    parameter real lp_c_c = 2.5e-12 from (0:inf);               // F, compensation capacitor
+    parameter real lp_v_x = 0.8 from (0:inf);                   // V, X at the operating point
+    parameter real lp_v_vb = 0.6 from (0:inf);                  // V, VB at the operating point
+    parameter real lp_g_ota = 5e-6 from [0:inf);                // S, OTA transconductance
+    parameter real lp_i_tail = 1e-6 from (0:inf);               // A, OTA output at most
+    parameter real lp_g_vb = 50e-9 from [0:inf);                // S, VB to VSS
+    parameter real lp_c_vb = 1.5e-12 from (0:inf);              // F, VB to VSS
+    parameter real lp_c_vb_erdr = 0.15e-12 from [0:inf);        // F, VB to ERDR (M1's gate)
+    parameter real lp_c_vb_x = 40e-15 from [0:inf);             // F, VB to X (M1's gate to drain)
+    parameter real lp_boost_gain = 20 from [0:inf);             // A/A, boost per current that M2 lacks
+    parameter real lp_i_let_go = 1e-6 from (0:inf);             // A, M2 current below which the boost acts
+    parameter real ib_saturation = 0.1 from (0:inf);            // V, X at which Ib has fallen to 76 %
+    parameter real g_hold = 1e-3 from (0:inf);                  // S, holds the low-power nodes while the mode is off
+    parameter real rail_width = 0.02 from (0:inf);              // V, width of the rails of VB and X
+    parameter real i_ceiling = 1e-3 from (0:inf);               // A, bound of M1's and M2's exponentials
 
     // output current limits
     parameter real fast_i_source = 30e-6 from (0:inf);          // A
@@ -87,9 +100,9 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real g_off = 1e-3 from (0:inf);                   // S, ERDR and BN clamps
     parameter real r_link = 0.06 from (0:inf);                  // Ohm, IBIAS to BN
 
-    real fast, enable, error, error_fast, error_lp, supply, sunk, target, step, rate, i_fast, i_lp, i_reg, i_limited;
-    real i_source, i_sink, width, excess_source, excess_sink, i_supply_fast, i_supply_lp;
-    real x;
+    real fast, enable, active, error, supply, i_fast, i_lp, i_reg, i_limited;
+    real i_source, i_sink, width, i_supply_fast, i_supply_lp, sourced;
+    real e_lp, i_m1, i_m2, i_ib, i_boost, i_ota, c_erdr;
 
     analog function real softplus;
         input x;
@@ -108,78 +121,76 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd_nominal) / logic_width));
 
         // regulation error and supply deviation
+        // The error takes the offset of the mode in force, so that the fast branches, which run in
+        // both modes, see no error in low-power mode and hold no charge at a MODE edge.
         error = V(VREF, VSS) + fast * fast_offset + (1 - fast) * lp_offset - V(ERDR, VSS);
         supply = V(VDD, VSS) - vdd_nominal;
 
-        // follower law, linear for small errors
-        error_fast = (1 - limexp(-fast_gm_id * error)) / fast_gm_id;
-        error_lp = (1 - limexp(-lp_gm_id * error)) / lp_gm_id;
-
-        // output admittance branches: V(node) + ddt(V(node)) / (2 pi f) = g * error
-        I(fast1) <+ V(fast1) - enable * fast_g1 * error_fast;
+        // fast mode: output admittance branches, V(node) + ddt(V(node)) / (2 pi f) = g * error
+        I(fast1) <+ V(fast1) - enable * fast_g1 * error;
         I(fast1) <+ ddt(V(fast1)) / (`M_TWO_PI * fast_f1);
-        I(fast2) <+ V(fast2) - enable * fast_g2 * error_fast;
+        I(fast2) <+ V(fast2) - enable * fast_g2 * error;
         I(fast2) <+ ddt(V(fast2)) / (`M_TWO_PI * fast_f2);
-        I(fast3) <+ V(fast3) - enable * fast_g3 * error_fast;
+        I(fast3) <+ V(fast3) - enable * fast_g3 * error;
         I(fast3) <+ ddt(V(fast3)) / (`M_TWO_PI * fast_f3);
-        I(lp1) <+ V(lp1) - enable * lp_g1 * error_lp;
-        I(lp1) <+ ddt(V(lp1)) / (`M_TWO_PI * lp_f1);
-        I(lp2) <+ V(lp2) - enable * lp_g2 * error_lp;
-        I(lp2) <+ ddt(V(lp2)) / (`M_TWO_PI * lp_f2);
-        I(lp3) <+ V(lp3) - enable * lp_g3 * error_lp;
-        I(lp3) <+ ddt(V(lp3)) / (`M_TWO_PI * lp_f3);
+        i_fast = fast_g_direct * error + V(fast1) + V(fast2) + V(fast3);
 
-        i_fast = fast_g_direct * error_fast + V(fast1) + V(fast2) + V(fast3);
-        i_lp = lp_g_direct * error_lp + V(lp1) + V(lp2) + V(lp3);
-
-        // The shunt device works in weak inversion, so the current that it sinks grows
-        // exponentially with the linear demand while the current that it gives back stays linear.
-        // Its gate follows a rise of the demand at once but falls no faster than 1 / t_release
-        // (in units of its slope), because Ib alone discharges the compensation capacitance.
-        // The drive stops a little past the sink limit, where the clamp below takes over anyway.
-        // A saturated release has no slope, which leaves an operating point singular. A leak of
-        // a tenth of a percent of the release rate per unit of drive keeps it solvable, and the static
-        // operating point takes the drive at its target.
-        sunk = min(i_fast, 0);
-        target = min(-sunk / fast_i_shunt, ln(1 + fast_i_sink / fast_i_shunt) + 1);
-        step = target - V(drive_fast);
-        rate = t_follow / fast_t_release;
-        if (analysis("static"))
-            I(drive_fast) <+ -step;
-        else
-            I(drive_fast) <+ t_follow * ddt(V(drive_fast)) - step + min(step, 0)
-                             - rate * (tanh(min(step, 0) / rate) + leak * min(step, 0));
-        i_fast = i_fast - sunk - fast_i_shunt * (limexp(V(drive_fast)) - 1);
-
-        sunk = min(i_lp, 0);
-        target = min(-sunk / lp_i_shunt, ln(1 + lp_i_sink / lp_i_shunt) + 1);
-        step = target - V(drive_lp);
-        rate = t_follow / lp_t_release;
-        if (analysis("static"))
-            I(drive_lp) <+ -step;
-        else
-            I(drive_lp) <+ t_follow * ddt(V(drive_lp)) - step + min(step, 0)
-                             - rate * (tanh(min(step, 0) / rate) + leak * min(step, 0));
-        i_lp = i_lp - sunk - lp_i_shunt * (limexp(V(drive_lp)) - 1);
+        // low-power mode: the follower, with ERDR's excess e_lp over its set point
+        // While the mode is off its internal nodes are held at their operating point.
+        active = enable * (1 - fast);
+        e_lp = V(ERDR, VSS) - V(VREF, VSS) - lp_offset;
+        // M1 in weak inversion. Each exponential bends over to i_ceiling, far above the currents
+        // of regulation, so that a solver's trial point far from it stays finite.
+        i_m1 = i_ceiling * exp(-softplus(ln(i_ceiling / lp_i_b - 1) - (e_lp - V(vb_lp)) / lp_n_ut1));
+        // M2 in weak inversion with its source degeneration, V(s2_lp) = r_s2 (i_m2 - i_m2 at rest)
+        i_m2 = i_ceiling * exp(-softplus(ln(i_ceiling / lp_i_m2 - 1) - (V(x_lp) - V(s2_lp)) / lp_n_ut2));
+        I(s2_lp) <+ V(s2_lp) - lp_r_s2 * (i_m2 - lp_i_m2);
+        // Ib falls as X nears VSS
+        i_ib = lp_i_b * tanh((lp_v_x + V(x_lp)) / ib_saturation) / tanh(lp_v_x / ib_saturation);
+        // boost: the current that M2 lacks below i_let_go, amplified; at most boost_gain i_let_go
+        width = 0.05 * lp_i_let_go;
+        i_boost = lp_boost_gain * width * softplus((lp_i_let_go - i_m2) / width);
+        // OTA: a differential pair that lowers VB when ERDR is high
+        i_ota = lp_i_tail * tanh(lp_g_ota * e_lp / lp_i_tail);
+        I(vb_lp) <+ i_ota + lp_g_vb * V(vb_lp) + lp_c_vb * ddt(V(vb_lp)) + (1 - active) * g_hold * V(vb_lp);
+        I(vb_lp, x_lp) <+ lp_c_vb_x * ddt(V(vb_lp, x_lp));
+        // VB stays between VSS and VDD, and X between VSS and ERDR, where M1 leaves saturation
+        I(vb_lp) <+ g_hold * rail_width * (softplus((lp_v_vb + V(vb_lp) - V(VDD, VSS)) / rail_width)
+                                           - softplus((V(VSS) - lp_v_vb - V(vb_lp)) / rail_width));
+        I(x_lp) <+ g_hold * rail_width * (softplus((lp_v_x + V(x_lp) - V(ERDR, VSS)) / rail_width)
+                                          - softplus((V(VSS) - lp_v_x - V(x_lp)) / rail_width));
+        I(ERDR, vb_lp) <+ active * lp_c_vb_erdr * ddt(V(ERDR, vb_lp));
+        // X: M1 in, Ib out, Rc-Cc to VSS
+        I(x_lp) <+ i_ib - i_m1 - lp_g_ds1 * (e_lp - V(x_lp)) + lp_g_x * V(x_lp) + lp_c_x * ddt(V(x_lp))
+                   + (1 - active) * g_hold * V(x_lp);
+        I(x_lp, cx_lp) <+ V(x_lp, cx_lp) / lp_r_c;
+        I(cx_lp) <+ lp_c_c * ddt(V(cx_lp)) + (1 - active) * g_hold * V(cx_lp);
+        I(ERDR, x_lp) <+ active * lp_c_erdr_x * ddt(V(ERDR, x_lp));
+        // current into ERDR: Is (which equals M1 and M2 at rest) and the boost, less M1 and M2
+        i_lp = lp_i_b + lp_i_m2 + i_boost - i_m1 - i_m2 - lp_g_ds1 * (e_lp - V(x_lp));
+        // ERDR's own conductance stays outside the limits below, so that no trial point of a
+        // solver finds ERDR's current flat
+        I(ERDR, VSS) <+ active * lp_g_erdr * e_lp;
 
         i_reg = enable * (fast * i_fast + (1 - fast) * i_lp);
 
         // source and sink limits
-        // Soft corners a few percent wide keep the derivative continuous through each limit.
+        // Soft corners a few percent wide keep the derivative continuous through each limit. Each
+        // limit is applied in turn, so that a current far beyond it comes out as the limit itself.
         i_source = fast * fast_i_source + (1 - fast) * lp_i_source;
         i_sink = fast * fast_i_sink + (1 - fast) * lp_i_sink;
         width = limit_width * i_source;
-        excess_source = width * softplus((i_reg - i_source) / width);
+        i_limited = i_source - width * softplus((i_source - i_reg) / width);
         width = limit_width * i_sink;
-        excess_sink = width * softplus((-i_sink - i_reg) / width);
-        i_limited = i_reg - excess_source + excess_sink;
+        i_limited = -i_sink + width * softplus((i_limited + i_sink) / width);
 
         // sourced current comes from VDD, sunk current goes to VSS
         width = 1e-3 * i_sink;
-        x = width * softplus(i_limited / width);
-        I(VDD, ERDR) <+ x;
-        I(ERDR, VSS) <+ x - i_limited;
-        I(ERDR, VSS) <+ c_out * ddt(V(ERDR, VSS));
+        sourced = width * softplus(i_limited / width);
+        I(VDD, ERDR) <+ sourced;
+        I(ERDR, VSS) <+ sourced - i_limited;
+        c_erdr = c_out + active * (lp_c_erdr - c_out);
+        I(ERDR, VSS) <+ c_erdr * ddt(V(ERDR, VSS));
         I(ERDR, VSS) <+ (1 - enable) * g_off * V(ERDR, VSS);
 
         // supply coupling branches, driven by the deviation of VDD from the fit

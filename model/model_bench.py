@@ -78,9 +78,10 @@ def recovery_error(transistor, model):
 
 
 # printed units of the parameters, by the start of their names after any mode
-UNITS = [("gm_id", 1.0, "per_v"), ("boost_gain", 1.0, "a_per_a"), ("c_", 1e12, "pf"), ("t_", 1e9, "ns"), ("i_", 1e6, "ua"),
-         ("offset", 1e3, "mv"), ("g", 1e3, "ms"), ("f", 1e-3, "khz"), ("bn_gm_id", 1.0, "per_v"),
-         ("bn_current", 1e6, "ua"), ("bn_voltage", 1.0, "v"), ("vdd", 1.0, "v")]
+UNITS = [("gm_id", 1.0, "per_v"), ("boost_gain", 1.0, "a_per_a"), ("c_", 1e12, "pf"), ("i_", 1e6, "ua"),
+         ("offset", 1e3, "mv"), ("n_ut", 1e3, "mv"), ("r_", 1e-3, "kohm"), ("v_", 1.0, "v"), ("g", 1e3, "ms"),
+         ("f", 1e-3, "khz"), ("bn_gm_id", 1.0, "per_v"), ("bn_current", 1e6, "ua"), ("bn_voltage", 1.0, "v"),
+         ("vdd", 1.0, "v")]
 
 
 def parameter_figures(values):
@@ -124,6 +125,9 @@ def main():
     for mode, (rms, timing) in fitted["step_mismatch"].items():
         figures.append((f"fit_step_{mode}_rms_mv", 1e3 * rms))
         figures.append((f"fit_step_{mode}_recovery_error_pct", 100 * timing))
+    for mode in regulator_fit.FOLLOWER_MODES:
+        figures.append((f"fit_shunt_{mode}_rms_mv", 1e3 * fitted["modes"][mode]["shunt"]["rms"]))
+        figures.append((f"fit_boost_{mode}_rms_ua", 1e6 * fitted["modes"][mode]["boost"]["rms"]))
     for mode, (zout_db, psrr_db) in regulator_fit.fit_errors(data, fitted).items():
         figures.append((f"fit_zout_{mode}_error_db", zout_db))
         figures.append((f"fit_psrr_{mode}_error_db", psrr_db))

@@ -19,10 +19,10 @@ LIMIT_EXCURSION = 0.05
 FREQUENCY_SCALE = 2 * np.pi * 1e6
 FIT_ITERATIONS = 20
 
-# Charge steps for the shunt fit, shaped like the charge that a reset puts on ERDR: 75 fC in 2 ns
-# (the RDR line, about 40 fF, from VDD) and 10 ns later 190 fC in 6 ns (eight sense nodes of about
-# 58 fF, 0.4 V above ERDR), beside 0.5 pF (the column in reset). The same event repeats at half
-# size. Each entry is (start, width, current).
+# Charge steps for the fit of M1's slope, shaped like the charge that a reset puts on ERDR: 75 fC
+# in 2 ns (the RDR line, about 40 fF, from VDD) and 10 ns later 190 fC in 6 ns (eight sense nodes
+# of about 58 fF, 0.4 V above ERDR), beside 0.5 pF (the column in reset). The same event repeats
+# at half size. Each entry is (start, width, current).
 STEP_LOAD = 0.5e-12
 STEP_PULSES = ((0.5e-6, 2e-9, 37.5e-6), (0.51e-6, 6e-9, 31.7e-6),
                (2e-6, 2e-9, 18.75e-6), (2.01e-6, 6e-9, 15.85e-6))
@@ -37,16 +37,30 @@ STEP_RMS_WEIGHT = 0.1
 STEP_STOP = 3.5e-6
 STEP_RESOLUTION = 0.5e-9
 STEP_LONGEST = 2e-9
-# Search ranges of the step-response parameters (low, high, grid points per decade): the
-# follower's gm/ID in 1/V, the shunt bias in A and its release time in s. The gm/ID range
-# ends at 20 /V, a little above the 18.2 /V peak of the kit's g5v0d10v5 devices in the sizing
-# tables. Model runs go PARALLEL_RUNS at a time, one thread each.
-DYNAMICS = {"gm_id": (2.0, 20.0, 3), "i_shunt": (0.3e-6, 3e-3, 4), "t_release": (30e-12, 300e-9, 4)}
-# Only low-power mode gets the weak-inversion terms. In fast mode M1 and M2 carry about 35 and
-# 20 uA, within a factor of two of what a reset asks of them, and fitting the terms to the steps
-# moved the fast recovery up to 18 % away from the transistors' (Design notes, model agreement).
-NONLINEAR_MODES = ("lp",)
-REFINEMENT_ROUNDS = 2
+# Low-power mode is modelled as the flipped voltage follower itself, fitted to the transfer
+# impedances from ERDR to its internal nodes. Fast mode keeps the fitted output admittance, which
+# recovers within 7 % of the transistors at every corner (Design notes, model agreement).
+FOLLOWER_MODES = ("lp",)
+# The follower's nodes in the regulator's netlist, labelled in its layout
+FOLLOWER_NODES = ("x", "vb", "cx")
+# Fine sink sweep for M2's law, fitted up to this share of the sink limit
+SHUNT_SWEEP = (100e-6, 0.5e-6)
+SHUNT_SHARE = 0.5
+# Starting values of the follower fit, from the schematic's sizes: Ib 2 uA at gm/ID 17 /V, the
+# OTA pair at 0.5 uA each, Cvb 1.5 pF, Rc 30 kohm and Cc 2.5 pF. Only the ratios of the VB node's
+# elements reach ERDR, so their scale is held near Cvb by a pull of FOLLOWER_PRIOR per e-fold.
+FOLLOWER_START = {"g_erdr": 1e-6, "gm1": 34e-6, "g_ds1": 0.1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
+                  "c_x": 0.1e-12, "g_x": 0.1e-6, "r_c": 30e3, "c_c": 2.5e-12, "g_ota": 10e-6, "g_vb": 10e-9,
+                  "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15}
+FOLLOWER_PRIOR = 0.03
+# weights of the log error of each node's transfer impedance
+FOLLOWER_WEIGHTS = (1.0, 0.5, 0.5, 0.3)
+LEAST_SQUARES_STEPS = 300
+# M1's weak-inversion slope is the one parameter found from the charge steps: a grid over its
+# range (V), then golden sections around the best point. Model runs go PARALLEL_RUNS at a time,
+# one thread each.
+SLOPE_RANGE = (0.02, 0.1)
+SLOPE_POINTS = 8
 GOLDEN_STEPS = 8
 PARALLEL_RUNS = 4
 
@@ -83,10 +97,30 @@ class FitError(measure.MeasureError):
 
 # characterisation deck
 
+def follower_probes(mode):
+    """Extra lines of a mode's characterisation for the follower fit: X at the operating point, the
+    transfer impedances from ERDR to the follower's nodes, and X in the source and sink sweeps."""
+    if mode not in FOLLOWER_MODES:
+        return {"op": "", "ac": "", "source": "", "sink": ""}
+    parts = []
+    for node in FOLLOWER_NODES:
+        parts.append(f"let {node}_re = real(v(xreg.{node}))\nlet {node}_im = imag(v(xreg.{node}))")
+    columns = " ".join(f"{node}_re {node}_im" for node in FOLLOWER_NODES)
+    stop, step = SHUNT_SWEEP
+    return {
+        "op": f"let x_v = v(xreg.x)\nlet vb_v = v(xreg.vb)\nprint x_v vb_v > follower_op_{mode}.txt\n",
+        "ac": "\n".join(parts) + f"\nwrdata follower_{mode}.txt {columns}\n",
+        "source": f"let x_v = v(xreg.x)\nwrdata follower_source_{mode}.txt erdr_v x_v\n",
+        "sink": (f"dc iout 0 {stop:g} {step:g}\nlet erdr_v = v(erdr)\nlet x_v = v(xreg.x)\n"
+                 f"wrdata follower_sink_{mode}.txt erdr_v x_v\n"),
+    }
+
+
 def characterisation_deck(header, netlist, vdd):
     mode_blocks = []
     for mode in MODES:
         level = f"{vdd:g}" if mode == "fast" else "0"
+        probes = follower_probes(mode)
         mode_blocks.append(f"""
 alter vmode dc = {level}
 op
@@ -97,13 +131,13 @@ let bn_v = v(bn)
 let ibias_a = i(vibias)
 let ivdd_a = i(vpin)
 print erdr_v vref_v vdd_v bn_v ibias_a ivdd_a > op_{mode}.txt
-
+{probes["op"]}
 alter iout ac = 1
 ac dec 20 1 1g
 let zre = real(v(erdr))
 let zim = imag(v(erdr))
 wrdata zout_{mode}.txt zre zim
-alter iout ac = 0
+{probes["ac"]}alter iout ac = 0
 
 alter vsupply ac = 1
 ac dec 20 1 1g
@@ -115,10 +149,10 @@ alter vsupply ac = 0
 dc iout 0 -50u -0.5u
 let erdr_v = v(erdr)
 wrdata source_{mode}.txt erdr_v
-dc iout 0 1.5m 10u
+{probes["source"]}dc iout 0 1.5m 10u
 let erdr_v = v(erdr)
 wrdata sink_{mode}.txt erdr_v
-""")
+{probes["sink"]}""")
     return f"""* erdr_regulator alone: operating point, output impedance, PSRR and load limits
 .include {header}
 .include {netlist}
@@ -231,11 +265,28 @@ def read_characterisation(folder):
                       "step": (step["time"], step["erdr_v"]),
                       "source": (-source["i-sweep"], source["erdr_v"]),
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
+        if mode in FOLLOWER_MODES:
+            data[mode]["follower"] = read_follower(folder, mode, frequency)
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
     data["bn"] = {"current": slope["ibias_a"] + slope["i-sweep"], "voltage": slope["bn_v"]}
     data["bn"]["frequency"], data["bn"]["impedance"] = read_complex(os.path.join(folder, "bn_ac.txt"),
                                                                      "bnre", "bnim")
     return data
+
+
+def read_follower(folder, mode, frequency):
+    """X at rest, the transfer impedances to the follower's nodes and X in the load sweeps."""
+    names = ["frequency"] + [f"{node}_{part}" for node in FOLLOWER_NODES for part in ("re", "im")]
+    table = measure.read_table(os.path.join(folder, f"follower_{mode}.txt"), names, axis="frequency")
+    if not np.array_equal(table["frequency"], frequency):
+        raise FitError(f"follower_{mode}.txt and zout_{mode}.txt have different frequencies")
+    source = measure.read_table(os.path.join(folder, f"follower_source_{mode}.txt"), ["i-sweep", "erdr_v", "x_v"])
+    sink = measure.read_table(os.path.join(folder, f"follower_sink_{mode}.txt"), ["i-sweep", "erdr_v", "x_v"])
+    op = measure.read_values(os.path.join(folder, f"follower_op_{mode}.txt"), ["x_v", "vb_v"])
+    return {"x": op["x_v"], "vb": op["vb_v"],
+            "nodes": {node: table[f"{node}_re"] + 1j * table[f"{node}_im"] for node in FOLLOWER_NODES},
+            "source": (-source["i-sweep"], source["erdr_v"], source["x_v"]),
+            "sink": (sink["i-sweep"], sink["erdr_v"], sink["x_v"])}
 
 
 # fitting
@@ -316,30 +367,166 @@ def limit_current(current, erdr, direction):
     return float(abs(current[k - 1] + fraction * (current[k] - current[k - 1])))
 
 
+def least_squares(residual, start, steps=LEAST_SQUARES_STEPS, largest_step=2.0):
+    """Levenberg-Marquardt minimum of |residual(x)|^2 from start, with a finite-difference Jacobian."""
+    x = np.asarray(start, dtype=float)
+    r = residual(x)
+    if not np.all(np.isfinite(r)):
+        raise FitError("the least-squares residual is not finite at its starting point")
+    cost, damping = float(r @ r), 1e-2
+    for _ in range(steps):
+        jacobian = np.empty((len(r), len(x)))
+        for k in range(len(x)):
+            shifted = x.copy()
+            shifted[k] += 1e-6
+            jacobian[:, k] = (residual(shifted) - r) / 1e-6
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
+        scale = np.diag(normal) + 1e-12 * np.max(np.diag(normal)) + 1e-30
+        while damping < 1e10:
+            step = np.clip(-np.linalg.solve(normal + damping * np.diag(scale), gradient), -largest_step, largest_step)
+            trial = residual(x + step)
+            if np.all(np.isfinite(trial)) and trial @ trial < cost:
+                x, r, cost = x + step, trial, float(trial @ trial)
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        else:
+            break
+    return x, cost
+
+
+def shunt_current(x, law):
+    """M2's current at X moved x from rest: x = n_ut ln(i / i_m2) + r_s (i - i_m2), solved for i."""
+    i_m2, n_ut, r_s = law["i_m2"], law["n_ut2"], law["r_s2"]
+    x = np.asarray(x, dtype=float)
+    logarithm = np.log(i_m2) + np.minimum(x / n_ut, np.log(1e-2 / i_m2))
+    # Newton steps on ln i; the law is convex in ln i, so they converge from either side
+    for _ in range(100):
+        current = np.exp(logarithm)
+        excess = n_ut * (logarithm - np.log(i_m2)) + r_s * (current - i_m2) - x
+        logarithm = logarithm - excess / (n_ut + r_s * current)
+    return np.exp(logarithm)
+
+
+def fit_shunt(sink, i_sink):
+    """M2's weak-inversion law from X in the sink sweep, up to SHUNT_SHARE of the sink limit."""
+    current, _, x = (np.asarray(column, dtype=float) for column in sink)
+    if len(current) < 2 or abs(current[0]) > 1e-12:
+        raise FitError("the shunt sweep must start at zero load")
+    chosen = current <= SHUNT_SHARE * i_sink
+    if np.count_nonzero(chosen) < 6:
+        raise FitError("the shunt sweep has fewer than six points below half the sink limit")
+    current, moved = current[chosen], x[chosen] - x[0]
+
+    def residual(p):
+        i_m2, n_ut, r_s = np.exp(p)
+        return (n_ut * np.log1p(current / i_m2) + r_s * current - moved) / 1e-3
+
+    p, cost = least_squares(residual, np.log([2e-6, 0.06, 3e3]))
+    i_m2, n_ut, r_s = (float(v) for v in np.exp(p))
+    return {"i_m2": i_m2, "n_ut2": n_ut, "r_s2": r_s, "rms": 1e-3 * np.sqrt(cost / len(current))}
+
+
+def follower_response(values, gm2, s):
+    """Voltages of ERDR, VB, X and the compensation node per unit current into ERDR, from the
+    follower's small-signal equations (node admittance matrix, one a frequency)."""
+    p = values
+    s = np.asarray(s)
+    matrix = np.zeros((len(s), 4, 4), dtype=complex)
+    # ERDR: its own capacitance and conductance, M1 (gate VB), M2 (gate X), VB and X couplings
+    matrix[:, 0, 0] = s * (p["c_erdr"] + p["c_vb_erdr"] + p["c_erdr_x"]) + p["g_erdr"] + p["gm1"] + p["g_ds1"]
+    matrix[:, 0, 1] = -s * p["c_vb_erdr"] - p["gm1"]
+    matrix[:, 0, 2] = gm2 - p["g_ds1"] - s * p["c_erdr_x"]
+    # VB: the OTA lowers it as ERDR rises
+    matrix[:, 1, 0] = p["g_ota"] - s * p["c_vb_erdr"]
+    matrix[:, 1, 1] = s * (p["c_vb"] + p["c_vb_erdr"] + p["c_vb_x"]) + p["g_vb"]
+    matrix[:, 1, 2] = -s * p["c_vb_x"]
+    # X: M1's current in, Rc to the compensation node
+    matrix[:, 2, 0] = -p["gm1"] - p["g_ds1"] - s * p["c_erdr_x"]
+    matrix[:, 2, 1] = p["gm1"] - s * p["c_vb_x"]
+    matrix[:, 2, 2] = s * (p["c_x"] + p["c_vb_x"] + p["c_erdr_x"]) + 1 / p["r_c"] + p["g_x"] + p["g_ds1"]
+    matrix[:, 2, 3] = -1 / p["r_c"]
+    matrix[:, 3, 2] = -1 / p["r_c"]
+    matrix[:, 3, 3] = s * p["c_c"] + 1 / p["r_c"]
+    drive = np.zeros((len(s), 4, 1), dtype=complex)
+    drive[:, 0, 0] = 1
+    return np.linalg.solve(matrix, drive)[:, :, 0]
+
+
+def fit_follower(frequency, zout, nodes, gm2):
+    """The follower's elements from the transfer impedances to ERDR, VB, X and the compensation node."""
+    names = list(FOLLOWER_START)
+    start = np.log([FOLLOWER_START[name] for name in names])
+    s = 2j * np.pi * np.asarray(frequency)
+    measured = [zout] + [nodes[node] for node in ("vb", "x", "cx")]
+
+    def residual(p):
+        response = follower_response(dict(zip(names, np.exp(p))), gm2, s)
+        parts = []
+        for k, (weight, data) in enumerate(zip(FOLLOWER_WEIGHTS, measured)):
+            error = weight * np.log(response[:, k] / data)
+            parts += [error.real, error.imag]
+        parts.append(FOLLOWER_PRIOR * (p - start))
+        return np.concatenate(parts)
+
+    p, _ = least_squares(residual, start)
+    return {name: float(value) for name, value in zip(names, np.exp(p))}
+
+
+def fit_boost(source, law, erdr_rest):
+    """The boost from X in the source sweep: the load less what M2 gave up, while ERDR is within
+    LIMIT_EXCURSION of its unloaded level."""
+    current, erdr, x = (np.asarray(column, dtype=float) for column in source)
+    chosen = erdr_rest - erdr < LIMIT_EXCURSION
+    current, x = current[chosen], x[chosen] - x[0]
+    boost = current - law["i_m2"] + shunt_current(x, law)
+    # the boost must give more than M2 did at rest at four points at least
+    if np.count_nonzero(boost > law["i_m2"]) < 4:
+        raise FitError("the source sweep shows no boost")
+
+    def model(p):
+        gain, let_go = np.exp(p)
+        width = 0.05 * let_go
+        return gain * width * np.logaddexp(0, (let_go - shunt_current(x, law)) / width)
+
+    p, cost = least_squares(lambda p: (model(p) - boost) / 1e-6, np.log([20.0, 0.5 * law["i_m2"]]), largest_step=0.5)
+    gain, let_go = (float(v) for v in np.exp(p))
+    return {"boost_gain": gain, "i_let_go": let_go, "rms": 1e-6 * np.sqrt(cost / len(boost))}
+
+
 def fit_mode(mode_data, c_out, c_supply):
     s = 2j * np.pi * mode_data["frequency"]
     zout = mode_data["zout"]
-    admittance = 1 / zout
-    weight = 1 / np.abs(admittance)
-    output = vector_fit(s, admittance, starting_poles(mode_data["frequency"]), weight, capacitance=c_out)
     supply = mode_data["psrr"] / zout
     coupling = vector_fit(s, supply, starting_poles(mode_data["frequency"]), 1 / np.abs(supply),
                           capacitance=c_supply)
     op = mode_data["op"]
-    return {
+    fitted = {
         "offset": op["erdr_v"] - op["vref_v"],
-        "output": output,
         "supply": coupling,
         "i_source": limit_current(*mode_data["source"], "source"),
         "i_sink": limit_current(*mode_data["sink"], "sink"),
         "i_quiescent": op["ivdd_a"],
     }
+    if "follower" in mode_data:
+        probes = mode_data["follower"]
+        law = fit_shunt(probes["sink"], fitted["i_sink"])
+        gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
+        fitted["shunt"] = law
+        fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2),
+                                  v_x=probes["x"], v_vb=probes["vb"])
+        fitted["boost"] = fit_boost(probes["source"], law, op["erdr_v"])
+    else:
+        admittance = 1 / zout
+        fitted["output"] = vector_fit(s, admittance, starting_poles(mode_data["frequency"]),
+                                      1 / np.abs(admittance), capacitance=c_out)
+    return fitted
 
 
-def shared_capacitance(data, key):
-    """One capacitance for both modes, so that a MODE edge moves no charge in the model."""
+def free_capacitance(data, key, modes):
+    """One capacitance for the given modes: the mean of each mode's free fit."""
     values = []
-    for mode in MODES:
+    for mode in modes:
         s = 2j * np.pi * data[mode]["frequency"]
         response = 1 / data[mode]["zout"]
         if key == "supply":
@@ -366,11 +553,24 @@ def fit_bn(bn):
 
 
 def fit(data):
-    c_out = shared_capacitance(data, "output")
-    c_supply = shared_capacitance(data, "supply")
+    # The supply capacitance is shared by both modes, so that a MODE edge moves no charge through
+    # it; the output capacitance is fast mode's, and low-power mode has the follower's own.
+    admittance_modes = [mode for mode in MODES if mode not in FOLLOWER_MODES]
+    c_out = free_capacitance(data, "output", admittance_modes)
+    c_supply = free_capacitance(data, "supply", MODES)
     return {"vdd_nominal": data["fast"]["op"]["vdd_v"], "c_out": c_out, "c_supply": c_supply,
             "modes": {mode: fit_mode(data[mode], c_out, c_supply) for mode in MODES},
             "bn": fit_bn(data["bn"])}
+
+
+def model_impedance(fitted, mode, s):
+    """The model's small-signal output impedance in one mode."""
+    chosen = fitted["modes"][mode]
+    if "follower" in chosen:
+        law = chosen["shunt"]
+        gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
+        return follower_response(chosen["follower"], gm2, s)[:, 0]
+    return 1 / evaluate(dict(chosen["output"], capacitance=fitted["c_out"]), s)
 
 
 def fit_errors(data, fitted):
@@ -378,17 +578,15 @@ def fit_errors(data, fitted):
     errors = {}
     for mode in MODES:
         s = 2j * np.pi * data[mode]["frequency"]
-        chosen = fitted["modes"][mode]
-        output = dict(chosen["output"], capacitance=fitted["c_out"])
-        zout = 1 / evaluate(output, s)
-        supply = dict(chosen["supply"], capacitance=fitted["c_supply"])
+        zout = model_impedance(fitted, mode, s)
+        supply = dict(fitted["modes"][mode]["supply"], capacitance=fitted["c_supply"])
         psrr = evaluate(supply, s) * zout
         errors[mode] = (float(np.max(np.abs(20 * np.log10(np.abs(zout / data[mode]["zout"]))))),
                         float(np.max(np.abs(20 * np.log10(np.abs(psrr / data[mode]["psrr"]))))))
     return errors
 
 
-# shunt bias, by matching the charge steps
+# M1's slope, by matching the charge steps
 
 def model_step_deck(values, mode, vdd, ibias):
     level = f"{vdd:g}" if mode == "fast" else "0"
@@ -466,24 +664,28 @@ def golden_minimum(cost, low, high, steps):
     return (c, cost_c) if cost_c <= cost_d else (d, cost_d)
 
 
-def fit_dynamics(data, values, folder, vdd):
-    """Follower slope, shunt bias and release time of each mode whose model step response lies
-    closest to the transistors'."""
-    fitted = dict(values)
+def follower_slope(values, fitted, mode, n_ut1):
+    """Model parameters with M1's weak-inversion slope set: Ib = gm1 n_ut1, and the OTA's tail
+    2 n_ut1 g_ota, its pair being PMOS in weak inversion like M1."""
+    follower = fitted["modes"][mode]["follower"]
+    return dict(values, **{f"{mode}_n_ut1": float(n_ut1), f"{mode}_i_b": float(follower["gm1"] * n_ut1),
+                           f"{mode}_i_tail": float(2 * n_ut1 * follower["g_ota"])})
+
+
+def fit_follower_slopes(data, fitted, values, folder, vdd):
+    """M1's weak-inversion slope of each follower mode, whose model step response lies closest to
+    the transistors': a grid over SLOPE_RANGE, then golden sections around its best point."""
     mismatch = {}
-    for mode in NONLINEAR_MODES:
+    for mode in FOLLOWER_MODES:
         ibias = data[mode]["op"]["ibias_a"]
-        names = [f"{mode}_{name}" for name in DYNAMICS]
-        recovery = {}
+        found = {}
 
-        def costs(points):
-            points = [tuple(float(x) for x in point) for point in points]
-
+        def costs(points, mode=mode, ibias=ibias, found=found):
             def one(job):
-                slot, point = job
-                run = os.path.join(folder, f"dynamics_{mode}_{slot}")
+                slot, x = job
+                run = os.path.join(folder, f"slope_{mode}_{slot}")
                 os.makedirs(run, exist_ok=True)
-                trial = dict(fitted, **{name: 10.0 ** x for name, x in zip(names, point)})
+                trial = follower_slope(values, fitted, mode, 10.0 ** x)
                 run_ngspice(model_step_deck(trial, mode, vdd, ibias), run, "model_step", strict=True)
                 table = measure.read_table(os.path.join(run, "model_step.txt"), ["time", "erdr_v"], axis="time")
                 return step_mismatch(data[mode]["step"], (table["time"], table["erdr_v"]))
@@ -493,56 +695,51 @@ def fit_dynamics(data, values, folder, vdd):
                 batch = list(enumerate(points[first:first + PARALLEL_RUNS]))
                 with ThreadPoolExecutor(max_workers=len(batch)) as pool:
                     results += list(pool.map(one, batch))
-            for point, (spread, timing) in zip(points, results):
-                recovery[point] = (spread, timing)
+            for x, result in zip(points, results):
+                found[float(x)] = result
             return [timing + STEP_RMS_WEIGHT * spread / 1e-3 for spread, timing in results]
 
-        # coarse grid over all three, then golden sections along each in turn
-        axes = [np.linspace(np.log10(low), np.log10(high), int(round(np.log10(high / low) * points)) + 1)
-                for low, high, points in DYNAMICS.values()]
-        grid = [(a, b, c) for a in axes[0] for b in axes[1] for c in axes[2]]
+        low, high = np.log10(SLOPE_RANGE[0]), np.log10(SLOPE_RANGE[1])
+        grid = list(np.linspace(low, high, SLOPE_POINTS))
         coarse = costs(grid)
-        best = list(grid[int(np.argmin(coarse))])
-        least = min(coarse)
-        for _ in range(REFINEMENT_ROUNDS):
-            for k, axis in enumerate(axes):
-                spacing = axis[1] - axis[0]
-
-                def along(x, k=k):
-                    point = list(best)
-                    point[k] = x
-                    return costs([point])[0]
-
-                x, value = golden_minimum(along, max(best[k] - spacing, axis[0]),
-                                          min(best[k] + spacing, axis[-1]), GOLDEN_STEPS)
-                if value < least:
-                    best[k], least = x, value
-
-        # The follower's gm/ID may rest on a bound of the kit's devices, and the release time on
-        # its lower end, where the shunt simply follows the demand. A shunt bias at either end
-        # means that the step response does not fix it.
-        low, high, _ = DYNAMICS["i_shunt"]
-        if not np.log10(low) + 1e-6 < best[1] < np.log10(high) - 1e-6:
-            raise FitError(f"the {mode} shunt bias fits at the end of its range ({10 ** best[1]:.3g} A)")
-        for name, x in zip(names, best):
-            fitted[name] = float(10.0 ** x)
-        mismatch[mode] = recovery[tuple(float(x) for x in best)]
-    return fitted, mismatch
+        k = int(np.argmin(coarse))
+        best, least = grid[k], coarse[k]
+        x, value = golden_minimum(lambda x: costs([x])[0], grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)],
+                                  GOLDEN_STEPS)
+        if value < least:
+            best = x
+        # A slope at either end of its range means that the steps do not fix it.
+        if not low + 1e-6 < best < high - 1e-6:
+            raise FitError(f"M1's slope in {mode} mode fits at the end of its range ({10 ** best:.3g} V)")
+        values = follower_slope(values, fitted, mode, 10.0 ** best)
+        mismatch[mode] = found[float(best)]
+    return values, mismatch
 
 
 # model card
 
 def parameters(fitted):
-    """Model parameters by their names in the Verilog-A source."""
+    """Model parameters by their names in the Verilog-A source. A follower mode's slope-dependent
+    parameters are set at the middle of SLOPE_RANGE until the step fit sets them."""
     values = {"vdd_nominal": fitted["vdd_nominal"], "c_out": fitted["c_out"], "c_supply": fitted["c_supply"]}
     for mode in MODES:
         chosen = fitted["modes"][mode]
         values[f"{mode}_offset"] = chosen["offset"]
-        values[f"{mode}_g_direct"] = chosen["output"]["direct"]
+        if "follower" in chosen:
+            for name, value in chosen["follower"].items():
+                if name != "gm1":
+                    values[f"{mode}_{name}"] = value
+            for name in ("i_m2", "n_ut2", "r_s2"):
+                values[f"{mode}_{name}"] = chosen["shunt"][name]
+            for name in ("boost_gain", "i_let_go"):
+                values[f"{mode}_{name}"] = chosen["boost"][name]
+            values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
+        else:
+            values[f"{mode}_g_direct"] = chosen["output"]["direct"]
+            for k, (conductance, frequency) in enumerate(chosen["output"]["branches"], 1):
+                values[f"{mode}_g{k}"] = conductance
+                values[f"{mode}_f{k}"] = frequency
         values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
-        for k, (conductance, frequency) in enumerate(chosen["output"]["branches"], 1):
-            values[f"{mode}_g{k}"] = conductance
-            values[f"{mode}_f{k}"] = frequency
         for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
             values[f"{mode}_gs{k}"] = conductance
             values[f"{mode}_fs{k}"] = frequency
@@ -594,6 +791,6 @@ def characterise_and_fit(header, netlist, folder, vdd):
     run_ngspice(step_deck(header, netlist, vdd), folder, "step")
     data = read_characterisation(folder)
     fitted = fit(data)
-    values, mismatch = fit_dynamics(data, parameters(fitted), folder, vdd)
+    values, mismatch = fit_follower_slopes(data, fitted, parameters(fitted), folder, vdd)
     fitted["step_mismatch"] = mismatch
     return data, fitted, values

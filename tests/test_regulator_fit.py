@@ -129,6 +129,97 @@ def test_step_events_group_pulses():
     assert [start for start, _ in events] == [fit.STEP_PULSES[0][0], fit.STEP_PULSES[2][0]]
 
 
+# least squares and the follower
+
+def test_least_squares_known_answer():
+    t = np.linspace(0, 1, 50)
+    data = 3.0 * np.exp(-2.0 * t)
+    x, cost = fit.least_squares(lambda p: p[0] * np.exp(-p[1] * t) - data, [1.0, 0.5])
+    assert x == pytest.approx([3.0, 2.0], rel=1e-4)
+    assert cost < 1e-12
+
+
+def test_least_squares_needs_a_finite_start():
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.least_squares(lambda p: np.array([np.nan]), [1.0])
+
+
+LAW = {"i_m2": 2.4e-6, "n_ut2": 0.063, "r_s2": 3.7e3}
+
+
+def shunt_sweep(law, stop=100e-6):
+    current = np.arange(0, stop + 1e-12, 0.5e-6)
+    x = 0.82 + law["n_ut2"] * np.log1p(current / law["i_m2"]) + law["r_s2"] * current
+    return current, np.full(len(current), 1.4), x
+
+
+def test_shunt_current_inverts_the_law():
+    current = np.array([0.1e-6, 2.4e-6, 10e-6, 60e-6])
+    x = LAW["n_ut2"] * np.log(current / LAW["i_m2"]) + LAW["r_s2"] * (current - LAW["i_m2"])
+    assert fit.shunt_current(x, LAW) == pytest.approx(current, rel=1e-9)
+
+
+def test_fit_shunt_known_answer():
+    law = fit.fit_shunt(shunt_sweep(LAW), 108e-6)
+    for name in ("i_m2", "n_ut2", "r_s2"):
+        assert law[name] == pytest.approx(LAW[name], rel=1e-3)
+    doubled = fit.fit_shunt(shunt_sweep(dict(LAW, n_ut2=2 * LAW["n_ut2"])), 108e-6)
+    assert doubled["n_ut2"] == pytest.approx(2 * LAW["n_ut2"], rel=1e-3)
+
+
+def test_fit_shunt_bad_sweeps_fail():
+    current, erdr, x = shunt_sweep(LAW)
+    with pytest.raises(fit.FitError, match="start at zero"):
+        fit.fit_shunt((current + 1e-6, erdr, x), 108e-6)
+    with pytest.raises(fit.FitError, match="fewer than six"):
+        fit.fit_shunt((current, erdr, x), 4e-6)
+
+
+ELEMENTS = {"g_erdr": 4e-6, "gm1": 35e-6, "g_ds1": 0.5e-6, "c_erdr": 0.46e-12, "c_erdr_x": 70e-15, "c_x": 60e-15,
+            "g_x": 0.5e-6, "r_c": 33e3, "c_c": 2.4e-12, "g_ota": 6e-6, "g_vb": 45e-9, "c_vb": 1.3e-12,
+            "c_vb_erdr": 0.14e-12, "c_vb_x": 40e-15}
+
+
+def test_follower_response_limits():
+    gm2 = 32e-6
+    s = 2j * np.pi * np.array([1e-3, 1e12])
+    response = fit.follower_response(ELEMENTS, gm2, s)
+    # at high frequency ERDR sees its capacitances, at DC the OTA's gain raises the loop
+    high = ELEMENTS["c_erdr"] + ELEMENTS["c_vb_erdr"] + ELEMENTS["c_erdr_x"]
+    assert abs(1 / response[1, 0]) == pytest.approx(2 * np.pi * 1e12 * high, rel=0.3)
+    assert abs(response[0, 0]) < 1 / (ELEMENTS["gm1"] * gm2 / ELEMENTS["g_x"])
+    # no current flows into the compensation node at DC, so it sits at X
+    assert response[0, 3] == pytest.approx(response[0, 2], rel=1e-6)
+
+
+def test_fit_follower_known_answer():
+    gm2 = 32e-6
+    frequency = np.logspace(0, 9, 91)
+    voltages = fit.follower_response(ELEMENTS, gm2, 2j * np.pi * frequency)
+    nodes = {"vb": voltages[:, 1], "x": voltages[:, 2], "cx": voltages[:, 3]}
+    found = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2)
+    for name in ("gm1", "r_c", "c_c", "c_erdr"):
+        assert found[name] == pytest.approx(ELEMENTS[name], rel=0.05)
+    again = fit.follower_response(found, gm2, 2j * np.pi * frequency)[:, 0]
+    assert np.max(np.abs(20 * np.log10(np.abs(again / voltages[:, 0])))) < 0.1
+    halved = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2 / 2)
+    assert halved["gm1"] != pytest.approx(ELEMENTS["gm1"], rel=0.05)
+
+
+def test_fit_boost_known_answer():
+    gain, let_go = 27.0, 1.2e-6
+    x = np.linspace(0, -0.4, 81)
+    m2 = fit.shunt_current(x, LAW)
+    width = 0.05 * let_go
+    boost = gain * width * np.logaddexp(0, (let_go - m2) / width)
+    load = boost + LAW["i_m2"] - m2
+    found = fit.fit_boost((load, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
+    assert found["boost_gain"] == pytest.approx(gain, rel=1e-3)
+    assert found["i_let_go"] == pytest.approx(let_go, rel=1e-3)
+    with pytest.raises(fit.FitError, match="no boost"):
+        fit.fit_boost((LAW["i_m2"] - m2, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
+
+
 def test_golden_minimum():
     x, value = fit.golden_minimum(lambda x: (x - 0.3) ** 2 + 1, -1, 2, 40)
     assert x == pytest.approx(0.3, abs=1e-6)
@@ -197,12 +288,19 @@ def test_recovery_error_needs_a_recovery():
 
 def test_parameter_figures_units():
     figures = dict(model_bench.parameter_figures({"c_out": 6.4e-13, "fast_g1": 0.626, "fast_f1": 12.5e3,
-                                                  "lp_i_shunt": 2.6e-6, "lp_offset": 1.65e-3,
-                                                  "bn_gm_id": 14.9, "lp_t_release": 5e-9}))
+                                                  "lp_i_b": 2.6e-6, "lp_offset": 1.65e-3,
+                                                  "bn_gm_id": 14.9, "lp_n_ut1": 0.058, "lp_r_c": 33e3,
+                                                  "lp_v_x": 0.82, "lp_g_ota": 6e-6, "lp_boost_gain": 27.0}))
     assert figures["model_c_out_pf"] == pytest.approx(0.64)
     assert figures["model_fast_g1_ms"] == pytest.approx(626)
     assert figures["model_fast_f1_khz"] == pytest.approx(12.5)
-    assert figures["model_lp_i_shunt_ua"] == pytest.approx(2.6)
+    assert figures["model_lp_i_b_ua"] == pytest.approx(2.6)
     assert figures["model_lp_offset_mv"] == pytest.approx(1.65)
     assert figures["model_bn_gm_id_per_v"] == pytest.approx(14.9)
-    assert figures["model_lp_t_release_ns"] == pytest.approx(5.0)
+    assert figures["model_lp_n_ut1_mv"] == pytest.approx(58)
+    assert figures["model_lp_r_c_kohm"] == pytest.approx(33)
+    assert figures["model_lp_v_x_v"] == pytest.approx(0.82)
+    assert figures["model_lp_g_ota_ms"] == pytest.approx(6e-3)
+    assert figures["model_lp_boost_gain_a_per_a"] == pytest.approx(27.0)
+    with pytest.raises(measure.MeasureError, match="no printed unit"):
+        model_bench.parameter_figures({"lp_unknown": 1.0})

@@ -59,7 +59,7 @@ nearest the limit. `doc/extracted.rst` sets each worst figure beside the schemat
 | dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | typical corner only | 0.8 to 1.2 | log_response |
 | ERDR excursion after a MODE change (stretch) | 21.9 mV | 32.9 mV (fast_hot) | 40 mV | mode_step |
 | lowest ERDR with a 10 uA pixel in a reset (stretch) | 0.850 V (missed) | 0.838 V (slow_cold, missed) | 1.36 V | bright_pixel |
-| Verilog-A model against the transistors on ERDR recovery | 23.6 % (missed) | 23.6 % (tt, missed), 22.8 % (slow_cold, missed), 15.0 % (fast_hot) | 20 % | model |
+| Verilog-A model against the transistors on ERDR recovery | 5.62 % | 11.9 % (slow_cold) | 20 % | model |
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
 slope factor is larger than its body effect accounts for. IBIAS comes from a PMOS mirror of
@@ -104,14 +104,16 @@ one poly resistor and three metal links (two of them the loop-break points of th
 
 `model/erdr_regulator.va` is a Verilog-A model of the regulator with its own pins, compiled by
 OpenVAF (`make model`) and loaded by every simulation of the column. It models ERDR's DC level, its
-output impedance and PSRR against frequency, its source and sink limits, its supply current and BN,
-and in low-power mode the weak-inversion follower and shunt that sink a reset's charge.
-`model/regulator_fit.py` fits it at each corner to the extracted regulator alone (operating point,
-AC, DC load sweeps and charge steps), and the model bench then runs both reset benches with the
-transistors and with the model. Fast-mode recovery agrees within 7 % at every corner. Low-power
-recovery agrees within 15 % at fast_hot but is 23.6 % slower at tt and 22.8 % slower at slow_cold,
-so the row stays open (`doc/model.rst`, `doc/design_notes.rst`). `make records` runs the long
-records on the model, outside CI (`doc/records.rst`).
+output impedance and PSRR against frequency, its source and sink limits, its supply current and BN.
+Fast mode is a fitted output admittance; low-power mode is the flipped voltage follower itself
+(M1, M2, Ib, Is, the Rc-Cc compensation, the OTA on VB and the boost), because its recovery from a
+reset rests on the charge that X and the compensation capacitor hold. `model/regulator_fit.py` fits
+it at each corner to the extracted regulator alone (operating point, AC to ERDR and to the labelled
+nodes VB, X and cx, DC load sweeps and charge steps), and the model bench then runs both reset
+benches with the transistors and with the model. The recovery times agree within 5.6 % at tt,
+11.9 % at slow_cold and 6.1 % at fast_hot against the specification's 20 % (`doc/model.rst`,
+`doc/model_agreement.png`, `doc/design_notes.rst`). `make records` runs the long records on the
+model, outside CI (`doc/records.rst`).
 
 The IP has no synthesised logic. MODE and EN are decoded by transistor gates inside the blocks, so
 there is no logic testbench, no logic fault and no OpenROAD flow. `doc/datasheet.rst` is the
@@ -149,7 +151,7 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 |---|---|
 | `make` | builds the gm/ID and delay tables, draws the two layouts, then runs the whole column at tt in both modes and prints its figures |
 | `make model` | compiles the regulator's Verilog-A model into `build/erdr_regulator.osdi` (OpenVAF) |
-| `make model-table` | writes `doc/model_table.rst`, the model bench's figures at every corner, from the last `make signoff` run |
+| `make model-table` | writes `doc/model_table.rst`, the model bench's figures at every corner, and `doc/model_agreement.png`, from the last `make signoff` run |
 | `make layout` | draws the regulator and the RDR driver into `build/gds/` (gdstk, with kit devices from Magic's generator) |
 | `make test` | builds the tables, runs the measurement tests (pytest), draws the layouts, compiles the model, runs `signoff run` whole on `signoff/erdr_regulator.toml`, `signoff/rdr_driver.toml` and `signoff/logdrive.toml`, prints `signoff/pending` and repeats each verdict |
 | `make plots` | reruns the fast reset and the log response at tt and redraws the two plots in `doc/` |
