@@ -203,7 +203,8 @@ Wiring on boost_n slows the boost
 Model agreement on ERDR recovery
    The model's recovery time is compared with the transistors' by the model bench
    (``signoff sim signoff/logdrive.toml model``), which fits the model to the regulator alone at the
-   corner and then runs both reset benches twice. The attempts, in order:
+   corner and then runs both reset benches twice. The attempts, in order; the last row comes from
+   the sign-off run of ``make test``, the others from ``signoff sim`` runs of the model bench:
 
    .. list-table::
       :header-rows: 1
