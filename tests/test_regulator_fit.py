@@ -220,6 +220,50 @@ def test_fit_boost_known_answer():
         fit.fit_boost((LAW["i_m2"] - m2, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
 
 
+def test_follower_slope_sets_ib_and_tail():
+    fitted = {"modes": {"lp": {"follower": {"gm1": 35e-6, "g_ota": 6e-6}}}}
+    values = fit.follower_slope({"c_out": 1e-12}, fitted, "lp", 0.05)
+    assert values["lp_n_ut1"] == 0.05
+    assert values["lp_i_b"] == pytest.approx(1.75e-6)
+    assert values["lp_i_tail"] == pytest.approx(0.6e-6)
+    assert values["c_out"] == 1e-12
+
+
+def follower_fitted(zout_scale=1.0):
+    frequency = np.logspace(0, 9, 46)
+    s = 2j * np.pi * frequency
+    law = dict(LAW)
+    gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
+    zout = fit.follower_response(ELEMENTS, gm2, s)[:, 0]
+    supply = {"direct": 1e-6, "capacitance": 40e-15, "branches": [(2e-6, 3e3)]}
+    psrr = fit.evaluate(supply, s) * zout
+    data = {"lp": {"frequency": frequency, "zout": zout_scale * zout, "psrr": psrr}}
+    fitted = {"c_supply": 40e-15, "modes": {"lp": {"follower": ELEMENTS, "shunt": law,
+                                                   "supply": {"direct": 1e-6, "branches": [(2e-6, 3e3)]}}}}
+    return data, fitted
+
+
+def test_fit_errors_of_the_follower(monkeypatch):
+    monkeypatch.setattr(fit, "MODES", ("lp",))
+    data, fitted = follower_fitted()
+    zout_db, psrr_db = fit.fit_errors(data, fitted)["lp"]
+    assert zout_db == pytest.approx(0, abs=1e-9) and psrr_db == pytest.approx(0, abs=1e-9)
+    data, fitted = follower_fitted(zout_scale=2.0)
+    zout_db, psrr_db = fit.fit_errors(data, fitted)["lp"]
+    assert zout_db == pytest.approx(20 * np.log10(2), rel=1e-6)
+    assert psrr_db == pytest.approx(0, abs=1e-9)
+
+
+def test_read_follower_missing_and_mismatched(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        fit.read_follower(str(tmp_path), "lp", np.array([1.0, 10.0]))
+    columns = " ".join(f"{node}_re {node}_im" for node in fit.FOLLOWER_NODES)
+    rows = "\n".join(f" {f:e} " + " ".join(["1.0"] * 6) for f in (1.0, 10.0))
+    (tmp_path / "follower_lp.txt").write_text(f" frequency {columns}\n{rows}\n")
+    with pytest.raises(fit.FitError, match="different frequencies"):
+        fit.read_follower(str(tmp_path), "lp", np.array([1.0, 100.0]))
+
+
 def test_golden_minimum():
     x, value = fit.golden_minimum(lambda x: (x - 0.3) ** 2 + 1, -1, 2, 40)
     assert x == pytest.approx(0.3, abs=1e-6)
