@@ -19,15 +19,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(en_in) v(erdr) v(xdut.xreg.vb)
+save v(en_in) v(erdr) v(vref) v(xdut.xreg.vb)
 
 tran 1n 21u 0 10n
 let vb = v(xdut.xreg.vb)
-wrdata startup_fast.txt en_in erdr vb
+wrdata startup_fast.txt en_in erdr vref vb
 
 alter vmode dc = 0
 tran 1n 21u 0 10n
 let vb = v(xdut.xreg.vb)
-wrdata startup_lp.txt en_in erdr vb
+wrdata startup_lp.txt en_in erdr vref vb
 .endc
 .end

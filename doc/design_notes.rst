@@ -121,6 +121,14 @@ Repeated time points stopped a post-script
    wrdata prints 9 digits by default, and an all-dark copy of reset_fast printed one instant twice at
    18.401 us, which the post-script rightly refused. Every transient bench now sets numdgt=15.
 
+Start-up settled on whatever ERDR ended at
+   The start-up post-script centred its 2% band on ERDR's last value, so a trace stuck at 2.30 V or
+   one that never left 0 V settled within 0.05 us and passed both start-up rows (design review, R18).
+   ERDR must now end within 40 mV of VREF, which the bench writes beside it, and stay in its band for
+   the last 2 us of each mode's trace, or the script gives no figure. The real traces pass the new
+   check unchanged, with settle_us 2.37, 2.69 and 2.03 us (the low-power mode in each case) at tt,
+   slow_cold and fast_hot (``signoff sim signoff/logdrive.toml startup`` at each corner).
+
 PSRR at 1 MHz fell by 3.5 dB with the bias mirror
    Taking IBIAS from a PMOS mirror on the VDD pin instead of an ideal source moved psrr_1mhz from
    58.3 to 54.8 dB and the low-power supply from 8.45 to 9.63 uA (psrr, reset_lp at tt). The mirror's

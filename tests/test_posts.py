@@ -544,39 +544,110 @@ def test_loop_fails_on_bad_case(run_post, tmp_path, write_table, change, reason)
 
 # startup
 
-def startup_columns(peak, settled, final, bias, end=5.0):
-    """EN rises over 0.45 to 0.55 us, ERDR ramps to peak at 1.6 us and falls to final at `settled` us."""
+def startup_columns(peak, settled, final, bias, end=6.0, vref=1.4, tail=()):
+    """EN rises over 0.45 to 0.55 us, ERDR ramps to peak at 1.6 us and falls to final at `settled` us.
+
+    `tail` adds later (us, V) breakpoints of ERDR after it has settled.
+    """
     trace = Piecewise()
     trace.add("en_in", (450, 0), (550, 3.3))
-    trace.add("erdr", (0, 0), (600, 0), (1600, peak), (settled * 1000, final))
+    trace.add("erdr", (0, 0), (600, 0), (1600, peak), (settled * 1000, final),
+              *[(time * 1000, value) for time, value in tail])
+    trace.add("vref", (0, vref))
     trace.add("vb", (0, 0), (600, 0), (1600, bias))
-    return trace.columns(["en_in", "erdr", "vb"], end * 1000)
+    return trace.columns(["en_in", "erdr", "vref", "vb"], end * 1000)
+
+
+def run_startup(run_post, tmp_path, write_table, fast, lp):
+    write_table(tmp_path / "startup_fast.txt", fast)
+    write_table(tmp_path / "startup_lp.txt", lp)
+    return run_post("post_startup", tmp_path)
 
 
 def test_startup_known_settling(run_post, tmp_path, write_table):
-    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
-    write_table(tmp_path / "startup_lp.txt", startup_columns(1.3, 3.6, 1.4, 0.40))
-    code, figures, errors = run_post("post_startup", tmp_path)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.4, 0.45),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
     assert code == 0, errors
     # fast mode falls from 1.5 V into the band at 2.32 us, and LP mode rises from 1.3 V into it at 3.04 us
-    check(figures, {"settle_fast_us": 2.32 - 0.5, "settle_lp_us": 3.04 - 0.5,
+    check(figures, {"settle_fast_us": 2.32 - 0.5, "settle_lp_us": 3.04 - 0.5, "settle_us": 3.04 - 0.5,
                     "vb_final_fast_v": 0.45, "vb_final_lp_v": 0.40})
-    assert list(figures) == ["settle_fast_us", "settle_lp_us", "vb_final_fast_v", "vb_final_lp_v"]
+    assert list(figures) == ["settle_fast_us", "settle_lp_us", "settle_us", "vb_final_fast_v", "vb_final_lp_v"]
+
+
+def test_startup_worse_mode_in_both_orders(run_post, tmp_path, write_table):
+    slow, quick = startup_columns(1.3, 3.6, 1.4, 0.40), startup_columns(1.5, 2.6, 1.4, 0.45)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, slow, quick)
+    assert code == 0, errors
+    assert figures["settle_fast_us"] == pytest.approx(2.54)
+    assert figures["settle_lp_us"] == pytest.approx(1.82)
+    assert figures["settle_us"] == pytest.approx(2.54)
+
+
+@pytest.mark.parametrize("columns, reason", [
+    (startup_columns(2.3, 2.6, 2.3, 0.45), "ERDR ends at 2.3 V, +900.0 mV from VREF"),
+    (startup_columns(0.0, 2.6, 0.0, 0.0), "ERDR ends at 0 V, -1400.0 mV from VREF"),
+    (startup_columns(1.5, 2.6, 1.4, 0.45, vref=1.2), "+200.0 mV from VREF"),
+    (startup_columns(1.5, 2.6, 1.445, 0.45), "+45.0 mV from VREF"),
+])
+def test_startup_fails_off_vref(run_post, tmp_path, write_table, columns, reason):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.3, 3.6, 1.4, 0.40),
+                                        columns)
+    assert code != 0 and figures == {}
+    assert "startup_lp.txt" in errors and reason in errors
+
+
+def test_startup_final_within_40_mv_of_vref(run_post, tmp_path, write_table):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.435, 0.45),
+                                        startup_columns(1.3, 3.6, 1.365, 0.40))
+    assert code == 0, errors
+    assert figures["vb_final_fast_v"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("tail, reason", [
+    # a 60 mV dip 1.5 us before the end, 32 mV outside the band
+    (((4.4, 1.4), (4.5, 1.34), (4.6, 1.4)), "leaves its 2% band by 32.0 mV in the last 2 us"),
+    # still ringing down at the end
+    (((5.0, 1.4), (5.2, 1.45), (5.4, 1.38), (5.6, 1.41), (6.0, 1.4)), "leaves its 2% band by 22.0 mV"),
+])
+def test_startup_fails_when_erdr_leaves_band_at_the_end(run_post, tmp_path, write_table, tail, reason):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 2.6, 1.4, 0.45, tail=tail),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
+    assert code != 0 and figures == {}
+    assert "startup_fast.txt" in errors and reason in errors
+
+
+def test_startup_excursion_before_the_hold_counts_in_settling(run_post, tmp_path, write_table):
+    # a dip out of the band at 3.5 us, before the last 2 us, moves the settling time there
+    tail = ((3.4, 1.4), (3.5, 1.34), (3.6, 1.4))
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 2.6, 1.4, 0.45, tail=tail),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
+    assert code == 0, errors
+    # back inside 1.372 V on the way up from 1.34 V at 3.5 + 0.1 * 32 / 60 us
+    assert figures["settle_fast_us"] == pytest.approx(3.5 + 0.1 * 32 / 60 - 0.5, abs=1e-5)
+    assert figures["settle_us"] == pytest.approx(3.5 + 0.1 * 32 / 60 - 0.5, abs=1e-5)
 
 
 def test_startup_fails_on_short_trace(run_post, tmp_path, write_table):
-    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45, end=1.45))
-    write_table(tmp_path / "startup_lp.txt", startup_columns(1.3, 3.6, 1.4, 0.40))
-    code, figures, errors = run_post("post_startup", tmp_path)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 2.6, 1.4, 0.45, end=1.45),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
     assert code != 0 and figures == {} and "startup_fast.txt" in errors
+
+
+def test_startup_fails_when_hold_reaches_before_en(run_post, tmp_path, write_table):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 1.8, 1.4, 0.45, end=2.0),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
+    assert code != 0 and figures == {} and "within 2 us of EN rising" in errors
 
 
 def test_startup_fails_without_en_edge(run_post, tmp_path, write_table):
     columns = startup_columns(1.3, 3.6, 1.4, 0.40)
     columns["en_in"][:] = 3.3
-    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
-    write_table(tmp_path / "startup_lp.txt", columns)
-    code, figures, errors = run_post("post_startup", tmp_path)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.4, 0.45),
+                                        columns)
     assert code != 0 and figures == {} and "startup_lp.txt: en_in never rises" in errors
 
 
@@ -584,6 +655,29 @@ def test_startup_fails_on_missing_mode(run_post, tmp_path, write_table):
     write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
     code, figures, errors = run_post("post_startup", tmp_path)
     assert code != 0 and figures == {} and "startup_lp.txt is missing" in errors
+
+
+def test_startup_fails_without_vref_column(run_post, tmp_path, write_table):
+    columns = startup_columns(1.3, 3.6, 1.4, 0.40)
+    del columns["vref"]
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.4, 0.45),
+                                        columns)
+    assert code != 0 and figures == {} and "startup_lp.txt: missing column vref" in errors
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("1.400000000000000e+00", "1.4OO", "cannot read"),
+    (None, "1.0 2.0\n", "fields under a header"),
+])
+def test_startup_fails_on_garbled_file(run_post, tmp_path, write_table, old, new, reason):
+    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
+    path = tmp_path / "startup_lp.txt"
+    write_table(path, startup_columns(1.3, 3.6, 1.4, 0.40))
+    text = path.read_text()
+    path.write_text(text.replace(old, new, 1) if old else text + new)
+    code, figures, errors = run_post("post_startup", tmp_path)
+    assert code != 0 and figures == {}
+    assert "startup_lp.txt line" in errors and reason in errors
 
 
 # log_response
