@@ -107,7 +107,9 @@ SN known answer does not hold on this kit
    sets the source-referenced slope. The same deck with gmin at 1e-12 reads 43.3 mV, so the check
    still separates good simulator settings from bad ones, but the limit of 0.8 to 1.2 Ut ln10 is out of
    reach. Three attempts with M1 at 0.42/1, 0.42/2 and 2/2 um (log_response at tt, run outside CI with
-   the pixel edited in a copy) read 1.50, 1.51 and 1.45 Ut ln10, and the row stays open.
+   the pixel edited in a copy) read 1.50, 1.51 and 1.45 Ut ln10, and a rerun of all three on
+   2026-12-25 gave the same figures. The row stays open, with each attempt kept as its record
+   ("Dark step at tt, attempt 1" to "attempt 3").
 
 Select history offsets SN by up to 3 mV
    With the reads moved clear of every select edge, the dark pixel still read 0.22 mV (fast) and
