@@ -4,10 +4,14 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
+.PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
 	datasheet-table crossings records clean compare
 
-all: tables column
+all: deps tables column
+
+# Python packages of the scripts and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tables:
 	$(PYTHON) tools/sizing_tables.py --corner tt --temp 27 --vdd 3.3 --out build/tables
@@ -32,7 +36,7 @@ layout-plots:
 	$(PYTHON_EXE) tools/layout_png.py build/gds/rdr_driver.gds doc/rdr_driver_layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/gds/erdr_regulator.gds doc/erdr_regulator_layout.png
 
-test: tables pytest layout model signoff
+test: deps tables pytest layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

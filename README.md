@@ -149,6 +149,7 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 
 | command | what it does |
 |---|---|
+| `make deps` | installs the Python packages in `requirements.txt` with pip (the first step of `make` and `make test`) |
 | `make` | builds the gm/ID and delay tables, draws the two layouts, then runs the whole column at tt in both modes and prints its figures |
 | `make model` | compiles the regulator's Verilog-A model into `build/erdr_regulator.osdi` (OpenVAF) |
 | `make model-table` | writes `doc/model_table.rst`, the model bench's figures at every corner, and `doc/model_agreement.png`, from the last `make signoff` run |
@@ -163,8 +164,11 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
 | `make records` | runs the column for 50 frames in each mode with random light on the regulator's model fitted at tt, and sweeps the model's PSRR and output impedance (outside CI, results in `doc/records.rst`) |
 
-The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off tool. Only a run
+The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python
+3.11 or later with pip, and `signoff`, the project's sign-off tool. The Python packages (numpy,
+matplotlib, gdstk and pytest) are listed in `requirements.txt`. The install step is `make deps`, which
+runs `python3 -m pip install -r requirements.txt`, and `make` and `make test` run it first, so on a
+fresh machine those two commands install what they use. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending` with its reason. `make test` runs three configurations, and each of
 them is signed off only by its own SIGNOFF PASS.
