@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
-	datasheet-table crossings records clean compare
+	datasheet-table readme-table crossings records clean compare
 
 all: deps tables column
 
@@ -97,6 +97,10 @@ datasheet-table:
 		--netlist "build/signoff/erdr_regulator/spec=extracted layout" \
 		--netlist "build/signoff/rdr_driver/spec=extracted layout" \
 		build/signoff/logdrive/spec build/signoff/erdr_regulator/spec build/signoff/rdr_driver/spec
+
+# README's results table from the last make test run (make signoff)
+readme-table:
+	$(PYTHON) tools/readme_table.py --readme README.md
 
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,
