@@ -140,3 +140,211 @@ R15 to R17, which are fixed in the sign-off configuration and the testbenches.
        behind the 100 ohm, with its diode sunk by an ideal 1 uA. Both legs count in the supply current.
      - ``psrr``, ``startup``, ``reset_fast``, ``reset_lp``, ``erdr_dc`` and ``regulator_dc`` (psrr,
        startup, supply, erdr and regulator_erdr rows)
+
+Review of releases 2 and 3
+--------------------------
+
+The third release, as landed, was reviewed together with the plan for the work beyond the
+specification. Three readers each took one part (circuits and benches, layout, model and documents),
+and a fourth read the plan. Each finding was checked against the files, a CI run or a rerun, and
+R18 to R40 below are those findings. Most belong to release 4, and the ones that belong to a later
+release say so in the last column. That column names the test, bench or row that
+covers a finding, that is, what would show the fault. Whether a row is met is for the sign-off run
+to say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The start-up post-script used ERDR's own last value as the centre of its 2% band. A regulator
+       stuck at 2.30 V, or one that never left 0 V, therefore settled almost at once and passed both
+       start-up rows (0.045 us and 0 us against 5 us).
+     - a stuck or dead regulator passes
+     - The bench writes VREF beside ERDR. The post-script gives no figure unless ERDR ends within
+       40 mV of VREF and stays inside its 2% band for the last 2 us of the trace, in each mode, and it
+       also prints the worse mode as settle_us.
+     - post_startup tests (stuck at 2.3 V, never leaving 0 V, the band left in the last 2 us, a known
+       settling time in both orders, missing and garbled traces); ``startup`` at every corner
+       (startup_fast, startup_lp, startup_margin)
+   * - R19
+     - The RDR driver's own configuration feeds ERDR from an ideal 1.4 V source and RST from a PWL, and
+       judges only RDR against ERDR at the end of a reset, when no current flows (0.15 to 0.24 mV
+       against 10 mV).
+     - the drawn driver's crowbar charge, excursion and delay go unmeasured
+     - The driver bench also runs beside the regulator's schematic and the RST driver, prints the
+       charge drawn per edge, RDR's excursion and its delay, and project rows hold them to the
+       budgets of the architecture.
+     - release 5, not built yet
+   * - R20
+     - One pixel at 10 uA through a low-power reset pulls ERDR down to 0.850 V at tt and 0.838 V at
+       slow_cold. bright_erdr was a stretch row, so the run still passed.
+     - one bright pixel spoils its whole column
+     - See R29 to R31.
+     - ``bright_pixel`` in both modes with the timed source (bright_erdr, now binding, and bright_sn)
+   * - R21
+     - Fitted at tt, the model gives 1.242 V for the bright-pixel reset where the transistors fall to
+       0.850 V, because its boost has no dynamics. The low-power fit also tunes M1's slope on charge
+       steps shaped like the resets that it is then judged on, and is still 9.2% off on those.
+     - the long records on the model look better than the circuit
+     - The boost's dynamics are fitted from a source step, and the model is judged on column
+       conditions that the fit never uses, the bright-pixel reset among them.
+     - ``model`` on unfitted conditions (model_unfitted, model_highlight)
+   * - R22
+     - recovery_error_pct divides each edge's difference by the slower edge of the mode, so the
+       low-power rising edge, 22% off its own recovery time, hides inside a reported 5.6%.
+     - the figure is looser than it reads
+     - The error of every edge is printed, and the model's documentation states the definition and any
+       absolute floor.
+     - ``model``, per-edge errors (model_recovery)
+   * - R23
+     - The output impedance and PSRR errors of the fit are computed on the fit's own expressions, not
+       on the compiled model, which adds 44 fF on ERDR. Low-power PSRR is never compared with the
+       transistors.
+     - the model's AC claims are unproven
+     - The model bench runs the zout and psrr benches in both modes with the compiled model in place of
+       the regulator and compares them with the transistors at each corner.
+     - ``model``, zout and psrr with the compiled model at every corner
+   * - R24
+     - The README named 1.3996 V (fast_hot) as the worst low-power SN and ERDR level, where 1.4048 V
+       at slow_cold lies nearer the limit.
+     - copied tables drift
+     - The README's results table is generated from the last ``make test`` run's values by a
+       committed script (``make readme-table``), which fails on a missing file, a missing row or a
+       garbled value.
+     - the README generator's tests (a known table, the worst corner with the records in both
+       orders, each failure)
+   * - R25
+     - In the regulator's layout the MODE switches sit 30 to 80 um from the fingers that they switch
+       (57 fF of wiring on is_fast, 37 fF on tail_fast). Tracks are ordered by their leftmost pin, so
+       X runs 0.32 um from modei for 29 um, bp couples 3.2 fF to modei (more than its 2.6 fF
+       cancelling capacitor) and BN 5.4 fF to ib_fast. The VREF track lies between the tail and the
+       mirror while ERDR's does not (4.75 against 3.94 fF to the tail, 2.73 against 0.51 fF to the
+       mirror). Devices fill 23% of the 19517 um2.
+     - MODE-edge cancellation set by routing, unequal kick-back on the pair's inputs, four times the
+       area needed
+     - Switches beside their fingers, tracks in groups with VSS or VDD shields, the pair wired as
+       mirror images, the units in a two-dimensional array, at most 8000 um2 (aim 5000) and 500 fF of
+       wiring
+     - release 6, not built yet
+   * - R26
+     - The MIMs that cancel the MODE kick (1.45 and 1.0 um a side) are drawn by hand below the kit
+       generator's 2 um minimum, and the KLayout deck checks only capm.1 at 1 um.
+     - unmodelled, edge-dominated values on precision capacitors
+     - The cancelling capacitors are redrawn from the kit's generator at 2 um a side or more, or the
+       kick is cancelled by other means.
+     - the regulator's LVS and ``mode_step`` on its extraction (mode_step_erdr)
+   * - R27
+     - A patch backup of the regulator's layout script, identical to the script, was committed.
+     - stale duplicate source
+     - Removed, and patch leftovers (``*.orig``, ``*.rej``) are ignored by git.
+     - the repository's ignore list
+   * - R28
+     - dark_step_tt has been shown out of reach with three attempts but has no out_of_reach record,
+       so ``signoff run --release`` fails on it.
+     - a release can never pass
+     - The three attempts (the pixel's reset transistor at 0.42/1, 0.42/2 and 2/2 um, log_response at
+       tt) were rerun and each is kept as a record, named by the row's out_of_reach. The row stays
+       pending.
+     - the out_of_reach records on dark_step_tt, read by ``signoff run --release``
+   * - R29
+     - In weak inversion a 40 mV fall raises a passive boost's current at most 4.7 times (ERDR on its
+       source) or about twice (ERDR on its gate), so sourcing 10 uA needs 2 to 5 uA standing, the
+       whole low-power budget, and such a boost would also fire on the RDR edges and the MODE step.
+     - the highlight row cannot be met inside the supply row
+     - A source current timed by RDRX, since the load can only appear during a reset, with the supply
+       budget redone for it
+     - ``bright_pixel`` in both modes with the timed source (bright_erdr, bright_sn), and the supply
+       rows
+   * - R30
+     - In the CI bright_pixel runs ERDR rings for the rest of the low-power reset with a 62 ns period,
+       between 1.358 and 1.448 V at fast_hot. The loop bench reports 83 to 86 degrees because both of
+       its load cases leave the boost idle.
+     - the active source closes a loop that no row checks
+     - A loop case with the timed source conducting, and a row on ERDR's peak to peak during the
+       bright reset
+     - bright_ripple; the ``loop`` bench's bright case in pm_fast and pm_lp
+   * - R31
+     - Fast mode holds the bright pixel by only 4 to 5 mV (1.3651 V at tt, 1.3639 V at fast_hot), and
+       a smaller fast Is would lose it.
+     - the row becomes binding in both modes
+     - The timed source also covers the bright pixel in fast mode.
+     - ``bright_pixel`` in fast mode (bright_erdr, bright_sn)
+   * - R32
+     - Low-power start-up takes 2.69 us at slow_cold, about 1.3 us of it charging BN and bp and 1 us
+       slewing VB. A quarter of the reference current and half the tail would stretch it to 5 to
+       6 us, and switching the reference legs with MODE moved ERDR by 117 to 126 mV in release 2.
+     - breaks the binding start-up row
+     - The reference legs keep their current in both modes, a smaller low-power tail runs at the fast
+       tail's current for a fixed time after EN, and start-up is held to 3 us.
+     - ``startup`` at every corner (startup_margin); the supply rows supply_lp_budget,
+       supply_lp_corners and supply_fast_budget
+   * - R33
+     - With eight columns on one ERDR (release-3 regulator, tt, first reset from the DC point) ERDR
+       peaks at 1.626 V and dips to 1.163 V, every SN ends 16.8 mV off, and the phase margin falls to
+       60 degrees (fast) and 65 degrees (low-power).
+     - the array misses the binding SN and recovery rows
+     - An output stage per column sharing VB, or column resets staggered in time, chosen when the
+       array is planned again, with the supply budget redone
+     - release 7, not built yet
+   * - R34
+     - The planned column row (SN within 10 mV of RDR at the end of a 200 ns reset from ideal lines)
+       cannot fail, because SN settles with a time constant of about 1.5 ns.
+     - a row that cannot fail
+     - A row that the drawing moves, such as COL settling after a SEL edge or the kick of an edge on
+       SN
+     - release 6, not built yet
+   * - R35
+     - A source timed by RDRX gives 12 uA while a reset is on. In a dark column M2 absorbs it and X
+       rises from 0.74 to 0.96 V (about 0.55 pC on cx), and after RDRX falls only Ib pulls X back. In
+       two ngspice runs of the review at tt in low-power mode ERDR dipped 207 mV and took 655 ns to
+       recover with the release-3 regulator, and fell to 0.21 V and took 3.9 us with Is cut to 1 uA
+       and Ib to 0.5 uA.
+     - breaks the locked low-power recovery row
+     - The timed fingers ramp off, or X is pulled down on a timer after RDRX falls, and Ib stays at
+       about 2 uA in low-power mode. Both reset benches run at every corner before the way is chosen.
+     - ``reset_fast`` and ``reset_lp`` at every corner (recovery_fast, recovery_lp,
+       recovery_fast_margin, recovery_lp_margin)
+   * - R36
+     - The bright pixel's current flows through the RDR pass device (about 1.15 kOhm). At 10 uA ERDR
+       ends the reset at 1.401 V while RDR and every SN end at 1.390 V, and the drop grows to about 35
+       and 115 mV at 30 and 100 uA.
+     - ERDR can pass while the stripe is there, and the highlight limit reads high
+     - A row on the dark pixels' SN at the end of the bright reset against their SN after a dark
+       reset, within 10 mV, the highlight limit taken on the same figure, and the pass device sized
+       for it
+     - ``bright_pixel`` (bright_sn, and the current sweep that gives the highlight limit)
+   * - R37
+     - The planned mode_change row (SN within 10 mV of ERDR at the first lin-log reset) cannot fail,
+       with a time constant of about 1.5 ns, and its check time follows the datasheet.
+     - a row that cannot fail
+     - SN at the end of the first lin-log reset 5 us after the change against SN after a settled
+       reset, within 10 mV, including the return from logarithmic mode (about 0.5 pC into ERDR)
+     - release 5, not built yet
+   * - R38
+     - The planned log_mode row (a monotonic DC sweep) cannot fail, and the planned levels were wrong:
+       SN sits about 0.6 V above the lin-log levels (2.3 to 2.6 V at tt), COL near 1.2 to 1.4 V, the
+       slope is about 93 mV per decade, and without a reset a pixel settles in about 0.2 ms at 10 pA.
+     - a row that cannot fail, and wrong figures
+     - A row per mode on the line levels that fails when the decode is wrong, COL inside the column
+       load's range, and the settling after a light step stated
+     - release 5, not built yet
+   * - R39
+     - With BN kept alive in linear and logarithmic mode, xref (gate on BN) still draws 1 uA, so the
+       supply is 4.1 uA (low-power) and 13.1 uA (fast) against planned rows of 3.5 and 13 uA.
+     - rows that the planned circuit misses
+     - Rows at 4.5 and 13.5 uA, or xref's leg switched off
+     - release 5, not built yet
+   * - R40
+     - No bench measures fixed-pattern noise, which is the figure that reset-drain actuation exists to
+       reduce. The column's reset accuracy is judged, but never its spread across pixels.
+     - the IP's purpose is unmeasured
+     - An fpn bench with 30 mismatch samples, COL sampled at S1 and S2 where figure 10 of the reference
+       dissertation places them, S2 alone against S2 - S1 in lin-log and logarithmic mode, and a row
+       on the reduction
+     - release 5, not built yet
