@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
-	datasheet-table readme-table crossings records clean compare
+	datasheet-table readme-table supply-branches crossings records clean compare
 
 all: deps tables column
 
@@ -101,6 +101,13 @@ datasheet-table:
 # README's results table from the last make test run (make signoff)
 readme-table:
 	$(PYTHON) tools/readme_table.py --readme README.md
+
+# Supply current by branch at tt, on the schematics (device currents are read by instance name)
+BRANCHES_RUN := signoff sim tools/supply_branches.toml branches --corner tt --schematic
+supply-branches: layout model
+	$(BRANCHES_RUN)
+	$(PYTHON) tools/supply_branches.py --page doc/supply_branches.rst --command "$(BRANCHES_RUN)" \
+		--run build/signoff/supply_branches.sim.branches/spec/branches/tt
 
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,
