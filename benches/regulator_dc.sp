@@ -16,7 +16,10 @@ ren en_in en 1k
 vmode mode_in 0 dc {vdd}
 rmode mode_in mode 1k
 
-xdut vdd 0 en mode ibias vref erdr bn erdr_regulator
+* no reset on the regulator alone
+vrdrx rdrx 0 dc 0
+
+xdut vdd 0 en mode ibias vref rdrx erdr bn erdr_regulator
 
 .control
 set num_threads=1

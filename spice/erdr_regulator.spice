@@ -1,5 +1,5 @@
 * erdr_regulator: 5T OTA and P-type FVF holding ERDR at VREF
-.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN
+.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
 
 * enable decode
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -19,6 +19,23 @@ xmodei_p modei modeb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2
 xlowpower_n lowpower modei VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x minimum, edge under 0.3 ns into xkick
 xlowpower_p lowpower modei VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x minimum, edge under 0.3 ns into xkick
 
+* reset decode
+xrdrxb_n rdrxb RDRX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xrdrxb_p rdrxb RDRX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+xrdrxi_n rdrxi rdrxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x minimum, discharges the ramp within 2 ns
+xrdrxi_p rdrxi rdrxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x minimum
+
+* start-up timer
+* The low-power tail and the reference leg run at their start-up size until the timer
+* node reaches the inverter's threshold, about 2 us after bp settles. EN low resets it.
+xtimer_charge timer bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 nA from bp, long to cut xbp's 0.5 uA
+xtimer_reset timer enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, empties the timer while EN is low
+xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, about 2 us with 30 nA to the threshold
+xboot_n boot timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xboot_p boot timer VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+xbootb_n bootb boot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xbootb_p bootb boot VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+
 * bias reference
 * BP and BPC stay at one level in both modes, and MODE switches PMOS fingers at their
 * drains instead. A scaled reference made Is trail Ib by the 20 ns that BP needs to
@@ -26,21 +43,28 @@ xlowpower_p lowpower modei VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.3
 * xcancel_bp return from the opposite MODE phase.
 rbias IBIAS BN sky130_fd_pr__res_generic_m1 w=2 l=1 $ 0.06 Ohm link, IBIAS and BN are one node
 xbn BN BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA per column load finger
-xref bpc BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xbn, 1 uA
+xref bpc BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xbn, 0.5 uA, so every unit on bp is 0.5 uA
+xref_boot bpc BN ref_boot VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xref, doubles the leg while bp charges at start-up
+xref_boot_switch ref_boot boot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, off once the timer has run
 xcancel_bn BN lowpower sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, returns the 17 fC that xib_fast takes from BN
 xcancel_bp bp modei sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF, returns the 5 fC that the Is fingers put on BP
 xbypass_bn BN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, takes the 8 fC of the column load and the cancellation skew
 xbypass_bp bp VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, to VDD like every BP gate
-xbp bp bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA/sq, table pfet L=0.5 1e-06 A/sq 1.115 V
+xbp bp bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA/sq, the unit of every PMOS source
 xbpc bpc bpc bp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, gives the Is cascode one Vsg
 
 * OTA tail
-xtail tail bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 1 uA in both modes
-xtail_fast0 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 3.7 uA more in fast mode
+xtail tail bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 0.5 uA in both modes
+xtail_fast0 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 4 uA more in fast mode and at start-up
 xtail_fast1 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xtail_fast2 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xtail_fast3 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xtail_fast4 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xtail_fast5 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xtail_fast6 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xtail_fast7 tail_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xtail_switch tail modeb tail_fast VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch, 10 mV
+xtail_boot tail bootb tail_fast VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch while the timer runs
 
 * OTA, ERDR on the output side
 xpair_ref mirror VREF tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 um2, 3-sigma ERDR offset 14 mV
@@ -60,8 +84,8 @@ xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6
 xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF, VB step of one decade of M1 current
 
 * follower sink Ib
-xib X BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA at xbn's 0.5 uA/sq, table nfet L=1 1e-06 A/sq 0.909 V
-xib_fast ib_fast BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9x xib, switched with xm2_fast
+xib X BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at xbn's 0.5 uA/sq, table nfet L=1 1e-06 A/sq 0.909 V
+xib_fast ib_fast BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 9x xib, switched with xm2_fast
 xib_switch X modei ib_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, 60 mV
 
 * FVF loop break and compensation
@@ -74,18 +98,18 @@ xrc X cx VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kOhm, zero near 2 MHz in
 xrc_switch X modei cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kOhm across xrc in fast mode
 
 * shunt
-xm2 ERDR XG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA at X 0.81 V, table nfet L=0.5 1e-06 A/sq 0.873 V
+xm2 ERDR XG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA at X 0.75 V, table nfet L=0.5 1e-06 A/sq 0.873 V
 xm2_fast ERDR XG m2_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9x xm2, X stays put across MODE
 xm2_switch m2_fast modei VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, 7 mV at 14 uA, narrow so that its gate edge keeps m2_fast above VSS
 
 * cascoded source Is
 * Copies of xbp rather than wide devices, because the PMOS Vth jumps between width
 * bins and a 1:10 width ratio came out 25 % low.
-xis0 is bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 4 uA in LP mode
+xis0 is bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 2 uA in LP mode
 xis1 is bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis2 is bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis3 is bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
-xis_fast0 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 33 uA more in fast mode
+xis_fast0 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 18 uA more in fast mode
 xis_fast1 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_fast2 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_fast3 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
@@ -121,20 +145,45 @@ xis_fast32 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xis_fast33 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_fast34 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_fast35 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
-xis_switch is modeb is_fast VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, 0.18 V at 33 uA, small to keep its channel charge out of ERDR
+xis_switch is modeb is_fast VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, 0.1 V at 18 uA, small to keep its channel charge out of ERDR
 xis_cascode ERDR bpc is VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.5 uA/sq like xbpc
 xce ERDR VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, the MIM limit on ERDR
 
-* source boost, LP mode only
-* The boost sinks a reference current through a copy of M2 on XG. When X falls and
-* the copy lets go, the excess is mirrored up from VDD into ERDR, up to about 12 uA.
-xboost_ref boost_ref bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.37 uA in LP mode, long to cut xbp's 1 uA
-xboost_ref_switch boost_n modei boost_ref VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in fast mode
-xboost_sense boost_n XG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets go 50 mV below the normal X
-xboost_diode boost_n boost_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate for a fast onset
-xboost_mirror boost_p boost_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xboost_diode, so that boost_p slews faster
-xboost_load boost_p boost_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow bin, about 7:1 to xboost
-xboost ERDR boost_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 12 uA into ERDR with X at its floor, small gate for a fast boost_p
+* timed source
+* Any load on ERDR comes through a reset transistor, so 12 uA more is sourced while RDRX is
+* high. The 24 units stay on bp and are switched at their drains, because switching their
+* gates kicked bp. At the end of a reset M2 is still sinking that current, and only Ib can
+* pull X down, so the switch lets go slowly: its gate mirrors a weak diode that charges
+* xramp_cap, and the current falls roughly as 1/t over a few hundred ns.
+xit0 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 12 uA while RDRX is high
+xit1 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit2 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit3 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit4 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit5 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit6 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit7 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit8 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit9 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit10 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit11 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit12 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit13 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit14 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit15 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit16 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit17 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit18 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit19 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit20 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit21 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit22 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit23 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
+xit_switch is ramp it VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, its gate is the ramp
+xramp_on ramp rdrxi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch on within 2 ns of RDRX
+xramp_release ramp_src rdrxi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the diode once RDRX falls
+xramp_diode ramp ramp ramp_src VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:75 to xit_switch, sets the decay
+xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, decay time
 
 * disable clamps
 xclamp_bn BN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sinks IBIAS
@@ -152,7 +201,7 @@ xtie_tail_fast tail_fast enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0
 xtie_mirror mirror enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 xtie_is is eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, cascode off with bpc at VDD
 xtie_is_fast is_fast eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_boost_ref boost_ref eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_boost_n boost_n enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_boost_p boost_p eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the boost off
+xtie_it it eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_ramp_src ramp_src eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_ref_boot ref_boot enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 .ends erdr_regulator

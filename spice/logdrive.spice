@@ -3,7 +3,7 @@
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ERDR COL
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7
 
-xreg VDD VSS EN MODE IBIAS VREF ERDR BN erdr_regulator
+xreg VDD VSS EN MODE IBIAS VREF RDRX ERDR BN erdr_regulator
 xrdr VDD VSS RDRX ERDR RDR rdr_driver
 xrst VDD VSS RSTX ERST RST rst_driver
 xcol VDD VSS RDR RST COL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
