@@ -1,4 +1,4 @@
-* bright_pixel: one pixel at 10 uA through a 2 us reset, both modes
+* bright_pixel: one pixel from dark to 10 uA through a 2 us reset, both modes
 .include benches/harness.spice
 
 ven en_in 0 dc {vdd}
@@ -14,21 +14,32 @@ vsel5 sel5_in 0 dc 0
 vsel6 sel6_in 0 dc 0
 vsel7 sel7_in 0 dc 0
 
-* highlight on row 0
-iph0 sn0 0 dc 10u
+* highlight on row 0, the other rows dark
+iph0 sn0 0 dc 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(erdr) v(rstx_in)
+save v(erdr) v(rstx_in) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) v(sn7)
+let mode_fast = @vsupply[dc]
+let mode_lp = 0
+let light_0 = 0
+let light_1 = 1e-6
+let light_3 = 3e-6
+let light_10 = 10e-6
 
-tran 1n 6u 0 5n
-wrdata bright_fast.txt erdr rstx_in
-
-alter vmode dc = 0
-tran 1n 6u 0 5n
-wrdata bright_lp.txt erdr rstx_in
+* The dark run is the reference for the others. At 30 uA and above the pixel draws more than
+* the timed source gives, ERDR collapses, the bright SN forward-biases its photodiode and
+* ngspice can stop on a too-small timestep, so the sweep ends at 10 uA.
+foreach mode fast lp
+  alter vmode dc = mode_{$mode}
+  foreach light 0 1 3 10
+    alter iph0 dc = light_{$light}
+    tran 1n 6u 0 5n
+    wrdata bright_{$mode}_{$light}ua.txt erdr rstx_in sn1 sn2 sn3 sn4 sn5 sn6 sn7
+  end
+end
 .endc
 .end

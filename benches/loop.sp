@@ -1,4 +1,4 @@
-* loop: each regulator loop broken in turn by Tian's method, no load and full column load, both modes
+* loop: each regulator loop broken in turn by Tian's method, no load, full column load and a bright pixel, both modes
 .include benches/harness.spice
 
 ven en_in 0 dc {vdd}
@@ -13,6 +13,9 @@ vsel4 sel4_in 0 dc 0
 vsel5 sel5_in 0 dc 0
 vsel6 sel6_in 0 dc 0
 vsel7 sel7_in 0 dc 0
+
+* a bright pixel, on in the bright case only
+iph0 sn0 0 dc 0
 
 * injection at both breaks
 * A floating AC current across a break resistor is a series voltage injection of i R, and a
@@ -30,6 +33,10 @@ let mode_fast = @vsupply[dc]
 let mode_lp = 0
 let reset_full = @vsupply[dc]
 let reset_noload = 0
+let reset_bright = @vsupply[dc]
+let light_full = 0
+let light_noload = 0
+let light_bright = 10e-6
 
 * Break resistances as simulated, temperature and corner included. A DC current forced across
 * each break has no other path, so the drop over it gives its resistance. Node names survive
@@ -44,12 +51,14 @@ print r_fvf r_ota
 alter iseries_fvf dc = 0
 alter iseries_ota dc = 0
 
-* no load is reset idle, full load is reset held with every SN on ERDR
+* no load is reset idle, full load is reset held with every SN on ERDR, and bright is the
+* same with one pixel at 10 uA, where the timed source conducts
 foreach mode fast lp
   alter vmode dc = mode_{$mode}
-  foreach load noload full
+  foreach load noload full bright
     alter vrdrx dc = reset_{$load}
     alter vrstx dc = reset_{$load}
+    alter iph0 dc = light_{$load}
 
     * FVF loop, return side x, forward side xg
     alter iseries_fvf acmag = 1

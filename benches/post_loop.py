@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin and crossover of the OTA and FVF loops, both modes, no load and full load."""
+"""Phase margin and crossover of the OTA and FVF loops, both modes, no load, full load and a bright pixel."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 MODES = ("fast", "lp")
-LOADS = ("noload", "full")
+LOADS = ("noload", "full", "bright")
 LOOPS = ("ota", "fvf")
 
 

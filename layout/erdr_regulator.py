@@ -3,7 +3,7 @@
 
 # Each pin rises on met2 (met4 from a MIM) to one met3 track per net in the channel above its row,
 # and a net with tracks in several channels is joined by a met4 spine. The MIMs are the bottom row
-# so that no spine crosses their met4. The two MIMs under the generator's 2 um minimum are drawn here.
+# so that no spine crosses their met4.
 
 import os
 import pathlib
@@ -19,10 +19,9 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 P, N = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
 MIM, RHP, RM1 = "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_generic_m1"
 M1, V1, M2, V2, M3, V3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-CAPM = (89, 44)
 GAP, MARGIN, PITCH, TRACK, SPINE = 2.5, 2.0, 0.72, 0.4, 1.2  # um
-NEAR = ["is_fast", "tail_fast", "boost_ref", "ib_fast", "m2_fast"]  # drains switched by MODE, tracks nearest their row
-LABELLED = ["VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "ERDR", "BN", "VB", "VO", "X", "XG"]
+NEAR = ["is_fast", "tail_fast", "ib_fast", "m2_fast", "it"]  # drains switched by MODE, tracks nearest their row
+LABELLED = ["VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "RDRX", "ERDR", "BN", "VB", "VO", "X", "XG", "ramp"]
 
 
 def alt(s, d, nf):
@@ -44,46 +43,52 @@ MIRR_G = ["VSS"] + ["mirror"] * 8 + ["VSS"]
 # Unit PMOS on bp (xis*, xis_fast*, xtail*, and xbp itself), symmetric about the middle, a dummy at each end.
 HALF = ["is_fast"] * 18
 HALF[2:2] = ["is"]
-HALF[7:7] = ["tail_fast"]
+HALF[5:5] = ["tail_fast"]
+HALF[9:9] = ["tail_fast"]
 HALF[13:13] = ["is"]
-HALF[19:19] = ["tail_fast"]
+HALF[16:16] = ["tail_fast"]
+HALF[20:20] = ["tail_fast"]
 UNITS = ["VDD"] + HALF[::-1] + ["tail", "bp"] + HALF + ["VDD"]
 UNIT_S, UNIT_G = own(*[(d, "VDD" if d == "VDD" else "bp", "VDD") for d in UNITS])
 
 # name: (generator, parameters, stripes, gates, guard ring); a MIM: (generator, parameters, top, bottom)
 CELLS = {
-    "units": (P, dict(w=1, l=0.5, nf=48, doverlap=0), UNIT_S, UNIT_G, "VDD"),
+    "units": (P, dict(w=1, l=0.5, nf=52, doverlap=0), UNIT_S, UNIT_G, "VDD"),
+    "timed": (P, dict(w=1, l=0.5, nf=24), alt("VDD", "it", 24), ["bp"] * 24, "VDD"),
     "pair": (P, dict(w=5, l=2, nf=6, doverlap=0), *PAIR, "tail"),
     "mirror": (N, dict(w=1.5, l=3, nf=10), MIRR, MIRR_G, "VSS"),
     "m1": (P, dict(w=10, l=0.5, nf=20), alt("ERDR", "X", 20), ["VB"] * 20, "ERDR"),
     "cascode": (P, dict(w=5, l=0.5, nf=8), alt("is", "ERDR", 8), ["bpc"] * 8, "VDD"),
-    "boost": (P, dict(w=4, l=0.5, nf=4), alt("VDD", "ERDR", 4), ["boost_p"] * 4, "VDD"),
-    "boost_ref": (P, dict(w=1, l=0.7), ["VDD", "boost_ref"], ["bp"], "VDD"),
-    "p4": (P, dict(w=4, l=0.5, nf=5, doverlap=0), *own(
+    "timer_charge": (P, dict(w=1, l=8), ["VDD", "timer"], ["bp"], "VDD"),
+    "ramp_diode": (P, dict(w=0.42, l=8), ["ramp_src", "ramp"], ["ramp"], "VDD"),
+    "p4": (P, dict(w=4, l=0.5, nf=7, doverlap=0), *own(
         ("modei", "modeb", "VDD"), ("modei", "modeb", "VDD"), ("lowpower", "modei", "VDD"),
-        ("lowpower", "modei", "VDD"), ("tail", "modeb", "tail_fast")), "VDD"),
-    "p2": (P, dict(w=2, l=0.5, nf=5, doverlap=0), *own(
-        ("enb", "EN", "VDD"), ("eni", "enb", "VDD"), ("modeb", "MODE", "VDD"),
-        ("is", "modeb", "is_fast"), ("boost_n", "modei", "boost_ref")), "VDD"),
-    "p1": (P, dict(w=1, l=0.5, nf=7, doverlap=0), *own(
-        ("bpc", "bpc", "bp"), ("boost_p", "boost_p", "VDD"), ("bp", "eni", "VDD"), ("bpc", "eni", "VDD"),
-        ("is", "eni", "VDD"), ("is_fast", "eni", "VDD"), ("boost_p", "eni", "VDD")), "VDD"),
-    # boost_ref sits at VDD in fast mode and dumps its wiring into boost_n as LP mode starts, so its tie
-    # stays beside xboost_ref and the net keeps to one short track
-    "tie_boost_ref": (P, dict(w=1, l=0.5), ["VDD", "boost_ref"], ["eni"], "VDD"),
-    "bn_ref": (N, dict(w=4, l=2, nf=2), ["BN", "VSS", "bpc"], ["BN", "BN"], "VSS"),
-    "ib": (N, dict(w=4, l=1), ["VSS", "X"], ["BN"], "VSS"),
-    "ib_fast": (N, dict(w=6, l=1, nf=6), alt("VSS", "ib_fast", 6), ["BN"] * 6, "VSS"),
+        ("lowpower", "modei", "VDD"), ("tail", "modeb", "tail_fast"), ("tail", "bootb", "tail_fast"),
+        ("rdrxi", "rdrxb", "VDD")), "VDD"),
+    "p2": (P, dict(w=2, l=0.5, nf=7, doverlap=0), *own(
+        ("enb", "EN", "VDD"), ("eni", "enb", "VDD"), ("modeb", "MODE", "VDD"), ("is", "modeb", "is_fast"),
+        ("rdrxb", "RDRX", "VDD"), ("boot", "timer", "VDD"), ("bootb", "boot", "VDD")), "VDD"),
+    # the timed switch beside the cascode, so that node is keeps to one short track
+    "it_switch": (P, dict(w=2, l=0.5), ["it", "is"], ["ramp"], "VDD"),
+    "p1": (P, dict(w=1, l=0.5, nf=8, doverlap=0), *own(
+        ("bpc", "bpc", "bp"), ("bp", "eni", "VDD"), ("bpc", "eni", "VDD"), ("is", "eni", "VDD"),
+        ("is_fast", "eni", "VDD"), ("ramp_src", "rdrxi", "VDD"), ("it", "eni", "VDD"), ("ramp_src", "eni", "VDD")), "VDD"),
+    "bn": (N, dict(w=4, l=2), ["VSS", "BN"], ["BN"], "VSS"),
+    "ref": (N, dict(w=2, l=2, nf=2, doverlap=0), *own(("bpc", "BN", "VSS"), ("bpc", "BN", "ref_boot")), "VSS"),
+    "ib": (N, dict(w=3, l=1), ["VSS", "X"], ["BN"], "VSS"),
+    "ib_fast": (N, dict(w=4.5, l=1, nf=6), alt("VSS", "ib_fast", 6), ["BN"] * 6, "VSS"),
     "m2": (N, dict(w=2, l=0.5), ["VSS", "ERDR"], ["XG"], "VSS"),
     "m2_fast": (N, dict(w=3, l=0.5, nf=6), alt("m2_fast", "ERDR", 6), ["XG"] * 6, "VSS"),
     "m2_switch": (N, dict(w=3, l=0.5, nf=2), alt("VSS", "m2_fast", 2), ["modei"] * 2, "VSS"),
-    "n4": (N, dict(w=4, l=0.5, nf=4, doverlap=0), *own(
-        ("modei", "modeb", "VSS"), ("lowpower", "modei", "VSS"), ("X", "modei", "cx"), ("boost_p", "boost_n", "VSS")), "VSS"),
-    "n1": (N, dict(w=1, l=0.5, nf=14, doverlap=0), *own(
+    "n4": (N, dict(w=4, l=0.5, nf=3, doverlap=0), *own(
+        ("modei", "modeb", "VSS"), ("lowpower", "modei", "VSS"), ("X", "modei", "cx")), "VSS"),
+    "n2": (N, dict(w=2, l=0.5, nf=2, doverlap=0), *own(("rdrxi", "rdrxb", "VSS"), ("ramp", "rdrxi", "VSS")), "VSS"),
+    "pass_return": (N, dict(w=4, l=0.5), ["ERDR", "ERDR"], ["rdrxb"], "VSS"),
+    "n1": (N, dict(w=1, l=0.5, nf=17, doverlap=0), *own(
         ("enb", "EN", "VSS"), ("eni", "enb", "VSS"), ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
-        ("boost_n", "XG", "VSS"), ("boost_n", "boost_n", "VSS"), ("BN", "enb", "VSS"), ("VB", "enb", "VSS"),
-        ("X", "enb", "VSS"), ("ERDR", "enb", "VSS"), ("tail", "enb", "VSS"), ("tail_fast", "enb", "VSS"),
-        ("mirror", "enb", "VSS"), ("boost_n", "enb", "VSS")), "VSS"),
+        ("BN", "enb", "VSS"), ("VB", "enb", "VSS"), ("X", "enb", "VSS"), ("ERDR", "enb", "VSS"), ("tail", "enb", "VSS"),
+        ("tail_fast", "enb", "VSS"), ("mirror", "enb", "VSS"), ("rdrxb", "RDRX", "VSS"), ("timer", "enb", "VSS"),
+        ("boot", "timer", "VSS"), ("bootb", "boot", "VSS"), ("ref_boot", "boot", "VSS"), ("ref_boot", "enb", "VSS")), "VSS"),
     "rc": (RHP, dict(l=29, viagr=100), ["X", "cx"], [], "VSS"),
     "rbias": (RM1, dict(w=2, l=1), ["IBIAS", "BN"], [], None),
     "rbreak_vb": (RM1, dict(w=2, l=1), ["VO", "VB"], [], None),
@@ -95,14 +100,14 @@ CELLS = {
     "bypass_bp": (MIM, dict(w=15.7, l=15.7), "bp", "VDD"),
     "ce": (MIM, dict(w=12, l=12), "ERDR", "VSS"),
     "kick": (MIM, dict(w=5.5, l=5.5), "VB", "lowpower"),
-    "cancel_bn": ("mim", dict(w=1.45), "BN", "lowpower"),  # under the generator's 2 um
-    "cancel_bp": ("mim", dict(w=1.0), "bp", "modei"),
+    "timer_cap": (MIM, dict(w=5, l=5), "timer", "VSS"),
+    "ramp_cap": (MIM, dict(w=5, l=5), "ramp", "VDD"),
 }
 ROWS = [  # bottom to top; the MIMs first, so that no spine crosses a met4 plate
-    ["bypass_bn", "cancel_bn", "bypass_bp", "cancel_bp", "kick", "ce", "cvb", "cx1", "cx2"],
-    ["cascode", "bn_ref", "p1", "units", "pair", "mirror"],
-    ["rbias", "p4", "p2", "boost_ref", "tie_boost_ref", "boost", "ib_fast", "ib", "m1", "rbreak_vb"],
-    ["n1", "n4", "m2_switch", "m2_fast", "m2", "rbreak_x", "rc"],
+    ["bypass_bn", "bypass_bp", "timer_cap", "ramp_cap", "kick", "ce", "cvb", "cx1", "cx2"],
+    ["timed", "it_switch", "cascode", "bn", "ref", "p1", "units", "pair", "mirror"],
+    ["rbias", "p4", "p2", "timer_charge", "ramp_diode", "ib_fast", "ib", "m1", "rbreak_vb"],
+    ["n1", "n2", "n4", "pass_return", "m2_switch", "m2_fast", "m2", "rbreak_x", "rc"],
 ]
 
 
@@ -112,13 +117,12 @@ def generate():
     tcl = ["proc mk {name dev params} {", "  load $name", "  box 0 0 0 0",
            "  set p [sky130::${dev}_defaults]", "  foreach {k v} $params { dict set p $k $v }",
            "  magic::gencell sky130::$dev ${name}_0 {*}$p", "  select top cell", "  gds write $name.gds", "}"]
-    made = {name: spec for name, spec in CELLS.items() if spec[0] != "mim"}
-    params = {name: dict(spec[1], **({"viagt": 100} if spec[0] in (P, N) else {})) for name, spec in made.items()}
-    tcl += [f"mk g_{name} {spec[0]} {{{' '.join(f'{k} {v}' for k, v in params[name].items())}}}" for name, spec in made.items()]
+    params = {name: dict(spec[1], **({"viagt": 100} if spec[0] in (P, N) else {})) for name, spec in CELLS.items()}
+    tcl += [f"mk g_{name} {spec[0]} {{{' '.join(f'{k} {v}' for k, v in params[name].items())}}}" for name, spec in CELLS.items()]
     (GEN / "gen.tcl").write_text("\n".join(tcl + ["quit -noprompt", ""]))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", f"{PDK}/sky130A/libs.tech/magic/sky130A.magicrc", "gen.tcl"],
                    cwd=GEN, check=True, stdin=subprocess.DEVNULL, stdout=open(GEN / "gen.log", "w"), stderr=subprocess.STDOUT)
-    return {name: gdstk.read_gds(GEN / f"g_{name}.gds").top_level()[0] for name in made}
+    return {name: gdstk.read_gds(GEN / f"g_{name}.gds").top_level()[0] for name in CELLS}
 
 
 def snap(v):
@@ -130,23 +134,6 @@ def box(cell, layer, x0, y0, x1, y1):
                              layer=layer[0], datatype=layer[1]))
 
 
-def mim(s):
-    """A MIM capacitor of s by s um, drawn as the generator draws its 2 um one: top plate and bottom strip on met4."""
-    cell = gdstk.Cell(f"mim_{s:g}".replace(".", "p"))
-    box(cell, CAPM, 0, 0, s, s)
-    box(cell, M3, -0.2, -0.2, s + 1.66, s + 0.2)
-    box(cell, M4, 0.195, 0.195, s - 0.195, s - 0.195)
-    box(cell, M4, s + 1.16, -0.14, s + 1.64, s + 0.14)
-    n = int((s - 0.9) / 0.4) + 1
-    for i in range(n):
-        for j in range(n):
-            c = (s - 0.4 * (n - 1)) / 2
-            box(cell, V3, c + 0.4 * i - 0.1, c + 0.4 * j - 0.1, c + 0.4 * i + 0.1, c + 0.4 * j + 0.1)
-    for j in range(int((s + 0.1) / 0.4)):
-        box(cell, V3, s + 1.3, 0.2 + 0.4 * j, s + 1.5, 0.4 + 0.4 * j)
-    return cell
-
-
 def rects(cell, layer):
     return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
 
@@ -154,7 +141,7 @@ def rects(cell, layer):
 def pins(name, cell, spec):
     """[(net, x, y, kind)] in the cell's own frame: kind 'v' a vertical met1 stripe (via at its top), 'h' a
     horizontal met1 pad, 'm4' a met4 plate (riser from its top edge)."""
-    if spec[0] in ("mim", MIM):
+    if spec[0] == MIM:
         plates = sorted(rects(cell, M4), key=lambda r: r[0][0])  # the top plate, then the bottom plate's strip at its right
         return [(net, (r[0][0] + r[1][0]) / 2, r[1][1], "m4") for net, r in zip(spec[2:4], plates)]
     m1 = rects(cell, M1)
@@ -192,7 +179,6 @@ def build():
         for c in [cell, *cell.dependencies(True)]:
             if c.name not in {x.name for x in lib.cells}:
                 lib.add(c)
-    smalls = {}
     tracks = defaultdict(list)  # net: [(channel, y, x0, x1)]
     m4_risers = []
     y = 0.0
@@ -200,11 +186,7 @@ def build():
         x, placed, refs = 0.0, [], []
         for name in row:
             spec = CELLS[name]
-            if spec[0] == "mim":
-                cell = smalls.setdefault(name, mim(spec[1]["w"]))
-                lib.add(cell)
-            else:
-                cell = made[name]
+            cell = made[name]
             rotation = 1.5707963267948966 if spec[0] == RHP else 0
             refs.append((name, spec, cell, rotation, gdstk.Reference(cell, rotation=rotation)))
         tallest = max(ref.bounding_box()[1][1] - ref.bounding_box()[0][1] for *_, ref in refs)

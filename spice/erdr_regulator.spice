@@ -22,6 +22,9 @@ xlowpower_p lowpower modei VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.3
 * reset decode
 xrdrxb_n rdrxb RDRX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xrdrxb_p rdrxb RDRX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+* The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its
+* width on ERDR, driven from rdrxb, gives about half of it back at the same edge.
+xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 8 um pass
 xrdrxi_n rdrxi rdrxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x minimum, discharges the ramp within 2 ns
 xrdrxi_p rdrxi rdrxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x minimum
 
@@ -39,16 +42,14 @@ xbootb_p bootb boot VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 * bias reference
 * BP and BPC stay at one level in both modes, and MODE switches PMOS fingers at their
 * drains instead. A scaled reference made Is trail Ib by the 20 ns that BP needs to
-* settle. Each switched group puts a few fC on its bias line, which xcancel_bn and
-* xcancel_bp return from the opposite MODE phase.
+* settle. The few fC that each switched group puts on its bias line are left to the
+* bypasses, because cancelling them moved the MODE step by under 3 mV.
 rbias IBIAS BN sky130_fd_pr__res_generic_m1 w=2 l=1 $ 0.06 Ohm link, IBIAS and BN are one node
 xbn BN BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA per column load finger
 xref bpc BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xbn, 0.5 uA, so every unit on bp is 0.5 uA
 xref_boot bpc BN ref_boot VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xref, doubles the leg while bp charges at start-up
 xref_boot_switch ref_boot boot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, off once the timer has run
-xcancel_bn BN lowpower sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5 fF, returns the 17 fC that xib_fast takes from BN
-xcancel_bp bp modei sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF, returns the 5 fC that the Is fingers put on BP
-xbypass_bn BN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, takes the 8 fC of the column load and the cancellation skew
+xbypass_bn BN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, takes the charge of the column load and Ib fingers at a MODE edge
 xbypass_bp bp VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, to VDD like every BP gate
 xbp bp bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA/sq, the unit of every PMOS source
 xbpc bpc bpc bp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, gives the Is cascode one Vsg

@@ -477,7 +477,7 @@ def test_psrr_fails_on_missing_column(run_post, tmp_path, write_table):
 
 # loop
 
-LOOP_CASES = [f"{mode}_{load}_{loop}" for mode in ("fast", "lp") for load in ("noload", "full")
+LOOP_CASES = [f"{mode}_{load}_{loop}" for mode in ("fast", "lp") for load in ("noload", "full", "bright")
               for loop in ("ota", "fvf")]
 
 
@@ -498,9 +498,10 @@ def write_loops(tmp_path, write_table, extras, skip=None):
             write_table(tmp_path / f"loop_{case}.txt", loop_columns(10.0 ** (2 + index % 4), extras[index]))
 
 
+# the bright case is the worst of fast mode in the first set and of LP mode in the second
 @pytest.mark.parametrize("extras", [
-    [40, 10, 20, 30, 25, 15, 5, 42],
-    [10, 20, 30, 40, 42, 25, 15, 5],
+    [10, 20, 30, 15, 40, 25, 5, 42, 20, 30, 15, 10],
+    [40, 20, 30, 15, 10, 25, 5, 10, 20, 30, 15, 42],
 ])
 def test_loop_margins_and_worst(run_post, tmp_path, write_table, extras):
     write_loops(tmp_path, write_table, extras)
@@ -522,9 +523,9 @@ def test_loop_margins_and_worst(run_post, tmp_path, write_table, extras):
 
 
 def test_loop_fails_on_missing_case(run_post, tmp_path, write_table):
-    write_loops(tmp_path, write_table, [30] * 8, skip="lp_full_ota")
+    write_loops(tmp_path, write_table, [30] * 12, skip="lp_bright_ota")
     code, figures, errors = run_post("post_loop", tmp_path)
-    assert code != 0 and figures == {} and "loop_lp_full_ota.txt is missing" in errors
+    assert code != 0 and figures == {} and "loop_lp_bright_ota.txt is missing" in errors
 
 
 @pytest.mark.parametrize("change, reason", [
@@ -533,7 +534,7 @@ def test_loop_fails_on_missing_case(run_post, tmp_path, write_table):
     (lambda columns: columns["tmag"].__imul__(1e12), "never falls"),
 ])
 def test_loop_fails_on_bad_case(run_post, tmp_path, write_table, change, reason):
-    write_loops(tmp_path, write_table, [30] * 8)
+    write_loops(tmp_path, write_table, [30] * 12)
     columns = loop_columns(100.0, 30)
     change(columns)
     write_table(tmp_path / "loop_fast_full_fvf.txt", columns)
@@ -740,36 +741,98 @@ def test_mode_step_fails_on_garbled_table(run_post, tmp_path):
 
 # bright_pixel
 
-def bright_columns(lowest):
-    """ERDR at 1.0 V before RSTX rises at 100 ns, which must not count, then a dip to `lowest`."""
+BRIGHT_LIGHTS = (0, 1, 3, 10)
+
+
+def bright_columns(lowest=1.3, offsets=(0.0,) * 7):
+    """One reset: RSTX rises through half at 100 ns and starts to fall at 2100.01 ns (its 99% point).
+
+    ERDR dips to 1.0 V before the reset, which must not count, and peaks at 1.6 V within the first
+    100 ns, which the ripple must not count. It then dips from 1.4 V to `lowest`. The dark pixels
+    sit at 1.40 + 0.01 k V less their offset while RSTX starts to fall.
+    """
     trace = Piecewise()
     trace.add("rstx_in", (99.5, 0), (100.5, 3.3), (2100, 3.3), (2101, 0))
-    trace.add("erdr", (0, 1.4), (40, 1.0), (99, 1.4), (300, 1.4), (700, lowest), (1500, 1.4))
-    return trace.columns(["erdr", "rstx_in"], 4000)
+    trace.add("erdr", (0, 1.4), (40, 1.0), (99, 1.4), (150, 1.6), (190, 1.4), (300, 1.4), (700, lowest), (1500, 1.4))
+    for k in range(1, 8):
+        level = 1.40 + 0.01 * k - offsets[k - 1]
+        trace.add(f"sn{k}", (0, 2.0), (101, 2.0), (400, level), (3000, level))
+    return trace.columns(["erdr", "rstx_in"] + [f"sn{k}" for k in range(1, 8)], 4000)
 
 
-@pytest.mark.parametrize("fast, lp", [(1.2, 1.1), (1.1, 1.2)])
-def test_bright_pixel_lowest(run_post, tmp_path, write_table, fast, lp):
-    write_table(tmp_path / "bright_fast.txt", bright_columns(fast))
-    write_table(tmp_path / "bright_lp.txt", bright_columns(lp))
+def write_bright(tmp_path, write_table, mode, lowest, offsets_mv, skip=None):
+    """offsets_mv gives, per light, the offset of each dark pixel in mV."""
+    for light in BRIGHT_LIGHTS:
+        if light == skip:
+            continue
+        offsets = [1e-3 * value for value in offsets_mv.get(light, (0.0,) * 7)]
+        write_table(tmp_path / f"bright_{mode}_{light}ua.txt", bright_columns(lowest if light == 10 else 1.35, offsets))
+
+
+# fast: every light holds; the worst pixel at 10 uA is pixel 5, 8 mV low
+FAST_OFFSETS = {1: (0.5, 0, 0, 0, 0, 0, 0), 3: (0, 2, 0, 0, 0, 0, 0), 10: (1, 0, 0, 0, 8, 0, -3)}
+# LP: 3 uA misses by pixel 2 reading 12 mV high, so the highlight stops at 1 uA though 10 uA holds
+LP_OFFSETS = {1: (0, 0, 0, 0, 0, 0, 4), 3: (0, -12, 0, 0, 0, 0, 0), 10: (0, 0, 6, 0, 0, 0, 0)}
+
+
+@pytest.mark.parametrize("fast, lp", [(1.30, 1.25), (1.25, 1.30)])
+def test_bright_pixel_known_run(run_post, tmp_path, write_table, fast, lp):
+    write_bright(tmp_path, write_table, "fast", fast, FAST_OFFSETS)
+    write_bright(tmp_path, write_table, "lp", lp, LP_OFFSETS)
     code, figures, errors = run_post("post_bright_pixel", tmp_path)
     assert code == 0, errors
-    check(figures, {"erdr_min_v": 1.1, "erdr_min_fast_v": fast, "erdr_min_lp_v": lp})
+    check(figures, {
+        "erdr_min_v": 1.25, "bright_sn_mv": 8.0, "bright_ripple_mv": 150.0,
+        "erdr_min_fast_v": fast, "bright_sn_fast_mv": 8.0, "bright_ripple_fast_mv": 1e3 * (1.4 - fast),
+        "highlight_fast_ua": 10, "bright_sn_fast_1ua_mv": 0.5, "bright_sn_fast_3ua_mv": 2.0, "bright_sn_fast_10ua_mv": 8.0,
+        "erdr_min_lp_v": lp, "bright_sn_lp_mv": 6.0, "bright_ripple_lp_mv": 1e3 * (1.4 - lp),
+        "highlight_lp_ua": 1, "bright_sn_lp_1ua_mv": 4.0, "bright_sn_lp_3ua_mv": 12.0, "bright_sn_lp_10ua_mv": 6.0,
+    }, abs_tol=1e-6)
+
+
+@pytest.mark.parametrize("fast_mv, lp_mv", [(9.0, 4.0), (4.0, 9.0)])
+def test_bright_pixel_worst_mode(run_post, tmp_path, write_table, fast_mv, lp_mv):
+    write_bright(tmp_path, write_table, "fast", 1.3, {10: (0, 0, 0, fast_mv, 0, 0, 0)})
+    write_bright(tmp_path, write_table, "lp", 1.3, {10: (0, 0, 0, 0, 0, -lp_mv, 0)})
+    code, figures, errors = run_post("post_bright_pixel", tmp_path)
+    assert code == 0, errors
+    assert figures["bright_sn_mv"] == pytest.approx(9.0, abs=1e-6)
+    assert figures["bright_sn_fast_mv"] == pytest.approx(fast_mv, abs=1e-6)
+    assert figures["bright_sn_lp_mv"] == pytest.approx(lp_mv, abs=1e-6)
+
+
+def test_bright_pixel_no_light_holds(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {1: (11, 0, 0, 0, 0, 0, 0)})
+    write_bright(tmp_path, write_table, "lp", 1.3, {})
+    code, figures, errors = run_post("post_bright_pixel", tmp_path)
+    assert code == 0, errors
+    assert figures["highlight_fast_ua"] == 0 and figures["highlight_lp_ua"] == 10
 
 
 def test_bright_pixel_fails_without_rstx_edge(run_post, tmp_path, write_table):
-    columns = bright_columns(1.2)
+    write_bright(tmp_path, write_table, "fast", 1.3, {})
+    write_bright(tmp_path, write_table, "lp", 1.3, {})
+    columns = bright_columns()
     columns["rstx_in"][:] = 0.0
-    write_table(tmp_path / "bright_fast.txt", columns)
-    write_table(tmp_path / "bright_lp.txt", bright_columns(1.2))
+    write_table(tmp_path / "bright_fast_3ua.txt", columns)
     code, figures, errors = run_post("post_bright_pixel", tmp_path)
-    assert code != 0 and figures == {} and "bright_fast.txt: rstx_in never rises" in errors
+    assert code != 0 and figures == {} and "bright_fast_3ua.txt: rstx_in never rises" in errors
 
 
-def test_bright_pixel_fails_on_missing_mode(run_post, tmp_path, write_table):
-    write_table(tmp_path / "bright_fast.txt", bright_columns(1.2))
+def test_bright_pixel_fails_on_missing_light(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {})
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, skip=0)
     code, figures, errors = run_post("post_bright_pixel", tmp_path)
-    assert code != 0 and figures == {} and "bright_lp.txt is missing" in errors
+    assert code != 0 and figures == {} and "bright_lp_0ua.txt is missing" in errors
+
+
+def test_bright_pixel_fails_on_garbled_table(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {})
+    write_bright(tmp_path, write_table, "lp", 1.3, {})
+    header = "time erdr rstx_in " + " ".join(f"sn{k}" for k in range(1, 8))
+    (tmp_path / "bright_lp_10ua.txt").write_text(header + "\n0 1.4 0" + " 2" * 7 + "\n1e-9 1.4 x" + " 2" * 7 + "\n")
+    code, figures, errors = run_post("post_bright_pixel", tmp_path)
+    assert code != 0 and figures == {} and "bright_lp_10ua.txt" in errors and "line 3" in errors
 
 
 # command line
