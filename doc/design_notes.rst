@@ -88,6 +88,56 @@ Floating nodes with EN low
    the fallback is gone from every corner. The extra gate load on boost_p lowered the LP bright-pixel
    floor from 1.09 to 1.08 V at tt.
 
+Timed source in place of the boost
+   The passive boost could not hold ERDR for a 10 uA pixel (0.850 V at tt in the release-3
+   sign-off run), because a device biased in weak inversion multiplies its current by at most
+   about 5 for a 40 mV fall. The load can only appear during a reset, so the regulator now takes
+   RDRX and switches 24 unit PMOS (12 uA) into the Is cascode while RDRX is high. The boost and
+   its 0.37 uA reference are removed. With an ideal timed source the end of a dark reset had cost
+   207 mV and 655 ns, because M2 goes on sinking the timed current until Ib has pulled X down. The
+   timed units are therefore drain-switched by a PMOS whose gate is released through a weak diode,
+   so the current falls roughly as 1/t. Switching the units' gates instead was not tried, because
+   every reconnection would dump the gate charge (about 50 fF times 1.1 V) onto bp.
+
+Ramp too slow, then too costly
+   With 0.2 pF on the ramp the low-power supply was 8.12 uA and 0.13 uA of timed current was still
+   flowing 17 us after the reset (reset_lp at tt, schematic, with a sense source added in a copy).
+   55 fF gave 7.55 uA and 436 ns of recovery on the schematic, and 7.76 uA and 630 ns once
+   extracted, because the ramp node carries about 40 fF of wiring. With X's capacitance also halved
+   in low-power mode (below), removing the ramp MIM altogether gave 378 ns and 7.54 uA (reset_lp at
+   tt, extracted netlist edited in a copy), so the ramp now has only the generator's 2 um MIM.
+
+Low-power unit current halved
+   The low-power budget of 8 uA did not leave room for 12 uA of timed current at a 10% duty cycle
+   with a 1 uA reference leg. The reference leg is now 0.5 uA (xref 2/2 um), so every unit on bp
+   gives 0.5 uA and the existing unit counts give Is = 2 and 20 uA. Ib is 1.5 and 15 uA, so M1 and
+   M2 keep their tenfold current step at a MODE change and xkick keeps its job. A start-up timer
+   (about 30 nA into 55 fF) doubles the reference leg and runs the fast tail for about 2 us after
+   EN, and low-power start-up went from 2.69 to 2.25 us at slow_cold (startup, extracted).
+
+Bright reset ripple held by X's capacitor
+   With 2.5 pF on X in low-power mode, ERDR swung 29.5, 24.6 and 33.6 mV peak to peak after the
+   first 100 ns of a bright reset (bright_pixel at tt, slow_cold and fast_hot, extracted). The
+   dump of the dark pixels moves M2's current, and X then has to follow through cx at M1's excess
+   current, which keeps ERDR about 20 mV high for 300 ns. Halving cx in both modes cut the swing to
+   13.1 to 15.4 mV but let ERDR ring 55 mV below its level after a fast reset's dump (1.346 V at
+   tt with no pixel). The second half of cx is now switched in for fast mode only (xcx_switch on
+   modei), which gives 4.1, 10.1 and 5.4 mV (bright_pixel at tt, slow_cold and fast_hot,
+   extracted) and keeps fast mode as it was.
+
+MODE step at fast_hot once extracted
+   With the halved unit current and the new layout the MODE step reached 48.4 mV at fast_hot
+   (mode_step, extracted), 32.9 mV on the schematic. Removing the wiring of any one group of nets
+   in a copy of the extracted netlist changed it by at most 5 mV, but both edges erred in the
+   direction of too small a VB step. xkick went from 5.5 to 6 um (64 to 76 fF), giving 32.9, 25.4
+   and 19.4 mV at fast_hot, tt and slow_cold in the same copies, and 6.5 um overshot (39.9 mV).
+
+Cancel capacitors under the generator's minimum
+   The 1.45 and 1.0 um cancel MIMs were drawn by hand below the generator's 2 um. On the schematic
+   without them the MODE step read 23.0, 32.8 and 16.7 mV (tt, fast_hot, slow_cold) against 22.7,
+   29.7 and 17.1 mV with them, while the smallest generator MIM (about 8 fF) would return twice the
+   charge that xcancel_bn was sized for. They are removed, and the bypasses take the charge.
+
 Testbenches
 -----------
 
@@ -126,6 +176,14 @@ PSRR at 1 MHz fell by 3.5 dB with the bias mirror
    58.3 to 54.8 dB and the low-power supply from 8.45 to 9.63 uA (psrr, reset_lp at tt). The mirror's
    reference leg adds 1 uA to the supply. Both rows still hold, so nothing was changed.
 
+Bright pixels above 10 uA stop the simulator
+   The bright_pixel sweep was planned up to 100 uA. At 100 uA ngspice stopped at the RDRX edge
+   with a timestep too small (tt, fast mode, extracted and schematic alike), with the bright SN at
+   -0.1 V. Gear integration, itl4 = 100 and a 1 ns step each failed the same way, and at slow_cold
+   the 30 uA run in fast mode failed too. At 30 uA the pixel draws more than the timed source
+   gives and ERDR collapses anyway (bright_sn 26 mV in fast mode, about 1.9 V in low-power mode at
+   tt), so the sweep ends at 10 uA and the highlight limit it prints cannot exceed 10 uA.
+
 Drivers
 -------
 
@@ -142,6 +200,14 @@ RDR floats for a few hundred picoseconds on each edge
    rises (driver unit bench, ff, 3.6 V, 85 C). That pulls SN 10 to 14 mV under ERDR for about 1 ns.
    Halving the pass device (8 um to 4 um) and weakening the pull-up gate driver did not remove it,
    so it stays. It is inside the 5 V rating and ends well before the reset level is sampled.
+
+RDR pass device dropped 11 mV at 10 uA
+   The 4 um pass left the dark pixels 17.6 mV low after a 10 uA reset (bright_sn at slow_cold,
+   extracted). At 12 um its turn-off pulled ERDR to 1.339 V at fast_hot as RDR rose, below the
+   bright_erdr limit. It is now 8 um, with its gate inverter's devices scaled by two, and a 4 um
+   dummy on ERDR in the regulator, driven from rdrxb, returns about half of the channel charge
+   (bright_erdr 1.372 V and bright_sn 5.0 mV at fast_hot, 8.6 mV at slow_cold, bright_pixel
+   extracted). Delays from the RDRX pin to RDR stay under 2.1 ns (reset_fast and reset_lp).
 
 Sizing tables
 -------------

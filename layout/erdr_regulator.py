@@ -80,28 +80,29 @@ CELLS = {
     "m2": (N, dict(w=2, l=0.5), ["VSS", "ERDR"], ["XG"], "VSS"),
     "m2_fast": (N, dict(w=3, l=0.5, nf=6), alt("m2_fast", "ERDR", 6), ["XG"] * 6, "VSS"),
     "m2_switch": (N, dict(w=3, l=0.5, nf=2), alt("VSS", "m2_fast", 2), ["modei"] * 2, "VSS"),
-    "n4": (N, dict(w=4, l=0.5, nf=3, doverlap=0), *own(
-        ("modei", "modeb", "VSS"), ("lowpower", "modei", "VSS"), ("X", "modei", "cx")), "VSS"),
+    "n4": (N, dict(w=4, l=0.5, nf=4, doverlap=0), *own(
+        ("modei", "modeb", "VSS"), ("lowpower", "modei", "VSS"), ("X", "modei", "cx"), ("cx2", "modei", "cx")), "VSS"),
     "n2": (N, dict(w=2, l=0.5, nf=2, doverlap=0), *own(("rdrxi", "rdrxb", "VSS"), ("ramp", "rdrxi", "VSS")), "VSS"),
     "pass_return": (N, dict(w=4, l=0.5), ["ERDR", "ERDR"], ["rdrxb"], "VSS"),
-    "n1": (N, dict(w=1, l=0.5, nf=17, doverlap=0), *own(
+    "n1": (N, dict(w=1, l=0.5, nf=18, doverlap=0), *own(
         ("enb", "EN", "VSS"), ("eni", "enb", "VSS"), ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
         ("BN", "enb", "VSS"), ("VB", "enb", "VSS"), ("X", "enb", "VSS"), ("ERDR", "enb", "VSS"), ("tail", "enb", "VSS"),
         ("tail_fast", "enb", "VSS"), ("mirror", "enb", "VSS"), ("rdrxb", "RDRX", "VSS"), ("timer", "enb", "VSS"),
-        ("boot", "timer", "VSS"), ("bootb", "boot", "VSS"), ("ref_boot", "boot", "VSS"), ("ref_boot", "enb", "VSS")), "VSS"),
+        ("boot", "timer", "VSS"), ("bootb", "boot", "VSS"), ("ref_boot", "boot", "VSS"), ("ref_boot", "enb", "VSS"),
+        ("cx2", "enb", "VSS")), "VSS"),
     "rc": (RHP, dict(l=29, viagr=100), ["X", "cx"], [], "VSS"),
     "rbias": (RM1, dict(w=2, l=1), ["IBIAS", "BN"], [], None),
     "rbreak_vb": (RM1, dict(w=2, l=1), ["VO", "VB"], [], None),
     "rbreak_x": (RM1, dict(w=2, l=1), ["X", "XG"], [], None),
     "cvb": (MIM, dict(w=27, l=27), "VB", "VSS"),
     "cx1": (MIM, dict(w=25, l=25), "cx", "VSS"),
-    "cx2": (MIM, dict(w=25, l=25), "cx", "VSS"),
+    "cx2": (MIM, dict(w=25, l=25), "cx2", "VSS"),
     "bypass_bn": (MIM, dict(w=15.7, l=15.7), "BN", "VSS"),
     "bypass_bp": (MIM, dict(w=15.7, l=15.7), "bp", "VDD"),
     "ce": (MIM, dict(w=12, l=12), "ERDR", "VSS"),
-    "kick": (MIM, dict(w=5.5, l=5.5), "VB", "lowpower"),
+    "kick": (MIM, dict(w=6, l=6), "VB", "lowpower"),
     "timer_cap": (MIM, dict(w=5, l=5), "timer", "VSS"),
-    "ramp_cap": (MIM, dict(w=5, l=5), "ramp", "VDD"),
+    "ramp_cap": (MIM, dict(w=2, l=2), "ramp", "VDD"),
 }
 ROWS = [  # bottom to top; the MIMs first, so that no spine crosses a met4 plate
     ["bypass_bn", "bypass_bp", "timer_cap", "ramp_cap", "kick", "ce", "cvb", "cx1", "cx2"],

@@ -82,7 +82,7 @@ xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, OTA crossover a fifth
 * node into ERDR. Its Vsg falls by about 120 mV when Ib drops tenfold, and xkick lifts
 * VB by the same step at the MODE edge, so the slow LP OTA has little left to correct.
 xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6 $ 0.05 uA/sq fast, table pfet L=0.5 1e-07 A/sq 0.943 V gm/ID 17.1
-xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF, VB step of one decade of M1 current
+xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, VB step of one decade of M1 current with the extracted wiring on VB
 
 * follower sink Ib
 xib X BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at xbn's 0.5 uA/sq, table nfet L=1 1e-06 A/sq 0.909 V
@@ -93,8 +93,12 @@ xib_switch X modei ib_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 * The 30 kOhm zero resistor is used in LP mode only. It lets X drop as soon as M1
 * lets go, and it is shorted in fast mode, where gm2 times R would exceed 1.
 rbreak_x X XG sky130_fd_pr__res_generic_m1 w=2 l=1 $ 0.06 Ohm, Tian injection point
-xcx1 cx VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of 2.5 pF, FVF crossover gm2 / 2 pi C
-xcx2 cx VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of 2.5 pF, FVF crossover gm2 / 2 pi C
+* Half of cx is switched out in LP mode. With all 2.5 pF there, X took 300 ns to follow
+* a bright reset's dump and ERDR swung 30 mV, and with 1.25 pF in fast mode too ERDR
+* rang 50 mV below its level after a fast reset's dump.
+xcx1 cx VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, FVF crossover gm2 / 2 pi C
+xcx2 cx2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF more in fast mode
+xcx_switch cx modei cx2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kOhm, like xrc_switch
 xrc X cx VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kOhm, zero near 2 MHz in LP mode
 xrc_switch X modei cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kOhm across xrc in fast mode
 
@@ -151,11 +155,13 @@ xis_cascode ERDR bpc is VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=1
 xce ERDR VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, the MIM limit on ERDR
 
 * timed source
-* Any load on ERDR comes through a reset transistor, so 12 uA more is sourced while RDRX is
-* high. The 24 units stay on bp and are switched at their drains, because switching their
-* gates kicked bp. At the end of a reset M2 is still sinking that current, and only Ib can
-* pull X down, so the switch lets go slowly: its gate mirrors a weak diode that charges
-* xramp_cap, and the current falls roughly as 1/t over a few hundred ns.
+* Any load on ERDR comes through a reset transistor, so 12 uA more is sourced while RDRX
+* is high. This replaces the passive boost, which could give 10 uA within a few ns only
+* from a standing current of several uA. The 24 units stay on bp and are switched at their
+* drains, because releasing and reconnecting their gates would kick bp. At the end of a
+* reset M2 is still sinking that current and only Ib pulls X down, so the switch lets go
+* slowly: its gate mirrors a weak diode that charges the ramp node, and the current falls
+* roughly as 1/t over a few hundred ns.
 xit0 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 12 uA while RDRX is high
 xit1 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xit2 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
@@ -184,7 +190,7 @@ xit_switch is ramp it VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xramp_on ramp rdrxi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch on within 2 ns of RDRX
 xramp_release ramp_src rdrxi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the diode once RDRX falls
 xramp_diode ramp ramp ramp_src VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:75 to xit_switch, sets the decay
-xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, decay time
+xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF beside about 40 fF of wiring, sets the decay
 
 * disable clamps
 xclamp_bn BN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sinks IBIAS
@@ -205,4 +211,5 @@ xtie_is_fast is_fast eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 xtie_it it eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 xtie_ramp_src ramp_src eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 xtie_ref_boot ref_boot enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_cx2 cx2 enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 .ends erdr_regulator
