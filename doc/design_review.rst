@@ -5,7 +5,9 @@ The architecture was reviewed before any design work by reviewers who had no par
 finding below came with a failing case worked through the architecture, and each was fixed there
 before the blocks were drawn up. The last column names the bench and row that now cover it. A
 second round added R14, which is fixed in the testbenches. The review of the first release added
-R15 to R17, which are fixed in the sign-off configuration and the testbenches.
+R15 to R17, which are fixed in the sign-off configuration and the testbenches. The findings of the
+review of releases 2 and 3 on the regulator's source side, the RDR pass device and the cancel
+capacitors follow R17.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +142,44 @@ R15 to R17, which are fixed in the sign-off configuration and the testbenches.
        behind the 100 ohm, with its diode sunk by an ideal 1 uA. Both legs count in the supply current.
      - ``psrr``, ``startup``, ``reset_fast``, ``reset_lp``, ``erdr_dc`` and ``regulator_dc`` (psrr,
        startup, supply, erdr and regulator_erdr rows)
+   * - R26
+     - The two cancel MIMs (1.45 and 1.0 um) were drawn by hand below the generator's 2 um minimum.
+     - unmodelled values on precision capacitors
+     - Both removed. The MODE step moved by under 3 mV without them on the schematic, and the
+       smallest generator MIM would return about twice the charge. xkick was re-tuned to 76 fF.
+     - ``mode_step`` at every corner (mode_step_erdr)
+   * - R20, R29, R31
+     - One pixel at 10 uA through a low-power reset pulled ERDR to 0.85 V, a passive boost cannot
+       give 10 uA from a small standing current, and fast mode held by only 4 to 5 mV.
+     - one sunlit pixel spoils its column
+     - The regulator takes RDRX and adds 24 unit PMOS (12 uA) while it is high, in both modes. The
+       boost is removed. bright_erdr is binding.
+     - ``bright_pixel`` at every corner, both modes (bright_erdr)
+   * - R30
+     - ERDR rang through the bright reset, and no loop case had the active source conducting.
+     - an unchecked loop
+     - The loop bench adds a held reset with one pixel at 10 uA in both modes, inside pm_fast and
+       pm_lp. Half of cx is switched out in low-power mode, so X follows a bright reset's dump in
+       time.
+     - ``loop`` (pm_fast, pm_lp), ``bright_pixel`` (bright_ripple)
+   * - R32
+     - Cutting the low-power tail or reference leg would lengthen start-up past its row.
+     - start-up row
+     - A timer of g5v0d10v5 devices and a 55 fF MIM runs the fast tail and a second reference leg for
+       about 2 us after EN.
+     - ``startup`` at every corner (startup_fast, startup_lp)
+   * - R35
+     - At the end of a dark reset M2 keeps sinking the timed current while only Ib pulls X down, so
+       ERDR dipped 207 mV with an ideal timed source.
+     - breaks the low-power recovery row
+     - The timed units are drain-switched by a PMOS whose gate is released through a weak diode, so
+       the current falls roughly as 1/t over a few hundred ns.
+     - ``reset_fast``, ``reset_lp`` at every corner (recovery rows and their margins)
+   * - R36
+     - A 10 uA pixel dropped 11 mV across the 4 um RDR pass device, so ERDR could pass with every SN
+       low.
+     - the highlight limit reads high
+     - Pass device 8 um, with a dummy of half its width on ERDR in the regulator to return its
+       channel charge at the rising RDR edge. The bench sweeps 1, 3 and 10 uA and prints the
+       highlight limit per mode.
+     - ``bright_pixel`` at every corner (bright_sn, highlight_fast_ua, highlight_lp_ua)

@@ -96,7 +96,7 @@ below.
 
 ![DC log response at tt](doc/log_response_tt.png)
 
-The column holds 156 transistors: 95 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
+The column holds 197 transistors: 136 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
 each of the eight pixels and 19 in the column load. The regulator also holds 9 MIM capacitors,
 one poly resistor and three metal links (two of them the loop-break points of the loop bench).
 
@@ -130,13 +130,14 @@ simulated from their schematics with estimated wire loads.
 
 | cell | size | area | wiring capacitance | devices |
 |---|---|---|---|---|
-| erdr_regulator | 165.1 x 118.2 um | 19517 um2 | 1060 fF | 95 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
-| rdr_driver | 16.4 x 15.9 um | 261 um2 | 27.6 fF | 8 MOSFETs |
+| erdr_regulator | 205.1 x 131.1 um | 26881 um2 | 1329 fF | 136 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
+| rdr_driver | 16.4 x 19.9 um | 326 um2 | 31.1 fF | 8 MOSFETs |
 
 In the regulator the OTA input pair is drawn in common centroid (dummy, A, B, B, A, dummy, each
 device as two 5 um fingers), the mirror pair interdigitated (dummy, AA, BB, BB, AA, dummy), and
-the 45 unit PMOS of Is and the OTA tail, with the reference device xbp in their middle, as one
-48-finger array on bp with a dummy at each end. M1's n-well is on ERDR and the pair's on its tail,
+the 49 unit PMOS of Is and the OTA tail, with the reference device xbp in their middle, as one
+52-finger array on bp with a dummy at each end. The 24 units of the source timed by RDRX form a
+second array beside the Is cascode. M1's n-well is on ERDR and the pair's on its tail,
 each 2.5 um from its neighbours. The MIMs form the bottom row. Every pin rises to one met3 track
 per net in the channel above its row, and nets that span rows are joined by met4 spines. The
 ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top cell.
