@@ -1,4 +1,4 @@
-* erdr_regulator: 5T OTA and P-type FVF holding ERDR at VREF
+* erdr_regulator: 5T OTA and P-type FVF holding ERDR at VREF, with a source timed by RDRX
 .subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
 
 * enable decode
