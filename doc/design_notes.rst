@@ -112,8 +112,15 @@ Low-power unit current halved
    with a 1 uA reference leg. The reference leg is now 0.5 uA (xref 2/2 um), so every unit on bp
    gives 0.5 uA and the existing unit counts give Is = 2 and 20 uA. Ib is 1.5 and 15 uA, so M1 and
    M2 keep their tenfold current step at a MODE change and xkick keeps its job. A start-up timer
-   (about 30 nA into 55 fF) doubles the reference leg and runs the fast tail for about 2 us after
-   EN, and low-power start-up went from 2.69 to 2.25 us at slow_cold (startup, extracted).
+   doubles the reference leg and runs the fast tail after EN, and low-power start-up went from 2.69
+   to 2.24 us at slow_cold (startup, extracted). Without the doubled leg it took 3.54 us.
+
+Start-up timer ran for 16 us
+   The first timer, a 1/8 um PMOS on bp into 55 fF, ended 16 us after EN at tt and had not ended
+   19 us after it at fast_hot (startup with the timer probed, extracted netlist in a copy), so the
+   step at its end could fall on the first resets. At 1/1 um it ended 2.7 us after EN, and the
+   step lay inside the start-up window at slow_cold (2.96 us). At 1/1.5 um it ends 3.2 to 3.5 us
+   after EN, ERDR steps by at most 15 mV there and is within 0.3 mV again 5 us after EN.
 
 Bright reset ripple held by X's capacitor
    With 2.5 pF on X in low-power mode, ERDR swung 29.5, 24.6 and 33.6 mV peak to peak after the

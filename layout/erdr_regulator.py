@@ -59,7 +59,7 @@ CELLS = {
     "mirror": (N, dict(w=1.5, l=3, nf=10), MIRR, MIRR_G, "VSS"),
     "m1": (P, dict(w=10, l=0.5, nf=20), alt("ERDR", "X", 20), ["VB"] * 20, "ERDR"),
     "cascode": (P, dict(w=5, l=0.5, nf=8), alt("is", "ERDR", 8), ["bpc"] * 8, "VDD"),
-    "timer_charge": (P, dict(w=1, l=8), ["VDD", "timer"], ["bp"], "VDD"),
+    "timer_charge": (P, dict(w=1, l=1.5), ["VDD", "timer"], ["bp"], "VDD"),
     "ramp_diode": (P, dict(w=0.42, l=8), ["ramp_src", "ramp"], ["ramp"], "VDD"),
     "p4": (P, dict(w=4, l=0.5, nf=7, doverlap=0), *own(
         ("modei", "modeb", "VDD"), ("modei", "modeb", "VDD"), ("lowpower", "modei", "VDD"),

@@ -30,10 +30,11 @@ xrdrxi_p rdrxi rdrxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1
 
 * start-up timer
 * The low-power tail and the reference leg run at their start-up size until the timer
-* node reaches the inverter's threshold, about 2 us after bp settles. EN low resets it.
-xtimer_charge timer bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 nA from bp, long to cut xbp's 0.5 uA
+* node reaches the inverter's threshold, 3.2 to 3.5 us after EN, when ERDR has settled.
+* Ending it at 2.7 us put the step inside the start-up window at slow_cold. EN low resets it.
+xtimer_charge timer bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, a fraction of xbp's 0.5 uA
 xtimer_reset timer enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, empties the timer while EN is low
-xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, about 2 us with 30 nA to the threshold
+xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF beside about 35 fF of wiring
 xboot_n boot timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xboot_p boot timer VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 xbootb_n bootb boot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
