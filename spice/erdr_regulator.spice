@@ -82,7 +82,7 @@ xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, OTA crossover a fifth
 * M1 keeps its full width in both modes, because switching its drain dumped the drain
 * node into ERDR. Its Vsg falls by about 120 mV when Ib drops tenfold, and xkick lifts
 * VB by the same step at the MODE edge, so the slow LP OTA has little left to correct.
-xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6 $ 0.05 uA/sq fast, table pfet L=0.5 1e-07 A/sq 0.943 V gm/ID 17.1
+xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6 $ 0.04 uA/sq fast, table pfet L=0.5 1e-07 A/sq 0.943 V gm/ID 17.1
 xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, VB step of one decade of M1 current with the extracted wiring on VB
 
 * follower sink Ib
@@ -106,7 +106,7 @@ xrc_switch X modei cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 * shunt
 xm2 ERDR XG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA at X 0.75 V, table nfet L=0.5 1e-06 A/sq 0.873 V
 xm2_fast ERDR XG m2_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9x xm2, X stays put across MODE
-xm2_switch m2_fast modei VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, 7 mV at 14 uA, narrow so that its gate edge keeps m2_fast above VSS
+xm2_switch m2_fast modei VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, about 2 mV at 4.5 uA, narrow so that its gate edge keeps m2_fast above VSS
 
 * cascoded source Is
 * Copies of xbp rather than wide devices, because the PMOS Vth jumps between width
@@ -152,7 +152,7 @@ xis_fast33 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xis_fast34 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_fast35 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_switch is modeb is_fast VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, 0.1 V at 18 uA, small to keep its channel charge out of ERDR
-xis_cascode ERDR bpc is VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.5 uA/sq like xbpc
+xis_cascode ERDR bpc is VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.25 uA/sq in fast mode, like xbpc
 xce ERDR VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, the MIM limit on ERDR
 
 * timed source
