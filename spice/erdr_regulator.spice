@@ -22,9 +22,6 @@ xlowpower_p lowpower modei VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.3
 * reset decode
 xrdrxb_n rdrxb RDRX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xrdrxb_p rdrxb RDRX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-* The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its
-* width on ERDR, driven from rdrxb, gives about half of it back at the same edge.
-xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 8 um pass
 xrdrxi_n rdrxi rdrxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x minimum, discharges the ramp within 2 ns
 xrdrxi_p rdrxi rdrxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x minimum
 
@@ -192,6 +189,11 @@ xramp_on ramp rdrxi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 xramp_release ramp_src rdrxi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the diode once RDRX falls
 xramp_diode ramp ramp ramp_src VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:75 to xit_switch, sets the decay
 xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF beside about 40 fF of wiring, sets the decay
+
+* RDR pass charge return
+* The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its
+* width on ERDR, driven from rdrxb, gives about half of it back at the same edge.
+xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 8 um pass
 
 * disable clamps
 xclamp_bn BN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sinks IBIAS
