@@ -158,9 +158,17 @@ the model against the same transistors.
 .. include:: datasheet_table.rst
 
 The dark SN step misses its 0.8 to 1.2 share of Ut ln10, because the g5v0d10v5 model's
-subthreshold slope factor is larger than its body effect accounts for. With one pixel at 10 uA in
-a reset, ERDR falls to 0.85 V at tt, because the regulator's source boost acts 20 to 60 ns after
-the load appears. Both rows are listed as open.
+subthreshold slope factor is larger than its body effect accounts for, and the row is listed as
+open.
+
+Highlights. While RDRX is high the regulator sources 12 uA more, so one pixel imaging the sun
+does not pull down its column. With one pixel at 10 uA through a 2 us reset, ERDR stays at or above
+1.371 V, swings at most 10.7 mV after the first 100 ns, and the dark pixels end the reset within
+8.6 mV of a dark reset, in both modes at tt, slow_cold and fast_hot (bright_pixel, ``signoff sim``
+on the extracted regulator and RDR driver). The highlight limit, the largest photocurrent of the
+sweep (1, 3 and 10 uA) for which the dark pixels stay within 10 mV, is 10 uA in both modes at every
+corner. Before the sweep was cut at 10 uA, a 30 uA pixel left them 26 mV off in a fast reset and
+about 1.9 V off in a low-power one at tt, where the sources give only 12.5 uA beyond Ib.
 
 Driving RDRX and RSTX
 ---------------------
@@ -361,6 +369,4 @@ These stand in ``signoff/pending``:
 
 * ``dark_step_tt``: the dark SN step from 1 pA to 10 pA is 1.56 Ut ln10 at tt against 0.8 to 1.2,
   out of reach with this kit's device model.
-* ``bright_erdr`` (stretch): with one pixel at 10 uA through a low-power reset ERDR falls to
-  0.85 V at tt.
 
