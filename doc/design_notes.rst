@@ -187,10 +187,10 @@ Bright pixels above 10 uA stop the simulator
    The bright_pixel sweep was planned up to 100 uA. At 100 uA ngspice stopped at the RDRX edge
    with a timestep too small (tt, fast mode, extracted and schematic alike), with the bright SN at
    -0.1 V. Gear integration, itl4 = 100 and a 1 ns step each failed the same way, and at slow_cold
-   the 30 uA run in fast mode failed too. At 30 uA the pixel draws more than the timed source
-   gives and ERDR collapses anyway (bright_sn 26 mV in fast mode at tt with the 8 um pass, and
-   1.9 V in low-power mode at tt with the 12 um pass tried before it), so the sweep ends at 10 uA
-   and the highlight limit it prints cannot exceed 10 uA.
+   the 30 uA run in fast mode failed too. At 30 uA the pixel draws more than the sources give
+   beyond Ib, and the dark pixels miss their 10 mV anyway (bright_sn 26 mV in fast mode at tt
+   with the 8 um pass, 1.9 V in low-power mode at tt with the 12 um pass tried before it). The
+   sweep therefore ends at 10 uA, and the highlight limit it prints cannot exceed 10 uA.
 
 Drivers
 -------
