@@ -236,8 +236,9 @@ to say.
      - The MIMs that cancel the MODE kick (1.45 and 1.0 um a side) are drawn by hand below the kit
        generator's 2 um minimum, and the KLayout deck checks only capm.1 at 1 um.
      - unmodelled, edge-dominated values on precision capacitors
-     - The cancelling capacitors are redrawn from the kit's generator at 2 um a side or more, or the
-       kick is cancelled by other means.
+     - Both cancelling capacitors are removed. Without them the MODE step moved by under 3 mV on
+       the schematic, and the smallest generator MIM would return about twice the charge. The VB
+       kick capacitor was re-tuned to 76 fF on the extraction.
      - the regulator's LVS and ``mode_step`` on its extraction (mode_step_erdr)
    * - R27
      - A patch backup of the regulator's layout script, identical to the script, was committed.
@@ -257,8 +258,9 @@ to say.
        source) or about twice (ERDR on its gate), so sourcing 10 uA needs 2 to 5 uA standing, the
        whole low-power budget, and such a boost would also fire on the RDR edges and the MODE step.
      - the highlight row cannot be met inside the supply row
-     - A source current timed by RDRX, since the load can only appear during a reset, with the supply
-       budget redone for it
+     - The regulator takes RDRX and adds 24 unit PMOS (12 uA) into ERDR while it is high, in both
+       modes, since the load can only appear during a reset. The passive boost is removed and the
+       supply budget is redone with every unit on bp at 0.5 uA.
      - ``bright_pixel`` in both modes with the timed source (bright_erdr, bright_sn), and the supply
        rows
    * - R30
@@ -266,22 +268,24 @@ to say.
        between 1.358 and 1.448 V at fast_hot. The loop bench reports 83 to 86 degrees because both of
        its load cases leave the boost idle.
      - the active source closes a loop that no row checks
-     - A loop case with the timed source conducting, and a row on ERDR's peak to peak during the
-       bright reset
+     - A loop case with the timed source conducting (reset held, one pixel at 10 uA) in both modes,
+       and a row on ERDR's peak to peak during the bright reset. Half of the X capacitor is switched
+       out in low-power mode, so X follows the bright reset in time.
      - bright_ripple; the ``loop`` bench's bright case in pm_fast and pm_lp
    * - R31
      - Fast mode holds the bright pixel by only 4 to 5 mV (1.3651 V at tt, 1.3639 V at fast_hot), and
        a smaller fast Is would lose it.
      - the row becomes binding in both modes
-     - The timed source also covers the bright pixel in fast mode.
+     - The same 12 uA timed source runs in fast mode too.
      - ``bright_pixel`` in fast mode (bright_erdr, bright_sn)
    * - R32
      - Low-power start-up takes 2.69 us at slow_cold, about 1.3 us of it charging BN and bp and 1 us
        slewing VB. A quarter of the reference current and half the tail would stretch it to 5 to
        6 us, and switching the reference legs with MODE moved ERDR by 117 to 126 mV in release 2.
      - breaks the binding start-up row
-     - The reference legs keep their current in both modes, a smaller low-power tail runs at the fast
-       tail's current for a fixed time after EN, and start-up is held to 3 us.
+     - The reference legs keep their current in both modes. A timer of g5v0d10v5 devices and a 55 fF
+       MIM runs the fast tail and a second reference leg for 3.2 to 3.5 us after EN, so the 0.5 uA
+       low-power tail does not lengthen start-up.
      - ``startup`` at every corner (startup_margin); the supply rows supply_lp_budget,
        supply_lp_corners and supply_fast_budget
    * - R33
@@ -306,8 +310,10 @@ to say.
        recover with the release-3 regulator, and fell to 0.21 V and took 3.9 us with Is cut to 1 uA
        and Ib to 0.5 uA.
      - breaks the locked low-power recovery row
-     - The timed fingers ramp off, or X is pulled down on a timer after RDRX falls, and Ib stays at
-       about 2 uA in low-power mode. Both reset benches run at every corner before the way is chosen.
+     - The timed units are drain-switched by a PMOS whose gate is released through a weak diode when
+       RDRX falls, so their current falls roughly as 1/t over a few hundred ns while Ib brings X
+       down. Ib is 1.5 uA in low-power mode, because 2 uA with a matching Is put the low-power
+       supply over its 8 uA row. Both reset benches ran at every corner before the way was kept.
      - ``reset_fast`` and ``reset_lp`` at every corner (recovery_fast, recovery_lp,
        recovery_fast_margin, recovery_lp_margin)
    * - R36
@@ -316,8 +322,9 @@ to say.
        and 115 mV at 30 and 100 uA.
      - ERDR can pass while the stripe is there, and the highlight limit reads high
      - A row on the dark pixels' SN at the end of the bright reset against their SN after a dark
-       reset, within 10 mV, the highlight limit taken on the same figure, and the pass device sized
-       for it
+       reset, within 10 mV, and the highlight limit taken on the same figure. The pass device is
+       8 um, and a 4 um dummy on ERDR, driven from the opposite phase in the regulator, returns half
+       of its channel charge when RDR rises.
      - ``bright_pixel`` (bright_sn, and the current sweep that gives the highlight limit)
    * - R37
      - The planned mode_change row (SN within 10 mV of ERDR at the first lin-log reset) cannot fail,
