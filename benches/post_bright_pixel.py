@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 MODES = ("fast", "lp")
-LIGHTS = (0, 1, 3, 10)  # uA, the first dark
+LIGHTS = (0, 1, 3, 10, 30, 100)  # uA, the first dark
 CHECKED = 10
 DARK = [f"sn{k}" for k in range(1, 8)]
 SETTLE = 100e-9

@@ -194,13 +194,19 @@ PSRR at 1 MHz fell by 3.5 dB with the bias mirror
    reference leg adds 1 uA to the supply. Both rows still hold, so nothing was changed.
 
 Bright pixels above 10 uA stop the simulator
-   The bright_pixel sweep was planned up to 100 uA. At 100 uA ngspice stopped at the RDRX edge
-   with a timestep too small (tt, fast mode, extracted and schematic alike), with the bright SN at
-   -0.1 V. Gear integration, itl4 = 100 and a 1 ns step each failed the same way, and at slow_cold
-   the 30 uA run in fast mode failed too. At 30 uA the pixel draws more than the sources give
-   beyond Ib, and the dark pixels miss their 10 mV anyway (bright_sn 26 mV in fast mode at tt
-   with the 8 um pass, 1.9 V in low-power mode at tt with the 12 um pass tried before it). The
-   sweep therefore ends at 10 uA, and the highlight limit it prints cannot exceed 10 uA.
+   The bright_pixel sweep runs to 100 uA. At 100 uA ngspice stopped at the RDRX edge with a
+   timestep too small (tt, fast mode, extracted and schematic alike), with the bright SN at
+   -0.1 V, and at slow_cold the 30 uA run in fast mode stopped the same way 1.4 us into the reset,
+   once ERDR and every SN had fallen below VSS. The nodes named were the select gates of the
+   unselected rows, whose follower nodes float once every SN is below VSS. Gear integration,
+   itl4 = 100, a 1 ns step, a charge tolerance of up to 1e-10 and a reltol of 1e-3 each failed
+   alone at slow_cold (bright_pixel in copies of the deck, 2026-12-25). The 30 and 100 uA runs now
+   take gear integration, a charge tolerance of 1e-12 and a 1 TOhm shunt on every node, set in the
+   deck's control section for those two runs only, and they complete at every corner. Run with the
+   same settings at 10 uA at slow_cold, the dark pixels' SN moved by at most 0.04 mV, the lowest
+   ERDR by up to 6 mV and the ripple by up to 3.6 mV, so those two figures come only from the 10 uA
+   run at the default settings. At 30 uA the dark pixels are 16 to 76 mV off in fast mode and about
+   1.9 V off in low-power mode, so the highlight limit is 10 uA.
 
 Drivers
 -------

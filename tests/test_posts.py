@@ -835,7 +835,7 @@ def test_mode_step_fails_on_garbled_table(run_post, tmp_path):
 
 # bright_pixel
 
-BRIGHT_LIGHTS = (0, 1, 3, 10)
+BRIGHT_LIGHTS = (0, 1, 3, 10, 30, 100)
 
 
 def bright_columns(lowest=1.3, offsets=(0.0,) * 7):
@@ -863,10 +863,12 @@ def write_bright(tmp_path, write_table, mode, lowest, offsets_mv, skip=None):
         write_table(tmp_path / f"bright_{mode}_{light}ua.txt", bright_columns(lowest if light == 10 else 1.35, offsets))
 
 
-# fast: every light holds; the worst pixel at 10 uA is pixel 5, 8 mV low
-FAST_OFFSETS = {1: (0.5, 0, 0, 0, 0, 0, 0), 3: (0, 2, 0, 0, 0, 0, 0), 10: (1, 0, 0, 0, 8, 0, -3)}
-# LP: 3 uA misses by pixel 2 reading 12 mV high, so the highlight stops at 1 uA though 10 uA holds
-LP_OFFSETS = {1: (0, 0, 0, 0, 0, 0, 4), 3: (0, -12, 0, 0, 0, 0, 0), 10: (0, 0, 6, 0, 0, 0, 0)}
+# fast: every light up to 10 uA holds, the worst pixel at 10 uA is pixel 5, 8 mV low, and 30 uA misses
+FAST_OFFSETS = {1: (0.5, 0, 0, 0, 0, 0, 0), 3: (0, 2, 0, 0, 0, 0, 0), 10: (1, 0, 0, 0, 8, 0, -3),
+                30: (0, 0, 25, 0, 0, 0, 0), 100: (0, 0, 0, 0, 0, 300, 0)}
+# LP: 3 uA misses by pixel 2 reading 12 mV high, so the highlight stops at 1 uA though 10 and 30 uA hold
+LP_OFFSETS = {1: (0, 0, 0, 0, 0, 0, 4), 3: (0, -12, 0, 0, 0, 0, 0), 10: (0, 0, 6, 0, 0, 0, 0),
+              100: (50, 0, 0, 0, 0, 0, 0)}
 
 
 @pytest.mark.parametrize("fast, lp", [(1.30, 1.25), (1.25, 1.30)])
@@ -879,8 +881,10 @@ def test_bright_pixel_known_run(run_post, tmp_path, write_table, fast, lp):
         "erdr_min_v": 1.25, "bright_sn_mv": 8.0, "bright_ripple_mv": 150.0,
         "erdr_min_fast_v": fast, "bright_sn_fast_mv": 8.0, "bright_ripple_fast_mv": 1e3 * (1.4 - fast),
         "highlight_fast_ua": 10, "bright_sn_fast_1ua_mv": 0.5, "bright_sn_fast_3ua_mv": 2.0, "bright_sn_fast_10ua_mv": 8.0,
+        "bright_sn_fast_30ua_mv": 25.0, "bright_sn_fast_100ua_mv": 300.0,
         "erdr_min_lp_v": lp, "bright_sn_lp_mv": 6.0, "bright_ripple_lp_mv": 1e3 * (1.4 - lp),
         "highlight_lp_ua": 1, "bright_sn_lp_1ua_mv": 4.0, "bright_sn_lp_3ua_mv": 12.0, "bright_sn_lp_10ua_mv": 6.0,
+        "bright_sn_lp_30ua_mv": 0.0, "bright_sn_lp_100ua_mv": 50.0,
     }, abs_tol=1e-6)
 
 
@@ -900,7 +904,7 @@ def test_bright_pixel_no_light_holds(run_post, tmp_path, write_table):
     write_bright(tmp_path, write_table, "lp", 1.3, {})
     code, figures, errors = run_post("post_bright_pixel", tmp_path)
     assert code == 0, errors
-    assert figures["highlight_fast_ua"] == 0 and figures["highlight_lp_ua"] == 10
+    assert figures["highlight_fast_ua"] == 0 and figures["highlight_lp_ua"] == 100
 
 
 def test_bright_pixel_fails_without_rstx_edge(run_post, tmp_path, write_table):
