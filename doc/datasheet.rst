@@ -167,8 +167,9 @@ does not pull down its column. With one pixel at 10 uA through a 2 us reset, ERD
 8.6 mV of a dark reset, in both modes at tt, slow_cold and fast_hot (bright_pixel, ``signoff sim``
 on the extracted regulator and RDR driver). The highlight limit, the largest photocurrent of the
 sweep (1, 3, 10, 30 and 100 uA) for which the dark pixels stay within 10 mV, is 10 uA in both modes
-at tt and fast_hot. At 30 uA they are 16 to 76 mV off in fast mode and about 1.9 V off in
-low-power mode, where the sources give only 12.5 uA beyond Ib and ERDR falls below VSS.
+at every corner. At 30 uA they are 16 mV (fast_hot) to 1.9 V (slow_cold) off in fast mode and
+about 1.9 V off in low-power mode, where the sources give only 12.5 uA beyond Ib and ERDR falls
+below VSS.
 
 Driving RDRX and RSTX
 ---------------------

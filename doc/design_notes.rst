@@ -205,8 +205,8 @@ Bright pixels above 10 uA stop the simulator
    deck's control section for those two runs only, and they complete at every corner. Run with the
    same settings at 10 uA at slow_cold, the dark pixels' SN moved by at most 0.04 mV, the lowest
    ERDR by up to 6 mV and the ripple by up to 3.6 mV, so those two figures come only from the 10 uA
-   run at the default settings. At 30 uA the dark pixels are 16 to 76 mV off in fast mode and about
-   1.9 V off in low-power mode, so the highlight limit is 10 uA.
+   run at the default settings. At 30 uA the dark pixels are 16 mV (fast_hot) to 1.9 V (slow_cold) off in fast mode and
+   about 1.9 V off in low-power mode, so the highlight limit is 10 uA.
 
 Drivers
 -------
