@@ -32,12 +32,11 @@ BLOCKS += [(f"xdut.xcol.xrow{k}", "spice/pixel.spice", "pixel") for k in range(P
 # branch, block, instance pattern; the first match wins
 BRANCHES = [
     ("IBIAS and the bench mirror's reference leg", "bias_mirror", r"."),
-    ("timed source", "erdr_regulator", r"xit\d|xit_"),
+    ("timed source", "erdr_regulator", r"xit\d|xit_|xramp"),
     ("standing source Is", "erdr_regulator", r"xis\d|xis_fast\d|xis_"),
     ("OTA tail", "erdr_regulator", r"xtail"),
     ("PMOS reference leg", "erdr_regulator", r"xbp$|xbpc$"),
     ("start-up timer", "erdr_regulator", r"xtimer|xboot|xref_boot"),
-    ("source boost", "erdr_regulator", r"xboost"),
     ("regulator logic and ties", "erdr_regulator", r"."),
     ("RDR driver", "rdr_driver", r"."),
     ("RST driver", "rst_driver", r"."),
