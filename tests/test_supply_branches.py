@@ -40,10 +40,11 @@ def test_block_without_vdd_device_or_missing_fails(tmp_path):
 
 
 def test_branch_first_match_and_unmatched():
-    assert supply_branches.branch_of("erdr_regulator", "xit3") == "timed source"
-    assert supply_branches.branch_of("erdr_regulator", "xis_fast12") == "standing source Is"
-    assert supply_branches.branch_of("erdr_regulator", "xtail_fast0") == "OTA tail"
-    assert supply_branches.branch_of("erdr_regulator", "xenb_p") == "regulator logic and ties"
+    assert supply_branches.branch_of("erdr_regulator", "xit3") == "timed"
+    assert supply_branches.branch_of("erdr_regulator", "xramp_release") == "timed"
+    assert supply_branches.branch_of("erdr_regulator", "xis_fast12") == "standing"
+    assert supply_branches.branch_of("erdr_regulator", "xtail_fast0") == "tail"
+    assert supply_branches.branch_of("erdr_regulator", "xenb_p") == "logic"
     with pytest.raises(MeasureError):
         supply_branches.branch_of("column_load", "xsink0")
 
@@ -77,8 +78,8 @@ def test_deck_without_tran_fails(tmp_path, monkeypatch):
 
 
 def test_table_keeps_live_branches_and_the_pin():
-    values = {f"{mode}_branch{index}_ua": 0.0 for mode in ("fast", "lp") for index in range(len(supply_branches.BRANCHES))}
-    values.update({"fast_branch0_ua": 2.0, "lp_branch0_ua": 2.1, "lp_branch1_ua": 1.2, "fast_total_ua": 35.5,
+    values = {f"{mode}_{figure}_ua": 0.0 for mode in ("fast", "lp") for figure, _, _, _ in supply_branches.BRANCHES}
+    values.update({"fast_bias_ua": 2.0, "lp_bias_ua": 2.1, "lp_timed_ua": 1.2, "fast_total_ua": 35.5,
                    "lp_total_ua": 7.5})
     rows = supply_branches.table(values)
     assert rows[0] == "   * - IBIAS and the bench mirror's reference leg\n     - 2.00\n     - 2.10"

@@ -29,18 +29,18 @@ BLOCKS = [("xbias", "benches/bias_mirror.spice", "bias_mirror"),
           ("xdut.xrst", "spice/rst_driver.spice", "rst_driver")]
 BLOCKS += [(f"xdut.xcol.xrow{k}", "spice/pixel.spice", "pixel") for k in range(PIXELS)]
 
-# branch, block, instance pattern; the first match wins
+# figure name, branch, block, instance pattern; the first match wins
 BRANCHES = [
-    ("IBIAS and the bench mirror's reference leg", "bias_mirror", r"."),
-    ("timed source", "erdr_regulator", r"xit\d|xit_|xramp"),
-    ("standing source Is", "erdr_regulator", r"xis\d|xis_fast\d|xis_"),
-    ("OTA tail", "erdr_regulator", r"xtail"),
-    ("PMOS reference leg", "erdr_regulator", r"xbp$|xbpc$"),
-    ("start-up timer", "erdr_regulator", r"xtimer|xboot|xref_boot"),
-    ("regulator logic and ties", "erdr_regulator", r"."),
-    ("RDR driver", "rdr_driver", r"."),
-    ("RST driver", "rst_driver", r"."),
-    ("column load, through the selected pixel", "pixel", r"."),
+    ("bias", "IBIAS and the bench mirror's reference leg", "bias_mirror", r"."),
+    ("timed", "timed source", "erdr_regulator", r"xit\d|xit_|xramp"),
+    ("standing", "standing source Is", "erdr_regulator", r"xis\d|xis_fast\d|xis_"),
+    ("tail", "OTA tail", "erdr_regulator", r"xtail"),
+    ("reference", "PMOS reference leg", "erdr_regulator", r"xbp$|xbpc$"),
+    ("timer", "start-up timer", "erdr_regulator", r"xtimer|xboot|xref_boot"),
+    ("logic", "regulator logic and ties", "erdr_regulator", r"."),
+    ("rdr_driver", "RDR driver", "rdr_driver", r"."),
+    ("rst_driver", "RST driver", "rst_driver", r"."),
+    ("column", "column load, through the selected pixel", "pixel", r"."),
 ]
 
 MOSFET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_g5v0d10v5)\b", re.I)
@@ -64,9 +64,9 @@ def supply_devices(path, subckt):
 
 
 def branch_of(block, instance):
-    for name, owner, pattern in BRANCHES:
+    for figure, _, owner, pattern in BRANCHES:
         if owner == block and re.match(pattern, instance):
-            return name
+            return figure
     raise measure.MeasureError(f"{block}.{instance} belongs to no branch")
 
 
@@ -137,8 +137,8 @@ def main():
             raise measure.MeasureError(f"{deck} ended with status {status}")
         totals, pin = averages(run, branches)
         check_sum(totals, pin)
-        for index, (name, _, _) in enumerate(BRANCHES):
-            figures.append((f"{mode}_branch{index}_ua", 1e6 * totals.get(name, 0.0)))
+        for figure, _, _, _ in BRANCHES:
+            figures.append((f"{mode}_{figure}_ua", 1e6 * totals.get(figure, 0.0)))
         figures.append((f"{mode}_total_ua", 1e6 * pin))
     measure.report(figures)
     with open(os.path.join(folder, "supply_branches.txt"), "w") as handle:
@@ -170,8 +170,8 @@ layout. The figures come from ``{command}``, run on the commit that last changed
 def table(values):
     """Rows of the page from a run's figures."""
     rows = []
-    for index, (name, _, _) in enumerate(BRANCHES):
-        fast, lp = values[f"fast_branch{index}_ua"], values[f"lp_branch{index}_ua"]
+    for figure, name, _, _ in BRANCHES:
+        fast, lp = values[f"fast_{figure}_ua"], values[f"lp_{figure}_ua"]
         if max(fast, lp) >= 0.005:
             rows.append(f"   * - {name}\n     - {fast:.2f}\n     - {lp:.2f}")
     rows.append(f"   * - supply pin\n     - {values['fast_total_ua']:.2f}\n     - {values['lp_total_ua']:.2f}")
@@ -187,7 +187,7 @@ if __name__ == "__main__":
     try:
         if args.page:
             log = os.path.join(args.run, "supply_branches.txt")
-            names = [f"{mode}_branch{index}_ua" for mode in RESETS for index in range(len(BRANCHES))]
+            names = [f"{mode}_{figure}_ua" for mode in RESETS for figure, _, _, _ in BRANCHES]
             names += [f"{mode}_total_ua" for mode in RESETS]
             values = measure.read_values(log, names)
             with open(args.page, "w") as handle:
