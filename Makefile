@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
-	datasheet-table readme-table supply-branches crossings records clean compare
+	datasheet-table readme-table supply-branches highlight crossings records clean compare
 
 all: deps tables column
 
@@ -109,10 +109,21 @@ supply-branches: layout model
 	$(PYTHON) tools/supply_branches.py --page doc/supply_branches.rst --command "$(BRANCHES_RUN)" \
 		--run build/signoff/supply_branches.sim.branches/spec/branches/tt
 
+# Highlight limit at the three corners, outside CI. Its brightest runs can stop ngspice, so a
+# corner that gave no figure fails the target after every corner has run.
+HIGHLIGHT_CORNERS := tt slow_cold fast_hot
+highlight: layout model
+	mkdir -p build/highlight
+	for corner in $(HIGHLIGHT_CORNERS); do \
+	  signoff sim $(CONFIG) highlight --corner $$corner --out build/highlight/$$corner > build/highlight/$$corner.log 2>&1 & \
+	done; wait
+	cat build/highlight/*.log
+	! grep -h "SIGNOFF ERROR\|gave no value\|exited with\|ngspice:" build/highlight/*.log
+
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,
 # and a run that gave no figure fails the target.
-CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response
+CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response mode_step bright_pixel
 CROSSING_CORNERS := ss_passives_low ff_passives_high sf_cold fs_hot
 crossings: layout model
 	mkdir -p build/crossings

@@ -29,28 +29,12 @@ let light_0 = 0
 let light_1 = 1e-6
 let light_3 = 3e-6
 let light_10 = 10e-6
-let light_30 = 30e-6
-let light_100 = 100e-6
 
-* The dark run is the reference for the others. At 30 uA and above the pixel draws more than
-* the timed source gives, ERDR and every SN fall below VSS, and the floating follower nodes of
-* the unselected rows then stop ngspice on a too-small timestep. Those two runs take gear
-* integration, a looser charge tolerance and a 1 TOhm shunt on every node. Run so at 10 uA
-* (slow_cold), they move the dark pixels' SN at the end of the reset by 0.04 mV at most.
+* The dark run is the reference for the others. The sweep on to 30 and 100 uA is the
+* highlight testbench, because those runs can stop ngspice once ERDR falls below VSS.
 foreach mode fast lp
   alter vmode dc = mode_{$mode}
-  option chgtol=1e-14
-  option method=trap
-  option rshunt=1e30
   foreach light 0 1 3 10
-    alter iph0 dc = light_{$light}
-    tran 1n 6u 0 5n
-    wrdata bright_{$mode}_{$light}ua.txt erdr rstx_in sn1 sn2 sn3 sn4 sn5 sn6 sn7
-  end
-  option chgtol=1e-12
-  option method=gear
-  option rshunt=1e12
-  foreach light 30 100
     alter iph0 dc = light_{$light}
     tran 1n 6u 0 5n
     wrdata bright_{$mode}_{$light}ua.txt erdr rstx_in sn1 sn2 sn3 sn4 sn5 sn6 sn7

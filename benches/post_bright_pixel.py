@@ -10,15 +10,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 MODES = ("fast", "lp")
-LIGHTS = (0, 1, 3, 10, 30, 100)  # uA, the first dark
+LIGHTS = (0, 1, 3, 10)  # uA, the first dark
 CHECKED = 10
 DARK = [f"sn{k}" for k in range(1, 8)]
 SETTLE = 100e-9
 BAND_MV = 10.0
 
 
-def read(folder, mode, light):
-    path = os.path.join(folder, f"bright_{mode}_{light}ua.txt")
+def read(folder, mode, light, prefix="bright"):
+    path = os.path.join(folder, f"{prefix}_{mode}_{light}ua.txt")
     data = measure.read_table(path, ["time", "erdr", "rstx_in"] + DARK, axis="time")
     t, rstx = data["time"], data["rstx_in"]
     high = np.max(rstx)
@@ -44,10 +44,15 @@ def read(folder, mode, light):
     }
 
 
-def highlight(offsets):
+def offset(run, reference):
+    """The dark pixels' largest SN difference between two runs, in mV."""
+    return 1e3 * float(np.max(np.abs(run["sn"] - reference["sn"])))
+
+
+def highlight(offsets, lights=LIGHTS):
     """The largest current of the sweep up to which every dark pixel holds within the band."""
     held = 0.0
-    for light in LIGHTS[1:]:
+    for light in lights[1:]:
         if offsets[light] > BAND_MV:
             break
         held = float(light)
@@ -58,11 +63,10 @@ def figures(folder):
     result, worst = [], {"erdr_min_v": [], "bright_sn_mv": [], "bright_ripple_mv": []}
     for mode in MODES:
         runs = {light: read(folder, mode, light) for light in LIGHTS}
-        dark = runs[0]["sn"]
-        offsets = {light: 1e3 * float(np.max(np.abs(runs[light]["sn"] - dark))) for light in LIGHTS[1:]}
+        offsets = {light: offset(runs[light], runs[0]) for light in LIGHTS[1:]}
         checked = runs[CHECKED]
         result += [(f"erdr_min_{mode}_v", checked["lowest"]), (f"bright_sn_{mode}_mv", offsets[CHECKED]),
-                   (f"bright_ripple_{mode}_mv", checked["ripple"]), (f"highlight_{mode}_ua", highlight(offsets))]
+                   (f"bright_ripple_{mode}_mv", checked["ripple"])]
         result += [(f"bright_sn_{mode}_{light}ua_mv", offsets[light]) for light in LIGHTS[1:]]
         worst["erdr_min_v"].append(checked["lowest"])
         worst["bright_sn_mv"].append(offsets[CHECKED])

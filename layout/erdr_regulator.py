@@ -75,15 +75,15 @@ CELLS = {
         ("is_fast", "eni", "VDD"), ("ramp_src", "rdrxi", "VDD"), ("it", "eni", "VDD"), ("ramp_src", "eni", "VDD")), "VDD"),
     "bn": (N, dict(w=4, l=2), ["VSS", "BN"], ["BN"], "VSS"),
     "ref": (N, dict(w=2, l=2, nf=2, doverlap=0), *own(("bpc", "BN", "VSS"), ("bpc", "BN", "ref_boot")), "VSS"),
-    "ib": (N, dict(w=3, l=1), ["VSS", "X"], ["BN"], "VSS"),
-    "ib_fast": (N, dict(w=4.5, l=1, nf=6), alt("VSS", "ib_fast", 6), ["BN"] * 6, "VSS"),
+    "ib": (N, dict(w=6, l=2), ["VSS", "X"], ["BN"], "VSS"),
+    "ib_fast": (N, dict(w=9, l=2, nf=6), alt("VSS", "ib_fast", 6), ["BN"] * 6, "VSS"),
     "m2": (N, dict(w=2, l=0.5), ["VSS", "ERDR"], ["XG"], "VSS"),
     "m2_fast": (N, dict(w=3, l=0.5, nf=6), alt("m2_fast", "ERDR", 6), ["XG"] * 6, "VSS"),
     "m2_switch": (N, dict(w=3, l=0.5, nf=2), alt("VSS", "m2_fast", 2), ["modei"] * 2, "VSS"),
     "n4": (N, dict(w=4, l=0.5, nf=4, doverlap=0), *own(
         ("modei", "modeb", "VSS"), ("lowpower", "modei", "VSS"), ("X", "modei", "cx"), ("cx2", "modei", "cx")), "VSS"),
     "n2": (N, dict(w=2, l=0.5, nf=2, doverlap=0), *own(("rdrxi", "rdrxb", "VSS"), ("ramp", "rdrxi", "VSS")), "VSS"),
-    "pass_return": (N, dict(w=4, l=0.5), ["ERDR", "ERDR"], ["rdrxb"], "VSS"),
+    "pass_return": (N, dict(w=5, l=0.5), ["ERDR", "ERDR"], ["rdrxb"], "VSS"),
     "n1": (N, dict(w=1, l=0.5, nf=18, doverlap=0), *own(
         ("enb", "EN", "VSS"), ("eni", "enb", "VSS"), ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
         ("BN", "enb", "VSS"), ("VB", "enb", "VSS"), ("X", "enb", "VSS"), ("ERDR", "enb", "VSS"), ("tail", "enb", "VSS"),

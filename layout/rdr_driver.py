@@ -21,8 +21,8 @@ TEXT = {MET1: (68, 5), MET2: (69, 5)}
 COLUMNS = [
     (("inputp", "pfet", 2.5, 0.5), ("inputn", "nfet", 1, 0.5)),
     (("pullgatep", "pfet", 2, 0.5), ("pullgaten", "nfet", 0.42, 1)),
-    (("passgatep", "pfet", 0.84, 1), ("passgaten", "nfet", 2, 0.5)),
-    (("pullup", "pfet", 2, 0.5), ("pass", "nfet", 8, 0.5)),
+    (("passgatep", "pfet", 1.05, 1), ("passgaten", "nfet", 2.5, 0.5)),
+    (("pullup", "pfet", 2, 0.5), ("pass", "nfet", 10, 0.5)),
 ]
 PITCH = 4.0
 TRACK = 0.3

@@ -83,8 +83,8 @@ xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6
 xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, VB step of one decade of M1 current with the extracted wiring on VB
 
 * follower sink Ib
-xib X BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at xbn's 0.5 uA/sq, table nfet L=1 1e-06 A/sq 0.909 V
-xib_fast ib_fast BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 9x xib, switched with xm2_fast
+xib X BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 uA at xbn's 0.5 uA/sq, l=2 like xbn so that the ratio holds at sf
+xib_fast ib_fast BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ 9x xib, switched with xm2_fast
 xib_switch X modei ib_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, 60 mV
 
 * FVF loop break and compensation
@@ -193,7 +193,7 @@ xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF beside about 40 fF
 * RDR pass charge return
 * The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its
 * width on ERDR, driven from rdrxb, gives about half of it back at the same edge.
-xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 8 um pass
+xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of the 10 um pass
 
 * disable clamps
 xclamp_bn BN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sinks IBIAS

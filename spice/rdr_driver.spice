@@ -10,12 +10,12 @@ xpullgatep PULLUP_GATE INVERTED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 a
 xpullgaten PULLUP_GATE INVERTED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, pull-up back on only after the pass has let go
 
 * pass gate, fast fall and slow rise
-xpassgatep PASS_GATE INVERTED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weak, pass on only after the pull-up is off, sized with the pass
-xpassgaten PASS_GATE INVERTED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pass off ahead of the pull-up, sized with the pass
+xpassgatep PASS_GATE INVERTED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak, pass on only after the pull-up is off, sized with the pass
+xpassgaten PASS_GATE INVERTED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; pass off ahead of the pull-up, sized with the pass
 
 * output stage
 * Break-before-make leaves RDR floating for a few hundred ps on each edge. Gate coupling
 * kicks it up to 0.4 V above VDD as it starts to fall and 0.25 V below ERDR as it starts to rise.
 xpullup RDR PULLUP_GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 105 uA/um at 3.3 V (pfet_L0.5), RDR rises in 0.5 ns
-xpass RDR PASS_GATE ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 0.6 kOhm at tt, so a 10 uA pixel drops about 6 mV between ERDR and RDR
+xpass RDR PASS_GATE ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.5 kOhm at tt and 1 kOhm at fs, 3.0 V, 85 C, so a 10 uA pixel drops under 10 mV between ERDR and RDR
 .ends rdr_driver

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POSTS = ["post_erdr_dc", "post_reset", "post_psrr", "post_loop", "post_startup", "post_log_response",
-         "post_mode_step", "post_bright_pixel", "post_regulator_dc", "post_zout"]
+         "post_mode_step", "post_bright_pixel", "post_highlight", "post_regulator_dc", "post_zout"]
 
 
 class Piecewise:
@@ -835,7 +835,8 @@ def test_mode_step_fails_on_garbled_table(run_post, tmp_path):
 
 # bright_pixel
 
-BRIGHT_LIGHTS = (0, 1, 3, 10, 30, 100)
+BRIGHT_LIGHTS = (0, 1, 3, 10)
+HIGHLIGHT_LIGHTS = (0, 1, 3, 10, 30, 100)
 
 
 def bright_columns(lowest=1.3, offsets=(0.0,) * 7):
@@ -854,21 +855,22 @@ def bright_columns(lowest=1.3, offsets=(0.0,) * 7):
     return trace.columns(["erdr", "rstx_in"] + [f"sn{k}" for k in range(1, 8)], 4000)
 
 
-def write_bright(tmp_path, write_table, mode, lowest, offsets_mv, skip=None):
-    """offsets_mv gives, per light, the offset of each dark pixel in mV."""
-    for light in BRIGHT_LIGHTS:
+def write_bright(tmp_path, write_table, mode, lowest, offsets_mv, skip=None, lights=BRIGHT_LIGHTS):
+    """offsets_mv gives, per light, the offset of each dark pixel in mV ("loose" for the repeated 10 uA run)."""
+    for light in lights + (("loose",) if lights == HIGHLIGHT_LIGHTS else ()):
         if light == skip:
             continue
         offsets = [1e-3 * value for value in offsets_mv.get(light, (0.0,) * 7)]
-        write_table(tmp_path / f"bright_{mode}_{light}ua.txt", bright_columns(lowest if light == 10 else 1.35, offsets))
+        name = "loose_{mode}_10ua.txt" if light == "loose" else f"bright_{mode}_{light}ua.txt"
+        write_table(tmp_path / name.format(mode=mode), bright_columns(lowest if light in (10, "loose") else 1.35, offsets))
 
 
 # fast: every light up to 10 uA holds, the worst pixel at 10 uA is pixel 5, 8 mV low, and 30 uA misses
 FAST_OFFSETS = {1: (0.5, 0, 0, 0, 0, 0, 0), 3: (0, 2, 0, 0, 0, 0, 0), 10: (1, 0, 0, 0, 8, 0, -3),
-                30: (0, 0, 25, 0, 0, 0, 0), 100: (0, 0, 0, 0, 0, 300, 0)}
+                30: (0, 0, 25, 0, 0, 0, 0), 100: (0, 0, 0, 0, 0, 300, 0), "loose": (1, 0, 0, 0, 8.02, 0, -3)}
 # LP: 3 uA misses by pixel 2 reading 12 mV high, so the highlight stops at 1 uA though 10 and 30 uA hold
 LP_OFFSETS = {1: (0, 0, 0, 0, 0, 0, 4), 3: (0, -12, 0, 0, 0, 0, 0), 10: (0, 0, 6, 0, 0, 0, 0),
-              100: (50, 0, 0, 0, 0, 0, 0)}
+              100: (50, 0, 0, 0, 0, 0, 0), "loose": (0, 0, 6.5, 0, 0, 0, 0)}
 
 
 @pytest.mark.parametrize("fast, lp", [(1.30, 1.25), (1.25, 1.30)])
@@ -880,11 +882,9 @@ def test_bright_pixel_known_run(run_post, tmp_path, write_table, fast, lp):
     check(figures, {
         "erdr_min_v": 1.25, "bright_sn_mv": 8.0, "bright_ripple_mv": 150.0,
         "erdr_min_fast_v": fast, "bright_sn_fast_mv": 8.0, "bright_ripple_fast_mv": 1e3 * (1.4 - fast),
-        "highlight_fast_ua": 10, "bright_sn_fast_1ua_mv": 0.5, "bright_sn_fast_3ua_mv": 2.0, "bright_sn_fast_10ua_mv": 8.0,
-        "bright_sn_fast_30ua_mv": 25.0, "bright_sn_fast_100ua_mv": 300.0,
+        "bright_sn_fast_1ua_mv": 0.5, "bright_sn_fast_3ua_mv": 2.0, "bright_sn_fast_10ua_mv": 8.0,
         "erdr_min_lp_v": lp, "bright_sn_lp_mv": 6.0, "bright_ripple_lp_mv": 1e3 * (1.4 - lp),
-        "highlight_lp_ua": 1, "bright_sn_lp_1ua_mv": 4.0, "bright_sn_lp_3ua_mv": 12.0, "bright_sn_lp_10ua_mv": 6.0,
-        "bright_sn_lp_30ua_mv": 0.0, "bright_sn_lp_100ua_mv": 50.0,
+        "bright_sn_lp_1ua_mv": 4.0, "bright_sn_lp_3ua_mv": 12.0, "bright_sn_lp_10ua_mv": 6.0,
     }, abs_tol=1e-6)
 
 
@@ -899,12 +899,41 @@ def test_bright_pixel_worst_mode(run_post, tmp_path, write_table, fast_mv, lp_mv
     assert figures["bright_sn_lp_mv"] == pytest.approx(lp_mv, abs=1e-6)
 
 
-def test_bright_pixel_no_light_holds(run_post, tmp_path, write_table):
-    write_bright(tmp_path, write_table, "fast", 1.3, {1: (11, 0, 0, 0, 0, 0, 0)})
-    write_bright(tmp_path, write_table, "lp", 1.3, {})
-    code, figures, errors = run_post("post_bright_pixel", tmp_path)
+def test_highlight_known_run(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, FAST_OFFSETS, lights=HIGHLIGHT_LIGHTS)
+    write_bright(tmp_path, write_table, "lp", 1.3, LP_OFFSETS, lights=HIGHLIGHT_LIGHTS)
+    code, figures, errors = run_post("post_highlight", tmp_path)
+    assert code == 0, errors
+    check(figures, {
+        "highlight_fast_ua": 10, "highlight_sn_fast_1ua_mv": 0.5, "highlight_sn_fast_3ua_mv": 2.0,
+        "highlight_sn_fast_10ua_mv": 8.0, "highlight_sn_fast_30ua_mv": 25.0, "highlight_sn_fast_100ua_mv": 300.0,
+        "solver_shift_fast_mv": 0.02,
+        "highlight_lp_ua": 1, "highlight_sn_lp_1ua_mv": 4.0, "highlight_sn_lp_3ua_mv": 12.0,
+        "highlight_sn_lp_10ua_mv": 6.0, "highlight_sn_lp_30ua_mv": 0.0, "highlight_sn_lp_100ua_mv": 50.0,
+        "solver_shift_lp_mv": 0.5,
+    }, abs_tol=1e-6)
+
+
+def test_highlight_no_light_or_every_light_holds(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {1: (11, 0, 0, 0, 0, 0, 0)}, lights=HIGHLIGHT_LIGHTS)
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, lights=HIGHLIGHT_LIGHTS)
+    code, figures, errors = run_post("post_highlight", tmp_path)
     assert code == 0, errors
     assert figures["highlight_fast_ua"] == 0 and figures["highlight_lp_ua"] == 100
+
+
+def test_highlight_fails_without_the_repeated_run(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {}, lights=HIGHLIGHT_LIGHTS)
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, lights=HIGHLIGHT_LIGHTS, skip="loose")
+    code, figures, errors = run_post("post_highlight", tmp_path)
+    assert code != 0 and figures == {} and "loose_lp_10ua.txt is missing" in errors
+
+
+def test_highlight_fails_without_the_brightest_run(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {}, lights=HIGHLIGHT_LIGHTS, skip=100)
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, lights=HIGHLIGHT_LIGHTS)
+    code, figures, errors = run_post("post_highlight", tmp_path)
+    assert code != 0 and figures == {} and "bright_fast_100ua.txt is missing" in errors
 
 
 def test_bright_pixel_fails_without_rstx_edge(run_post, tmp_path, write_table):
