@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
-	datasheet-table readme-table supply-branches highlight crossings records clean compare
+	datasheet-table readme-table supply-branches highlight crossings crossings-table records clean compare
 
 all: deps tables column
 
@@ -137,6 +137,11 @@ crossings: layout model
 	  done > build/crossings/fast_hot_3v0.log 2>&1; true )
 	! grep -h "SIGNOFF ERROR\|gave no value\|exited with" build/crossings/*.log
 	grep -h "^row" build/crossings/*.log
+
+# The table of doc/crossings.rst from the last make crossings
+crossings-table:
+	$(PYTHON) tools/crossings_table.py --page doc/crossings.rst $(foreach corner,$(CROSSING_CORNERS),$(corner)=build/crossings/$(corner).log) \
+		"fast_hot 3.0 V=build/crossings/fast_hot_3v0.log"
 
 # Long records of the column, outside CI. A failed run still writes its page, and then
 # the target fails.

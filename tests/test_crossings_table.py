@@ -10,10 +10,12 @@ LOG_A = """erdr_dc sf_cold: erdr_fast_v=1.4061
 row erdr_fast, met on the schematic: 1.4061 V (at least 1.36, at most 1.44) at sf_cold
 row supply_lp_budget, missed on the schematic: 8.21 uA (at most 8) at sf_cold
 row log_monotonic, met on the schematic: 1 (at least 1) at sf_cold
+row log_slope, measured on the schematic: -68.36 mV/decade (no limit) at sf_cold
 """
 LOG_B = """row erdr_fast, met on the schematic: 1.39 V (at least 1.36, at most 1.44) at fs_hot
 row supply_lp_budget, met on the schematic: 7.5 uA (at most 8) at fs_hot
-row log_monotonic, met on the schematic: 1 (at least 1) at fs_hot
+row log_monotonic, met on the schematic: 1 (at least 1) at fast_hot vdd=3.0
+row log_slope, measured on the schematic: -81.65 mV/decade (no limit) at fast_hot vdd=3.0
 """
 
 
@@ -30,6 +32,7 @@ def test_known_table(tmp_path):
     assert "   * - erdr_fast (V)\n     - at least 1.36, at most 1.44\n     - 1.406\n     - 1.39" in text
     assert "   * - supply_lp_budget (uA)\n     - at most 8\n     - 8.21 (missed)\n     - 7.5" in text
     assert "   * - log_monotonic\n     - at least 1\n     - 1\n     - 1" in text
+    assert "   * - log_slope (mV/decade)\n     - no limit\n     - -68.36\n     - -81.65" in text
 
 
 def test_columns_in_either_order_keep_their_values(tmp_path):

@@ -83,9 +83,15 @@ def test_known_table(tmp_path):
     assert found["dark SN step from 1 pA to 10 pA, share of Ut ln10"] == (
         "| dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | typical corner only "
         "| 0.8 to 1.2 | log_response |")
-    assert found["lowest ERDR with a 10 uA pixel in a reset"] == (
-        "| lowest ERDR with a 10 uA pixel in a reset | 0.850 V (missed) | 0.838 V (slow_cold, missed) "
+    assert found["lowest ERDR with a 10 uA pixel in a reset, worse mode"] == (
+        "| lowest ERDR with a 10 uA pixel in a reset, worse mode | 0.8503 V (missed) | 0.8381 V (slow_cold, missed) "
         "| at least 1.36 V (stretch) | bright_pixel |")
+    assert found["supply current against the budget, fast / low-power"] == (
+        "| supply current against the budget, fast / low-power | 35.8 / 7.57 uA | typical corner only "
+        "| at most 45 uA / at most 8 uA | reset_fast, reset_lp |")
+    assert found["model against the transistors on the lowest ERDR of the bright reset"] == (
+        "| model against the transistors on the lowest ERDR of the bright reset | 3.2 mV | 12.4 mV "
+        "(slow_cold, missed) | at most 10 mV | model |")
     assert found["RDR against ERDR at the end of a 200 ns reset, driver alone"] == (
         "| RDR against ERDR at the end of a 200 ns reset, driver alone | 0.24 mV | 0.24 mV (tt) "
         "| at most 10 mV | driver_edge |")

@@ -65,8 +65,20 @@ LINES = [
     Line("log-region slope of COL, 100 pA to 1 nA", ("logdrive:log_slope",), "log_response", ".1f", "stated"),
     Line("dark SN step from 1 pA to 10 pA, share of Ut ln10", ("logdrive:dark_step_tt",), "log_response", ".2f"),
     Line("ERDR excursion after a MODE change", ("logdrive:mode_step_erdr",), "mode_step", ".1f"),
-    Line("lowest ERDR with a 10 uA pixel in a reset", ("logdrive:bright_erdr",), "bright_pixel", ".3f"),
+    Line("lowest ERDR with a 10 uA pixel in a reset, worse mode", ("logdrive:bright_erdr",), "bright_pixel", ".4f"),
+    Line("dark pixels' SN with a 10 uA pixel in the reset, against a dark reset, worse mode",
+         ("logdrive:bright_sn",), "bright_pixel", ".2f"),
+    Line("ERDR peak to peak in that reset after its first 100 ns, worse mode", ("logdrive:bright_ripple",),
+         "bright_pixel", ".2f"),
+    Line("supply current against the budget, fast / low-power",
+         ("logdrive:supply_fast_budget", "logdrive:supply_lp_budget"), "reset_fast, reset_lp"),
+    Line("low-power supply current at every corner", ("logdrive:supply_lp_corners",), "reset_lp"),
+    Line("ERDR recovery against the design margin, fast / low-power",
+         ("logdrive:recovery_fast_margin", "logdrive:recovery_lp_margin"), "reset_fast, reset_lp", ".0f"),
     Line("Verilog-A model against the transistors on ERDR recovery", ("logdrive:model_recovery",), "model"),
+    Line("model on column conditions outside its fit, worst recovery error", ("logdrive:model_unfitted",), "model"),
+    Line("model against the transistors on the lowest ERDR of the bright reset", ("logdrive:model_highlight",),
+         "model"),
 ]
 
 
