@@ -161,15 +161,64 @@ The dark SN step misses its 0.8 to 1.2 share of Ut ln10, because the g5v0d10v5 m
 subthreshold slope factor is larger than its body effect accounts for, and the row is listed as
 open.
 
-Highlights. While RDRX is high the regulator sources 12 uA more, so one pixel imaging the sun
-does not pull down its column. With one pixel at 10 uA through a 2 us reset, ERDR stays at or above
-1.371 V, swings at most 10.7 mV after the first 100 ns, and the dark pixels end the reset within
-8.6 mV of a dark reset, in both modes at tt, slow_cold and fast_hot (bright_pixel, ``signoff sim``
-on the extracted regulator and RDR driver). The highlight limit, the largest photocurrent of the
-sweep (1, 3, 10, 30 and 100 uA) for which the dark pixels stay within 10 mV, is 10 uA in both modes
-at every corner. At 30 uA they are 16 mV (fast_hot) to 1.9 V (slow_cold) off in fast mode and
-about 1.9 V off in low-power mode, where the sources give only 12.5 uA beyond Ib and ERDR falls
-below VSS.
+Highlights
+----------
+
+A pixel that images the sun carries microamps, and during a reset that current is drawn from ERDR
+through the pixel's reset transistor. While RDRX is high the regulator therefore sources 12 uA more
+(24 unit PMOS of its bias array), in both modes, and after RDRX falls that current ramps off over a
+few hundred nanoseconds while X comes down. In a dark reset the shunt takes the extra current.
+The bright pixel's current also crosses the 10 um RDR pass device, so the dark pixels' SN, not
+ERDR, is the figure that shows a stripe down the column.
+
+.. list-table:: One pixel at 10 uA through a 2 us reset, worse of the two modes, regulator and RDR driver extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Lowest ERDR (bright_erdr)
+     - 1.378 V
+     - 1.388 V
+     - 1.368 V
+     - at least 1.36 V
+   * - Dark pixels' SN against a dark reset (bright_sn)
+     - 4.5 mV
+     - 7.0 mV
+     - 4.0 mV
+     - at most 10 mV
+   * - ERDR peak to peak after the first 100 ns (bright_ripple)
+     - 4.8 mV
+     - 4.3 mV
+     - 3.1 mV
+     - at most 20 mV
+
+The figures are from ``signoff sim signoff/logdrive.toml bright_pixel`` at each corner on this
+version. The dark pixels' offset grows in proportion to the bright pixel's current (0.45, 1.4 and
+4.5 mV at 1, 3 and 10 uA at tt), so the highlight limit, the largest photocurrent of the sweep
+(1, 3, 10, 30 and 100 uA) for which the dark pixels stay within 10 mV, is at least 10 uA in both
+modes at every corner. The sweep on to 30 and 100 uA is the highlight testbench (``make
+highlight``), outside CI, because at those currents the pixel draws more than the regulator can
+source beyond Ib, ERDR falls below VSS and ngspice can stop. On this version it completed at
+fast_hot only, where the limit is 10 uA in both modes (13.2 mV in fast mode and 1.78 V in
+low-power mode at 30 uA). At tt and slow_cold ngspice stopped on a too-small timestep in the 30 uA
+runs, so the limit there is stated as at least 10 uA.
+
+Supply current by branch
+------------------------
+
+The supply current of each branch at tt, averaged as supply_ua is, from the reset transients on
+the schematics (``make supply-branches``):
+
+.. include:: supply_branches.rst
+   :start-line: 12
+
+The low-power total on the extracted regulator is 7.57 uA at tt (reset_lp), against the project's
+budget of 8 uA and the specification's 10 uA. Against the third release (9.67 uA), the passive
+boost is gone, every unit of the bias array carries 0.5 uA instead of 1 uA, and the timed source
+adds 1.25 uA on average.
 
 Driving RDRX and RSTX
 ---------------------
