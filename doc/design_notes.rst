@@ -145,6 +145,16 @@ Cancel capacitors under the generator's minimum
    29.7 and 17.1 mV with them, while the smallest generator MIM (about 8 fF) would return twice the
    charge that xcancel_bn was sized for. They are removed, and the bypasses take the charge.
 
+Ib copied the BN diode 30 % high at sf
+   The crossings run on the timed-source regulator found no FVF loop gain in fast mode at sf_cold
+   (sf, 3.0 V, -20 C): X sat at 0.24 V, M2 carried 0.08 nA and M1 all of Is (an operating point of
+   the loop bench, schematic). In low-power mode Ib read 1.96 uA where 1.5 uA was meant, leaving M2
+   0.13 uA. Ib's mirrors were at l = 1 um against the BN diode's l = 2 um, and at slow NMOS and
+   cold the shorter device carries about 30 % more per square. With Is cut to 20 and 2 uA there
+   was no longer room for it. xib and xib_fast now have the diode's length (6/2 and 54/2 um), and
+   M2 carries 0.58 uA (low-power) and 4.3 uA (fast) at sf_cold. The change also ended a 26.9 mV
+   bright-reset ripple at ss_passives_low and a 129 ns fast recovery at sf_cold.
+
 Testbenches
 -----------
 
@@ -194,19 +204,21 @@ PSRR at 1 MHz fell by 3.5 dB with the bias mirror
    reference leg adds 1 uA to the supply. Both rows still hold, so nothing was changed.
 
 Bright pixels above 10 uA stop the simulator
-   The bright_pixel sweep runs to 100 uA. At 100 uA ngspice stopped at the RDRX edge with a
-   timestep too small (tt, fast mode, extracted and schematic alike), with the bright SN at
-   -0.1 V, and at slow_cold the 30 uA run in fast mode stopped the same way 1.4 us into the reset,
-   once ERDR and every SN had fallen below VSS. The nodes named were the select gates of the
-   unselected rows, whose follower nodes float once every SN is below VSS. Gear integration,
-   itl4 = 100, a 1 ns step, a charge tolerance of up to 1e-10 and a reltol of 1e-3 each failed
-   alone at slow_cold (bright_pixel in copies of the deck, 2026-12-25). The 30 and 100 uA runs now
-   take gear integration, a charge tolerance of 1e-12 and a 1 TOhm shunt on every node, set in the
-   deck's control section for those two runs only, and they complete at every corner. Run with the
-   same settings at 10 uA at slow_cold, the dark pixels' SN moved by at most 0.04 mV, the lowest
-   ERDR by up to 6 mV and the ripple by up to 3.6 mV, so those two figures come only from the 10 uA
-   run at the default settings. At 30 uA the dark pixels are 16 mV (fast_hot) to 1.9 V (slow_cold) off in fast mode and
-   about 1.9 V off in low-power mode, so the highlight limit is 10 uA.
+   The highlight sweep runs to 100 uA. At 100 uA ngspice stopped at the RDRX edge with a timestep
+   too small (tt, fast mode, extracted and schematic alike), with the bright SN at -0.1 V, and at
+   slow_cold the 30 uA run in fast mode stopped the same way 1.4 us into the reset, once ERDR and
+   every SN had fallen below VSS. The nodes named were the select gates of the unselected rows,
+   whose follower nodes float once every SN is below VSS. Gear integration, itl4 = 100, a 1 ns
+   step, a charge tolerance of up to 1e-10 and a reltol of 1e-3 each failed alone at slow_cold
+   (copies of the deck, 2026-12-25). Gear integration, a charge tolerance of 1e-12 and a shunt of
+   1 TOhm to 10 GOhm on every node, set in the control section for the 30 and 100 uA runs only,
+   let one version of the regulator finish at every corner, but after the next small change
+   (Ib's mirror length, the pass device's width) ngspice stopped again at other corners, and
+   with a 1 GOhm shunt one run at slow_cold ran for over 15 minutes. A bench that can stop on any
+   change cannot carry binding rows, so bright_pixel sweeps 1, 3 and 10 uA and the sweep on to
+   100 uA is the highlight testbench, run outside CI by ``make highlight``. It repeats the 10 uA
+   run with the loose settings and prints the shift, 0.04 mV at most so far. On this version it
+   completed at fast_hot only, and the open item stays listed.
 
 Drivers
 -------
@@ -228,10 +240,15 @@ RDR floats for a few hundred picoseconds on each edge
 RDR pass device dropped 11 mV at 10 uA
    The 4 um pass left the dark pixels 17.6 mV low after a 10 uA reset (bright_sn at slow_cold,
    extracted). At 12 um its turn-off pulled ERDR to 1.339 V at fast_hot as RDR rose, below the
-   bright_erdr limit. It is now 8 um, with its gate inverter's devices scaled by two, and a 4 um
-   dummy on ERDR in the regulator, driven from rdrxb, returns about half of the channel charge
-   (bright_erdr 1.372 V and bright_sn 5.0 mV at fast_hot, 8.6 mV at slow_cold, bright_pixel
-   extracted). Delays from the RDRX pin to RDR stay under 2.1 ns (reset_fast and reset_lp).
+   bright_erdr limit. At 8 um, with its gate inverter's devices scaled by two and a 4 um dummy on
+   ERDR in the regulator, driven from rdrxb, that returns about half of the channel charge, the
+   rows held at the three corners (bright_erdr 1.372 V and bright_sn 5.0 mV at fast_hot, 8.6 mV
+   at slow_cold), but the crossings run left the dark pixels 12.0 mV low at fs_hot (3.0 V, 85 C).
+   A 12 um pass with a 6 um dummy gave 8.1 mV there but took bright_erdr down to 1.3612 V at
+   fast_hot, because the dip after the rising RDR edge grew. The pass is now 10 um with a 5 um
+   dummy and its gate inverter scaled with it: bright_sn 4.5, 7.0 and 4.0 mV at tt, slow_cold and
+   fast_hot, 9.7 mV at fs_hot, and bright_erdr at least 1.368 V (bright_pixel, extracted,
+   2026-12-25). Delays from the RDRX pin to RDR stay under 2.1 ns (reset_fast and reset_lp).
 
 Sizing tables
 -------------
