@@ -323,7 +323,7 @@ to say.
      - ERDR can pass while the stripe is there, and the highlight limit reads high
      - A row on the dark pixels' SN at the end of the bright reset against their SN after a dark
        reset, within 10 mV, and the highlight limit taken on the same figure. The pass device is
-       8 um, and a 4 um dummy on ERDR, driven from the opposite phase in the regulator, returns half
+       10 um, and a 5 um dummy on ERDR, driven from the opposite phase in the regulator, returns half
        of its channel charge when RDR rises.
      - ``bright_pixel`` (bright_sn, and the current sweep that gives the highlight limit)
    * - R37
