@@ -325,7 +325,8 @@ to say.
        reset, within 10 mV, and the highlight limit taken on the same figure. The pass device is
        10 um, and a 5 um dummy on ERDR, driven from the opposite phase in the regulator, returns half
        of its channel charge when RDR rises.
-     - ``bright_pixel`` (bright_sn, and the current sweep that gives the highlight limit)
+     - ``bright_pixel`` (bright_sn, 1 to 10 uA) and ``highlight`` (the sweep to 100 uA that gives the
+       highlight limit, run outside CI by make highlight)
    * - R37
      - The planned mode_change row (SN within 10 mV of ERDR at the first lin-log reset) cannot fail,
        with a time constant of about 1.5 ns, and its check time follows the datasheet.
