@@ -23,6 +23,7 @@ regulator and of the column load by 10.
     VREF --> | erdr_regulator       |---------->| rdr_driver |-----+       |
     EN ----> | 5T OTA -> FVF        |     RDRX->+------------+     |  +----+----------+
     MODE --> | bias, MODE/EN decode |                              +->| column        |
+    RDRX --> | timed source         |                                |               |
              +----------+-----------+   ERST    +------------+  RST    | 8 x pixel     |--> SN0..7
                         | BN         ---------->| rst_driver |-------->| (3T)          |<-- SEL0..7
                         v               RSTX -->+------------+         +-------+-------+
@@ -75,7 +76,8 @@ The pins are those of the ``logdrive`` subcircuit, in its order.
    * - RDRX
      - in
      - 3.3 V CMOS
-     - Reset-drain timing, active high. RDR is at ERDR while RDRX is high.
+     - Reset-drain timing, active high. RDR is at ERDR while RDRX is high, and the regulator
+       sources 12 uA more into ERDR.
    * - RSTX
      - in
      - 3.3 V CMOS

@@ -7,6 +7,11 @@ drain between VDD and ERDR, and the RST driver switches the shared reset gate be
 (2.5 V, a pin). During a reset every sense node (SN) of the column is pulled down to ERDR. Between
 resets the reset transistor works as the subthreshold load of a logarithmic pixel.
 
+The regulator also takes RDRX. While a reset is on it sources 12 uA more into ERDR, so one pixel
+imaging the sun (10 uA through its reset transistor) no longer pulls ERDR, and with it every SN of
+the column, down. After RDRX falls that current ramps off over a few hundred nanoseconds, so the
+shunt is not left sinking it at the end of a dark reset.
+
 ```
  VDD --[100 ohm, testbench]--+------------------------------------------+
                              |                                          |
@@ -14,6 +19,7 @@ resets the reset transistor works as the subthreshold load of a logarithmic pixe
  VREF --> | erdr_regulator       |---------->| rdr_driver |-----+       |
  EN ----> | 5T OTA -> FVF        |     RDRX->+------------+     |  +----+----------+
  MODE --> | bias, MODE/EN decode |                              +->| column        |
+ RDRX --> | timed source         |                                |               |
           +----------+-----------+   ERST    +------------+  RST    | 8 x pixel     |--> SN0..7
                      | BN         ---------->| rst_driver |-------->| (3T)          |<-- SEL0..7
                      v               RSTX -->+------------+         +-------+-------+
@@ -172,7 +178,9 @@ ports and the nets that benches probe (VB, VO, X, XG) are labelled in the top ce
 | `make readme-table` | rewrites the results table in this README from the last `make test` run (`tools/readme_table.py`) |
 | `make datasheet-table` | writes `doc/datasheet_table.rst` from the last `make signoff` runs of the three configurations |
 | `make compare` | runs every bench at every corner on the schematic and tabulates the worst corners against the last `make test` (outside CI, `doc/extracted_table.rst`) |
-| `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI, results in `doc/crossings.rst`) |
+| `make crossings` | runs the regulator, driver and column benches once at the crossings of the ranges (outside CI); `make crossings-table` then writes their table into `doc/crossings.rst` |
+| `make highlight` | sweeps one pixel from 1 to 100 uA through a reset at the three corners and prints the highlight limit (outside CI, because its brightest runs can stop ngspice) |
+| `make supply-branches` | writes `doc/supply_branches.rst`, the supply current of each branch at tt from the reset transients on the schematics |
 | `make records` | runs the column for 50 frames in each mode with random light on the regulator's model fitted at tt, and sweeps the model's PSRR and output impedance (outside CI, results in `doc/records.rst`) |
 
 The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python
