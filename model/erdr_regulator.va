@@ -23,8 +23,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real fast_offset = 0.0;                           // V
     parameter real lp_offset = 0.0;                             // V
 
-    // fast mode output admittance: capacitance, direct conductance and three low-pass branches
-    parameter real c_out = 0.6e-12 from (0:inf);                // F, ERDR to VSS in fast mode
+    // fast mode output admittance: direct conductance and three low-pass branches, beside ERDR's
+    // capacitances below, which are the same in both modes
     parameter real fast_g_direct = 0.0;                         // S
     parameter real fast_g1 = 0.5;                               // S
     parameter real fast_f1 = 1e4 from (0:inf);                  // Hz
@@ -36,7 +36,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     // low-power mode: the flipped voltage follower. Is feeds ERDR; M1 (gate VB, source ERDR)
     // passes current to X, where Ib sinks it and Rc-Cc compensates; M2 (gate X) shunts ERDR;
     // the OTA holds VB; the boost sources more when M2 lets go.
-    parameter real lp_c_erdr = 0.45e-12 from (0:inf);           // F, ERDR to VSS
+    parameter real lp_c_erdr = 0.45e-12 from (0:inf);           // F, ERDR to VSS, in both modes
     parameter real lp_g_erdr = 1e-6 from [0:inf);               // S, ERDR to VSS (Is cascode, M2 drain)
     parameter real lp_i_b = 2e-6 from (0:inf);                  // A, Ib, M1's operating current
     parameter real lp_n_ut1 = 0.058 from (0:inf);               // V, M1's weak-inversion slope
@@ -44,7 +44,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real lp_i_m2 = 2e-6 from (0:inf);                 // A, M2's operating current
     parameter real lp_n_ut2 = 0.064 from (0:inf);               // V, M2's weak-inversion slope
     parameter real lp_r_s2 = 0.0 from [0:inf);                  // Ohm, M2's source degeneration
-    parameter real lp_c_erdr_x = 50e-15 from [0:inf);           // F, ERDR to X (M1's drain to its well)
+    parameter real lp_c_erdr_x = 50e-15 from [0:inf);           // F, ERDR to X (M1's drain to its well), in both modes
     parameter real lp_c_x = 50e-15 from [0:inf);                // F, X to VSS
     parameter real lp_g_x = 1e-6 from [0:inf);                  // S, X to VSS
     parameter real lp_r_c = 30e3 from (0:inf);                  // Ohm, compensation resistor
@@ -55,7 +55,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real lp_i_tail = 1e-6 from (0:inf);               // A, OTA output at most
     parameter real lp_g_vb = 50e-9 from [0:inf);                // S, VB to VSS
     parameter real lp_c_vb = 1.5e-12 from (0:inf);              // F, VB to VSS
-    parameter real lp_c_vb_erdr = 0.15e-12 from [0:inf);        // F, VB to ERDR (M1's gate)
+    parameter real lp_c_vb_erdr = 0.15e-12 from [0:inf);        // F, VB to ERDR (M1's gate), in both modes
     parameter real lp_c_vb_x = 40e-15 from [0:inf);             // F, VB to X (M1's gate to drain)
     parameter real lp_boost_gain = 20 from [0:inf);             // A/A, boost per current that M2 lacks
     parameter real lp_i_let_go = 1e-6 from (0:inf);             // A, M2 current below which the boost acts
@@ -102,7 +102,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
 
     real fast, enable, active, error, supply, i_fast, i_lp, i_reg, i_limited;
     real i_source, i_sink, width, i_supply_fast, i_supply_lp, sourced;
-    real e_lp, i_m1, i_m2, i_ib, i_boost, i_ota, c_erdr;
+    real e_lp, i_m1, i_m2, i_ib, i_boost, i_ota;
 
     analog function real softplus;
         input x;
@@ -159,13 +159,15 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
                                            - softplus((V(VSS) - lp_v_vb - V(vb_lp)) / rail_width));
         I(x_lp) <+ g_hold * rail_width * (softplus((lp_v_x + V(x_lp) - V(ERDR, VSS)) / rail_width)
                                           - softplus((V(VSS) - lp_v_x - V(x_lp)) / rail_width));
-        I(ERDR, vb_lp) <+ active * lp_c_vb_erdr * ddt(V(ERDR, vb_lp));
+        // ERDR's capacitances stay in both modes. Switched by the mode, each would be an implicit
+        // equation whose derivative rings under trapezoidal integration and stalls the time step.
+        I(ERDR, vb_lp) <+ lp_c_vb_erdr * ddt(V(ERDR, vb_lp));
         // X: M1 in, Ib out, Rc-Cc to VSS
         I(x_lp) <+ i_ib - i_m1 - lp_g_ds1 * (e_lp - V(x_lp)) + lp_g_x * V(x_lp) + lp_c_x * ddt(V(x_lp))
                    + (1 - active) * g_hold * V(x_lp);
         I(x_lp, cx_lp) <+ V(x_lp, cx_lp) / lp_r_c;
         I(cx_lp) <+ lp_c_c * ddt(V(cx_lp)) + (1 - active) * g_hold * V(cx_lp);
-        I(ERDR, x_lp) <+ active * lp_c_erdr_x * ddt(V(ERDR, x_lp));
+        I(ERDR, x_lp) <+ lp_c_erdr_x * ddt(V(ERDR, x_lp));
         // current into ERDR: Is (which equals M1 and M2 at rest) and the boost, less M1 and M2
         i_lp = lp_i_b + lp_i_m2 + i_boost - i_m1 - i_m2 - lp_g_ds1 * (e_lp - V(x_lp));
         // ERDR's own conductance stays outside the limits below, so that no trial point of a
@@ -189,8 +191,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         sourced = width * softplus(i_limited / width);
         I(VDD, ERDR) <+ sourced;
         I(ERDR, VSS) <+ sourced - i_limited;
-        c_erdr = c_out + active * (lp_c_erdr - c_out);
-        I(ERDR, VSS) <+ c_erdr * ddt(V(ERDR, VSS));
+        I(ERDR, VSS) <+ lp_c_erdr * ddt(V(ERDR, VSS));
         I(ERDR, VSS) <+ (1 - enable) * g_off * V(ERDR, VSS);
 
         // supply coupling branches, driven by the deviation of VDD from the fit

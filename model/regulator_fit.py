@@ -12,6 +12,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 MODES = ("fast", "lp")
+# The regulator's pins, in the order of its subcircuit and of the Verilog-A module
+PORTS = ("VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "ERDR", "BN")
+# The regulator's passive boost, fitted from the source sweep; without it the model's boost gain is zero
+PASSIVE_BOOST = True
 BRANCHES = 3
 # ERDR moving this far from its unloaded level marks a current limit in the load sweep
 LIMIT_EXCURSION = 0.05
@@ -62,7 +66,7 @@ LEAST_SQUARES_STEPS = 300
 SLOPE_RANGE = (0.02, 0.1)
 SLOPE_POINTS = 8
 GOLDEN_STEPS = 8
-PARALLEL_RUNS = 4
+PARALLEL_RUNS = 2
 
 
 CONTROL_HEAD = """set num_threads=1
@@ -72,13 +76,30 @@ set wr_vecnames
 """
 
 
-def step_sources(enable, mode):
-    """Reference, enable, MODE and the charge steps of a step deck, around the regulator."""
+def instance(name, target, nodes=None):
+    """An instance line of the regulator or its model; each pin goes to the node of its lower-case
+    name unless nodes names another."""
+    nodes = nodes or {}
+    unknown = set(nodes) - set(PORTS)
+    if unknown:
+        raise FitError(f"the regulator has no pin {', '.join(sorted(unknown))}")
+    return f"{name} {' '.join(nodes.get(port, port.lower()) for port in PORTS)} {target}"
+
+
+def control_pins(enable, mode):
+    """Reference and control pins of the regulator alone, as in the column benches."""
+    # RDRX is held low, so that no reset is on.
     return f"""vvref vref_in 0 dc 1.4
 rvref vref_in vref 10k
 ven en 0 dc {enable}
 vmode mode 0 dc {mode}
-istep 0 erdr pwl({step_pwl()})
+vrdrx rdrx 0 dc 0
+"""
+
+
+def step_sources(enable, mode):
+    """Reference, enable, MODE and the charge steps of a step deck, around the regulator."""
+    return f"""{control_pins(enable, mode)}istep 0 erdr pwl({step_pwl()})
 cstep erdr 0 {STEP_LOAD:g}
 """
 
@@ -166,15 +187,11 @@ vpin vdd vdd_pin 0
 * bias and reference as in the column benches
 xbias vdd ibias_source bias_mirror
 vibias ibias_source ibias 0
-vvref vref_in 0 dc 1.4
-rvref vref_in vref 10k
-ven en 0 dc {{vdd}}
-vmode mode 0 dc {{vdd}}
-
+{control_pins("{vdd}", "{vdd}")}
 * test current into ERDR, AC for impedance and DC for the limits
 iout 0 erdr dc 0
 
-xreg vdd_pin 0 en mode ibias vref erdr bn erdr_regulator
+{instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"})}
 
 * BN diode slope
 ibn 0 ibias dc 0
@@ -214,7 +231,7 @@ wrdata step_{mode}.txt erdr_v
 vsupply supply 0 dc {{vdd}}
 rsupply supply vdd 100
 xbias vdd ibias bias_mirror
-{step_sources("{vdd}", "{vdd}")}xreg vdd 0 en mode ibias vref erdr bn erdr_regulator
+{step_sources("{vdd}", "{vdd}")}{instance("xreg", "erdr_regulator", {"VSS": "0"})}
 .control
 {CONTROL_HEAD}{"".join(blocks)}
 .endc
@@ -515,7 +532,8 @@ def fit_mode(mode_data, c_out, c_supply):
         fitted["shunt"] = law
         fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2),
                                   v_x=probes["x"], v_vb=probes["vb"])
-        fitted["boost"] = fit_boost(probes["source"], law, op["erdr_v"])
+        if PASSIVE_BOOST:
+            fitted["boost"] = fit_boost(probes["source"], law, op["erdr_v"])
     else:
         admittance = 1 / zout
         fitted["output"] = vector_fit(s, admittance, starting_poles(mode_data["frequency"]),
@@ -553,14 +571,21 @@ def fit_bn(bn):
 
 
 def fit(data):
-    # The supply capacitance is shared by both modes, so that a MODE edge moves no charge through
-    # it; the output capacitance is fast mode's, and low-power mode has the follower's own.
-    admittance_modes = [mode for mode in MODES if mode not in FOLLOWER_MODES]
-    c_out = free_capacitance(data, "output", admittance_modes)
+    # The supply capacitance and ERDR's capacitances are the same in both modes, so that a MODE edge
+    # moves no charge through them. The follower fits ERDR's, and fast mode's admittance takes their
+    # sum as its capacitance.
     c_supply = free_capacitance(data, "supply", MODES)
+    modes = {mode: fit_mode(data[mode], None, c_supply) for mode in FOLLOWER_MODES}
+    if modes:
+        follower = modes[FOLLOWER_MODES[0]]["follower"]
+        c_out = follower["c_erdr"] + follower["c_vb_erdr"] + follower["c_erdr_x"]
+    else:
+        c_out = free_capacitance(data, "output", MODES)
+    for mode in MODES:
+        if mode not in modes:
+            modes[mode] = fit_mode(data[mode], c_out, c_supply)
     return {"vdd_nominal": data["fast"]["op"]["vdd_v"], "c_out": c_out, "c_supply": c_supply,
-            "modes": {mode: fit_mode(data[mode], c_out, c_supply) for mode in MODES},
-            "bn": fit_bn(data["bn"])}
+            "modes": {mode: modes[mode] for mode in MODES}, "bn": fit_bn(data["bn"])}
 
 
 def model_impedance(fitted, mode, s):
@@ -597,7 +622,7 @@ def model_step_deck(values, mode, vdd, ibias):
 vsupply supply 0 dc {vdd:g}
 rsupply supply vdd 100
 ibias 0 ibias dc {ibias:.6g}
-{step_sources(f"{vdd:g}", level)}nmodel vdd 0 en mode ibias vref erdr bn erdr_regulator_fitted
+{step_sources(f"{vdd:g}", level)}{instance("nmodel", "erdr_regulator_fitted", {"VSS": "0"})}
 .control
 {CONTROL_HEAD}tran {STEP_RESOLUTION:g} {STEP_STOP:g} 0 {STEP_LONGEST:g}
 let erdr_v = v(erdr)
@@ -721,7 +746,7 @@ def fit_follower_slopes(data, fitted, values, folder, vdd):
 def parameters(fitted):
     """Model parameters by their names in the Verilog-A source. A follower mode's slope-dependent
     parameters are set at the middle of SLOPE_RANGE until the step fit sets them."""
-    values = {"vdd_nominal": fitted["vdd_nominal"], "c_out": fitted["c_out"], "c_supply": fitted["c_supply"]}
+    values = {"vdd_nominal": fitted["vdd_nominal"], "c_supply": fitted["c_supply"]}
     for mode in MODES:
         chosen = fitted["modes"][mode]
         values[f"{mode}_offset"] = chosen["offset"]
@@ -731,8 +756,11 @@ def parameters(fitted):
                     values[f"{mode}_{name}"] = value
             for name in ("i_m2", "n_ut2", "r_s2"):
                 values[f"{mode}_{name}"] = chosen["shunt"][name]
-            for name in ("boost_gain", "i_let_go"):
-                values[f"{mode}_{name}"] = chosen["boost"][name]
+            if "boost" in chosen:
+                for name in ("boost_gain", "i_let_go"):
+                    values[f"{mode}_{name}"] = chosen["boost"][name]
+            else:
+                values[f"{mode}_boost_gain"] = 0.0
             values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
         else:
             values[f"{mode}_g_direct"] = chosen["output"]["direct"]
@@ -758,12 +786,36 @@ def parameters(fitted):
 def model_subckt(values):
     """SPICE text that puts the fitted model in place of the erdr_regulator subcircuit."""
     lines = ["* erdr_regulator as its fitted behavioural model",
-             ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN",
-             "nmodel VDD VSS EN MODE IBIAS VREF ERDR BN erdr_regulator_fitted",
+             f".subckt erdr_regulator {' '.join(PORTS)}",
+             instance("nmodel", "erdr_regulator_fitted", {port: port for port in PORTS}),
              ".ends erdr_regulator",
              ".model erdr_regulator_fitted erdr_regulator_model"]
     lines += [f"+ {name}={value:.9g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
+
+
+def subckt_ports(netlist_text, name):
+    """The pins of one subcircuit definition, upper case, continuation lines included."""
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            pins = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                pins += more[1:].split()
+            return tuple(pin.upper() for pin in pins if "=" not in pin)
+    raise FitError(f"the netlist has no subcircuit {name}")
+
+
+def model_cells(netlist_text, values):
+    """The cells of a netlist with the regulator replaced by its fitted model, whose pins must be the
+    regulator's own."""
+    ports = subckt_ports(netlist_text, "erdr_regulator")
+    if ports != PORTS:
+        raise FitError(f"the regulator's pins are {' '.join(ports)}, the model's {' '.join(PORTS)}")
+    return without_subckt(netlist_text, "erdr_regulator") + model_subckt(values)
 
 
 def without_subckt(netlist_text, name):

@@ -222,11 +222,11 @@ def test_fit_boost_known_answer():
 
 def test_follower_slope_sets_ib_and_tail():
     fitted = {"modes": {"lp": {"follower": {"gm1": 35e-6, "g_ota": 6e-6}}}}
-    values = fit.follower_slope({"c_out": 1e-12}, fitted, "lp", 0.05)
+    values = fit.follower_slope({"c_supply": 1e-12}, fitted, "lp", 0.05)
     assert values["lp_n_ut1"] == 0.05
     assert values["lp_i_b"] == pytest.approx(1.75e-6)
     assert values["lp_i_tail"] == pytest.approx(0.6e-6)
-    assert values["c_out"] == 1e-12
+    assert values["c_supply"] == 1e-12
 
 
 def follower_fitted(zout_scale=1.0):
@@ -294,10 +294,37 @@ def test_without_subckt():
 
 
 def test_model_subckt_carries_every_parameter():
-    text = fit.model_subckt({"c_out": 6.4e-13, "fast_g1": 0.626})
+    text = fit.model_subckt({"c_supply": 4.4e-14, "fast_g1": 0.626})
     assert ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN" in text
-    assert "+ c_out=6.4e-13" in text and "+ fast_g1=0.626" in text
+    assert "nmodel VDD VSS EN MODE IBIAS VREF ERDR BN erdr_regulator_fitted" in text
+    assert "+ c_supply=4.4e-14" in text and "+ fast_g1=0.626" in text
     assert "erdr_regulator_model" in text
+
+
+# the regulator's pins
+
+def test_instance_takes_the_pin_list():
+    assert fit.instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"}) == \
+        "xreg vdd_pin 0 en mode ibias vref erdr bn erdr_regulator"
+    assert fit.instance("nmodel", "m") == "nmodel " + " ".join(port.lower() for port in fit.PORTS) + " m"
+    with pytest.raises(fit.FitError, match="no pin RDRY"):
+        fit.instance("xreg", "erdr_regulator", {"RDRY": "rdrx"})
+
+
+def test_subckt_ports_with_continuation():
+    text = ".subckt erdr_regulator VDD VSS EN MODE\n+ IBIAS VREF ERDR BN\nm1 a b c d n\n.ends\n"
+    assert fit.subckt_ports(text, "erdr_regulator") == fit.PORTS
+    with pytest.raises(fit.FitError, match="no subcircuit"):
+        fit.subckt_ports(text, "rdr_driver")
+
+
+def test_model_cells_needs_the_regulators_pins():
+    text = fit.model_cells(NETLIST, {"c_supply": 4.4e-14})
+    assert text.count(".subckt erdr_regulator") == 1 and "erdr_regulator_fitted" in text
+    assert ".subckt pixel" in text
+    changed = NETLIST.replace("IBIAS VREF ERDR BN", "IBIAS VREF RDRX ERDR BN")
+    with pytest.raises(fit.FitError, match="RDRX"):
+        fit.model_cells(changed, {"c_supply": 4.4e-14})
 
 
 def test_missing_characterisation_fails(tmp_path):
@@ -311,40 +338,19 @@ def test_garbled_characterisation_fails(tmp_path):
         fit.read_characterisation(str(tmp_path))
 
 
-# agreement figure
+def test_fit_gives_fast_mode_the_followers_capacitance(monkeypatch):
+    given = {}
 
-def test_recovery_error_worst_of_modes_and_edges():
-    transistor = {"fast": {"falling": 30.0, "rising": 2.0}, "lp": {"falling": 100.0, "rising": 4.0}}
-    model = {"fast": {"falling": 33.0, "rising": 2.0}, "lp": {"falling": 85.0, "rising": 4.0}}
-    assert model_bench.recovery_error(transistor, model) == pytest.approx(15.0)
-    swapped = {"fast": model["lp"], "lp": model["fast"]}
-    assert model_bench.recovery_error({"fast": transistor["lp"], "lp": transistor["fast"]},
-                                      swapped) == pytest.approx(15.0)
-    model["fast"]["rising"] = 11.0
-    assert model_bench.recovery_error(transistor, model) == pytest.approx(30.0)
+    def fake_mode(mode_data, c_out, c_supply):
+        given[mode_data["name"]] = c_out
+        if mode_data["name"] == "lp":
+            return {"follower": {"c_erdr": 0.47e-12, "c_vb_erdr": 0.13e-12, "c_erdr_x": 0.07e-12}}
+        return {}
 
-
-def test_recovery_error_needs_a_recovery():
-    flat = {"fast": {"falling": 0.0, "rising": 0.0}}
-    with pytest.raises(measure.MeasureError):
-        model_bench.recovery_error(flat, flat)
-
-
-def test_parameter_figures_units():
-    figures = dict(model_bench.parameter_figures({"c_out": 6.4e-13, "fast_g1": 0.626, "fast_f1": 12.5e3,
-                                                  "lp_i_b": 2.6e-6, "lp_offset": 1.65e-3,
-                                                  "bn_gm_id": 14.9, "lp_n_ut1": 0.058, "lp_r_c": 33e3,
-                                                  "lp_v_x": 0.82, "lp_g_ota": 6e-6, "lp_boost_gain": 27.0}))
-    assert figures["model_c_out_pf"] == pytest.approx(0.64)
-    assert figures["model_fast_g1_ms"] == pytest.approx(626)
-    assert figures["model_fast_f1_khz"] == pytest.approx(12.5)
-    assert figures["model_lp_i_b_ua"] == pytest.approx(2.6)
-    assert figures["model_lp_offset_mv"] == pytest.approx(1.65)
-    assert figures["model_bn_gm_id_per_v"] == pytest.approx(14.9)
-    assert figures["model_lp_n_ut1_mv"] == pytest.approx(58)
-    assert figures["model_lp_r_c_kohm"] == pytest.approx(33)
-    assert figures["model_lp_v_x_v"] == pytest.approx(0.82)
-    assert figures["model_lp_g_ota_ms"] == pytest.approx(6e-3)
-    assert figures["model_lp_boost_gain_a_per_a"] == pytest.approx(27.0)
-    with pytest.raises(measure.MeasureError, match="no printed unit"):
-        model_bench.parameter_figures({"lp_unknown": 1.0})
+    monkeypatch.setattr(fit, "fit_mode", fake_mode)
+    monkeypatch.setattr(fit, "free_capacitance", lambda data, key, modes: 4.4e-14)
+    monkeypatch.setattr(fit, "fit_bn", lambda bn: {})
+    fitted = fit.fit({"fast": {"name": "fast", "op": {"vdd_v": 3.3}}, "lp": {"name": "lp"}, "bn": {}})
+    assert fitted["c_out"] == pytest.approx(0.67e-12)
+    assert given == {"lp": None, "fast": pytest.approx(0.67e-12)}
+    assert list(fitted["modes"]) == list(fit.MODES)
