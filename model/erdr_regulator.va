@@ -3,15 +3,17 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
-    inout VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN;
-    electrical VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN;
+module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
+    inout VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
+    electrical VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
 
     // fast mode: output admittance branches
     electrical fast1, fast2, fast3;
     // low-power mode: VB, X, the compensation node and M2's degenerated source, each as its
     // deviation from the operating point, taken from ground (VSS in every bench)
     electrical vb_lp, x_lp, cx_lp, s2_lp;
+    // timed source, as a share of its full current
+    electrical timed;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
 
@@ -35,7 +37,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
 
     // low-power mode: the flipped voltage follower. Is feeds ERDR; M1 (gate VB, source ERDR)
     // passes current to X, where Ib sinks it and Rc-Cc compensates; M2 (gate X) shunts ERDR;
-    // the OTA holds VB; the boost sources more when M2 lets go.
+    // the OTA holds VB.
     parameter real lp_c_erdr = 0.45e-12 from (0:inf);           // F, ERDR to VSS, in both modes
     parameter real lp_g_erdr = 1e-6 from [0:inf);               // S, ERDR to VSS (Is cascode, M2 drain)
     parameter real lp_i_b = 2e-6 from (0:inf);                  // A, Ib, M1's operating current
@@ -57,12 +59,18 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
     parameter real lp_c_vb = 1.5e-12 from (0:inf);              // F, VB to VSS
     parameter real lp_c_vb_erdr = 0.15e-12 from [0:inf);        // F, VB to ERDR (M1's gate), in both modes
     parameter real lp_c_vb_x = 40e-15 from [0:inf);             // F, VB to X (M1's gate to drain)
-    parameter real lp_boost_gain = 20 from [0:inf);             // A/A, boost per current that M2 lacks
-    parameter real lp_i_let_go = 1e-6 from (0:inf);             // A, M2 current below which the boost acts
     parameter real ib_saturation = 0.1 from (0:inf);            // V, X at which Ib has fallen to 76 %
     parameter real g_hold = 1e-3 from (0:inf);                  // S, holds the low-power nodes while the mode is off
     parameter real rail_width = 0.02 from (0:inf);              // V, width of the rails of VB and X
     parameter real i_ceiling = 1e-3 from (0:inf);               // A, bound of M1's and M2's exponentials
+
+    // timed source, both modes: full while RDRX is high, then (1 + t / timed_off)^-timed_power
+    parameter real i_timed = 12e-6 from [0:inf);                // A, while RDRX is high
+    parameter real timed_on = 1e-9 from (0:inf);                // s, time constant of switching on
+    parameter real timed_off = 0.5e-6 from (0:inf);             // s, scale of the ramp after RDRX falls
+    parameter real timed_power = 2.0 from (0:inf);              // power of the ramp's fall
+    parameter real c_rdrx = 0.0 from [0:inf);                   // F, RDRX's inverse to ERDR (the pass return)
+    parameter real q_timed = 0.0 from [0:inf);                  // C, into ERDR as the timed source switches on
 
     // output current limits
     parameter real fast_i_source = 30e-6 from (0:inf);          // A
@@ -102,7 +110,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
 
     real fast, enable, active, error, supply, i_fast, i_lp, i_reg, i_limited;
     real i_source, i_sink, width, i_supply_fast, i_supply_lp, sourced;
-    real e_lp, i_m1, i_m2, i_ib, i_boost, i_ota;
+    real e_lp, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset;
 
     analog function real softplus;
         input x;
@@ -147,9 +155,6 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         I(s2_lp) <+ V(s2_lp) - lp_r_s2 * (i_m2 - lp_i_m2);
         // Ib falls as X nears VSS
         i_ib = lp_i_b * tanh((lp_v_x + V(x_lp)) / ib_saturation) / tanh(lp_v_x / ib_saturation);
-        // boost: the current that M2 lacks below i_let_go, amplified; at most boost_gain i_let_go
-        width = 0.05 * lp_i_let_go;
-        i_boost = lp_boost_gain * width * softplus((lp_i_let_go - i_m2) / width);
         // OTA: a differential pair that lowers VB when ERDR is high
         i_ota = lp_i_tail * tanh(lp_g_ota * e_lp / lp_i_tail);
         I(vb_lp) <+ i_ota + lp_g_vb * V(vb_lp) + lp_c_vb * ddt(V(vb_lp)) + (1 - active) * g_hold * V(vb_lp);
@@ -168,18 +173,30 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, ERDR, BN);
         I(x_lp, cx_lp) <+ V(x_lp, cx_lp) / lp_r_c;
         I(cx_lp) <+ lp_c_c * ddt(V(cx_lp)) + (1 - active) * g_hold * V(cx_lp);
         I(ERDR, x_lp) <+ lp_c_erdr_x * ddt(V(ERDR, x_lp));
-        // current into ERDR: Is (which equals M1 and M2 at rest) and the boost, less M1 and M2
-        i_lp = lp_i_b + lp_i_m2 + i_boost - i_m1 - i_m2 - lp_g_ds1 * (e_lp - V(x_lp));
+        // current into ERDR: Is, which equals M1 and M2 at rest, less M1 and M2
+        i_lp = lp_i_b + lp_i_m2 - i_m1 - i_m2 - lp_g_ds1 * (e_lp - V(x_lp));
         // ERDR's own conductance stays outside the limits below, so that no trial point of a
         // solver finds ERDR's current flat
         I(ERDR, VSS) <+ active * lp_g_erdr * e_lp;
 
-        i_reg = enable * (fast * i_fast + (1 - fast) * i_lp);
+        // timed source: the share rises to one while RDRX is high and falls as a power of time
+        // after it falls. The leak, a thousandth of the fall's rate, gives the node a DC path.
+        reset = 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width));
+        share = V(timed);
+        I(timed) <+ timed_on * ddt(V(timed)) - reset * (1 - share)
+                    + (1 - reset) * (timed_on / timed_off)
+                      * (timed_power * share * pow(share * share + 1e-12, 0.5 / timed_power) + 1e-3 * share);
+        // The source's drain node, charged up while it is off, empties into ERDR as it switches on.
+        // That charge goes with the share's rise while RDRX is high, and not with its fall.
+        i_reset = enable * (i_timed * share + q_timed * reset * (1 - share) / timed_on);
+        I(ERDR, VSS) <+ c_rdrx * ddt(V(ERDR, VSS) - vdd_nominal * (1 - reset));
+
+        i_reg = enable * (fast * i_fast + (1 - fast) * i_lp) + i_reset;
 
         // source and sink limits
         // Soft corners a few percent wide keep the derivative continuous through each limit. Each
         // limit is applied in turn, so that a current far beyond it comes out as the limit itself.
-        i_source = fast * fast_i_source + (1 - fast) * lp_i_source;
+        i_source = fast * fast_i_source + (1 - fast) * lp_i_source + i_reset;
         i_sink = fast * fast_i_sink + (1 - fast) * lp_i_sink;
         width = limit_width * i_source;
         i_limited = i_source - width * softplus((i_source - i_reg) / width);

@@ -28,12 +28,13 @@ RECOVERY_FLOOR_NS = 10.0
 # Whole-column conditions that the fit never sees: the bench, the trace its derived deck writes,
 # and which RDRX pulse of that trace is the reset judged
 UNFITTED = {
-    "bright_lp": ("benches/bright_pixel.sp", "bright_lp.txt", 0),
-    "bright_fast": ("benches/bright_pixel.sp", "bright_fast.txt", 0),
+    "bright_lp_10ua": ("benches/bright_pixel.sp", "bright_lp_10ua.txt", 0),
+    "bright_lp_3ua": ("benches/bright_pixel.sp", "bright_lp_3ua.txt", 0),
+    "bright_fast_10ua": ("benches/bright_pixel.sp", "bright_fast_10ua.txt", 0),
     "mode_lp": ("benches/mode_step.sp", "mode_step.txt", 1),
     "mode_fast": ("benches/mode_step.sp", "mode_step.txt", 2),
 }
-HIGHLIGHT = "bright_lp"
+HIGHLIGHT = "bright_lp_10ua"
 TRACE_NODES = {"mode_in": "v(mode_in)", "rdrx_in": "v(rdrx_in)", "rstx_in": "v(rstx_in)", "vdd": "v(vdd)",
                "rdr": "v(xdut.rdr)", "erdr": "v(erdr)"}
 
@@ -288,7 +289,8 @@ def ac_curves(runs, regulator):
 
 
 # printed units of the parameters, by the start of their names after any mode
-UNITS = [("gm_id", 1.0, "per_v"), ("boost_gain", 1.0, "a_per_a"), ("c_", 1e12, "pf"), ("i_", 1e6, "ua"),
+UNITS = [("gm_id", 1.0, "per_v"), ("timed_power", 1.0, "exponent"), ("timed_", 1e9, "ns"), ("c_", 1e12, "pf"), ("q_", 1e15, "fc"),
+         ("i_", 1e6, "ua"),
          ("offset", 1e3, "mv"), ("n_ut", 1e3, "mv"), ("r_", 1e-3, "kohm"), ("v_", 1.0, "v"), ("g", 1e3, "ms"),
          ("f", 1e-3, "khz"), ("bn_gm_id", 1.0, "per_v"), ("bn_current", 1e6, "ua"), ("bn_voltage", 1.0, "v"),
          ("vdd", 1.0, "v")]
@@ -347,8 +349,9 @@ def main():
         figures.append((f"fit_step_{mode}_recovery_error_pct", 100 * timing))
     for mode in regulator_fit.FOLLOWER_MODES:
         figures.append((f"fit_shunt_{mode}_rms_mv", 1e3 * fitted["modes"][mode]["shunt"]["rms"]))
-        if "boost" in fitted["modes"][mode]:
-            figures.append((f"fit_boost_{mode}_rms_ua", 1e6 * fitted["modes"][mode]["boost"]["rms"]))
+    kick, (spread, timing) = fitted["source_mismatch"]["kick"], fitted["source_mismatch"]["ramp"]
+    figures += [("fit_source_kick_rms_mv", 1e3 * kick), ("fit_source_ramp_rms_mv", 1e3 * spread),
+                ("fit_source_recovery_error_pct", 100 * timing)]
     for mode, (zout_error, psrr_error) in regulator_fit.fit_errors(data, fitted).items():
         figures.append((f"fit_zout_{mode}_error_db", zout_error))
         figures.append((f"fit_psrr_{mode}_error_db", psrr_error))

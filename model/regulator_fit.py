@@ -13,9 +13,7 @@ import measure  # noqa: E402
 
 MODES = ("fast", "lp")
 # The regulator's pins, in the order of its subcircuit and of the Verilog-A module
-PORTS = ("VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "ERDR", "BN")
-# The regulator's passive boost, fitted from the source sweep; without it the model's boost gain is zero
-PASSIVE_BOOST = True
+PORTS = ("VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "RDRX", "ERDR", "BN")
 BRANCHES = 3
 # ERDR moving this far from its unloaded level marks a current limit in the load sweep
 LIMIT_EXCURSION = 0.05
@@ -41,6 +39,29 @@ STEP_RMS_WEIGHT = 0.1
 STEP_STOP = 3.5e-6
 STEP_RESOLUTION = 0.5e-9
 STEP_LONGEST = 2e-9
+# Source steps on the regulator alone: RDRX high for a 2 us reset, with and without a pixel's
+# 10 uA drawn from 10 ns after RDRX rises until 10 ns before it falls, beside 0.5 pF
+SOURCE_RISE = 0.5e-6
+SOURCE_WIDTH = 2.02e-6
+SOURCE_EDGE = 1e-9
+SOURCE_LOAD = 10e-6
+SOURCE_LOAD_DELAY = 10e-9
+SOURCE_STOP = 4.5e-6
+SOURCE_CASES = {"dark": 0, "bright": 1}
+# The timed source's fit: the pass return and the charge that the source dumps as it switches on,
+# from ERDR in SOURCE_KICK after RDRX rises and SOURCE_SETTLE after it falls, by a grid over
+# SOURCE_RETURN (F) and SOURCE_DUMP (C) and golden sections on each around the best point; then the
+# ramp's power from SOURCE_POWERS and its time scale by a grid and golden sections over
+# SOURCE_SCALES (s), from ERDR after RDRX falls
+SOURCE_KICK = 100e-9
+SOURCE_SETTLE = 20e-9
+SOURCE_RETURN = (0.0, 30e-15)
+SOURCE_DUMP = (0.0, 150e-15)
+SOURCE_POWERS = (1.0, 1.5, 2.0, 3.0)
+SOURCE_SCALES = (20e-9, 5e-6)
+SOURCE_POINTS = 6
+# no recovery time is taken shorter than this in a relative error (s)
+RECOVERY_FLOOR = 10e-9
 # Low-power mode is modelled as the flipped voltage follower itself, fitted to the transfer
 # impedances from ERDR to its internal nodes. Fast mode keeps the fitted output admittance, which
 # recovers within 7 % of the transistors at every corner (Design notes, model agreement).
@@ -86,14 +107,28 @@ def instance(name, target, nodes=None):
     return f"{name} {' '.join(nodes.get(port, port.lower()) for port in PORTS)} {target}"
 
 
-def control_pins(enable, mode):
-    """Reference and control pins of the regulator alone, as in the column benches."""
-    # RDRX is held low, so that no reset is on.
+def control_pins(enable, mode, rdrx="dc 0"):
+    """Reference and control pins of the regulator alone, as in the column benches. RDRX is held
+    low unless given, so that no reset is on."""
     return f"""vvref vref_in 0 dc 1.4
 rvref vref_in vref 10k
 ven en 0 dc {enable}
 vmode mode 0 dc {mode}
-vrdrx rdrx 0 dc 0
+vrdrx rdrx 0 {rdrx}
+"""
+
+
+def source_sources(vdd):
+    """Control pins of a source step deck, RDRX pulsed as a reset, with the pixel's current while
+    RST would be high, switched on by the voltage on loadon."""
+    rise, fall = SOURCE_RISE, SOURCE_RISE + SOURCE_WIDTH
+    rdrx = f"pwl(0 0 {rise:.6g} 0 {rise + SOURCE_EDGE:.6g} {vdd} {fall:.6g} {vdd} {fall + SOURCE_EDGE:.6g} 0)"
+    start, stop = rise + SOURCE_LOAD_DELAY, fall - SOURCE_LOAD_DELAY
+    shape = f"pwl(0 0 {start:.6g} 0 {start + SOURCE_EDGE:.6g} 1 {stop:.6g} 1 {stop + SOURCE_EDGE:.6g} 0)"
+    return f"""{control_pins(vdd, vdd, rdrx)}vloadshape loadshape 0 {shape}
+vloadon loadon 0 dc 0
+bload erdr 0 i = {SOURCE_LOAD:g} * v(loadshape) * v(loadon)
+cload erdr 0 {STEP_LOAD:g}
 """
 
 
@@ -239,6 +274,36 @@ xbias vdd ibias bias_mirror
 """
 
 
+def source_deck(header, netlist, vdd):
+    blocks = []
+    for mode in MODES:
+        level = f"{vdd:g}" if mode == "fast" else "0"
+        for case, load in SOURCE_CASES.items():
+            blocks.append(f"""
+alter vmode dc = {level}
+alter vloadon dc = {load}
+tran {STEP_RESOLUTION:g} {SOURCE_STOP:g} 0 {STEP_LONGEST:g}
+let erdr_v = v(erdr)
+let x_v = v(xreg.x)
+let ramp_v = v(xreg.ramp)
+linearize erdr_v x_v ramp_v
+wrdata source_step_{mode}_{case}.txt erdr_v x_v ramp_v
+""")
+    return f"""* erdr_regulator alone: RDRX pulsed, with and without a pixel's current
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, "benches", "bias_mirror.spice")}
+vsupply supply 0 dc {{vdd}}
+rsupply supply vdd 100
+xbias vdd ibias bias_mirror
+{source_sources("{vdd}")}{instance("xreg", "erdr_regulator", {"VSS": "0"})}
+.control
+{CONTROL_HEAD}{"".join(blocks)}
+.endc
+.end
+"""
+
+
 def run_ngspice(deck, folder, name, strict=False):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -284,11 +349,25 @@ def read_characterisation(folder):
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
         if mode in FOLLOWER_MODES:
             data[mode]["follower"] = read_follower(folder, mode, frequency)
+    data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v"])
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
     data["bn"] = {"current": slope["ibias_a"] + slope["i-sweep"], "voltage": slope["bn_v"]}
     data["bn"]["frequency"], data["bn"]["impedance"] = read_complex(os.path.join(folder, "bn_ac.txt"),
                                                                      "bnre", "bnim")
     return data
+
+
+def read_source_steps(folder, prefix, columns):
+    """Each mode's and case's source step, {(mode, case): {"time": ..., column: ...}}."""
+    steps = {}
+    for mode in MODES:
+        for case in SOURCE_CASES:
+            path = os.path.join(folder, f"{prefix}_{mode}_{case}.txt")
+            table = measure.read_table(path, ["time"] + columns, axis="time")
+            if table["time"][-1] < SOURCE_STOP * (1 - 1e-6):
+                raise FitError(f"{os.path.basename(path)} ends before {SOURCE_STOP:g} s")
+            steps[(mode, case)] = table
+    return steps
 
 
 def read_follower(folder, mode, frequency):
@@ -490,27 +569,6 @@ def fit_follower(frequency, zout, nodes, gm2):
     return {name: float(value) for name, value in zip(names, np.exp(p))}
 
 
-def fit_boost(source, law, erdr_rest):
-    """The boost from X in the source sweep: the load less what M2 gave up, while ERDR is within
-    LIMIT_EXCURSION of its unloaded level."""
-    current, erdr, x = (np.asarray(column, dtype=float) for column in source)
-    chosen = erdr_rest - erdr < LIMIT_EXCURSION
-    current, x = current[chosen], x[chosen] - x[0]
-    boost = current - law["i_m2"] + shunt_current(x, law)
-    # the boost must give more than M2 did at rest at four points at least
-    if np.count_nonzero(boost > law["i_m2"]) < 4:
-        raise FitError("the source sweep shows no boost")
-
-    def model(p):
-        gain, let_go = np.exp(p)
-        width = 0.05 * let_go
-        return gain * width * np.logaddexp(0, (let_go - shunt_current(x, law)) / width)
-
-    p, cost = least_squares(lambda p: (model(p) - boost) / 1e-6, np.log([20.0, 0.5 * law["i_m2"]]), largest_step=0.5)
-    gain, let_go = (float(v) for v in np.exp(p))
-    return {"boost_gain": gain, "i_let_go": let_go, "rms": 1e-6 * np.sqrt(cost / len(boost))}
-
-
 def fit_mode(mode_data, c_out, c_supply):
     s = 2j * np.pi * mode_data["frequency"]
     zout = mode_data["zout"]
@@ -532,8 +590,6 @@ def fit_mode(mode_data, c_out, c_supply):
         fitted["shunt"] = law
         fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2),
                                   v_x=probes["x"], v_vb=probes["vb"])
-        if PASSIVE_BOOST:
-            fitted["boost"] = fit_boost(probes["source"], law, op["erdr_v"])
     else:
         admittance = 1 / zout
         fitted["output"] = vector_fit(s, admittance, starting_poles(mode_data["frequency"]),
@@ -741,6 +797,171 @@ def fit_follower_slopes(data, fitted, values, folder, vdd):
     return values, mismatch
 
 
+# timed source, by matching the source steps
+
+def model_source_deck(values, vdd, ibias):
+    card = "\n".join(f"+ {name}={value:.9g}" for name, value in values.items())
+    blocks = []
+    for mode in MODES:
+        level = f"{vdd:g}" if mode == "fast" else "0"
+        for case, load in SOURCE_CASES.items():
+            blocks.append(f"""alter vmode dc = {level}
+alter vloadon dc = {load}
+tran {STEP_RESOLUTION:g} {SOURCE_STOP:g} 0 {STEP_LONGEST:g}
+let erdr_v = v(erdr)
+linearize erdr_v
+wrdata model_source_{mode}_{case}.txt erdr_v
+""")
+    return f"""* erdr_regulator model alone: RDRX pulsed, with and without a pixel's current
+.model erdr_regulator_fitted erdr_regulator_model
+{card}
+vsupply supply 0 dc {vdd:g}
+rsupply supply vdd 100
+ibias 0 ibias dc {ibias:.6g}
+{source_sources(f"{vdd:g}")}{instance("nmodel", "erdr_regulator_fitted", {"VSS": "0"})}
+.control
+{CONTROL_HEAD}{"".join(blocks)}.endc
+.end
+"""
+
+
+def timed_current(steps, law):
+    """The timed source's current from X in the low-power dark step: what M2 sinks more at the end
+    of the reset than before it."""
+    step = steps[("lp", "dark")]
+    time, x = step["time"], step["x_v"]
+    rest = measure.interp(time, x, SOURCE_RISE - SOURCE_LOAD_DELAY)
+    held = measure.interp(time, x, SOURCE_RISE + SOURCE_WIDTH - SOURCE_LOAD_DELAY)
+    if held - rest < 1e-3:
+        raise FitError("X does not rise while RDRX is high, so the source step shows no timed source")
+    return float(shunt_current(held - rest, law) - law["i_m2"])
+
+
+def switch_time(steps):
+    """Time constant of the timed source's switching on: the 90 to 10 % fall of its ramp node after
+    RDRX rises, over ln 9, the slower of the modes."""
+    times = []
+    for (mode, case), step in steps.items():
+        time, ramp = step["time"], step["ramp_v"]
+        idle = measure.interp(time, ramp, SOURCE_RISE)
+        if idle <= 0:
+            raise FitError(f"the ramp node does not stand above VSS before RDRX rises ({mode}, {case})")
+        stop = SOURCE_RISE + SOURCE_KICK
+        early = measure.first_crossing(time, ramp, 0.9 * idle, "fall", SOURCE_RISE, stop, "ramp falling to 90 %")
+        late = measure.first_crossing(time, ramp, 0.1 * idle, "fall", SOURCE_RISE, stop, "ramp falling to 10 %")
+        times.append((late - early) / np.log(9))
+    return float(max(max(times), STEP_RESOLUTION / np.log(9)))
+
+
+def recovery_after(time, erdr, start):
+    """Time from start until ERDR stays within RECOVERY_BAND of its level at the end of the trace."""
+    length, _ = measure.settle_time(time, erdr, erdr[-1], RECOVERY_BAND, start, time[-1])
+    return length
+
+
+def source_mismatch(reference, candidate, window):
+    """Mismatch of the model's source steps to the transistors' in one window after an RDRX edge:
+    the RMS difference of ERDR over every step (V) and, after the falling edge, the largest
+    relative difference of the recovery times, each taken no shorter than RECOVERY_FLOOR."""
+    if set(candidate) != set(reference):
+        raise FitError("the model's source steps are not the transistors' cases")
+    squares, count, worst = 0.0, 0, 0.0
+    for key, wanted in reference.items():
+        time, erdr = wanted["time"], wanted["erdr_v"]
+        other = np.interp(time, candidate[key]["time"], candidate[key]["erdr_v"])
+        if window == "rise":
+            start, stop = SOURCE_RISE, SOURCE_RISE + SOURCE_KICK
+        elif window == "edges":
+            start, stop = SOURCE_RISE + SOURCE_WIDTH, SOURCE_RISE + SOURCE_WIDTH + SOURCE_SETTLE
+            chosen = ((time >= SOURCE_RISE) & (time <= SOURCE_RISE + SOURCE_KICK)) | ((time >= start) & (time <= stop))
+        elif window == "fall":
+            start, stop = SOURCE_RISE + SOURCE_WIDTH, time[-1]
+        else:
+            raise FitError(f"unknown window {window}")
+        if window != "edges":
+            chosen = (time >= start) & (time <= stop)
+        squares += float(np.sum((other[chosen] - erdr[chosen]) ** 2))
+        count += int(np.count_nonzero(chosen))
+        if window == "fall":
+            target = recovery_after(time, erdr, start)
+            worst = max(worst, abs(recovery_after(time, other, start) - target) / max(target, RECOVERY_FLOOR))
+    return float(np.sqrt(squares / count)), worst
+
+
+def fit_timed_source(data, fitted, values, folder, vdd):
+    """The timed source: its current from X, its switching from the ramp node, then the pass return
+    and the ramp's power and scale from model runs against the source steps."""
+    steps = data["source_step"]
+    law = fitted["modes"]["lp"]["shunt"]
+    values = dict(values, i_timed=timed_current(steps, law), timed_on=switch_time(steps))
+    ibias = data["lp"]["op"]["ibias_a"]
+    found = {}
+
+    def run(trials):
+        def one(job):
+            slot, trial = job
+            place = os.path.join(folder, f"source_{slot}")
+            os.makedirs(place, exist_ok=True)
+            run_ngspice(model_source_deck(trial, vdd, ibias), place, "model_source", strict=True)
+            return read_source_steps(place, "model_source", ["erdr_v"])
+
+        results = []
+        for first in range(0, len(trials), PARALLEL_RUNS):
+            batch = list(enumerate(trials[first:first + PARALLEL_RUNS]))
+            with ThreadPoolExecutor(max_workers=len(batch)) as pool:
+                results += list(pool.map(one, batch))
+        return results
+
+    # pass return and dump, by ERDR just after the RDRX edges
+    def kick_costs(pairs):
+        trials = [dict(values, c_rdrx=float(c), q_timed=float(q)) for c, q in pairs]
+        return [source_mismatch(steps, result, "edges")[0] for result in run(trials)]
+
+    returns = np.linspace(*SOURCE_RETURN, SOURCE_POINTS)
+    dumps = np.linspace(*SOURCE_DUMP, SOURCE_POINTS)
+    pairs = [(c, q) for c in returns for q in dumps]
+    coarse = kick_costs(pairs)
+    k = int(np.argmin(coarse))
+    (c_rdrx, q_timed), least = pairs[k], coarse[k]
+    i, j = divmod(k, SOURCE_POINTS)
+    x, value = golden_minimum(lambda c: kick_costs([(c, q_timed)])[0], returns[max(i - 1, 0)],
+                              returns[min(i + 1, SOURCE_POINTS - 1)], GOLDEN_STEPS)
+    if value < least:
+        c_rdrx, least = x, value
+    x, value = golden_minimum(lambda q: kick_costs([(c_rdrx, q)])[0], dumps[max(j - 1, 0)],
+                              dumps[min(j + 1, SOURCE_POINTS - 1)], GOLDEN_STEPS)
+    if value < least:
+        q_timed = x
+    values = dict(values, c_rdrx=float(c_rdrx), q_timed=float(q_timed))
+
+    # the ramp's power and scale, by ERDR after RDRX falls
+    def ramp_costs(power, points):
+        trials = [dict(values, timed_power=power, timed_off=float(10.0 ** x)) for x in points]
+        costs = []
+        for x, result in zip(points, run(trials)):
+            found[(power, float(x))] = source_mismatch(steps, result, "fall")
+            costs.append(found[(power, float(x))][0])
+        return costs
+
+    low, high = np.log10(SOURCE_SCALES[0]), np.log10(SOURCE_SCALES[1])
+    best = None
+    for power in SOURCE_POWERS:
+        grid = list(np.linspace(low, high, SOURCE_POINTS))
+        coarse = ramp_costs(power, grid)
+        k = int(np.argmin(coarse))
+        x, value = golden_minimum(lambda x: ramp_costs(power, [x])[0], grid[max(k - 1, 0)],
+                                  grid[min(k + 1, len(grid) - 1)], GOLDEN_STEPS)
+        if coarse[k] <= value:
+            x, value = grid[k], coarse[k]
+        if best is None or value < best[0]:
+            best = (value, power, x)
+    _, power, x = best
+    if not low + 1e-6 < x < high - 1e-6:
+        raise FitError(f"the timed source's ramp fits at the end of its range ({10 ** x:.3g} s)")
+    values = dict(values, timed_power=float(power), timed_off=float(10.0 ** x))
+    return values, {"kick": source_mismatch(steps, run([values])[0], "edges")[0], "ramp": found[(power, float(x))]}
+
+
 # model card
 
 def parameters(fitted):
@@ -756,11 +977,6 @@ def parameters(fitted):
                     values[f"{mode}_{name}"] = value
             for name in ("i_m2", "n_ut2", "r_s2"):
                 values[f"{mode}_{name}"] = chosen["shunt"][name]
-            if "boost" in chosen:
-                for name in ("boost_gain", "i_let_go"):
-                    values[f"{mode}_{name}"] = chosen["boost"][name]
-            else:
-                values[f"{mode}_boost_gain"] = 0.0
             values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
         else:
             values[f"{mode}_g_direct"] = chosen["output"]["direct"]
@@ -841,8 +1057,10 @@ def without_subckt(netlist_text, name):
 def characterise_and_fit(header, netlist, folder, vdd):
     run_ngspice(characterisation_deck(header, netlist, vdd), folder, "characterisation")
     run_ngspice(step_deck(header, netlist, vdd), folder, "step")
+    run_ngspice(source_deck(header, netlist, vdd), folder, "source_step")
     data = read_characterisation(folder)
     fitted = fit(data)
     values, mismatch = fit_follower_slopes(data, fitted, parameters(fitted), folder, vdd)
     fitted["step_mismatch"] = mismatch
+    values, fitted["source_mismatch"] = fit_timed_source(data, fitted, values, folder, vdd)
     return data, fitted, values

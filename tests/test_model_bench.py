@@ -140,21 +140,21 @@ def case(falling, rising, lowest):
 
 
 def test_unfitted_figures_known_answer():
-    transistor = {"bright_lp": case(2000.0, 100.0, 0.85), "mode_lp": case(100.0, 3.0, 1.38)}
-    model = {"bright_lp": case(400.0, 110.0, 1.24), "mode_lp": case(105.0, 3.0, 1.386)}
+    transistor = {"bright_lp_10ua": case(2000.0, 100.0, 0.85), "mode_lp": case(100.0, 3.0, 1.38)}
+    model = {"bright_lp_10ua": case(400.0, 110.0, 1.24), "mode_lp": case(105.0, 3.0, 1.386)}
     figures = dict(model_bench.unfitted_figures(transistor, model))
-    assert figures["unfitted_bright_lp_falling_error_pct"] == pytest.approx(80.0)
-    assert figures["unfitted_bright_lp_rising_error_pct"] == pytest.approx(10.0)
+    assert figures["unfitted_bright_lp_10ua_falling_error_pct"] == pytest.approx(80.0)
+    assert figures["unfitted_bright_lp_10ua_rising_error_pct"] == pytest.approx(10.0)
     assert figures["unfitted_mode_lp_falling_error_pct"] == pytest.approx(5.0)
-    assert figures["unfitted_bright_lp_erdr_min_difference_mv"] == pytest.approx(390.0)
+    assert figures["unfitted_bright_lp_10ua_erdr_min_difference_mv"] == pytest.approx(390.0)
     assert figures["unfitted_mode_lp_erdr_min_difference_mv"] == pytest.approx(6.0)
     assert figures["unfitted_error_pct"] == pytest.approx(80.0)
     assert figures["highlight_erdr_min_error_mv"] == pytest.approx(390.0)
 
 
 def test_unfitted_figures_worst_in_both_orders():
-    low = {"bright_lp": case(100.0, 50.0, 1.39), "mode_lp": case(100.0, 50.0, 1.38)}
-    high = {"bright_lp": case(100.0, 50.0, 1.385), "mode_lp": case(130.0, 50.0, 1.38)}
+    low = {"bright_lp_10ua": case(100.0, 50.0, 1.39), "mode_lp": case(100.0, 50.0, 1.38)}
+    high = {"bright_lp_10ua": case(100.0, 50.0, 1.385), "mode_lp": case(130.0, 50.0, 1.38)}
     first = dict(model_bench.unfitted_figures(low, high))
     second = dict(model_bench.unfitted_figures(high, low))
     assert first["unfitted_error_pct"] == pytest.approx(30.0)
@@ -162,13 +162,13 @@ def test_unfitted_figures_worst_in_both_orders():
     # the highlight figure is the size of the difference, whichever lies lower
     assert first["highlight_erdr_min_error_mv"] == pytest.approx(5.0)
     assert second["highlight_erdr_min_error_mv"] == pytest.approx(5.0)
-    assert first["unfitted_bright_lp_erdr_min_difference_mv"] == pytest.approx(-5.0)
-    assert second["unfitted_bright_lp_erdr_min_difference_mv"] == pytest.approx(5.0)
+    assert first["unfitted_bright_lp_10ua_erdr_min_difference_mv"] == pytest.approx(-5.0)
+    assert second["unfitted_bright_lp_10ua_erdr_min_difference_mv"] == pytest.approx(5.0)
 
 
 def test_unfitted_figures_need_the_bright_reset():
     only = {"mode_lp": case(100.0, 3.0, 1.38)}
-    with pytest.raises(measure.MeasureError, match="bright_lp"):
+    with pytest.raises(measure.MeasureError, match="bright_lp_10ua"):
         model_bench.unfitted_figures(only, only)
 
 
@@ -283,7 +283,8 @@ def test_parameter_figures_units():
     figures = dict(model_bench.parameter_figures({"c_supply": 4.4e-14, "fast_g1": 0.626, "fast_f1": 12.5e3,
                                                   "lp_i_b": 2.6e-6, "lp_offset": 1.65e-3,
                                                   "bn_gm_id": 14.9, "lp_n_ut1": 0.058, "lp_r_c": 33e3,
-                                                  "lp_v_x": 0.82, "lp_g_ota": 6e-6, "lp_boost_gain": 27.0}))
+                                                  "lp_v_x": 0.82, "lp_g_ota": 6e-6, "timed_power": 2.0,
+                                                  "timed_off": 0.7e-6, "i_timed": 11.4e-6, "q_timed": 4e-15}))
     assert figures["model_c_supply_pf"] == pytest.approx(0.044)
     assert figures["model_fast_g1_ms"] == pytest.approx(626)
     assert figures["model_fast_f1_khz"] == pytest.approx(12.5)
@@ -294,6 +295,9 @@ def test_parameter_figures_units():
     assert figures["model_lp_r_c_kohm"] == pytest.approx(33)
     assert figures["model_lp_v_x_v"] == pytest.approx(0.82)
     assert figures["model_lp_g_ota_ms"] == pytest.approx(6e-3)
-    assert figures["model_lp_boost_gain_a_per_a"] == pytest.approx(27.0)
+    assert figures["model_timed_power_exponent"] == pytest.approx(2.0)
+    assert figures["model_timed_off_ns"] == pytest.approx(700)
+    assert figures["model_i_timed_ua"] == pytest.approx(11.4)
+    assert figures["model_q_timed_fc"] == pytest.approx(4.0)
     with pytest.raises(measure.MeasureError, match="no printed unit"):
         model_bench.parameter_figures({"lp_unknown": 1.0})

@@ -206,20 +206,6 @@ def test_fit_follower_known_answer():
     assert halved["gm1"] != pytest.approx(ELEMENTS["gm1"], rel=0.05)
 
 
-def test_fit_boost_known_answer():
-    gain, let_go = 27.0, 1.2e-6
-    x = np.linspace(0, -0.4, 81)
-    m2 = fit.shunt_current(x, LAW)
-    width = 0.05 * let_go
-    boost = gain * width * np.logaddexp(0, (let_go - m2) / width)
-    load = boost + LAW["i_m2"] - m2
-    found = fit.fit_boost((load, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
-    assert found["boost_gain"] == pytest.approx(gain, rel=1e-3)
-    assert found["i_let_go"] == pytest.approx(let_go, rel=1e-3)
-    with pytest.raises(fit.FitError, match="no boost"):
-        fit.fit_boost((LAW["i_m2"] - m2, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
-
-
 def test_follower_slope_sets_ib_and_tail():
     fitted = {"modes": {"lp": {"follower": {"gm1": 35e-6, "g_ota": 6e-6}}}}
     values = fit.follower_slope({"c_supply": 1e-12}, fitted, "lp", 0.05)
@@ -274,7 +260,7 @@ def test_golden_minimum():
 
 NETLIST = """* cells
 * erdr_regulator, extracted
-.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN
+.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
 x1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 .ends
 .subckt pixel VDD VSS RDR RST SEL SN COL
@@ -295,8 +281,8 @@ def test_without_subckt():
 
 def test_model_subckt_carries_every_parameter():
     text = fit.model_subckt({"c_supply": 4.4e-14, "fast_g1": 0.626})
-    assert ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN" in text
-    assert "nmodel VDD VSS EN MODE IBIAS VREF ERDR BN erdr_regulator_fitted" in text
+    assert ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN" in text
+    assert "nmodel VDD VSS EN MODE IBIAS VREF RDRX ERDR BN erdr_regulator_fitted" in text
     assert "+ c_supply=4.4e-14" in text and "+ fast_g1=0.626" in text
     assert "erdr_regulator_model" in text
 
@@ -305,14 +291,14 @@ def test_model_subckt_carries_every_parameter():
 
 def test_instance_takes_the_pin_list():
     assert fit.instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"}) == \
-        "xreg vdd_pin 0 en mode ibias vref erdr bn erdr_regulator"
+        "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator"
     assert fit.instance("nmodel", "m") == "nmodel " + " ".join(port.lower() for port in fit.PORTS) + " m"
     with pytest.raises(fit.FitError, match="no pin RDRY"):
         fit.instance("xreg", "erdr_regulator", {"RDRY": "rdrx"})
 
 
 def test_subckt_ports_with_continuation():
-    text = ".subckt erdr_regulator VDD VSS EN MODE\n+ IBIAS VREF ERDR BN\nm1 a b c d n\n.ends\n"
+    text = ".subckt erdr_regulator VDD VSS EN MODE\n+ IBIAS VREF RDRX ERDR BN\nm1 a b c d n\n.ends\n"
     assert fit.subckt_ports(text, "erdr_regulator") == fit.PORTS
     with pytest.raises(fit.FitError, match="no subcircuit"):
         fit.subckt_ports(text, "rdr_driver")
@@ -322,7 +308,7 @@ def test_model_cells_needs_the_regulators_pins():
     text = fit.model_cells(NETLIST, {"c_supply": 4.4e-14})
     assert text.count(".subckt erdr_regulator") == 1 and "erdr_regulator_fitted" in text
     assert ".subckt pixel" in text
-    changed = NETLIST.replace("IBIAS VREF ERDR BN", "IBIAS VREF RDRX ERDR BN")
+    changed = NETLIST.replace("IBIAS VREF RDRX ERDR BN", "IBIAS VREF ERDR BN")
     with pytest.raises(fit.FitError, match="RDRX"):
         fit.model_cells(changed, {"c_supply": 4.4e-14})
 
@@ -354,3 +340,77 @@ def test_fit_gives_fast_mode_the_followers_capacitance(monkeypatch):
     assert fitted["c_out"] == pytest.approx(0.67e-12)
     assert given == {"lp": None, "fast": pytest.approx(0.67e-12)}
     assert list(fitted["modes"]) == list(fit.MODES)
+
+
+# timed source
+
+def source_step(x_rise=0.0, ramp_tau=2e-9, tails=(40e-9, 40e-9), depth=0.03):
+    """A source step: X rises by x_rise while RDRX is high, the ramp node falls from 2.7 V with
+    ramp_tau after RDRX rises, and ERDR dips by depth after each RDRX edge with the given tails."""
+    time = np.arange(0, fit.SOURCE_STOP + 1e-9, 0.25e-9)
+    rise, fall = fit.SOURCE_RISE, fit.SOURCE_RISE + fit.SOURCE_WIDTH
+    on = (time >= rise) & (time < fall)
+    x = 0.74 + np.where(on, x_rise, 0.0)
+    ramp = np.where(time >= rise, 2.7 * np.exp(-np.clip(time - rise, 0, None) / ramp_tau), 2.7)
+    erdr = np.full(len(time), 1.4)
+    for start, tail in zip((rise, fall), tails):
+        after = time >= start
+        erdr[after] -= depth * np.exp(-(time[after] - start) / tail)
+    return {"time": time, "erdr_v": erdr, "x_v": x, "ramp_v": ramp}
+
+
+def steps_of(step):
+    return {(mode, case): step for mode in fit.MODES for case in fit.SOURCE_CASES}
+
+
+def test_timed_current_known_answer():
+    current = 11.4e-6
+    moved = LAW["n_ut2"] * np.log((LAW["i_m2"] + current) / LAW["i_m2"]) + LAW["r_s2"] * current
+    found = fit.timed_current(steps_of(source_step(x_rise=moved)), LAW)
+    assert found == pytest.approx(current, rel=1e-4)
+    with pytest.raises(fit.FitError, match="no timed source"):
+        fit.timed_current(steps_of(source_step(x_rise=-0.01)), LAW)
+
+
+def test_switch_time_takes_the_slower_case():
+    steps = steps_of(source_step(ramp_tau=2e-9))
+    assert fit.switch_time(steps) == pytest.approx(2e-9, rel=0.05)
+    for key in (("fast", "dark"), ("lp", "bright")):
+        slower = dict(steps)
+        slower[key] = source_step(ramp_tau=4e-9)
+        assert fit.switch_time(slower) == pytest.approx(4e-9, rel=0.05)
+    flat = dict(steps)
+    flat[("lp", "dark")] = dict(source_step(), ramp_v=np.zeros(len(source_step()["time"])))
+    with pytest.raises(fit.FitError, match="above VSS"):
+        fit.switch_time(flat)
+
+
+def test_source_mismatch_known_answer():
+    reference = steps_of(source_step(tails=(40e-9, 40e-9)))
+    assert fit.source_mismatch(reference, reference, "fall") == (0.0, 0.0)
+    shifted = {key: dict(step, erdr_v=step["erdr_v"] + 1e-3) for key, step in reference.items()}
+    assert fit.source_mismatch(reference, shifted, "rise")[0] == pytest.approx(1e-3)
+    slower = steps_of(source_step(tails=(40e-9, 80e-9)))
+    assert fit.source_mismatch(reference, slower, "fall")[1] == pytest.approx(1.0, rel=0.02)
+    assert fit.source_mismatch(slower, reference, "fall")[1] == pytest.approx(0.5, rel=0.02)
+    assert fit.source_mismatch(reference, slower, "rise")[0] == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(fit.FitError, match="unknown window"):
+        fit.source_mismatch(reference, reference, "middle")
+    with pytest.raises(fit.FitError, match="cases"):
+        fit.source_mismatch(reference, {("lp", "dark"): reference[("lp", "dark")]}, "fall")
+
+
+def test_read_source_steps_missing_and_short(tmp_path, write_table):
+    step = source_step()
+    for mode in fit.MODES:
+        for case in fit.SOURCE_CASES:
+            write_table(tmp_path / f"source_step_{mode}_{case}.txt", step)
+    steps = fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v", "x_v", "ramp_v"])
+    assert steps[("lp", "bright")]["erdr_v"] == pytest.approx(step["erdr_v"])
+    short = {name: values[:1000] for name, values in step.items()}
+    write_table(tmp_path / "source_step_fast_dark.txt", short)
+    with pytest.raises(fit.FitError, match="ends before"):
+        fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v"])
+    (tmp_path / "source_step_fast_dark.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v"])

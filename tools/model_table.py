@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 # printed name suffix: unit shown in the table
 UNITS = {"_ns": "ns", "_pct": "%", "_mv": "mV", "_db": "dB", "_v": "V", "_pf": "pF", "_ms": "mS",
          "_khz": "kHz", "_ua": "uA", "_per_v": "1/V", "_a_per_a": "A/A",
-         "_kohm": "kOhm"}
+         "_kohm": "kOhm", "_exponent": "1", "_fc": "fC"}
 
 
 class TableError(Exception):
