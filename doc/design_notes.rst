@@ -284,3 +284,42 @@ Model agreement on ERDR recovery
    * The boost's largest current at first had a parameter of its own, which the source sweep cannot
      fix (the fit ran it to 6.8 A): the boost is largest when M2 has let go entirely, so it is now the
      gain times the let-go current.
+
+Model runs stalled on a mode-switched capacitance
+   One trial of M1's slope in the fit (``n_ut1`` 49.05 mV, ``signoff sim`` of the model bench at
+   tt) ran for 384 s where every other trial took 0.05 s, and the whole bench took 7 min 55 s.
+   ERDR sat still while ngspice accepted 548000 time points in 80 ns. ERDR's capacitance and its
+   couplings to VB and X were each a mode-dependent factor times ``ddt``, which OpenVAF turns into
+   an implicit equation, and the derivative held on it rang under trapezoidal integration. All
+   three capacitances now stay in both modes, and fast mode's admittance fit takes their sum as
+   its capacitance (0.667 pF against the free fit's 0.654 pF at tt), so the same trial runs in
+   0.04 s and the bench in 1 min 21 s.
+
+Recovery error hid the low-power rising edge
+   The model bench divided each edge's recovery difference by the slower edge of its mode, so the
+   low-power rising edge, 2.84 ns for the transistors against 2.21 ns for the model (22 % of its
+   own time), counted as 0.7 % (model bench at tt). Each edge is now taken against its own time,
+   floored at 10 ns (the reset benches' largest time step) and capped at the slower edge, so no
+   edge reads looser than before.
+
+The passive boost's fit failed on the timed source
+   With the regulator taking RDRX and its passive boost removed, the model bench stopped on "the
+   source sweep shows no boost" (``signoff sim`` of the model bench at tt after the merge). The
+   boost is gone from the model and its fit, and the timed source takes its place.
+
+A power-law ramp fitted to recovery times chose the wrong shape
+   The first fit of the timed source's ramp-off minimised the recovery-time error of the source
+   steps as the charge steps do. Fast-mode ERDR barely leaves the 10 mV band after RDRX falls, so
+   the relative recovery error of one fast case (117 %) decided the fit, which chose a fall as
+   1/t over 99 ns. ERDR then dipped 45 mV against the transistors' 23 mV in the low-power dark step
+   (model runs of the fit at tt, outside CI). The ramp's power and scale are now fitted on the RMS
+   of ERDR after RDRX falls, and the M2 current read back from X follows (1 + t / 0.7 us)^-2
+   within a few percent, as a diode charging a capacitor in strong inversion does.
+
+Fast-mode admittance missed the timed source
+   With RDRX held high, the compiled model's output impedance in fast mode read 11.6 dB above the
+   transistors' from 1 kHz to 1 MHz, and the fast falling-edge recovery took 30.4 against 19.3 ns
+   (model bench at tt). The timed source raises M2's current about threefold while a reset is on,
+   and the loop's gain with it, while the fitted admittance was taken with RDRX low. Fast mode
+   now has a second admittance and supply coupling fitted with RDRX high, and the model moves
+   between the two with the timed source's share.

@@ -7,15 +7,15 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     inout VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
     electrical VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
 
-    // fast mode: output admittance branches
-    electrical fast1, fast2, fast3;
+    // fast mode: output admittance branches, with RDRX low and high
+    electrical fast1, fast2, fast3, rfast1, rfast2, rfast3;
     // low-power mode: VB, X, the compensation node and M2's degenerated source, each as its
     // deviation from the operating point, taken from ground (VSS in every bench)
     electrical vb_lp, x_lp, cx_lp, s2_lp;
     // timed source, as a share of its full current
     electrical timed;
     // supply coupling branches
-    electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
+    electrical sfast1, sfast2, sfast3, rsfast1, rsfast2, rsfast3, slp1, slp2, slp3;
 
     // operating point of the fit
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
@@ -34,6 +34,14 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real fast_f2 = 1e6 from (0:inf);                  // Hz
     parameter real fast_g3 = 0.0;                               // S
     parameter real fast_f3 = 1e7 from (0:inf);                  // Hz
+    // the same with RDRX high, where the timed source raises M2's current
+    parameter real fast_reset_g_direct = 0.0;                   // S
+    parameter real fast_reset_g1 = 0.5;                         // S
+    parameter real fast_reset_f1 = 1e4 from (0:inf);            // Hz
+    parameter real fast_reset_g2 = 0.0;                         // S
+    parameter real fast_reset_f2 = 1e6 from (0:inf);            // Hz
+    parameter real fast_reset_g3 = 0.0;                         // S
+    parameter real fast_reset_f3 = 1e7 from (0:inf);            // Hz
 
     // low-power mode: the flipped voltage follower. Is feeds ERDR; M1 (gate VB, source ERDR)
     // passes current to X, where Ib sinks it and Rc-Cc compensates; M2 (gate X) shunts ERDR;
@@ -88,6 +96,13 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real fast_fs2 = 1e6 from (0:inf);                 // Hz
     parameter real fast_gs3 = 0.0;                              // S
     parameter real fast_fs3 = 1e7 from (0:inf);                 // Hz
+    parameter real fast_reset_gs_direct = 0.0;                  // S
+    parameter real fast_reset_gs1 = 0.0;                        // S
+    parameter real fast_reset_fs1 = 1e4 from (0:inf);           // Hz
+    parameter real fast_reset_gs2 = 0.0;                        // S
+    parameter real fast_reset_fs2 = 1e6 from (0:inf);           // Hz
+    parameter real fast_reset_gs3 = 0.0;                        // S
+    parameter real fast_reset_fs3 = 1e7 from (0:inf);           // Hz
     parameter real lp_gs_direct = 0.0;                          // S
     parameter real lp_gs1 = 0.0;                                // S
     parameter real lp_fs1 = 1e4 from (0:inf);                   // Hz
@@ -110,7 +125,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
 
     real fast, enable, active, error, supply, i_fast, i_lp, i_reg, i_limited;
     real i_source, i_sink, width, i_supply_fast, i_supply_lp, sourced;
-    real e_lp, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset;
+    real e_lp, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset, i_fast_reset, i_supply_reset;
 
     analog function real softplus;
         input x;
@@ -141,7 +156,14 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(fast2) <+ ddt(V(fast2)) / (`M_TWO_PI * fast_f2);
         I(fast3) <+ V(fast3) - enable * fast_g3 * error;
         I(fast3) <+ ddt(V(fast3)) / (`M_TWO_PI * fast_f3);
+        I(rfast1) <+ V(rfast1) - enable * fast_reset_g1 * error;
+        I(rfast1) <+ ddt(V(rfast1)) / (`M_TWO_PI * fast_reset_f1);
+        I(rfast2) <+ V(rfast2) - enable * fast_reset_g2 * error;
+        I(rfast2) <+ ddt(V(rfast2)) / (`M_TWO_PI * fast_reset_f2);
+        I(rfast3) <+ V(rfast3) - enable * fast_reset_g3 * error;
+        I(rfast3) <+ ddt(V(rfast3)) / (`M_TWO_PI * fast_reset_f3);
         i_fast = fast_g_direct * error + V(fast1) + V(fast2) + V(fast3);
+        i_fast_reset = fast_reset_g_direct * error + V(rfast1) + V(rfast2) + V(rfast3);
 
         // low-power mode: the follower, with ERDR's excess e_lp over its set point
         // While the mode is off its internal nodes are held at their operating point.
@@ -191,6 +213,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         i_reset = enable * (i_timed * share + q_timed * reset * (1 - share) / timed_on);
         I(ERDR, VSS) <+ c_rdrx * ddt(V(ERDR, VSS) - vdd_nominal * (1 - reset));
 
+        // Fast mode's admittance moves to its RDRX-high fit with the timed source's share.
+        i_fast = i_fast + share * (i_fast_reset - i_fast);
         i_reg = enable * (fast * i_fast + (1 - fast) * i_lp) + i_reset;
 
         // source and sink limits
@@ -218,6 +242,12 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(sfast2) <+ ddt(V(sfast2)) / (`M_TWO_PI * fast_fs2);
         I(sfast3) <+ V(sfast3) - fast_gs3 * supply;
         I(sfast3) <+ ddt(V(sfast3)) / (`M_TWO_PI * fast_fs3);
+        I(rsfast1) <+ V(rsfast1) - fast_reset_gs1 * supply;
+        I(rsfast1) <+ ddt(V(rsfast1)) / (`M_TWO_PI * fast_reset_fs1);
+        I(rsfast2) <+ V(rsfast2) - fast_reset_gs2 * supply;
+        I(rsfast2) <+ ddt(V(rsfast2)) / (`M_TWO_PI * fast_reset_fs2);
+        I(rsfast3) <+ V(rsfast3) - fast_reset_gs3 * supply;
+        I(rsfast3) <+ ddt(V(rsfast3)) / (`M_TWO_PI * fast_reset_fs3);
         I(slp1) <+ V(slp1) - lp_gs1 * supply;
         I(slp1) <+ ddt(V(slp1)) / (`M_TWO_PI * lp_fs1);
         I(slp2) <+ V(slp2) - lp_gs2 * supply;
@@ -226,6 +256,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(slp3) <+ ddt(V(slp3)) / (`M_TWO_PI * lp_fs3);
 
         i_supply_fast = fast_gs_direct * supply + V(sfast1) + V(sfast2) + V(sfast3);
+        i_supply_reset = fast_reset_gs_direct * supply + V(rsfast1) + V(rsfast2) + V(rsfast3);
+        i_supply_fast = i_supply_fast + share * (i_supply_reset - i_supply_fast);
         i_supply_lp = lp_gs_direct * supply + V(slp1) + V(slp2) + V(slp3);
         I(VDD, ERDR) <+ enable * (fast * i_supply_fast + (1 - fast) * i_supply_lp);
         I(VDD, ERDR) <+ c_supply * ddt(V(VDD, ERDR));

@@ -300,6 +300,7 @@ def parameter_figures(values):
     figures = []
     for name, value in values.items():
         base = name.split("_", 1)[1] if name.startswith(("fast_", "lp_")) else name
+        base = base[len("reset_"):] if base.startswith("reset_") else base
         for start, scale, unit in UNITS:
             if base.startswith(start) and not (start == "g" and base.startswith("gm_id")):
                 break

@@ -153,11 +153,11 @@ class FitError(measure.MeasureError):
 
 # characterisation deck
 
-def follower_probes(mode):
+def follower_probes(mode, vdd):
     """Extra lines of a mode's characterisation for the follower fit: X at the operating point, the
     transfer impedances from ERDR to the follower's nodes, and X in the source and sink sweeps."""
     if mode not in FOLLOWER_MODES:
-        return {"op": "", "ac": "", "source": "", "sink": ""}
+        return {"op": "", "ac": "", "source": "", "sink": "", "reset": reset_ac(mode, vdd)}
     parts = []
     for node in FOLLOWER_NODES:
         parts.append(f"let {node}_re = real(v(xreg.{node}))\nlet {node}_im = imag(v(xreg.{node}))")
@@ -169,14 +169,35 @@ def follower_probes(mode):
         "source": f"let x_v = v(xreg.x)\nwrdata follower_source_{mode}.txt erdr_v x_v\n",
         "sink": (f"dc iout 0 {stop:g} {step:g}\nlet erdr_v = v(erdr)\nlet x_v = v(xreg.x)\n"
                  f"wrdata follower_sink_{mode}.txt erdr_v x_v\n"),
+        "reset": "",
     }
+
+
+def reset_ac(mode, vdd):
+    """Output impedance and PSRR of an admittance mode again with RDRX high, where the timed source
+    raises M2's current and so the loop's gain."""
+    return f"""alter vrdrx dc = {vdd:g}
+alter iout ac = 1
+ac dec 20 1 1g
+let zre = real(v(erdr))
+let zim = imag(v(erdr))
+wrdata zout_{mode}_reset.txt zre zim
+alter iout ac = 0
+alter vsupply ac = 1
+ac dec 20 1 1g
+let hre = real(v(erdr) / v(vdd))
+let him = imag(v(erdr) / v(vdd))
+wrdata psrr_{mode}_reset.txt hre him
+alter vsupply ac = 0
+alter vrdrx dc = 0
+"""
 
 
 def characterisation_deck(header, netlist, vdd):
     mode_blocks = []
     for mode in MODES:
         level = f"{vdd:g}" if mode == "fast" else "0"
-        probes = follower_probes(mode)
+        probes = follower_probes(mode, vdd)
         mode_blocks.append(f"""
 alter vmode dc = {level}
 op
@@ -201,7 +222,7 @@ let hre = real(v(erdr) / v(vdd))
 let him = imag(v(erdr) / v(vdd))
 wrdata psrr_{mode}.txt hre him
 alter vsupply ac = 0
-
+{probes["reset"]}
 dc iout 0 -50u -0.5u
 let erdr_v = v(erdr)
 wrdata source_{mode}.txt erdr_v
@@ -349,6 +370,12 @@ def read_characterisation(folder):
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
         if mode in FOLLOWER_MODES:
             data[mode]["follower"] = read_follower(folder, mode, frequency)
+        else:
+            reset_frequency, reset_zout = read_complex(os.path.join(folder, f"zout_{mode}_reset.txt"), "zre", "zim")
+            _, reset_psrr = read_complex(os.path.join(folder, f"psrr_{mode}_reset.txt"), "hre", "him")
+            if not np.array_equal(reset_frequency, frequency) or len(reset_psrr) != len(frequency):
+                raise FitError(f"the {mode} mode's AC with RDRX high has other frequencies")
+            data[mode]["reset"] = {"zout": reset_zout, "psrr": reset_psrr}
     data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v"])
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
     data["bn"] = {"current": slope["ibias_a"] + slope["i-sweep"], "voltage": slope["bn_v"]}
@@ -591,9 +618,12 @@ def fit_mode(mode_data, c_out, c_supply):
         fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2),
                                   v_x=probes["x"], v_vb=probes["vb"])
     else:
-        admittance = 1 / zout
-        fitted["output"] = vector_fit(s, admittance, starting_poles(mode_data["frequency"]),
-                                      1 / np.abs(admittance), capacitance=c_out)
+        poles = starting_poles(mode_data["frequency"])
+        for suffix, chosen in (("", mode_data), ("_reset", mode_data["reset"])):
+            admittance = 1 / chosen["zout"]
+            fitted["output" + suffix] = vector_fit(s, admittance, poles, 1 / np.abs(admittance), capacitance=c_out)
+        supply = mode_data["reset"]["psrr"] / mode_data["reset"]["zout"]
+        fitted["supply_reset"] = vector_fit(s, supply, poles, 1 / np.abs(supply), capacitance=c_supply)
     return fitted
 
 
@@ -979,14 +1009,20 @@ def parameters(fitted):
                 values[f"{mode}_{name}"] = chosen["shunt"][name]
             values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
         else:
-            values[f"{mode}_g_direct"] = chosen["output"]["direct"]
-            for k, (conductance, frequency) in enumerate(chosen["output"]["branches"], 1):
-                values[f"{mode}_g{k}"] = conductance
-                values[f"{mode}_f{k}"] = frequency
-        values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
-        for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
-            values[f"{mode}_gs{k}"] = conductance
-            values[f"{mode}_fs{k}"] = frequency
+            for prefix, suffix in ((mode, ""), (f"{mode}_reset", "_reset")):
+                values[f"{prefix}_g_direct"] = chosen["output" + suffix]["direct"]
+                for k, (conductance, frequency) in enumerate(chosen["output" + suffix]["branches"], 1):
+                    values[f"{prefix}_g{k}"] = conductance
+                    values[f"{prefix}_f{k}"] = frequency
+                values[f"{prefix}_gs_direct"] = chosen["supply" + suffix]["direct"]
+                for k, (conductance, frequency) in enumerate(chosen["supply" + suffix]["branches"], 1):
+                    values[f"{prefix}_gs{k}"] = conductance
+                    values[f"{prefix}_fs{k}"] = frequency
+        if "follower" in chosen:
+            values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
+            for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
+                values[f"{mode}_gs{k}"] = conductance
+                values[f"{mode}_fs{k}"] = frequency
         values[f"{mode}_i_source"] = chosen["i_source"]
         values[f"{mode}_i_sink"] = chosen["i_sink"]
         values[f"{mode}_i_quiescent"] = chosen["i_quiescent"]

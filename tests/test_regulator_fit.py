@@ -414,3 +414,10 @@ def test_read_source_steps_missing_and_short(tmp_path, write_table):
     (tmp_path / "source_step_fast_dark.txt").unlink()
     with pytest.raises(measure.MeasureError, match="missing"):
         fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v"])
+
+
+def test_characterisation_takes_fast_mode_again_with_the_reset_on():
+    deck = fit.characterisation_deck("header.spice", "cells.spice", 3.3)
+    assert deck.count("alter vrdrx dc = 3.3") == 1 and deck.count("alter vrdrx dc = 0") == 1
+    assert "zout_fast_reset.txt" in deck and "psrr_fast_reset.txt" in deck and "zout_lp_reset.txt" not in deck
+    assert "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator" in deck
