@@ -1,4 +1,4 @@
-* erdr_regulator: 5T OTA and P-type FVF holding ERDR at VREF
+* erdr_regulator: 5T OTA and P-type FVF holding ERDR at VREF, with a source timed by RDRX
 .subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
 
 * enable decode
@@ -22,18 +22,16 @@ xlowpower_p lowpower modei VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.3
 * reset decode
 xrdrxb_n rdrxb RDRX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xrdrxb_p rdrxb RDRX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-* The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its
-* width on ERDR, driven from rdrxb, gives about half of it back at the same edge.
-xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 8 um pass
 xrdrxi_n rdrxi rdrxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x minimum, discharges the ramp within 2 ns
 xrdrxi_p rdrxi rdrxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x minimum
 
 * start-up timer
 * The low-power tail and the reference leg run at their start-up size until the timer
-* node reaches the inverter's threshold, about 2 us after bp settles. EN low resets it.
-xtimer_charge timer bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 30 nA from bp, long to cut xbp's 0.5 uA
+* node reaches the inverter's threshold, 3.2 to 3.5 us after EN, when ERDR has settled.
+* Ending it at 2.7 us put the step inside the start-up window at slow_cold. EN low resets it.
+xtimer_charge timer bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, a fraction of xbp's 0.5 uA
 xtimer_reset timer enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, empties the timer while EN is low
-xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, about 2 us with 30 nA to the threshold
+xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF beside about 35 fF of wiring
 xboot_n boot timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xboot_p boot timer VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 xbootb_n bootb boot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -81,8 +79,8 @@ xcvb VB VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, OTA crossover a fifth
 * M1 keeps its full width in both modes, because switching its drain dumped the drain
 * node into ERDR. Its Vsg falls by about 120 mV when Ib drops tenfold, and xkick lifts
 * VB by the same step at the MODE edge, so the slow LP OTA has little left to correct.
-xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6 $ 0.05 uA/sq fast, table pfet L=0.5 1e-07 A/sq 0.943 V gm/ID 17.1
-xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF, VB step of one decade of M1 current
+xm1 X VB ERDR ERDR sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6 $ 0.04 uA/sq fast, table pfet L=0.5 1e-07 A/sq 0.943 V gm/ID 17.1
+xkick VB lowpower sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, VB step of one decade of M1 current with the extracted wiring on VB
 
 * follower sink Ib
 xib X BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 uA at xbn's 0.5 uA/sq, table nfet L=1 1e-06 A/sq 0.909 V
@@ -93,15 +91,19 @@ xib_switch X modei ib_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 * The 30 kOhm zero resistor is used in LP mode only. It lets X drop as soon as M1
 * lets go, and it is shorted in fast mode, where gm2 times R would exceed 1.
 rbreak_x X XG sky130_fd_pr__res_generic_m1 w=2 l=1 $ 0.06 Ohm, Tian injection point
-xcx1 cx VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of 2.5 pF, FVF crossover gm2 / 2 pi C
-xcx2 cx VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of 2.5 pF, FVF crossover gm2 / 2 pi C
+* Half of cx is switched out in LP mode. With all 2.5 pF there, X took 300 ns to follow
+* a bright reset's dump and ERDR swung 30 mV, and with 1.25 pF in fast mode too ERDR
+* rang 50 mV below its level after a fast reset's dump.
+xcx1 cx VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, FVF crossover gm2 / 2 pi C
+xcx2 cx2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF more in fast mode
+xcx_switch cx modei cx2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kOhm, like xrc_switch
 xrc X cx VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kOhm, zero near 2 MHz in LP mode
 xrc_switch X modei cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kOhm across xrc in fast mode
 
 * shunt
 xm2 ERDR XG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA at X 0.75 V, table nfet L=0.5 1e-06 A/sq 0.873 V
 xm2_fast ERDR XG m2_fast VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9x xm2, X stays put across MODE
-xm2_switch m2_fast modei VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, 7 mV at 14 uA, narrow so that its gate edge keeps m2_fast above VSS
+xm2_switch m2_fast modei VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source switch, about 2 mV at 4.5 uA, narrow so that its gate edge keeps m2_fast above VSS
 
 * cascoded source Is
 * Copies of xbp rather than wide devices, because the PMOS Vth jumps between width
@@ -147,15 +149,17 @@ xis_fast33 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xis_fast34 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_fast35 is_fast bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xis_switch is modeb is_fast VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, 0.1 V at 18 uA, small to keep its channel charge out of ERDR
-xis_cascode ERDR bpc is VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.5 uA/sq like xbpc
+xis_cascode ERDR bpc is VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.25 uA/sq in fast mode, like xbpc
 xce ERDR VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, the MIM limit on ERDR
 
 * timed source
-* Any load on ERDR comes through a reset transistor, so 12 uA more is sourced while RDRX is
-* high. The 24 units stay on bp and are switched at their drains, because switching their
-* gates kicked bp. At the end of a reset M2 is still sinking that current, and only Ib can
-* pull X down, so the switch lets go slowly: its gate mirrors a weak diode that charges
-* xramp_cap, and the current falls roughly as 1/t over a few hundred ns.
+* Any load on ERDR comes through a reset transistor, so 12 uA more is sourced while RDRX
+* is high. This replaces the passive boost, which could give 10 uA within a few ns only
+* from a standing current of several uA. The 24 units stay on bp and are switched at their
+* drains, because releasing and reconnecting their gates would kick bp. At the end of a
+* reset M2 is still sinking that current and only Ib pulls X down, so the switch lets go
+* slowly: its gate mirrors a weak diode that charges the ramp node, and the current falls
+* roughly as 1/t over a few hundred ns.
 xit0 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp, 12 uA while RDRX is high
 xit1 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
 xit2 it bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbp
@@ -184,7 +188,12 @@ xit_switch is ramp it VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xramp_on ramp rdrxi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch on within 2 ns of RDRX
 xramp_release ramp_src rdrxi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the diode once RDRX falls
 xramp_diode ramp ramp ramp_src VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:75 to xit_switch, sets the decay
-xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, decay time
+xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF beside about 40 fF of wiring, sets the decay
+
+* RDR pass charge return
+* The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its
+* width on ERDR, driven from rdrxb, gives about half of it back at the same edge.
+xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 8 um pass
 
 * disable clamps
 xclamp_bn BN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sinks IBIAS
@@ -205,4 +214,5 @@ xtie_is_fast is_fast eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 xtie_it it eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 xtie_ramp_src ramp_src eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 xtie_ref_boot ref_boot enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_cx2 cx2 enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 .ends erdr_regulator
