@@ -7,15 +7,13 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     inout VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
     electrical VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
 
-    // fast mode: output admittance branches, with RDRX low and high
-    electrical fast1, fast2, fast3, rfast1, rfast2, rfast3;
-    // low-power mode: VB, X, the compensation node and M2's degenerated source, each as its
-    // deviation from the operating point, taken from ground (VSS in every bench)
-    electrical vb_lp, x_lp, cx_lp, s2_lp;
+    // the follower's VB, X, compensation node, fast mode's extra compensation capacitor and M2's
+    // degenerated source, taken from ground (VSS in every bench)
+    electrical vb, x, cx, cx_fast, s2;
     // timed source, as a share of its full current
     electrical timed;
     // supply coupling branches
-    electrical sfast1, sfast2, sfast3, rsfast1, rsfast2, rsfast3, slp1, slp2, slp3;
+    electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
 
     // operating point of the fit
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
@@ -25,28 +23,17 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real fast_offset = 0.0;                           // V
     parameter real lp_offset = 0.0;                             // V
 
-    // fast mode output admittance: direct conductance and three low-pass branches, beside ERDR's
-    // capacitances below, which are the same in both modes
-    parameter real fast_g_direct = 0.0;                         // S
-    parameter real fast_g1 = 0.5;                               // S
-    parameter real fast_f1 = 1e4 from (0:inf);                  // Hz
-    parameter real fast_g2 = 0.0;                               // S
-    parameter real fast_f2 = 1e6 from (0:inf);                  // Hz
-    parameter real fast_g3 = 0.0;                               // S
-    parameter real fast_f3 = 1e7 from (0:inf);                  // Hz
-    // the same with RDRX high, where the timed source raises M2's current
-    parameter real fast_reset_g_direct = 0.0;                   // S
-    parameter real fast_reset_g1 = 0.5;                         // S
-    parameter real fast_reset_f1 = 1e4 from (0:inf);            // Hz
-    parameter real fast_reset_g2 = 0.0;                         // S
-    parameter real fast_reset_f2 = 1e6 from (0:inf);            // Hz
-    parameter real fast_reset_g3 = 0.0;                         // S
-    parameter real fast_reset_f3 = 1e7 from (0:inf);            // Hz
-
-    // low-power mode: the flipped voltage follower. Is feeds ERDR; M1 (gate VB, source ERDR)
-    // passes current to X, where Ib sinks it and Rc-Cc compensates; M2 (gate X) shunts ERDR;
-    // the OTA holds VB.
-    parameter real lp_c_erdr = 0.45e-12 from (0:inf);           // F, ERDR to VSS, in both modes
+    // The flipped voltage follower in both modes. Is feeds ERDR; M1 (gate VB, source ERDR) passes
+    // current to X, where Ib sinks it and Rc-Cc compensates; M2 (gate X) shunts ERDR; the OTA holds
+    // VB. Currents and conductances are set per mode, the capacitances are shared.
+    parameter real c_erdr = 0.45e-12 from (0:inf);              // F, ERDR to VSS
+    parameter real c_erdr_x = 50e-15 from [0:inf);              // F, ERDR to X (M1's drain to its well)
+    parameter real c_vb_erdr = 0.15e-12 from [0:inf);           // F, VB to ERDR (M1's gate)
+    parameter real c_x = 50e-15 from [0:inf);                   // F, X to VSS
+    parameter real c_c = 2.5e-12 from (0:inf);                  // F, compensation capacitor
+    parameter real c_c_fast = 0.0 from [0:inf);                 // F, joined to it in fast mode
+    parameter real c_vb = 1.5e-12 from (0:inf);                 // F, VB to VSS
+    parameter real c_vb_x = 40e-15 from [0:inf);                // F, VB to X (M1's gate to drain)
     parameter real lp_g_erdr = 1e-6 from [0:inf);               // S, ERDR to VSS (Is cascode, M2 drain)
     parameter real lp_i_b = 2e-6 from (0:inf);                  // A, Ib, M1's operating current
     parameter real lp_n_ut1 = 0.058 from (0:inf);               // V, M1's weak-inversion slope
@@ -54,21 +41,29 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real lp_i_m2 = 2e-6 from (0:inf);                 // A, M2's operating current
     parameter real lp_n_ut2 = 0.064 from (0:inf);               // V, M2's weak-inversion slope
     parameter real lp_r_s2 = 0.0 from [0:inf);                  // Ohm, M2's source degeneration
-    parameter real lp_c_erdr_x = 50e-15 from [0:inf);           // F, ERDR to X (M1's drain to its well), in both modes
-    parameter real lp_c_x = 50e-15 from [0:inf);                // F, X to VSS
     parameter real lp_g_x = 1e-6 from [0:inf);                  // S, X to VSS
     parameter real lp_r_c = 30e3 from (0:inf);                  // Ohm, compensation resistor
-    parameter real lp_c_c = 2.5e-12 from (0:inf);               // F, compensation capacitor
     parameter real lp_v_x = 0.8 from (0:inf);                   // V, X at the operating point
     parameter real lp_v_vb = 0.6 from (0:inf);                  // V, VB at the operating point
     parameter real lp_g_ota = 5e-6 from [0:inf);                // S, OTA transconductance
     parameter real lp_i_tail = 1e-6 from (0:inf);               // A, OTA output at most
     parameter real lp_g_vb = 50e-9 from [0:inf);                // S, VB to VSS
-    parameter real lp_c_vb = 1.5e-12 from (0:inf);              // F, VB to VSS
-    parameter real lp_c_vb_erdr = 0.15e-12 from [0:inf);        // F, VB to ERDR (M1's gate), in both modes
-    parameter real lp_c_vb_x = 40e-15 from [0:inf);             // F, VB to X (M1's gate to drain)
+    parameter real fast_g_erdr = 1e-6 from [0:inf);             // S
+    parameter real fast_i_b = 20e-6 from (0:inf);               // A
+    parameter real fast_n_ut1 = 0.058 from (0:inf);             // V
+    parameter real fast_g_ds1 = 0.0 from [0:inf);               // S
+    parameter real fast_i_m2 = 20e-6 from (0:inf);              // A
+    parameter real fast_n_ut2 = 0.064 from (0:inf);             // V
+    parameter real fast_r_s2 = 0.0 from [0:inf);                // Ohm
+    parameter real fast_g_x = 1e-6 from [0:inf);                // S
+    parameter real fast_r_c = 1e3 from (0:inf);                 // Ohm
+    parameter real fast_v_x = 0.8 from (0:inf);                 // V
+    parameter real fast_v_vb = 0.5 from (0:inf);                // V
+    parameter real fast_g_ota = 50e-6 from [0:inf);             // S
+    parameter real fast_i_tail = 5e-6 from (0:inf);             // A
+    parameter real fast_g_vb = 50e-9 from [0:inf);              // S
     parameter real ib_saturation = 0.1 from (0:inf);            // V, X at which Ib has fallen to 76 %
-    parameter real g_hold = 1e-3 from (0:inf);                  // S, holds the low-power nodes while the mode is off
+    parameter real g_hold = 1e-3 from (0:inf);                  // S, holds the follower's nodes while EN is low
     parameter real rail_width = 0.02 from (0:inf);              // V, width of the rails of VB and X
     parameter real i_ceiling = 1e-3 from (0:inf);               // A, bound of M1's and M2's exponentials
 
@@ -96,13 +91,6 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real fast_fs2 = 1e6 from (0:inf);                 // Hz
     parameter real fast_gs3 = 0.0;                              // S
     parameter real fast_fs3 = 1e7 from (0:inf);                 // Hz
-    parameter real fast_reset_gs_direct = 0.0;                  // S
-    parameter real fast_reset_gs1 = 0.0;                        // S
-    parameter real fast_reset_fs1 = 1e4 from (0:inf);           // Hz
-    parameter real fast_reset_gs2 = 0.0;                        // S
-    parameter real fast_reset_fs2 = 1e6 from (0:inf);           // Hz
-    parameter real fast_reset_gs3 = 0.0;                        // S
-    parameter real fast_reset_fs3 = 1e7 from (0:inf);           // Hz
     parameter real lp_gs_direct = 0.0;                          // S
     parameter real lp_gs1 = 0.0;                                // S
     parameter real lp_fs1 = 1e4 from (0:inf);                   // Hz
@@ -123,9 +111,10 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real g_off = 1e-3 from (0:inf);                   // S, ERDR and BN clamps
     parameter real r_link = 0.06 from (0:inf);                  // Ohm, IBIAS to BN
 
-    real fast, enable, active, error, supply, i_fast, i_lp, i_reg, i_limited;
+    real fast, enable, error, supply, i_follower, i_reg, i_limited;
     real i_source, i_sink, width, i_supply_fast, i_supply_lp, sourced;
-    real e_lp, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset, i_fast_reset, i_supply_reset;
+    real e, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset;
+    real g_erdr, i_b, n_ut1, g_ds1, i_m2_rest, n_ut2, r_s2, g_x, r_c, v_x, v_vb, g_ota, i_tail, g_vb;
 
     analog function real softplus;
         input x;
@@ -143,63 +132,60 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         fast = 0.5 * (1 + tanh((V(MODE, VSS) - 0.5 * vdd_nominal) / logic_width));
         enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd_nominal) / logic_width));
 
-        // regulation error and supply deviation
-        // The error takes the offset of the mode in force, so that the fast branches, which run in
-        // both modes, see no error in low-power mode and hold no charge at a MODE edge.
-        error = V(VREF, VSS) + fast * fast_offset + (1 - fast) * lp_offset - V(ERDR, VSS);
+        // supply deviation and ERDR's excess over its set point in the mode in force
         supply = V(VDD, VSS) - vdd_nominal;
+        e = V(ERDR, VSS) - V(VREF, VSS) - fast * fast_offset - (1 - fast) * lp_offset;
 
-        // fast mode: output admittance branches, V(node) + ddt(V(node)) / (2 pi f) = g * error
-        I(fast1) <+ V(fast1) - enable * fast_g1 * error;
-        I(fast1) <+ ddt(V(fast1)) / (`M_TWO_PI * fast_f1);
-        I(fast2) <+ V(fast2) - enable * fast_g2 * error;
-        I(fast2) <+ ddt(V(fast2)) / (`M_TWO_PI * fast_f2);
-        I(fast3) <+ V(fast3) - enable * fast_g3 * error;
-        I(fast3) <+ ddt(V(fast3)) / (`M_TWO_PI * fast_f3);
-        I(rfast1) <+ V(rfast1) - enable * fast_reset_g1 * error;
-        I(rfast1) <+ ddt(V(rfast1)) / (`M_TWO_PI * fast_reset_f1);
-        I(rfast2) <+ V(rfast2) - enable * fast_reset_g2 * error;
-        I(rfast2) <+ ddt(V(rfast2)) / (`M_TWO_PI * fast_reset_f2);
-        I(rfast3) <+ V(rfast3) - enable * fast_reset_g3 * error;
-        I(rfast3) <+ ddt(V(rfast3)) / (`M_TWO_PI * fast_reset_f3);
-        i_fast = fast_g_direct * error + V(fast1) + V(fast2) + V(fast3);
-        i_fast_reset = fast_reset_g_direct * error + V(rfast1) + V(rfast2) + V(rfast3);
+        // the follower's elements in the mode in force
+        g_erdr = fast * fast_g_erdr + (1 - fast) * lp_g_erdr;
+        i_b = fast * fast_i_b + (1 - fast) * lp_i_b;
+        n_ut1 = fast * fast_n_ut1 + (1 - fast) * lp_n_ut1;
+        g_ds1 = fast * fast_g_ds1 + (1 - fast) * lp_g_ds1;
+        i_m2_rest = fast * fast_i_m2 + (1 - fast) * lp_i_m2;
+        n_ut2 = fast * fast_n_ut2 + (1 - fast) * lp_n_ut2;
+        r_s2 = fast * fast_r_s2 + (1 - fast) * lp_r_s2;
+        g_x = fast * fast_g_x + (1 - fast) * lp_g_x;
+        r_c = fast * fast_r_c + (1 - fast) * lp_r_c;
+        v_x = fast * fast_v_x + (1 - fast) * lp_v_x;
+        v_vb = fast * fast_v_vb + (1 - fast) * lp_v_vb;
+        g_ota = fast * fast_g_ota + (1 - fast) * lp_g_ota;
+        i_tail = fast * fast_i_tail + (1 - fast) * lp_i_tail;
+        g_vb = fast * fast_g_vb + (1 - fast) * lp_g_vb;
 
-        // low-power mode: the follower, with ERDR's excess e_lp over its set point
-        // While the mode is off its internal nodes are held at their operating point.
-        active = enable * (1 - fast);
-        e_lp = V(ERDR, VSS) - V(VREF, VSS) - lp_offset;
         // M1 in weak inversion. Each exponential bends over to i_ceiling, far above the currents
         // of regulation, so that a solver's trial point far from it stays finite.
-        i_m1 = i_ceiling * exp(-softplus(ln(i_ceiling / lp_i_b - 1) - (e_lp - V(vb_lp)) / lp_n_ut1));
-        // M2 in weak inversion with its source degeneration, V(s2_lp) = r_s2 (i_m2 - i_m2 at rest)
-        i_m2 = i_ceiling * exp(-softplus(ln(i_ceiling / lp_i_m2 - 1) - (V(x_lp) - V(s2_lp)) / lp_n_ut2));
-        I(s2_lp) <+ V(s2_lp) - lp_r_s2 * (i_m2 - lp_i_m2);
+        i_m1 = i_ceiling * exp(-softplus(ln(i_ceiling / i_b - 1) - (e - V(vb) + v_vb) / n_ut1));
+        // M2 in weak inversion with its source degeneration, V(s2) = r_s2 (i_m2 - i_m2 at rest)
+        i_m2 = i_ceiling * exp(-softplus(ln(i_ceiling / i_m2_rest - 1) - (V(x) - v_x - V(s2)) / n_ut2));
+        I(s2) <+ V(s2) - r_s2 * (i_m2 - i_m2_rest);
         // Ib falls as X nears VSS
-        i_ib = lp_i_b * tanh((lp_v_x + V(x_lp)) / ib_saturation) / tanh(lp_v_x / ib_saturation);
+        i_ib = i_b * tanh(V(x) / ib_saturation) / tanh(v_x / ib_saturation);
         // OTA: a differential pair that lowers VB when ERDR is high
-        i_ota = lp_i_tail * tanh(lp_g_ota * e_lp / lp_i_tail);
-        I(vb_lp) <+ i_ota + lp_g_vb * V(vb_lp) + lp_c_vb * ddt(V(vb_lp)) + (1 - active) * g_hold * V(vb_lp);
-        I(vb_lp, x_lp) <+ lp_c_vb_x * ddt(V(vb_lp, x_lp));
+        i_ota = i_tail * tanh(g_ota * e / i_tail);
+        I(vb) <+ i_ota + g_vb * (V(vb) - v_vb) + c_vb * ddt(V(vb));
+        I(vb, x) <+ c_vb_x * ddt(V(vb, x));
+        I(ERDR, vb) <+ c_vb_erdr * ddt(V(ERDR, vb));
         // VB stays between VSS and VDD, and X between VSS and ERDR, where M1 leaves saturation
-        I(vb_lp) <+ g_hold * rail_width * (softplus((lp_v_vb + V(vb_lp) - V(VDD, VSS)) / rail_width)
-                                           - softplus((V(VSS) - lp_v_vb - V(vb_lp)) / rail_width));
-        I(x_lp) <+ g_hold * rail_width * (softplus((lp_v_x + V(x_lp) - V(ERDR, VSS)) / rail_width)
-                                          - softplus((V(VSS) - lp_v_x - V(x_lp)) / rail_width));
-        // ERDR's capacitances stay in both modes. Switched by the mode, each would be an implicit
-        // equation whose derivative rings under trapezoidal integration and stalls the time step.
-        I(ERDR, vb_lp) <+ lp_c_vb_erdr * ddt(V(ERDR, vb_lp));
+        I(vb) <+ g_hold * rail_width * (softplus((V(vb) - V(VDD, VSS)) / rail_width)
+                                        - softplus(-V(vb) / rail_width));
+        I(x) <+ g_hold * rail_width * (softplus((V(x) - V(ERDR, VSS)) / rail_width) - softplus(-V(x) / rail_width));
         // X: M1 in, Ib out, Rc-Cc to VSS
-        I(x_lp) <+ i_ib - i_m1 - lp_g_ds1 * (e_lp - V(x_lp)) + lp_g_x * V(x_lp) + lp_c_x * ddt(V(x_lp))
-                   + (1 - active) * g_hold * V(x_lp);
-        I(x_lp, cx_lp) <+ V(x_lp, cx_lp) / lp_r_c;
-        I(cx_lp) <+ lp_c_c * ddt(V(cx_lp)) + (1 - active) * g_hold * V(cx_lp);
-        I(ERDR, x_lp) <+ lp_c_erdr_x * ddt(V(ERDR, x_lp));
+        I(x) <+ i_ib - i_m1 - g_ds1 * (e - V(x) + v_x) + g_x * (V(x) - v_x) + c_x * ddt(V(x));
+        I(ERDR, x) <+ c_erdr_x * ddt(V(ERDR, x));
+        I(x, cx) <+ V(x, cx) / r_c;
+        I(cx) <+ c_c * ddt(V(cx));
+        // Fast mode's half of the compensation capacitor floats in low-power mode. Its link stays
+        // a millionth on then, which gives it a DC level.
+        I(cx, cx_fast) <+ (fast + 1e-6) * g_hold * V(cx, cx_fast);
+        I(cx_fast) <+ c_c_fast * ddt(V(cx_fast));
+        // the nodes are held at their operating point while EN is low
+        I(vb) <+ (1 - enable) * g_hold * (V(vb) - v_vb);
+        I(x) <+ (1 - enable) * g_hold * (V(x) - v_x);
         // current into ERDR: Is, which equals M1 and M2 at rest, less M1 and M2
-        i_lp = lp_i_b + lp_i_m2 - i_m1 - i_m2 - lp_g_ds1 * (e_lp - V(x_lp));
+        i_follower = i_b + i_m2_rest - i_m1 - i_m2 - g_ds1 * (e - V(x) + v_x);
         // ERDR's own conductance stays outside the limits below, so that no trial point of a
         // solver finds ERDR's current flat
-        I(ERDR, VSS) <+ active * lp_g_erdr * e_lp;
+        I(ERDR, VSS) <+ enable * g_erdr * e;
 
         // timed source: the share rises to one while RDRX is high and falls as a power of time
         // after it falls. The leak, a thousandth of the fall's rate, gives the node a DC path.
@@ -213,9 +199,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         i_reset = enable * (i_timed * share + q_timed * reset * (1 - share) / timed_on);
         I(ERDR, VSS) <+ c_rdrx * ddt(V(ERDR, VSS) - vdd_nominal * (1 - reset));
 
-        // Fast mode's admittance moves to its RDRX-high fit with the timed source's share.
-        i_fast = i_fast + share * (i_fast_reset - i_fast);
-        i_reg = enable * (fast * i_fast + (1 - fast) * i_lp) + i_reset;
+        i_reg = enable * i_follower + i_reset;
 
         // source and sink limits
         // Soft corners a few percent wide keep the derivative continuous through each limit. Each
@@ -232,7 +216,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         sourced = width * softplus(i_limited / width);
         I(VDD, ERDR) <+ sourced;
         I(ERDR, VSS) <+ sourced - i_limited;
-        I(ERDR, VSS) <+ lp_c_erdr * ddt(V(ERDR, VSS));
+        I(ERDR, VSS) <+ c_erdr * ddt(V(ERDR, VSS));
         I(ERDR, VSS) <+ (1 - enable) * g_off * V(ERDR, VSS);
 
         // supply coupling branches, driven by the deviation of VDD from the fit
@@ -242,12 +226,6 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(sfast2) <+ ddt(V(sfast2)) / (`M_TWO_PI * fast_fs2);
         I(sfast3) <+ V(sfast3) - fast_gs3 * supply;
         I(sfast3) <+ ddt(V(sfast3)) / (`M_TWO_PI * fast_fs3);
-        I(rsfast1) <+ V(rsfast1) - fast_reset_gs1 * supply;
-        I(rsfast1) <+ ddt(V(rsfast1)) / (`M_TWO_PI * fast_reset_fs1);
-        I(rsfast2) <+ V(rsfast2) - fast_reset_gs2 * supply;
-        I(rsfast2) <+ ddt(V(rsfast2)) / (`M_TWO_PI * fast_reset_fs2);
-        I(rsfast3) <+ V(rsfast3) - fast_reset_gs3 * supply;
-        I(rsfast3) <+ ddt(V(rsfast3)) / (`M_TWO_PI * fast_reset_fs3);
         I(slp1) <+ V(slp1) - lp_gs1 * supply;
         I(slp1) <+ ddt(V(slp1)) / (`M_TWO_PI * lp_fs1);
         I(slp2) <+ V(slp2) - lp_gs2 * supply;
@@ -256,8 +234,6 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(slp3) <+ ddt(V(slp3)) / (`M_TWO_PI * lp_fs3);
 
         i_supply_fast = fast_gs_direct * supply + V(sfast1) + V(sfast2) + V(sfast3);
-        i_supply_reset = fast_reset_gs_direct * supply + V(rsfast1) + V(rsfast2) + V(rsfast3);
-        i_supply_fast = i_supply_fast + share * (i_supply_reset - i_supply_fast);
         i_supply_lp = lp_gs_direct * supply + V(slp1) + V(slp2) + V(slp3);
         I(VDD, ERDR) <+ enable * (fast * i_supply_fast + (1 - fast) * i_supply_lp);
         I(VDD, ERDR) <+ c_supply * ddt(V(VDD, ERDR));

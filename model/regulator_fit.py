@@ -52,7 +52,7 @@ SOURCE_CASES = {"dark": 0, "bright": 1}
 # from ERDR in SOURCE_KICK after RDRX rises and SOURCE_SETTLE after it falls, by a grid over
 # SOURCE_RETURN (F) and SOURCE_DUMP (C) and golden sections on each around the best point; then the
 # ramp's power from SOURCE_POWERS and its time scale by a grid and golden sections over
-# SOURCE_SCALES (s), from ERDR after RDRX falls
+# SOURCE_SCALES (s), from ERDR after RDRX falls, weighted as the charge steps are
 SOURCE_KICK = 100e-9
 SOURCE_SETTLE = 20e-9
 SOURCE_RETURN = (0.0, 30e-15)
@@ -60,23 +60,32 @@ SOURCE_DUMP = (0.0, 150e-15)
 SOURCE_POWERS = (1.0, 1.5, 2.0, 3.0)
 SOURCE_SCALES = (20e-9, 5e-6)
 SOURCE_POINTS = 6
-# no recovery time is taken shorter than this in a relative error (s)
-RECOVERY_FLOOR = 10e-9
-# Low-power mode is modelled as the flipped voltage follower itself, fitted to the transfer
-# impedances from ERDR to its internal nodes. Fast mode keeps the fitted output admittance, which
-# recovers within 7 % of the transistors at every corner (Design notes, model agreement).
-FOLLOWER_MODES = ("lp",)
+# Only source steps whose ERDR takes this long to recover after RDRX falls enter the ramp's fit by
+# their recovery time. Fast mode's ERDR barely leaves the band there, and a few ns of its recovery
+# would decide the fit.
+SOURCE_RECOVERY = 50e-9
+# Both modes are modelled as the flipped voltage follower itself, fitted to the transfer impedances
+# from ERDR to its internal nodes, low-power mode first. Fast mode takes low-power mode's
+# capacitances but for the compensation capacitor, whose fast-mode half is switched in.
+FOLLOWER_MODES = ("lp", "fast")
+SHARED_CAPACITANCES = ("c_erdr", "c_erdr_x", "c_vb_erdr", "c_x", "c_vb", "c_vb_x")
 # The follower's nodes in the regulator's netlist, labelled in its layout
 FOLLOWER_NODES = ("x", "vb", "cx")
 # Fine sink sweep for M2's law, fitted up to this share of the sink limit
 SHUNT_SWEEP = (100e-6, 0.5e-6)
 SHUNT_SHARE = 0.5
-# Starting values of the follower fit, from the schematic's sizes: Ib 2 uA at gm/ID 17 /V, the
-# OTA pair at 0.5 uA each, Cvb 1.5 pF, Rc 30 kohm and Cc 2.5 pF. Only the ratios of the VB node's
+# Starting values of the follower fit, from the schematic's sizes: Ib 1.5 uA (low-power) and
+# 15 uA (fast) at gm/ID 17 /V, the OTA pair at 0.25 and 2.5 uA each, Cvb 1.5 pF, Rc 30 kohm (0.6 kohm
+# across it in fast mode) and Cc 1.25 pF (2.5 pF in fast mode). Only the ratios of the VB node's
 # elements reach ERDR, so their scale is held near Cvb by a pull of FOLLOWER_PRIOR per e-fold.
-FOLLOWER_START = {"g_erdr": 1e-6, "gm1": 34e-6, "g_ds1": 0.1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
-                  "c_x": 0.1e-12, "g_x": 0.1e-6, "r_c": 30e3, "c_c": 2.5e-12, "g_ota": 10e-6, "g_vb": 10e-9,
-                  "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15}
+FOLLOWER_START = {
+    "lp": {"g_erdr": 1e-6, "gm1": 25e-6, "g_ds1": 0.1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
+           "c_x": 0.1e-12, "g_x": 0.1e-6, "r_c": 30e3, "c_c": 1.25e-12, "g_ota": 5e-6, "g_vb": 10e-9,
+           "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15},
+    "fast": {"g_erdr": 10e-6, "gm1": 250e-6, "g_ds1": 1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
+             "c_x": 0.1e-12, "g_x": 1e-6, "r_c": 0.6e3, "c_c": 2.5e-12, "g_ota": 50e-6, "g_vb": 100e-9,
+             "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15},
+}
 FOLLOWER_PRIOR = 0.03
 # weights of the log error of each node's transfer impedance
 FOLLOWER_WEIGHTS = (1.0, 0.5, 0.5, 0.3)
@@ -153,11 +162,11 @@ class FitError(measure.MeasureError):
 
 # characterisation deck
 
-def follower_probes(mode, vdd):
+def follower_probes(mode):
     """Extra lines of a mode's characterisation for the follower fit: X at the operating point, the
     transfer impedances from ERDR to the follower's nodes, and X in the source and sink sweeps."""
     if mode not in FOLLOWER_MODES:
-        return {"op": "", "ac": "", "source": "", "sink": "", "reset": reset_ac(mode, vdd)}
+        return {"op": "", "ac": "", "source": "", "sink": ""}
     parts = []
     for node in FOLLOWER_NODES:
         parts.append(f"let {node}_re = real(v(xreg.{node}))\nlet {node}_im = imag(v(xreg.{node}))")
@@ -169,35 +178,14 @@ def follower_probes(mode, vdd):
         "source": f"let x_v = v(xreg.x)\nwrdata follower_source_{mode}.txt erdr_v x_v\n",
         "sink": (f"dc iout 0 {stop:g} {step:g}\nlet erdr_v = v(erdr)\nlet x_v = v(xreg.x)\n"
                  f"wrdata follower_sink_{mode}.txt erdr_v x_v\n"),
-        "reset": "",
     }
-
-
-def reset_ac(mode, vdd):
-    """Output impedance and PSRR of an admittance mode again with RDRX high, where the timed source
-    raises M2's current and so the loop's gain."""
-    return f"""alter vrdrx dc = {vdd:g}
-alter iout ac = 1
-ac dec 20 1 1g
-let zre = real(v(erdr))
-let zim = imag(v(erdr))
-wrdata zout_{mode}_reset.txt zre zim
-alter iout ac = 0
-alter vsupply ac = 1
-ac dec 20 1 1g
-let hre = real(v(erdr) / v(vdd))
-let him = imag(v(erdr) / v(vdd))
-wrdata psrr_{mode}_reset.txt hre him
-alter vsupply ac = 0
-alter vrdrx dc = 0
-"""
 
 
 def characterisation_deck(header, netlist, vdd):
     mode_blocks = []
     for mode in MODES:
         level = f"{vdd:g}" if mode == "fast" else "0"
-        probes = follower_probes(mode, vdd)
+        probes = follower_probes(mode)
         mode_blocks.append(f"""
 alter vmode dc = {level}
 op
@@ -222,7 +210,7 @@ let hre = real(v(erdr) / v(vdd))
 let him = imag(v(erdr) / v(vdd))
 wrdata psrr_{mode}.txt hre him
 alter vsupply ac = 0
-{probes["reset"]}
+
 dc iout 0 -50u -0.5u
 let erdr_v = v(erdr)
 wrdata source_{mode}.txt erdr_v
@@ -370,12 +358,6 @@ def read_characterisation(folder):
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
         if mode in FOLLOWER_MODES:
             data[mode]["follower"] = read_follower(folder, mode, frequency)
-        else:
-            reset_frequency, reset_zout = read_complex(os.path.join(folder, f"zout_{mode}_reset.txt"), "zre", "zim")
-            _, reset_psrr = read_complex(os.path.join(folder, f"psrr_{mode}_reset.txt"), "hre", "him")
-            if not np.array_equal(reset_frequency, frequency) or len(reset_psrr) != len(frequency):
-                raise FitError(f"the {mode} mode's AC with RDRX high has other frequencies")
-            data[mode]["reset"] = {"zout": reset_zout, "psrr": reset_psrr}
     data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v"])
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
     data["bn"] = {"current": slope["ibias_a"] + slope["i-sweep"], "voltage": slope["bn_v"]}
@@ -576,15 +558,17 @@ def follower_response(values, gm2, s):
     return np.linalg.solve(matrix, drive)[:, :, 0]
 
 
-def fit_follower(frequency, zout, nodes, gm2):
-    """The follower's elements from the transfer impedances to ERDR, VB, X and the compensation node."""
-    names = list(FOLLOWER_START)
-    start = np.log([FOLLOWER_START[name] for name in names])
+def fit_follower(frequency, zout, nodes, gm2, starting, fixed=None):
+    """The follower's elements from the transfer impedances to ERDR, VB, X and the compensation node,
+    from their starting values; those in fixed keep their given values."""
+    fixed = fixed or {}
+    names = [name for name in starting if name not in fixed]
+    start = np.log([starting[name] for name in names])
     s = 2j * np.pi * np.asarray(frequency)
     measured = [zout] + [nodes[node] for node in ("vb", "x", "cx")]
 
     def residual(p):
-        response = follower_response(dict(zip(names, np.exp(p))), gm2, s)
+        response = follower_response(dict(fixed, **dict(zip(names, np.exp(p)))), gm2, s)
         parts = []
         for k, (weight, data) in enumerate(zip(FOLLOWER_WEIGHTS, measured)):
             error = weight * np.log(response[:, k] / data)
@@ -593,10 +577,10 @@ def fit_follower(frequency, zout, nodes, gm2):
         return np.concatenate(parts)
 
     p, _ = least_squares(residual, start)
-    return {name: float(value) for name, value in zip(names, np.exp(p))}
+    return dict(fixed, **{name: float(value) for name, value in zip(names, np.exp(p))})
 
 
-def fit_mode(mode_data, c_out, c_supply):
+def fit_mode(mode_data, mode, c_supply, fixed=None):
     s = 2j * np.pi * mode_data["frequency"]
     zout = mode_data["zout"]
     supply = mode_data["psrr"] / zout
@@ -615,15 +599,11 @@ def fit_mode(mode_data, c_out, c_supply):
         law = fit_shunt(probes["sink"], fitted["i_sink"])
         gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
         fitted["shunt"] = law
-        fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2),
+        fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2,
+                                               FOLLOWER_START[mode], fixed),
                                   v_x=probes["x"], v_vb=probes["vb"])
     else:
-        poles = starting_poles(mode_data["frequency"])
-        for suffix, chosen in (("", mode_data), ("_reset", mode_data["reset"])):
-            admittance = 1 / chosen["zout"]
-            fitted["output" + suffix] = vector_fit(s, admittance, poles, 1 / np.abs(admittance), capacitance=c_out)
-        supply = mode_data["reset"]["psrr"] / mode_data["reset"]["zout"]
-        fitted["supply_reset"] = vector_fit(s, supply, poles, 1 / np.abs(supply), capacitance=c_supply)
+        raise FitError(f"{mode} mode has no follower probes")
     return fitted
 
 
@@ -657,31 +637,26 @@ def fit_bn(bn):
 
 
 def fit(data):
-    # The supply capacitance and ERDR's capacitances are the same in both modes, so that a MODE edge
-    # moves no charge through them. The follower fits ERDR's, and fast mode's admittance takes their
-    # sum as its capacitance.
+    # The supply capacitance and the follower's capacitances are the same in both modes, so that a
+    # MODE edge moves no charge through them. Low-power mode fits them, and fast mode adds its half
+    # of the compensation capacitor.
     c_supply = free_capacitance(data, "supply", MODES)
-    modes = {mode: fit_mode(data[mode], None, c_supply) for mode in FOLLOWER_MODES}
-    if modes:
-        follower = modes[FOLLOWER_MODES[0]]["follower"]
-        c_out = follower["c_erdr"] + follower["c_vb_erdr"] + follower["c_erdr_x"]
-    else:
-        c_out = free_capacitance(data, "output", MODES)
-    for mode in MODES:
-        if mode not in modes:
-            modes[mode] = fit_mode(data[mode], c_out, c_supply)
-    return {"vdd_nominal": data["fast"]["op"]["vdd_v"], "c_out": c_out, "c_supply": c_supply,
+    first = FOLLOWER_MODES[0]
+    modes = {first: fit_mode(data[first], first, c_supply)}
+    shared = {name: modes[first]["follower"][name] for name in SHARED_CAPACITANCES}
+    for mode in FOLLOWER_MODES[1:]:
+        modes[mode] = fit_mode(data[mode], mode, c_supply, shared)
+    c_c_fast = max(modes["fast"]["follower"]["c_c"] - modes["lp"]["follower"]["c_c"], 0.0)
+    return {"vdd_nominal": data["fast"]["op"]["vdd_v"], "c_supply": c_supply, "c_c_fast": c_c_fast,
             "modes": {mode: modes[mode] for mode in MODES}, "bn": fit_bn(data["bn"])}
 
 
 def model_impedance(fitted, mode, s):
     """The model's small-signal output impedance in one mode."""
     chosen = fitted["modes"][mode]
-    if "follower" in chosen:
-        law = chosen["shunt"]
-        gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
-        return follower_response(chosen["follower"], gm2, s)[:, 0]
-    return 1 / evaluate(dict(chosen["output"], capacitance=fitted["c_out"]), s)
+    law = chosen["shunt"]
+    gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
+    return follower_response(chosen["follower"], gm2, s)[:, 0]
 
 
 def fit_errors(data, fitted):
@@ -892,7 +867,7 @@ def recovery_after(time, erdr, start):
 def source_mismatch(reference, candidate, window):
     """Mismatch of the model's source steps to the transistors' in one window after an RDRX edge:
     the RMS difference of ERDR over every step (V) and, after the falling edge, the largest
-    relative difference of the recovery times, each taken no shorter than RECOVERY_FLOOR."""
+    relative difference of the recovery times of the steps that take SOURCE_RECOVERY or longer."""
     if set(candidate) != set(reference):
         raise FitError("the model's source steps are not the transistors' cases")
     squares, count, worst = 0.0, 0, 0.0
@@ -914,7 +889,8 @@ def source_mismatch(reference, candidate, window):
         count += int(np.count_nonzero(chosen))
         if window == "fall":
             target = recovery_after(time, erdr, start)
-            worst = max(worst, abs(recovery_after(time, other, start) - target) / max(target, RECOVERY_FLOOR))
+            if target >= SOURCE_RECOVERY:
+                worst = max(worst, abs(recovery_after(time, other, start) - target) / target)
     return float(np.sqrt(squares / count)), worst
 
 
@@ -969,8 +945,9 @@ def fit_timed_source(data, fitted, values, folder, vdd):
         trials = [dict(values, timed_power=power, timed_off=float(10.0 ** x)) for x in points]
         costs = []
         for x, result in zip(points, run(trials)):
-            found[(power, float(x))] = source_mismatch(steps, result, "fall")
-            costs.append(found[(power, float(x))][0])
+            spread, timing = source_mismatch(steps, result, "fall")
+            found[(power, float(x))] = (spread, timing)
+            costs.append(timing + STEP_RMS_WEIGHT * spread / 1e-3)
         return costs
 
     low, high = np.log10(SOURCE_SCALES[0]), np.log10(SOURCE_SCALES[1])
@@ -998,31 +975,22 @@ def parameters(fitted):
     """Model parameters by their names in the Verilog-A source. A follower mode's slope-dependent
     parameters are set at the middle of SLOPE_RANGE until the step fit sets them."""
     values = {"vdd_nominal": fitted["vdd_nominal"], "c_supply": fitted["c_supply"]}
+    shared = fitted["modes"][FOLLOWER_MODES[0]]["follower"]
+    values.update({name: shared[name] for name in SHARED_CAPACITANCES + ("c_c",)})
+    values["c_c_fast"] = fitted["c_c_fast"]
     for mode in MODES:
         chosen = fitted["modes"][mode]
         values[f"{mode}_offset"] = chosen["offset"]
-        if "follower" in chosen:
-            for name, value in chosen["follower"].items():
-                if name != "gm1":
-                    values[f"{mode}_{name}"] = value
-            for name in ("i_m2", "n_ut2", "r_s2"):
-                values[f"{mode}_{name}"] = chosen["shunt"][name]
-            values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
-        else:
-            for prefix, suffix in ((mode, ""), (f"{mode}_reset", "_reset")):
-                values[f"{prefix}_g_direct"] = chosen["output" + suffix]["direct"]
-                for k, (conductance, frequency) in enumerate(chosen["output" + suffix]["branches"], 1):
-                    values[f"{prefix}_g{k}"] = conductance
-                    values[f"{prefix}_f{k}"] = frequency
-                values[f"{prefix}_gs_direct"] = chosen["supply" + suffix]["direct"]
-                for k, (conductance, frequency) in enumerate(chosen["supply" + suffix]["branches"], 1):
-                    values[f"{prefix}_gs{k}"] = conductance
-                    values[f"{prefix}_fs{k}"] = frequency
-        if "follower" in chosen:
-            values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
-            for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
-                values[f"{mode}_gs{k}"] = conductance
-                values[f"{mode}_fs{k}"] = frequency
+        for name, value in chosen["follower"].items():
+            if name != "gm1" and name not in SHARED_CAPACITANCES + ("c_c",):
+                values[f"{mode}_{name}"] = value
+        for name in ("i_m2", "n_ut2", "r_s2"):
+            values[f"{mode}_{name}"] = chosen["shunt"][name]
+        values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
+        values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
+        for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
+            values[f"{mode}_gs{k}"] = conductance
+            values[f"{mode}_fs{k}"] = frequency
         values[f"{mode}_i_source"] = chosen["i_source"]
         values[f"{mode}_i_sink"] = chosen["i_sink"]
         values[f"{mode}_i_quiescent"] = chosen["i_quiescent"]

@@ -197,13 +197,19 @@ def test_fit_follower_known_answer():
     frequency = np.logspace(0, 9, 91)
     voltages = fit.follower_response(ELEMENTS, gm2, 2j * np.pi * frequency)
     nodes = {"vb": voltages[:, 1], "x": voltages[:, 2], "cx": voltages[:, 3]}
-    found = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2)
+    start = fit.FOLLOWER_START["lp"]
+    found = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2, start)
     for name in ("gm1", "r_c", "c_c", "c_erdr"):
         assert found[name] == pytest.approx(ELEMENTS[name], rel=0.05)
     again = fit.follower_response(found, gm2, 2j * np.pi * frequency)[:, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(again / voltages[:, 0])))) < 0.1
-    halved = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2 / 2)
+    halved = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2 / 2, start)
     assert halved["gm1"] != pytest.approx(ELEMENTS["gm1"], rel=0.05)
+    # elements held at given values stay there while the others fit
+    shared = {name: ELEMENTS[name] for name in fit.SHARED_CAPACITANCES}
+    held = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2, start, shared)
+    assert {name: held[name] for name in shared} == shared
+    assert held["gm1"] == pytest.approx(ELEMENTS["gm1"], rel=0.05)
 
 
 def test_follower_slope_sets_ib_and_tail():
@@ -324,21 +330,21 @@ def test_garbled_characterisation_fails(tmp_path):
         fit.read_characterisation(str(tmp_path))
 
 
-def test_fit_gives_fast_mode_the_followers_capacitance(monkeypatch):
+def test_fit_shares_the_capacitances_of_low_power_mode(monkeypatch):
     given = {}
 
-    def fake_mode(mode_data, c_out, c_supply):
-        given[mode_data["name"]] = c_out
-        if mode_data["name"] == "lp":
-            return {"follower": {"c_erdr": 0.47e-12, "c_vb_erdr": 0.13e-12, "c_erdr_x": 0.07e-12}}
-        return {}
+    def fake_mode(mode_data, mode, c_supply, fixed=None):
+        given[mode] = fixed
+        follower = dict(ELEMENTS, c_c=1.25e-12) if mode == "lp" else dict(ELEMENTS, c_c=2.4e-12)
+        return {"follower": follower}
 
     monkeypatch.setattr(fit, "fit_mode", fake_mode)
     monkeypatch.setattr(fit, "free_capacitance", lambda data, key, modes: 4.4e-14)
     monkeypatch.setattr(fit, "fit_bn", lambda bn: {})
-    fitted = fit.fit({"fast": {"name": "fast", "op": {"vdd_v": 3.3}}, "lp": {"name": "lp"}, "bn": {}})
-    assert fitted["c_out"] == pytest.approx(0.67e-12)
-    assert given == {"lp": None, "fast": pytest.approx(0.67e-12)}
+    fitted = fit.fit({"fast": {"op": {"vdd_v": 3.3}}, "lp": {}, "bn": {}})
+    assert given["lp"] is None
+    assert given["fast"] == {name: ELEMENTS[name] for name in fit.SHARED_CAPACITANCES}
+    assert fitted["c_c_fast"] == pytest.approx(1.15e-12)
     assert list(fitted["modes"]) == list(fit.MODES)
 
 
@@ -390,10 +396,16 @@ def test_source_mismatch_known_answer():
     assert fit.source_mismatch(reference, reference, "fall") == (0.0, 0.0)
     shifted = {key: dict(step, erdr_v=step["erdr_v"] + 1e-3) for key, step in reference.items()}
     assert fit.source_mismatch(reference, shifted, "rise")[0] == pytest.approx(1e-3)
-    slower = steps_of(source_step(tails=(40e-9, 80e-9)))
+    # recoveries of 66 and 132 ns after RDRX falls
+    reference = steps_of(source_step(tails=(40e-9, 60e-9)))
+    slower = steps_of(source_step(tails=(40e-9, 120e-9)))
     assert fit.source_mismatch(reference, slower, "fall")[1] == pytest.approx(1.0, rel=0.02)
     assert fit.source_mismatch(slower, reference, "fall")[1] == pytest.approx(0.5, rel=0.02)
     assert fit.source_mismatch(reference, slower, "rise")[0] == pytest.approx(0.0, abs=1e-12)
+    # a step that recovers within 44 ns does not enter by its recovery time
+    short = steps_of(source_step(tails=(40e-9, 40e-9)))
+    shorter = steps_of(source_step(tails=(40e-9, 20e-9)))
+    assert fit.source_mismatch(short, shorter, "fall")[1] == 0.0
     with pytest.raises(fit.FitError, match="unknown window"):
         fit.source_mismatch(reference, reference, "middle")
     with pytest.raises(fit.FitError, match="cases"):
@@ -416,8 +428,8 @@ def test_read_source_steps_missing_and_short(tmp_path, write_table):
         fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v"])
 
 
-def test_characterisation_takes_fast_mode_again_with_the_reset_on():
+def test_characterisation_probes_the_follower_in_both_modes():
     deck = fit.characterisation_deck("header.spice", "cells.spice", 3.3)
-    assert deck.count("alter vrdrx dc = 3.3") == 1 and deck.count("alter vrdrx dc = 0") == 1
-    assert "zout_fast_reset.txt" in deck and "psrr_fast_reset.txt" in deck and "zout_lp_reset.txt" not in deck
+    assert "follower_fast.txt" in deck and "follower_lp.txt" in deck
     assert "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator" in deck
+    assert "vrdrx rdrx 0 dc 0" in deck
