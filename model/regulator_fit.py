@@ -60,10 +60,10 @@ SOURCE_DUMP = (0.0, 150e-15)
 SOURCE_POWERS = (1.0, 1.5, 2.0, 3.0)
 SOURCE_SCALES = (20e-9, 5e-6)
 SOURCE_POINTS = 6
-# Only source steps whose ERDR takes this long to recover after RDRX falls enter the ramp's fit by
-# their recovery time. Fast mode's ERDR barely leaves the band there, and a few ns of its recovery
-# would decide the fit.
-SOURCE_RECOVERY = 50e-9
+# Only steps whose ERDR takes this long to recover enter a fit by their recovery time. Fast-mode
+# ERDR undershoots to about the band's edge, so whether it touches the band moves its recovery by
+# tens of percent, and such an edge would decide the fit.
+RECOVERY_COUNTS = 100e-9
 # Both modes are modelled as the flipped voltage follower itself, fitted to the transfer impedances
 # from ERDR to its internal nodes, low-power mode first. Fast mode takes low-power mode's
 # capacitances but for the compensation capacitor, whose fast-mode half is switched in.
@@ -718,7 +718,8 @@ def step_recoveries(time, erdr):
 
 def step_mismatch(reference, candidate):
     """RMS difference of two ERDR step responses after each event's first STEP_SETTLE, in V,
-    and the larger relative difference of their recovery times."""
+    and the larger relative difference of the recovery times of the events that take
+    RECOVERY_COUNTS or longer (zero if none does)."""
     time, erdr = reference
     chosen = np.zeros(len(time), dtype=bool)
     for start, stop in step_events(time):
@@ -729,7 +730,7 @@ def step_mismatch(reference, candidate):
     if min(wanted) <= 0:
         raise FitError("an event of the transistors' step response never leaves the recovery band")
     got = step_recoveries(time, other)
-    return rms, max(abs(a - b) / b for a, b in zip(got, wanted))
+    return rms, max([abs(a - b) / b for a, b in zip(got, wanted) if b >= RECOVERY_COUNTS], default=0.0)
 
 
 def golden_minimum(cost, low, high, steps):
@@ -867,7 +868,7 @@ def recovery_after(time, erdr, start):
 def source_mismatch(reference, candidate, window):
     """Mismatch of the model's source steps to the transistors' in one window after an RDRX edge:
     the RMS difference of ERDR over every step (V) and, after the falling edge, the largest
-    relative difference of the recovery times of the steps that take SOURCE_RECOVERY or longer."""
+    relative difference of the recovery times of the steps that take RECOVERY_COUNTS or longer."""
     if set(candidate) != set(reference):
         raise FitError("the model's source steps are not the transistors' cases")
     squares, count, worst = 0.0, 0, 0.0
@@ -889,7 +890,7 @@ def source_mismatch(reference, candidate, window):
         count += int(np.count_nonzero(chosen))
         if window == "fall":
             target = recovery_after(time, erdr, start)
-            if target >= SOURCE_RECOVERY:
+            if target >= RECOVERY_COUNTS:
                 worst = max(worst, abs(recovery_after(time, other, start) - target) / target)
     return float(np.sqrt(squares / count)), worst
 

@@ -107,8 +107,9 @@ def test_step_recoveries_known_answer():
 
 
 def test_step_mismatch_in_both_orders():
-    reference = step_response([0.05, 0.02], [20e-9, 40e-9])
-    slower = step_response([0.05, 0.02], [20e-9, 60e-9])
+    # recoveries of 161 and 104 ns against 241 and 104 ns
+    reference = step_response([0.05, 0.02], [100e-9, 150e-9])
+    slower = step_response([0.05, 0.02], [150e-9, 150e-9])
     assert fit.step_mismatch(reference, reference) == (0.0, 0.0)
     rms, timing = fit.step_mismatch(reference, slower)
     assert timing == pytest.approx(0.5, rel=0.02)
@@ -116,6 +117,14 @@ def test_step_mismatch_in_both_orders():
     rms_back, timing_back = fit.step_mismatch(slower, reference)
     assert timing_back == pytest.approx(1 / 3, rel=0.02)
     assert rms_back == pytest.approx(rms)
+
+
+def test_step_mismatch_leaves_out_short_recoveries():
+    # 32 and 28 ns against 32 and 42 ns: only the RMS tells them apart
+    reference = step_response([0.05, 0.02], [20e-9, 40e-9])
+    slower = step_response([0.05, 0.02], [20e-9, 60e-9])
+    rms, timing = fit.step_mismatch(reference, slower)
+    assert timing == 0.0 and rms > 0
 
 
 def test_step_response_too_short_fails():
@@ -396,9 +405,9 @@ def test_source_mismatch_known_answer():
     assert fit.source_mismatch(reference, reference, "fall") == (0.0, 0.0)
     shifted = {key: dict(step, erdr_v=step["erdr_v"] + 1e-3) for key, step in reference.items()}
     assert fit.source_mismatch(reference, shifted, "rise")[0] == pytest.approx(1e-3)
-    # recoveries of 66 and 132 ns after RDRX falls
-    reference = steps_of(source_step(tails=(40e-9, 60e-9)))
-    slower = steps_of(source_step(tails=(40e-9, 120e-9)))
+    # recoveries of 110 and 220 ns after RDRX falls
+    reference = steps_of(source_step(tails=(40e-9, 100e-9)))
+    slower = steps_of(source_step(tails=(40e-9, 200e-9)))
     assert fit.source_mismatch(reference, slower, "fall")[1] == pytest.approx(1.0, rel=0.02)
     assert fit.source_mismatch(slower, reference, "fall")[1] == pytest.approx(0.5, rel=0.02)
     assert fit.source_mismatch(reference, slower, "rise")[0] == pytest.approx(0.0, abs=1e-12)
