@@ -14,6 +14,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     electrical timed;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
+    electrical rsfast1, rsfast2, rsfast3, rslp1, rslp2, rslp3;
 
     // operating point of the fit
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
@@ -98,6 +99,21 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real lp_fs2 = 1e6 from (0:inf);                   // Hz
     parameter real lp_gs3 = 0.0;                                // S
     parameter real lp_fs3 = 1e7 from (0:inf);                   // Hz
+    // the same with RDRX high, where the timed source's path from VDD joins ERDR
+    parameter real fast_reset_gs_direct = 0.0;                  // S
+    parameter real fast_reset_gs1 = 0.0;                        // S
+    parameter real fast_reset_fs1 = 1e4 from (0:inf);           // Hz
+    parameter real fast_reset_gs2 = 0.0;                        // S
+    parameter real fast_reset_fs2 = 1e6 from (0:inf);           // Hz
+    parameter real fast_reset_gs3 = 0.0;                        // S
+    parameter real fast_reset_fs3 = 1e7 from (0:inf);           // Hz
+    parameter real lp_reset_gs_direct = 0.0;                    // S
+    parameter real lp_reset_gs1 = 0.0;                          // S
+    parameter real lp_reset_fs1 = 1e4 from (0:inf);             // Hz
+    parameter real lp_reset_gs2 = 0.0;                          // S
+    parameter real lp_reset_fs2 = 1e6 from (0:inf);             // Hz
+    parameter real lp_reset_gs3 = 0.0;                          // S
+    parameter real lp_reset_fs3 = 1e7 from (0:inf);             // Hz
     parameter real fast_i_quiescent = 40e-6 from [0:inf);       // A
     parameter real lp_i_quiescent = 8e-6 from [0:inf);          // A
 
@@ -112,7 +128,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real r_link = 0.06 from (0:inf);                  // Ohm, IBIAS to BN
 
     real fast, enable, error, supply, i_follower, i_reg, i_limited;
-    real i_source, i_sink, width, i_supply_fast, i_supply_lp, sourced;
+    real i_source, i_sink, width, i_supply_fast, i_supply_lp, i_supply_reset, sourced;
     real e, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset;
     real g_erdr, i_b, n_ut1, g_ds1, i_m2_rest, n_ut2, r_s2, g_x, r_c, v_x, v_vb, g_ota, i_tail, g_vb;
 
@@ -233,8 +249,26 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(slp3) <+ V(slp3) - lp_gs3 * supply;
         I(slp3) <+ ddt(V(slp3)) / (`M_TWO_PI * lp_fs3);
 
+        I(rsfast1) <+ V(rsfast1) - fast_reset_gs1 * supply;
+        I(rsfast1) <+ ddt(V(rsfast1)) / (`M_TWO_PI * fast_reset_fs1);
+        I(rsfast2) <+ V(rsfast2) - fast_reset_gs2 * supply;
+        I(rsfast2) <+ ddt(V(rsfast2)) / (`M_TWO_PI * fast_reset_fs2);
+        I(rsfast3) <+ V(rsfast3) - fast_reset_gs3 * supply;
+        I(rsfast3) <+ ddt(V(rsfast3)) / (`M_TWO_PI * fast_reset_fs3);
+        I(rslp1) <+ V(rslp1) - lp_reset_gs1 * supply;
+        I(rslp1) <+ ddt(V(rslp1)) / (`M_TWO_PI * lp_reset_fs1);
+        I(rslp2) <+ V(rslp2) - lp_reset_gs2 * supply;
+        I(rslp2) <+ ddt(V(rslp2)) / (`M_TWO_PI * lp_reset_fs2);
+        I(rslp3) <+ V(rslp3) - lp_reset_gs3 * supply;
+        I(rslp3) <+ ddt(V(rslp3)) / (`M_TWO_PI * lp_reset_fs3);
+
+        // Each mode's coupling moves to its RDRX-high fit with the timed source's share.
         i_supply_fast = fast_gs_direct * supply + V(sfast1) + V(sfast2) + V(sfast3);
+        i_supply_reset = fast_reset_gs_direct * supply + V(rsfast1) + V(rsfast2) + V(rsfast3);
+        i_supply_fast = i_supply_fast + share * (i_supply_reset - i_supply_fast);
         i_supply_lp = lp_gs_direct * supply + V(slp1) + V(slp2) + V(slp3);
+        i_supply_reset = lp_reset_gs_direct * supply + V(rslp1) + V(rslp2) + V(rslp3);
+        i_supply_lp = i_supply_lp + share * (i_supply_reset - i_supply_lp);
         I(VDD, ERDR) <+ enable * (fast * i_supply_fast + (1 - fast) * i_supply_lp);
         I(VDD, ERDR) <+ c_supply * ddt(V(VDD, ERDR));
 

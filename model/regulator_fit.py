@@ -181,6 +181,26 @@ def follower_probes(mode):
     }
 
 
+def reset_ac(mode, vdd):
+    """Output impedance and PSRR again with RDRX high, where the timed source's path from VDD
+    joins ERDR."""
+    return f"""alter vrdrx dc = {vdd:g}
+alter iout ac = 1
+ac dec 20 1 1g
+let zre = real(v(erdr))
+let zim = imag(v(erdr))
+wrdata zout_{mode}_reset.txt zre zim
+alter iout ac = 0
+alter vsupply ac = 1
+ac dec 20 1 1g
+let hre = real(v(erdr) / v(vdd))
+let him = imag(v(erdr) / v(vdd))
+wrdata psrr_{mode}_reset.txt hre him
+alter vsupply ac = 0
+alter vrdrx dc = 0
+"""
+
+
 def characterisation_deck(header, netlist, vdd):
     mode_blocks = []
     for mode in MODES:
@@ -210,7 +230,7 @@ let hre = real(v(erdr) / v(vdd))
 let him = imag(v(erdr) / v(vdd))
 wrdata psrr_{mode}.txt hre him
 alter vsupply ac = 0
-
+{reset_ac(mode, vdd)}
 dc iout 0 -50u -0.5u
 let erdr_v = v(erdr)
 wrdata source_{mode}.txt erdr_v
@@ -356,6 +376,11 @@ def read_characterisation(folder):
                       "step": (step["time"], step["erdr_v"]),
                       "source": (-source["i-sweep"], source["erdr_v"]),
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
+        reset_frequency, reset_zout = read_complex(os.path.join(folder, f"zout_{mode}_reset.txt"), "zre", "zim")
+        _, reset_psrr = read_complex(os.path.join(folder, f"psrr_{mode}_reset.txt"), "hre", "him")
+        if not np.array_equal(reset_frequency, frequency) or len(reset_psrr) != len(frequency):
+            raise FitError(f"the {mode} mode's AC with RDRX high has other frequencies")
+        data[mode]["reset"] = {"zout": reset_zout, "psrr": reset_psrr}
         if mode in FOLLOWER_MODES:
             data[mode]["follower"] = read_follower(folder, mode, frequency)
     data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v"])
@@ -586,10 +611,13 @@ def fit_mode(mode_data, mode, c_supply, fixed=None):
     supply = mode_data["psrr"] / zout
     coupling = vector_fit(s, supply, starting_poles(mode_data["frequency"]), 1 / np.abs(supply),
                           capacitance=c_supply)
+    reset_supply = mode_data["reset"]["psrr"] / mode_data["reset"]["zout"]
     op = mode_data["op"]
     fitted = {
         "offset": op["erdr_v"] - op["vref_v"],
         "supply": coupling,
+        "supply_reset": vector_fit(s, reset_supply, starting_poles(mode_data["frequency"]), 1 / np.abs(reset_supply),
+                                   capacitance=c_supply),
         "i_source": limit_current(*mode_data["source"], "source"),
         "i_sink": limit_current(*mode_data["sink"], "sink"),
         "i_quiescent": op["ivdd_a"],
@@ -988,10 +1016,11 @@ def parameters(fitted):
         for name in ("i_m2", "n_ut2", "r_s2"):
             values[f"{mode}_{name}"] = chosen["shunt"][name]
         values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
-        values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
-        for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
-            values[f"{mode}_gs{k}"] = conductance
-            values[f"{mode}_fs{k}"] = frequency
+        for prefix, key in ((mode, "supply"), (f"{mode}_reset", "supply_reset")):
+            values[f"{prefix}_gs_direct"] = chosen[key]["direct"]
+            for k, (conductance, frequency) in enumerate(chosen[key]["branches"], 1):
+                values[f"{prefix}_gs{k}"] = conductance
+                values[f"{prefix}_fs{k}"] = frequency
         values[f"{mode}_i_source"] = chosen["i_source"]
         values[f"{mode}_i_sink"] = chosen["i_sink"]
         values[f"{mode}_i_quiescent"] = chosen["i_quiescent"]
