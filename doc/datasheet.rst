@@ -291,20 +291,20 @@ Behavioural model
 -----------------
 
 ``model/erdr_regulator.va`` models the regulator with its own pins in Verilog-A, compiled by
-OpenVAF: ERDR's DC level, its output impedance against frequency, the source and sink limits, the
-PSRR against frequency, the quiescent current and BN as the column load's bias. Fast mode is a
-fitted output admittance (a capacitance, a direct conductance and three low-pass branches).
-Low-power mode is the flipped voltage follower itself, with VB, X and the compensation node as
-internal nodes and M1 and M2 in weak inversion, because a reset's recovery in that mode rests on
-the charge that the compensation holds. Its parameters are fitted at each corner from simulations
-of the extracted regulator alone, and ``doc/model.rst`` gives its equations, the fit and the fitted
-figures at every corner.
+OpenVAF: ERDR's DC level, its output impedance and PSRR against frequency, the source and sink
+limits, the timed source that RDRX switches on and that ramps off after it falls, the quiescent
+current and BN as the column load's bias. Both modes are the flipped voltage follower itself, with
+VB, X and the compensation node as internal nodes and M1 and M2 in weak inversion, because a
+reset's recovery rests on the charge that the compensation holds. Its parameters are fitted at
+each corner from simulations of the extracted regulator alone, and ``doc/model.rst`` gives its
+equations, the fit and the fitted figures at every corner.
 
-The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches with the
-transistor regulator and with the model, the real drivers and column in both. In the ``make test``
-sign-off run the recovery times agree within 5.6 % at tt, 11.9 % at slow_cold and 6.1 % at
-fast_hot, against the specification's 20 %. In low-power mode the model recovers in 99.3 against
-95.2 ns at tt, 82.6 against 73.8 ns at slow_cold and 125.5 against 122.8 ns at fast_hot.
+The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches, the
+bright-pixel and MODE-step benches and the zout and psrr benches with the transistor regulator and
+with the model, the real drivers and column in both. In its runs at each corner the worst
+recovery edge differs by 62.7 % at tt, 100 % at slow_cold and 50.2 % at fast_hot, against the
+specification's 20 %, so the model row is open. The low-power falling edge agrees within 10.5 %,
+and Zout and PSRR within 1.65 dB from 1 kHz to 10 MHz.
 
 .. image:: model_agreement.png
 

@@ -277,7 +277,7 @@ Wiring on boost_n slows the boost
 Model agreement on ERDR recovery
    The model's recovery time is compared with the transistors' by the model bench
    (``signoff sim signoff/logdrive.toml model``), which fits the model to the regulator alone at the
-   corner and then runs both reset benches twice. The attempts, in order; the last row comes from
+   corner and then runs both reset benches twice. The attempts, in order; the ninth row comes from
    the sign-off run of ``make test``, the others from ``signoff sim`` runs of the model bench:
 
    .. list-table::
@@ -315,6 +315,23 @@ Model agreement on ERDR recovery
         - transfer impedances from ERDR to its four nodes, M2's law and the boost from X in the
           load sweeps, M1's slope from the charge steps
         - 5.6 / 11.9 / 6.1
+      * - the same with each edge against its own time (floored at 10 ns), release-3 circuit
+        - same
+        - 5.4 / 11.3 / 5.9
+      * - the regulator with RDRX and the timed source: the same model with the timed source, the
+          pass return and its dump, boost dropped
+        - plus RDRX source steps on the regulator alone
+        - 57.3 / not run / not run
+      * - plus a fast-mode admittance fitted with RDRX high, weighted by the timed share
+        - same
+        - 121.6 / not run / not run
+      * - both modes as the follower, sharing its capacitances
+        - same, both modes' follower from AC, charge steps and sweeps
+        - 61.5 / stopped (fast slope at the end of its range) / 49.3
+      * - same, only recoveries of 100 ns or more in the fits' costs, supply coupling also with
+          RDRX high
+        - same
+        - 62.7 / 100 / 50.2
 
    The first eight attempts described low-power mode from ERDR alone, and none came within 20 % at
    both tt and slow_cold. The linear model, fitted within 0.3 dB of the transistors' output
@@ -376,6 +393,15 @@ Recovery error hid the low-power rising edge
    floored at 10 ns (the reset benches' largest time step) and capped at the slower edge, so no
    edge reads looser than before.
 
+The model's boost acted at once where the circuit's took 20 to 60 ns
+   On the release-3 regulator the bright low-power reset (one pixel at 10 uA) fell to 1.241 V in
+   the model against 0.850 V in the transistors at tt, 391, 439 and 322 mV apart at tt, slow_cold
+   and fast_hot, and the transistors rang 75 mV peak to peak for the rest of the reset while the
+   model settled, so its falling edge differed by 79 to 82 % (model bench at each corner, before
+   the merge of the timed source). The model's boost followed M2's current with no delay and was
+   fitted from DC sweeps alone. The circuit's timed source replaced the boost, and the model
+   follows it.
+
 The passive boost's fit failed on the timed source
    With the regulator taking RDRX and its passive boost removed, the model bench stopped on "the
    source sweep shows no boost" (``signoff sim`` of the model bench at tt after the merge). The
@@ -394,6 +420,33 @@ Fast-mode admittance missed the timed source
    With RDRX held high, the compiled model's output impedance in fast mode read 11.6 dB above the
    transistors' from 1 kHz to 1 MHz, and the fast falling-edge recovery took 30.4 against 19.3 ns
    (model bench at tt). The timed source raises M2's current about threefold while a reset is on,
-   and the loop's gain with it, while the fitted admittance was taken with RDRX low. Fast mode
-   now has a second admittance and supply coupling fitted with RDRX high, and the model moves
-   between the two with the timed source's share.
+   and the loop's gain with it, while the fitted admittance was taken with RDRX low. A second
+   admittance fitted with RDRX high and weighted by the timed source's share brought the output
+   impedance within 0.2 dB, but the fast falling edge then took 42.8 ns, because a linear
+   admittance cannot follow M2's exponential sink through a reset's charge. Fast mode is now the
+   follower too, with low-power mode's capacitances and its own currents and conductances, so M2's
+   current follows the timed source as it does in the circuit.
+
+PSRR with the reset on read 12 to 22 dB too good
+   With both modes as the follower, the model's PSRR in the psrr and zout decks, which hold the
+   reset, read 12.4 dB (fast) and 21.6 dB (low-power) above the transistors' at 1 kHz (model bench at
+   tt). The timed source's path from VDD joins ERDR while RDRX is high, and the supply coupling had
+   been fitted with RDRX low. Each mode's coupling is now fitted again with RDRX high and weighted
+   by the timed source's share, and the errors are within 1.6 dB.
+
+The fast slope fit ran to the end of its range at slow_cold
+   At slow_cold the fit of M1's slope in fast mode ended at 0.1 V and stopped the bench (model bench
+   at slow_cold). The half-size charge step recovers in 19 ns in the transistors, and the model's
+   undershoot touched the 10 mV band at every slope up to 0.1 V (35 ns) and not above it (20 ns), so
+   the recovery term jumped from 0.78 to 0.06 there while the RMS was best at 50 mV. Only steps
+   that take 100 ns or longer to recover now enter a fit by their recovery time, which leaves fast
+   mode's steps to the RMS alone.
+
+Fast-mode recovery in the column stays apart
+   The follower matches the regulator alone in fast mode within 0.19 mV RMS on the charge steps
+   with RDRX low and 0.13 mV with RDRX high, but in the whole column the model undershoots after
+   the RDR falling edge (-5 mV at 25 to 30 ns against +2 to +5 mV), so the recovery reads 30.8
+   against 19.1 ns at tt (model bench at tt). Raising the OTA's tail to the schematic's 4.5 uA left
+   it at 31.7 ns and lowering ERDR's conductance made it 37.1 ns (the reset decks run with the
+   model alone at tt, outside CI), and the fit may not use the column. The row model_recovery
+   stays open.

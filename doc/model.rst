@@ -2,61 +2,120 @@ Behavioural model of the regulator
 ==================================
 
 ``model/erdr_regulator.va`` is a continuous-time Verilog-A model of ``erdr_regulator`` with the
-same pins (VDD VSS EN MODE IBIAS VREF ERDR BN), so it can stand in the regulator's place in the
-whole column. OpenVAF compiles it (``make model`` writes ``build/erdr_regulator.osdi``), and every
-simulation of ``signoff/logdrive.toml`` loads it through ``[spice] osdi``. It uses no cross, timer,
-transition, idtmod or absdelay. Its parameters are fitted at each corner by
-``model/regulator_fit.py`` from simulations of the regulator alone, as signoff gives it (extracted),
-and the model bench compares it with the transistors on ERDR recovery in the whole column.
+same pins (VDD VSS EN MODE IBIAS VREF RDRX ERDR BN), so it can stand in the regulator's place in
+the whole column. OpenVAF compiles it (``make model`` writes ``build/erdr_regulator.osdi``), and
+every simulation of ``signoff/logdrive.toml`` loads it through ``[spice] osdi``. It uses no cross,
+timer, transition, idtmod or absdelay. Its parameters are fitted at each corner by
+``model/regulator_fit.py`` from simulations of the regulator alone, as signoff gives it
+(extracted), and the model bench compares it with the transistors in the whole column, on the
+reset benches and on conditions that the fit never sees.
 
 Equations
 ---------
 
-MODE and EN are decoded by tanh steps 50 mV wide around half the supply. Each mode has its own set
-of the terms below, and the two sets are weighted by the decoded MODE. The sourced current is taken
-from VDD and the sunk current goes to VSS. Both are clamped softly at ``i_source`` and ``i_sink``,
-one after the other.
+MODE, EN and RDRX are decoded by tanh steps 50 mV wide around half the supply. The sourced current
+is taken from VDD and the sunk current goes to VSS. Both are clamped softly at ``i_source`` and
+``i_sink``, one after the other, and the source limit is raised by the timed source's present
+current.
 
-**Fast mode** is a fitted output admittance. The regulation error is ``e = VREF + offset - ERDR``,
-and ``Y(s) = s c_out + g_direct + sum_k g_k / (1 + s / (2 pi f_k))`` with three branches. Each branch
-is an internal node whose voltage is its current: ``V + dV/dt / (2 pi f_k) = g_k e``. The branches
-run in both modes, and ``e`` takes the offset of the mode in force, so that they hold no charge
-from low-power mode at a MODE edge.
+**The follower.** Both modes are the flipped voltage follower itself, on internal nodes that hold
+VB, X, the compensation node, fast mode's half of the compensation capacitor and M2's degenerated
+source. Every current and conductance has a low-power and a fast value, weighted by the decoded
+MODE, while the capacitances are shared by both modes. With ``e = ERDR - VREF - offset``:
 
-**Low-power mode** is the flipped voltage follower itself, on four internal nodes that hold the
-deviations of VB, X, the compensation node and M2's source from their operating point. With
-``e = ERDR - VREF - offset``:
-
-* M1 (gate VB, source ERDR, drain X) in weak inversion: ``i_m1 = i_b exp((e - vb) / n_ut1)``;
+* M1 (gate VB, source ERDR, drain X) in weak inversion: ``i_m1 = i_b exp((e - VB + v_vb) / n_ut1)``;
 * M2 (gate X, drain ERDR) in weak inversion behind a source resistance:
-  ``x = n_ut2 ln(i_m2 / i_m2,rest) + r_s2 (i_m2 - i_m2,rest)``;
-* X: ``c_x dx/dt + (x - cx) / r_c + g_x x = i_m1 - Ib``, with Ib falling as X nears VSS, and
-  ``c_c dcx/dt = (x - cx) / r_c``;
-* VB: ``c_vb dvb/dt + g_vb vb = -i_tail tanh(g_ota e / i_tail)``, the OTA lowering VB as ERDR
-  rises, with ``c_vb_erdr`` from VB to ERDR (M1's gate) and ``c_vb_x`` from VB to X;
-* ERDR: ``Is = i_b + i_m2,rest`` in, ``i_m1`` and ``i_m2`` out, the boost
-  ``boost_gain * max(0, i_let_go - i_m2)`` in (a softplus 5 % of ``i_let_go`` wide), ``c_erdr``,
-  ``g_erdr`` and ``g_ds1`` (M1's drain-source) to their nodes, and ``c_erdr_x`` to X (M1's drain to
-  its well).
+  ``X - v_x = n_ut2 ln(i_m2 / i_m2,rest) + r_s2 (i_m2 - i_m2,rest)``;
+* X: ``c_x dX/dt + (X - cx) / r_c + g_x (X - v_x) = i_m1 - Ib``, with Ib falling as X nears VSS, and
+  ``c_c dcx/dt = (X - cx) / r_c``, plus ``c_c_fast`` linked to cx in fast mode only;
+* VB: ``c_vb dVB/dt + g_vb (VB - v_vb) = -i_tail tanh(g_ota e / i_tail)``, the OTA lowering VB as
+  ERDR rises, with ``c_vb_erdr`` from VB to ERDR (M1's gate) and ``c_vb_x`` from VB to X;
+* ERDR: ``Is = i_b + i_m2,rest`` in, ``i_m1`` and ``i_m2`` out, ``c_erdr``, ``g_erdr`` and ``g_ds1``
+  (M1's drain-source) to their nodes, and ``c_erdr_x`` to X (M1's drain to its well).
 
 Each exponential bends over smoothly at 1 mA (``i_ceiling``), far above any current of regulation,
 and VB and X have soft rails at VSS, VDD and ERDR, so that a solver's trial point stays finite.
-While low-power mode is off its internal nodes are held at their operating point by ``g_hold``.
+While EN is low, VB and X are held at their operating point by ``g_hold``.
+
+**The timed source.** Its present current is ``i_timed h``, where the share ``h`` is a node of
+its own:
+
+* while RDRX is high, ``timed_on dh/dt = 1 - h``, so the source switches on within a nanosecond;
+* after RDRX falls, ``dh/dt = -(timed_power / timed_off) h^(1 + 1/timed_power)``, so that
+  ``h = (1 + t / timed_off)^-timed_power``, the fall of a diode charging the ramp capacitor.
+
+As it switches on, the source's drain node empties ``q_timed`` into ERDR (the current
+``q_timed r (1 - h) / timed_on``, where ``r`` is the decoded RDRX), and the pass-return device is a
+capacitance ``c_rdrx`` from ERDR to the inverse of RDRX. The timed source runs in both modes.
 
 The supply reaches ERDR as a current
 ``s c_supply (VDD - ERDR) + (gs_direct + sum_k gs_k / (1 + s / (2 pi fs_k))) (VDD - vdd_nominal)``
-in both modes, and each mode draws ``i_quiescent`` from VDD. BN is a diode with
+in both modes. Each mode has a second set of branches (``reset_gs``, ``reset_fs``) fitted with
+RDRX high, where the timed source's path from VDD joins ERDR, and the coupling moves to it with the
+share ``h``. Each mode draws ``i_quiescent`` from VDD. BN is a diode with
 ``I = bn_current exp(bn_gm_id (V - bn_voltage))`` and ``c_bn`` to VSS, linked to IBIAS by
 ``r_link``. With EN low the regulation current is off and ERDR and BN are clamped to VSS by
 ``g_off``.
 
+No capacitance is multiplied by a mode-dependent factor. OpenVAF turns such a product into an
+implicit equation whose derivative rings under trapezoidal integration, and one such run stalled
+for 384 s (Design notes, model runs stalled on a mode-switched capacitance).
+
+Parameters that are not fitted
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Reason
+   * - ``logic_width``
+     - 50 mV
+     - MODE, EN and RDRX switch within a few ns through their 1 kohm pin resistors, so any width
+       well under the logic swing gives the same edges; 50 mV keeps the decode smooth for the solver
+   * - ``ib_saturation``
+     - 0.1 V
+     - Ib's sink leaves saturation about 0.1 V above VSS (a few Ut for the BN-biased NMOS); X only
+       goes there under a load beyond the source limit
+   * - ``g_hold``
+     - 1 mS
+     - holds VB and X while EN is low, and links fast mode's half of the compensation capacitor
+       (1.25 ns with 1.25 pF); it only needs to be far above every small-signal conductance of the
+       follower (tens of uS)
+   * - ``rail_width``
+     - 20 mV
+     - soft rails of VB and X, a few Ut wide, reached only far from regulation
+   * - ``i_ceiling``
+     - 1 mA
+     - bound of M1's and M2's exponentials, above both modes' sink limits (0.11 and 0.60 mA at tt)
+   * - ``limit_width``
+     - 2 %
+     - width of the soft source and sink limits; the load sweeps fix the limits themselves
+   * - ``g_off``
+     - 1 mS
+     - ERDR and BN clamps while EN is low, as stiff as the regulator's own pull-downs
+   * - ``r_link``
+     - 0.06 ohm
+     - the metal link that joins IBIAS and BN in the regulator
+   * - leak of the timed share
+     - 1/1000 of its fall rate
+     - gives the share node a DC path at zero; the leak's time constant is a thousand times
+       ``timed_off``, far past a frame
+   * - link of ``c_c_fast`` in low-power mode
+     - 1e-6 of ``g_hold``
+     - the capacitor floats in low-power mode, as its switched plate does, but keeps a DC level
+   * - split of sourced and sunk current
+     - 1e-3 of ``i_sink``
+     - softness of the split between the current from VDD and to VSS
+
 Fitting
 -------
 
-``model/regulator_fit.py`` runs two decks on the regulator alone, fed as in the column benches
-(VDD through 100 ohm, IBIAS from the PMOS mirror, VREF through 10 kohm), in each mode. In low-power
-mode it also probes the follower's nodes X, VB and cx, which are labelled in the layout and so keep
-their names in the extracted netlist.
+``model/regulator_fit.py`` runs three decks on the regulator alone, fed as in the column benches
+(VDD through 100 ohm, IBIAS from the PMOS mirror, VREF through 10 kohm, RDRX low unless pulsed), in
+each mode. It also probes the follower's nodes X, VB and cx and the timed source's ramp node, which
+keep their names in the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -64,74 +123,381 @@ their names in the extracted netlist.
    * - Simulation
      - Parameters
    * - operating point
-     - ``offset``, ``i_quiescent``, ``vdd_nominal``; ``v_x`` and ``v_vb`` (low-power mode)
+     - ``offset``, ``i_quiescent``, ``vdd_nominal``, ``v_x`` and ``v_vb`` of each mode
    * - AC current into ERDR, 1 Hz to 1 GHz
-     - fast mode: ``c_out``, ``g_direct``, ``g_k``, ``f_k`` by real-pole vector fitting of 1 / Zout;
-       low-power mode: the follower's 14 elements by least squares on the transfer impedances
-       from ERDR to ERDR, VB, X and cx (``gm1`` stands for ``i_b / n_ut1``)
-   * - AC on VDD, 1 Hz to 1 GHz
-     - ``c_supply``, ``gs_direct``, ``gs_k``, ``fs_k`` by vector fitting of PSRR / Zout
+     - the follower's elements by least squares on the transfer impedances from ERDR to ERDR, VB,
+       X and cx (``gm1`` stands for ``i_b / n_ut1``): low-power mode first, then fast mode with the
+       shared capacitances held, whose compensation capacitor less low-power mode's is ``c_c_fast``
+   * - AC on VDD, 1 Hz to 1 GHz, with RDRX low and again high
+     - ``c_supply``, ``gs_direct``, ``gs_k``, ``fs_k`` and their ``reset_`` counterparts by vector
+       fitting of PSRR / Zout
    * - DC sweep of load current, 0 to 50 uA out and 0 to 1.5 mA in
      - ``i_source`` and ``i_sink``, where ERDR has moved 50 mV
-   * - DC sweep of load current into ERDR, 0 to 100 uA in 0.5 uA steps, X saved (low-power mode)
-     - ``i_m2``, ``n_ut2``, ``r_s2`` from X against the load up to half the sink limit
-   * - the source sweep, X saved (low-power mode)
-     - ``boost_gain``, ``i_let_go`` from the load less what M2 gave up, while ERDR is within 50 mV
+   * - DC sweep of load current into ERDR, 0 to 100 uA in 0.5 uA steps, X saved
+     - ``i_m2``, ``n_ut2``, ``r_s2`` of each mode from X against the load up to half the sink limit
    * - DC sweep and AC of IBIAS
      - ``bn_voltage``, ``bn_current``, ``bn_gm_id``, ``c_bn``
-   * - charge steps into ERDR beside 0.5 pF (low-power mode)
-     - ``n_ut1``, and with it ``i_b = gm1 n_ut1`` and ``i_tail = 2 n_ut1 g_ota``
+   * - charge steps into ERDR beside 0.5 pF
+     - ``n_ut1`` of each mode, and with it ``i_b = gm1 n_ut1`` and ``i_tail = 2 n_ut1 g_ota``
+   * - source steps: RDRX high for 2.02 us beside 0.5 pF, with no load and with 10 uA drawn from
+       10 ns after RDRX rises until 10 ns before it falls, both modes
+     - ``i_timed`` from X at the end of the low-power dark step through M2's law, ``timed_on`` from
+       the ramp node's fall after RDRX rises, ``c_rdrx`` and ``q_timed`` from ERDR in the 100 ns
+       after RDRX rises and the 20 ns after it falls, ``timed_power`` and ``timed_off`` from ERDR
+       after RDRX falls
 
 The supply capacitance is shared by both modes (the mean of each mode's free fit). The follower's
-elements start from the schematic's sizes (Ib 2 uA at gm/ID 17 /V, Cvb 1.5 pF, Rc 30 kohm,
-Cc 2.5 pF). Only the ratios of the VB node's elements reach ERDR, so a pull of 3 % per e-fold
-towards the starting values holds their common scale near Cvb. The OTA's tail follows from its
-transconductance with the slope of M1, its pair being PMOS in weak inversion too. The charge steps
-are shaped like a reset: 75 fC in 2 ns and, 10 ns later, 190 fC in 6 ns, then the same at half size
-1.5 us later. M1's slope is found by a grid of eight points from 20 to 100 mV and golden sections
-around the best, run on the model alone, minimising the larger relative error of the two recovery
-times plus 0.1 per mV of RMS difference; a slope at either end of the range fails the fit.
+elements start from the schematic's sizes (Ib 1.5 and 15 uA at gm/ID 17 /V, Cvb 1.5 pF, Rc 30 kohm
+with 0.6 kohm across it in fast mode, Cc 1.25 and 2.5 pF). Only the ratios of the VB node's
+elements reach ERDR, so a pull of 3 % per e-fold towards the starting values holds their common
+scale near Cvb. The OTA's tail follows from its transconductance with the slope of M1, its pair
+being PMOS in weak inversion too. The charge steps are shaped like a reset: 75 fC in 2 ns and,
+10 ns later, 190 fC in 6 ns, then the same at half size 1.5 us later, with RDRX low. M1's slope
+is found by a grid of eight points from 20 to 100 mV and golden sections around the best, run on
+the model alone, minimising the larger relative error of the recovery times plus 0.1 per mV of
+RMS difference; a slope at either end of the range fails the fit. Only events that take 100 ns or
+longer to recover enter by their recovery time. Fast-mode ERDR recovers within about 50 ns and
+undershoots to near the band's edge, so whether it touches the band would move its recovery by
+tens of percent, and its slope is left to the RMS.
 
-Both fitted slopes follow the temperature, as weak-inversion slopes do: ``n_ut1`` is 44, 49 and
-58 mV and ``n_ut2`` 54, 63 and 74 mV at slow_cold, tt and fast_hot. In the runs of the model bench
-that this page reports, the fitted output impedance lies within
-0.3 dB of the transistors' from 1 Hz to 1 GHz in both modes, M2's law within 0.3 mV RMS of X in the
-sink sweep and the boost within 0.6 uA RMS, at every corner. The PSRR lies within 1 dB in fast mode
-and 3.4 dB in low-power mode.
+The timed source is fitted the same way on the source steps, on the model alone and never on the
+column. ``c_rdrx`` (0 to 30 fF) and ``q_timed`` (0 to 150 fC) come from a six by six grid and golden
+sections on each, minimising the RMS difference of ERDR just after the two RDRX edges. For each
+power of 1, 1.5, 2 and 3, ``timed_off`` is found by a grid of six points from 20 ns to 5 us and
+golden sections, minimising the relative error of the recovery time after RDRX falls plus 0.1 per
+mV of RMS difference, with the same 100 ns rule, which leaves the low-power steps. The best power
+and scale are kept, and a scale at either end of its range fails the fit.
+
+The fitted timed source and the fit's own figures, from the model bench at each corner (the
+runs named under agreement below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``i_timed``
+     - uA
+     - 11.4
+     - 10.4
+     - 12.2
+   * - ``timed_on``
+     - ns
+     - 0.298
+     - 0.366
+     - 0.228
+   * - ``timed_off``
+     - ns
+     - 449
+     - 423
+     - 493
+   * - ``timed_power``
+     - 
+     - 3
+     - 3
+     - 3
+   * - ``c_rdrx``
+     - fF
+     - 6.18
+     - 4.33
+     - 8.5
+   * - ``q_timed``
+     - fC
+     - 1.43
+     - 2.95
+     - 0
+   * - RMS after the RDRX edges
+     - mV
+     - 5.13
+     - 4.6
+     - 5.94
+   * - RMS after RDRX falls
+     - mV
+     - 1.92
+     - 1.8
+     - 2.49
+   * - low-power recovery after RDRX falls, error
+     - %
+     - 18.1
+     - 15
+     - 23.3
+   * - charge steps, RMS, low-power
+     - mV
+     - 0.669
+     - 0.751
+     - 0.601
+   * - charge steps, RMS, fast
+     - mV
+     - 0.187
+     - 0.336
+     - 0.115
+   * - ``lp_n_ut1``
+     - mV
+     - 51.4
+     - 45.4
+     - 59.4
+   * - ``fast_n_ut1``
+     - mV
+     - 52.6
+     - 49.2
+     - 60.6
+
+The ramp's power comes out at 3, the largest tried, at every corner, so the share halves about
+115 ns after RDRX falls and has fallen to a tenth after about 520 ns at tt.
 
 Agreement with the transistors
 ------------------------------
 
-The model bench runs both reset benches (``benches/reset_fast.sp`` and ``benches/reset_lp.sp``)
-with the transistor regulator and again with the model in its place, the real drivers and column
-in both. ``recovery_error_pct`` is the worst, over both modes and both RDR edges, of the difference
-in ERDR recovery time, taken against the transistors' recovery time in that mode (the slower of its
-two edges). A rising edge often leaves ERDR within its band, so its own recovery time is no fit
-denominator.
+The model bench (``signoff sim signoff/logdrive.toml model``) fits the model at the corner, then
+runs every whole-column deck below twice, with the transistor regulator and with the model in its
+place, the real drivers and column in both. Each deck is the bench's own, with the run's models
+and cells included and, for the conditions outside the fit, its saves and ``wrdata`` lines
+replaced by MODE, RDRX, RSTX, VDD, RDR and ERDR.
 
-The table below is the model bench's output at each corner in the sign-off run of ``make test``
-(``signoff run signoff/logdrive.toml``), with the regulator extracted, written by
-``tools/model_table.py`` (``make model-table``). Transistor and model figures of the same row are
-from the same run, and ``doc/model_agreement.png`` (``tools/model_plot.py``, same run) draws ERDR
-after the second reset's RDR falling edge in both, less its level 200 ns (fast) or 500 ns
-(low-power) after RDRX rises.
+Recovery is the time from RDR crossing its midpoint until ERDR stays within 10 mV of its final
+level, as the reset benches measure it. The error of one edge is the difference between the
+model's and the transistors' recovery, in percent of the transistors' own recovery time on that
+edge. That time is taken no shorter than 10 ns and no longer than the slower edge of the same
+reset bench or condition. An edge whose kick barely leaves the band recovers in a few ns or none,
+below the reset benches' largest time step of 10 ns, and its own time would make a nanosecond
+read as tens of percent. The cap keeps every edge at least as tight as against the slower edge.
+
+``recovery_error_pct``, the figure of the specification's row model_recovery (at most 20 %), is
+the worst of these edge errors over both reset benches and both RDR edges. It used to divide every
+edge by the slower edge of its mode, which let the low-power rising edge differ by 22 % of its own
+time inside a reported 5.6 %. The present definition is never looser than that one, and the row
+keeps its figure because the specification bounds the recovery time after each edge.
+
+The figures below come from ``signoff sim signoff/logdrive.toml model --corner tt``, and likewise
+at slow_cold and fast_hot, each with ``--out build/runs/final_CORNER``, on the regulator and RDR
+driver extracted and the commit that last changed this page. Each cell gives the transistors' and
+the model's recovery and the edge's error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset bench, RDR edge
+     - tt
+     - slow_cold
+     - fast_hot
+   * - fast, falling
+     - 19.1 / 31 ns, 62.7 %
+     - 20.8 / 32.7 ns, 57.5 %
+     - 19.6 / 17.3 ns, 11.9 %
+   * - fast, rising
+     - 0 / 0 ns, 0 %
+     - 35.3 / 0 ns, 100 %
+     - 5.16 / 2.21 ns, 29.5 %
+   * - low-power, falling
+     - 167 / 151 ns, 9.43 %
+     - 180 / 161 ns, 10.5 %
+     - 152 / 136 ns, 10.5 %
+   * - low-power, rising
+     - 398 / 224 ns, 43.8 %
+     - 448 / 275 ns, 38.5 %
+     - 359 / 179 ns, 50.2 %
+   * - ``recovery_error_pct``
+     - 62.7 %
+     - 100 %
+     - 50.2 %
+
+The specification asks for 20 % and the project aims at 10 %. The low-power falling edge agrees
+within 10.5 % at every corner, but the row is missed. After the low-power rising edge, where the
+timed source ramps off, the model recovers in about half the transistors' time: on the regulator
+alone its dip follows the transistors' within 2 mV RMS, but in the column the transistors stay
+near 20 mV low for 200 ns longer. In fast mode the model undershoots after the RDR falling edge
+by a few mV more than the transistors, and the band's edge turns that into 31 against 19 ns at tt
+and slow_cold (Design notes, fast-mode recovery in the column stays apart). At slow_cold the fast
+rising edge leaves the band for 35 ns in the transistors and not at all in the model.
+
+Conditions outside the fit
+--------------------------
+
+The fit sees the regulator alone. These whole-column conditions are never used by it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Deck
+     - Reset judged
+   * - ``bright_lp_10ua``
+     - ``benches/bright_pixel.sp``
+     - one pixel at 10 uA through a 2 us low-power reset (the highlight)
+   * - ``bright_lp_3ua``
+     - ``benches/bright_pixel.sp``
+     - the same with 3 uA
+   * - ``bright_fast_10ua``
+     - ``benches/bright_pixel.sp``
+     - one pixel at 10 uA through a 2 us fast reset
+   * - ``mode_lp``
+     - ``benches/mode_step.sp``
+     - the low-power reset 1 us after MODE falls
+   * - ``mode_fast``
+     - ``benches/mode_step.sp``
+     - the fast reset 1 us after MODE rises
+
+The bright resets load ERDR through the pass device while the timed source carries the pixel, so
+they test the source and M2's large-signal law together. The MODE steps move the follower from one
+mode's elements to the other's and leave it 1 us to settle before the reset, which no fitted
+simulation does. Each condition's window runs from the MODE edge before its reset (or RDRX rising)
+to the next MODE edge, RDRX pulse or the end of the run. The falling edge is judged against ERDR
+where RSTX falls, the rising edge against ERDR at the end of the window, and the lowest ERDR is
+taken over the whole window, so the MODE step is in it.
+
+``unfitted_error_pct`` is the worst edge error over all five conditions (project row
+model_unfitted, at most 20 %), and ``highlight_erdr_min_error_mv`` is the difference in lowest
+ERDR in ``bright_lp_10ua`` (project row model_highlight, at most 10 mV).
+
+Figures from the same runs; each recovery cell gives the transistors' and the model's time and
+the edge's error, and each ERDR cell the transistors' and the model's lowest level and their
+difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``bright_lp_10ua``, falling
+     - 24.7 / 21.9 ns, 11.5 %
+     - 28.9 / 162 ns, 461 %
+     - 80.2 / 50.7 ns, 36.8 %
+   * - ``bright_lp_10ua``, rising
+     - 420 / 375 ns, 10.7 %
+     - 449 / 394 ns, 12.3 %
+     - 392 / 352 ns, 10.2 %
+   * - ``bright_lp_10ua``, lowest ERDR
+     - 1.3759 / 1.3729 V, -3.0 mV
+     - 1.3826 / 1.3853 V, +2.7 mV
+     - 1.3679 / 1.3537 V, -14.2 mV
+   * - ``bright_lp_3ua``, falling
+     - 153 / 141 ns, 7.81 %
+     - 157 / 143 ns, 8.93 %
+     - 139 / 125 ns, 10.1 %
+   * - ``bright_lp_3ua``, rising
+     - 391 / 333 ns, 15 %
+     - 425 / 366 ns, 14 %
+     - 366 / 304 ns, 16.9 %
+   * - ``bright_lp_3ua``, lowest ERDR
+     - 1.3761 / 1.3729 V, -3.2 mV
+     - 1.3798 / 1.3815 V, +1.8 mV
+     - 1.3682 / 1.3537 V, -14.5 mV
+   * - ``bright_fast_10ua``, falling
+     - 41 / 47.1 ns, 14.9 %
+     - 46.5 / 54.2 ns, 16.8 %
+     - 32.1 / 41.5 ns, 29.1 %
+   * - ``bright_fast_10ua``, rising
+     - 21.2 / 23.1 ns, 9.29 %
+     - 19.9 / 24.3 ns, 21.8 %
+     - 22.6 / 23.6 ns, 4.5 %
+   * - ``bright_fast_10ua``, lowest ERDR
+     - 1.3821 / 1.3757 V, -6.4 mV
+     - 1.3889 / 1.3821 V, -6.8 mV
+     - 1.3754 / 1.3574 V, -18.0 mV
+   * - ``mode_lp``, falling
+     - 159 / 101 ns, 36.2 %
+     - 187 / 478 ns, 156 %
+     - 143 / 112 ns, 21.5 %
+   * - ``mode_lp``, rising
+     - 378 / 311 ns, 17.9 %
+     - 411 / 354 ns, 14.1 %
+     - 353 / 279 ns, 21 %
+   * - ``mode_lp``, lowest ERDR
+     - 1.3716 / 1.2988 V, -72.8 mV
+     - 1.3742 / 1.3182 V, -56.0 mV
+     - 1.3671 / 1.2768 V, -90.2 mV
+   * - ``mode_fast``, falling
+     - 18.5 / 16.7 ns, 9.77 %
+     - 20.4 / 18 ns, 11.5 %
+     - 18.1 / 16.9 ns, 6.68 %
+   * - ``mode_fast``, rising
+     - 2.99 / 0 ns, 29.9 %
+     - 0 / 0 ns, 0 %
+     - 5.38 / 0 ns, 53.8 %
+   * - ``mode_fast``, lowest ERDR
+     - 1.3822 / 1.3758 V, -6.5 mV
+     - 1.3903 / 1.3910 V, +0.7 mV
+     - 1.3756 / 1.3573 V, -18.2 mV
+   * - ``unfitted_error_pct``
+     - 36.2 %
+     - 461 %
+     - 53.8 %
+   * - ``highlight_erdr_min_error_mv``
+     - 2.99 mV
+     - 2.74 mV
+     - 14.2 mV
+
+The highlight is met at tt and slow_cold (3.0 and 2.7 mV) and missed at fast_hot (14.2 mV), where
+the model's lowest ERDR in every condition is the dip at the RDRX edge, from the fitted pass
+return of 8.5 fF. The MODE step is the largest disagreement in level: the model dips 56 to 90 mV
+below the transistors at the change into low-power mode, because the kick capacitor that steps
+VB with MODE is not modelled, and its recovery after the reset that follows differs by up to
+156 % (slow_cold). The bright low-power reset at slow_cold recovers in 29 ns in the transistors
+and 162 ns in the model.
+
+Output impedance and PSRR
+-------------------------
+
+The model bench runs ``benches/zout.sp`` (both modes) and ``benches/psrr.sp``, once as it is (fast
+mode) and once with MODE held low, with the compiled model and with the transistors, and prints
+the model's error in dB (model less transistors) at 1 kHz, 100 kHz, 1 MHz and 10 MHz. Both benches
+hold the reset, so the timed source is on and the pixels load ERDR.
+
+Figures from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model less transistors (dB) at 1 kHz / 100 kHz / 1 MHz / 10 MHz
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Zout, fast
+     - -0.37 / -0.11 / -0.52 / -0.16
+     - -0.12 / -0.04 / -0.37 / +0.05
+     - -0.34 / -0.11 / -0.58 / -0.28
+   * - Zout, low-power
+     - -1.45 / -0.74 / -1.15 / -0.05
+     - -1.57 / -0.76 / -0.99 / -0.08
+     - -1.42 / -0.74 / -1.27 / +0.02
+   * - PSRR, fast
+     - +0.59 / +0.15 / +0.67 / -0.65
+     - +0.48 / +0.05 / +0.41 / -0.79
+     - +0.52 / +0.15 / +0.74 / -0.53
+   * - PSRR, low-power
+     - +1.52 / +1.08 / -0.75 / +0.76
+     - +1.64 / +1.18 / -0.86 / +0.75
+     - +1.48 / +1.02 / -0.68 / +0.97
+
+Every error lies within 1.65 dB. The PSRR figures hold because each mode's supply coupling is
+also fitted with RDRX high (Design notes, PSRR with the reset on read 12 to 22 dB too good).
+
+The full table
+--------------
+
+The table below is the model bench's output at each corner, written by ``tools/model_table.py``
+from the three runs named above, and ``doc/model_agreement.png`` (``tools/model_plot.py``, same runs)
+draws ERDR after the second reset's RDR falling edge in both, less its level 200 ns (fast) or
+500 ns (low-power) after RDRX rises.
 
 .. include:: model_table.rst
 
 .. image:: model_agreement.png
 
-The specification asks for agreement within 20 % and the project aims at 10 %. The worst figure is
-5.6 % at tt, 11.9 % at slow_cold and 6.1 % at fast_hot, all met. Fast mode agrees within 7 % at
-every corner. In low-power mode the two waveforms lie on each other at every corner. At slow_cold
-the first reset undershoots the 10 mV band by only about 1 mV in both, so a fraction of a mV moves
-its recovery time by several ns (73.8 ns for the transistors, 82.6 ns for the model), which is why
-slow_cold misses the 10 % aim. The design notes list the eight terminal models tried before this
-one.
+Planted fault
+-------------
 
-The planted fault ``erdr_regulator_is_unit_always_on`` (two Is units in the always-on group) moves
-the model's low-power figures at tt most in M2's resting current ``i_m2``, from 2.38 to 4.84 uA
-(+103 %), where the extra Is goes, and in ``i_quiescent``, from 6.60 to 8.66 uA (+31 %); ERDR's
-conductance ``g_erdr`` rises from 5.9 to 10.6 uS (``signoff sim`` of the model bench at tt on a
-patched copy, outside CI, against the unpatched run of the same command). The model still agrees
-with the patched transistors (5.6 %). Sign-off catches the fault on ``supply_lp`` (11.7 uA against
-10 uA).
+The planted fault ``erdr_regulator_is_unit_always_on`` (two Is units in the always-on group, 1 uA
+more in low-power mode) moves the model most in M2's low-power resting current ``lp_i_m2``, from
+0.665 to 1.81 uA (+172 %), where the extra Is goes, in the low-power source limit ``lp_i_source``
+from 2.01 to 3.01 uA (+50 %), in ``lp_i_quiescent`` from 3.07 to 4.08 uA (+33 %) and in ERDR's
+low-power conductance ``lp_g_erdr`` from 7.9 to 14.9 uS (+88 %). The agreement figures move too:
+``recovery_error_pct`` from 62.7 to 79.1 % and ``unfitted_error_pct`` from 36.2 to 97.4 %, while
+``highlight_erdr_min_error_mv`` goes from 3.0 to 4.0 mV. These come from ``signoff sim`` of the
+model bench at tt on a patched scratch copy, outside CI, against the unpatched run above.
+Sign-off catches the fault on ``supply_lp_budget``.
