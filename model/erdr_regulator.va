@@ -35,6 +35,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real c_c_fast = 0.0 from [0:inf);                 // F, joined to it in fast mode
     parameter real c_vb = 1.5e-12 from (0:inf);                 // F, VB to VSS
     parameter real c_vb_x = 40e-15 from [0:inf);                // F, VB to X (M1's gate to drain)
+    parameter real c_kick = 0.0 from [0:inf);                   // F, low-power signal to VB (the kick capacitor)
     parameter real lp_g_erdr = 1e-6 from [0:inf);               // S, ERDR to VSS (Is cascode, M2 drain)
     parameter real lp_i_b = 2e-6 from (0:inf);                  // A, Ib, M1's operating current
     parameter real lp_n_ut1 = 0.058 from (0:inf);               // V, M1's weak-inversion slope
@@ -179,6 +180,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         // OTA: a differential pair that lowers VB when ERDR is high
         i_ota = i_tail * tanh(g_ota * e / i_tail);
         I(vb) <+ i_ota + g_vb * (V(vb) - v_vb) + c_vb * ddt(V(vb));
+        // The kick capacitor steps VB by the two modes' difference at a MODE edge.
+        I(vb) <+ c_kick * ddt(V(vb) - vdd_nominal * (1 - fast));
         I(vb, x) <+ c_vb_x * ddt(V(vb, x));
         I(ERDR, vb) <+ c_vb_erdr * ddt(V(ERDR, vb));
         // VB stays between VSS and VDD, and X between VSS and ERDR, where M1 leaves saturation

@@ -35,6 +35,9 @@ UNFITTED = {
     "mode_fast": ("benches/mode_step.sp", "mode_step.txt", 2),
 }
 HIGHLIGHT = "bright_lp_10ua"
+# A window that a MODE edge ends stops this long before it, because the edge's kick reaches ERDR
+# through VB at once in the model and a few ns later through the circuit's inverters.
+MODE_GUARD = 20e-9
 TRACE_NODES = {"mode_in": "v(mode_in)", "rdrx_in": "v(rdrx_in)", "rstx_in": "v(rstx_in)", "vdd": "v(vdd)",
                "rdr": "v(xdut.rdr)", "erdr": "v(erdr)"}
 
@@ -169,8 +172,8 @@ def recovery_error(transistor, model):
 
 def reset_window(data, index):
     """Instants of one reset: its RDR falling edge, RSTX falling, its RDR rising edge, and the window
-    that belongs to it, from the MODE edge before it (else RDRX rising) to the next MODE edge, RDRX
-    rising or the end of the trace."""
+    that belongs to it, from the MODE edge before it (else RDRX rising) to MODE_GUARD before the next
+    MODE edge, to the next RDRX rising or to the end of the trace."""
     t = data["time"]
     high = np.max(data["rdrx_in"])
     if high <= 0:
@@ -194,7 +197,7 @@ def reset_window(data, index):
         "rdr_fall": measure.first_crossing(t, data["rdr"], level, "fall", rise, fall, f"RDR falling edge of reset {index}"),
         "rstx_fall": measure.first_crossing(t, data["rstx_in"], 0.5 * rstx_high, "fall", rise, fall,
                                             f"RSTX falling edge in reset {index}"),
-        "stop": float(after[0]) if len(after) else following,
+        "stop": float(after[0]) - MODE_GUARD if len(after) else following,
     }
     instants["rdr_rise"] = measure.first_crossing(t, data["rdr"], level, "rise", fall, instants["stop"],
                                                   f"RDR rising edge of reset {index}")

@@ -675,7 +675,12 @@ def fit(data):
     for mode in FOLLOWER_MODES[1:]:
         modes[mode] = fit_mode(data[mode], mode, c_supply, shared)
     c_c_fast = max(modes["fast"]["follower"]["c_c"] - modes["lp"]["follower"]["c_c"], 0.0)
-    return {"vdd_nominal": data["fast"]["op"]["vdd_v"], "c_supply": c_supply, "c_c_fast": c_c_fast,
+    # The kick capacitor, part of VB's fitted capacitance, is sized to step VB from one mode's level
+    # to the other's as MODE's low-power signal swings the supply.
+    vdd = data["fast"]["op"]["vdd_v"]
+    step = modes["lp"]["follower"]["v_vb"] - modes["fast"]["follower"]["v_vb"]
+    c_kick = max(step, 0.0) * (shared["c_vb"] + shared["c_vb_erdr"] + shared["c_vb_x"]) / vdd
+    return {"vdd_nominal": vdd, "c_supply": c_supply, "c_c_fast": c_c_fast, "c_kick": c_kick,
             "modes": {mode: modes[mode] for mode in MODES}, "bn": fit_bn(data["bn"])}
 
 
@@ -1007,6 +1012,10 @@ def parameters(fitted):
     shared = fitted["modes"][FOLLOWER_MODES[0]]["follower"]
     values.update({name: shared[name] for name in SHARED_CAPACITANCES + ("c_c",)})
     values["c_c_fast"] = fitted["c_c_fast"]
+    values["c_kick"] = fitted["c_kick"]
+    values["c_vb"] = shared["c_vb"] - fitted["c_kick"]
+    if values["c_vb"] <= 0:
+        raise FitError("the kick capacitor is larger than VB's capacitance")
     for mode in MODES:
         chosen = fitted["modes"][mode]
         values[f"{mode}_offset"] = chosen["offset"]

@@ -102,7 +102,7 @@ def test_condition_window_follows_the_mode_edges():
     data = reset_trace(mode_edges=(0.5e-6, 4.5e-6), dips=((0.6e-6, 0.08), (5e-6, 0.2)))
     at = model_bench.reset_window(data, 0)
     assert at["start"] == pytest.approx(0.5e-6, abs=1e-9)
-    assert at["stop"] == pytest.approx(4.5e-6, abs=1e-9)
+    assert at["stop"] == pytest.approx(4.5e-6 - model_bench.MODE_GUARD, abs=1e-9)
     assert at["rdr_fall"] == pytest.approx(1.002e-6, abs=1e-10)
     assert at["rdr_rise"] == pytest.approx(3.025e-6, abs=1e-10)
     assert model_bench.condition(data, 0, "test")["lowest"] == pytest.approx(1.32, abs=1e-4)

@@ -344,8 +344,9 @@ def test_fit_shares_the_capacitances_of_low_power_mode(monkeypatch):
 
     def fake_mode(mode_data, mode, c_supply, fixed=None):
         given[mode] = fixed
-        follower = dict(ELEMENTS, c_c=1.25e-12) if mode == "lp" else dict(ELEMENTS, c_c=2.4e-12)
-        return {"follower": follower}
+        if mode == "lp":
+            return {"follower": dict(ELEMENTS, c_c=1.25e-12, v_vb=0.62)}
+        return {"follower": dict(ELEMENTS, c_c=2.4e-12, v_vb=0.50)}
 
     monkeypatch.setattr(fit, "fit_mode", fake_mode)
     monkeypatch.setattr(fit, "free_capacitance", lambda data, key, modes: 4.4e-14)
@@ -354,6 +355,9 @@ def test_fit_shares_the_capacitances_of_low_power_mode(monkeypatch):
     assert given["lp"] is None
     assert given["fast"] == {name: ELEMENTS[name] for name in fit.SHARED_CAPACITANCES}
     assert fitted["c_c_fast"] == pytest.approx(1.15e-12)
+    # the kick steps VB by 120 mV when the supply swings 3.3 V onto it
+    total = ELEMENTS["c_vb"] + ELEMENTS["c_vb_erdr"] + ELEMENTS["c_vb_x"]
+    assert fitted["c_kick"] == pytest.approx(total * 0.12 / 3.3)
     assert list(fitted["modes"]) == list(fit.MODES)
 
 
