@@ -177,7 +177,7 @@ def write(args):
         "mode, so the RDR edges and MODE changes are included. Recovery is the time from RDR "
         "crossing its midpoint until ERDR stays within 10 mV of its final level. After the falling "
         "edge the final level is ERDR at the end of the same reset, and after the rising edge it "
-        "is ERDR where the next RDRX pulse starts or where MODE next changes, whichever is first.",
+        "is ERDR where the next RDRX pulse starts or 20 ns before MODE next changes, whichever is first.",
         "",
     ]
     lines += table(RECORD_ROWS, figures)

@@ -18,6 +18,10 @@ COLUMNS = (["time", "mode_in", "rdrx_in", "rstx_in", "vdd", "rdr", "rst", "erdr"
 # Sweep ends written as %e can miss an exact decade by a rounding step.
 SLACK_DECADES = 1e-6
 
+# A rising-edge window that a MODE edge ends stops this long before it, because the model's kick
+# reaches ERDR through VB at the very instant MODE crosses, a few ns before the circuit's would.
+MODE_GUARD = 20e-9
+
 
 def spread(values, what):
     """Mean, standard deviation, least and greatest of a list of readings."""
@@ -55,11 +59,11 @@ def frame_reads(data, modes):
 
         # The falling edge is judged against the level at the end of the same reset. The rising
         # edge is judged against the level where the next RDRX pulse starts, as post_reset does,
-        # or where MODE next moves, because a MODE edge moves ERDR too.
+        # or just before MODE next moves, because a MODE edge moves ERDR too.
         fall, fall_settled = measure.settle_time(t, erdr, end, post_reset.BAND, edges[index]["rdr_fall"], at)
         stop = pulses[index + 1]["rise"] if index + 1 < len(pulses) else t[-1]
         later = switches[switches > edges[index]["rdr_rise"]]
-        stop = min(stop, later[0]) if len(later) else stop
+        stop = min(stop, later[0] - MODE_GUARD) if len(later) else stop
         final = measure.interp(t, erdr, stop)
         rise, rise_settled = measure.settle_time(t, erdr, final, post_reset.BAND, edges[index]["rdr_rise"], stop)
         for name, settled, length in (("falling", fall_settled, fall), ("rising", rise_settled, rise)):

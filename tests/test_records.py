@@ -111,7 +111,8 @@ def test_extremes_both_orders():
 
 # record reduction
 
-def record_columns(fast_fall=(1.46, 1064), fast_dip=(1.37, 1254), lp_fall=(1.5, 21102), lp_dip=(1.38, 23054)):
+def record_columns(fast_fall=(1.46, 1064), fast_dip=(1.37, 1254), lp_fall=(1.5, 21102), lp_dip=(1.38, 23054),
+                   kick=(14651, 14652)):
     """A fast frame and a low-power frame with known recoveries, in ns.
 
     After RDR falls (midpoint 3 ns after RDRX rises), ERDR jumps to a peak and returns linearly
@@ -134,7 +135,7 @@ def record_columns(fast_fall=(1.46, 1064), fast_dip=(1.37, 1254), lp_fall=(1.5, 
         trace.add("rst", (start + 12, 2.5), (start + 14, vdd), (start + width + 12, vdd),
                   (start + width + 14, 2.5))
         if start > 1000:
-            erdr += [(14651, 1.4), (14652, 1.43), (14700, 1.402)]
+            erdr += [(kick[0], 1.4), (kick[1], 1.43), (14700, 1.402)]
         erdr += [(start + 3.5, level), (start + 4, fall[0]), (fall[1], level),
                  (start + width + 23.5, level), (start + width + 24, dip[0]), (dip[1], level)]
     trace.add("erdr", *erdr)
@@ -166,6 +167,14 @@ def test_record_known_answer(tmp_path, write_table):
     assert (figures["lp_erdr_min_v"], figures["lp_erdr_max_v"]) == pytest.approx((1.38, 1.5))
     assert figures["fast_recovery_fall_max_ns"] == pytest.approx(51, abs=1e-6)
     assert figures["lp_recovery_unsettled"] == 0
+
+
+def test_record_rising_window_stops_before_the_mode_edge(tmp_path, write_table):
+    # ERDR already 30 mV up where MODE crosses its midpoint (14650.5 ns) leaves the fast rising
+    # edge's recovery at 21 ns, not the whole window
+    write_table(tmp_path / "record.txt", record_columns(kick=(14650, 14650.5)))
+    reads = reduce.frame_reads(reduce.read_record(tmp_path), ["fast", "lp"])
+    assert reads[0]["rise_ns"] == pytest.approx(21, abs=1e-6)
 
 
 def test_record_mode_and_count_must_match(tmp_path, write_table):
