@@ -442,6 +442,17 @@ The fast slope fit ran to the end of its range at slow_cold
    that take 100 ns or longer to recover now enter a fit by their recovery time, which leaves fast
    mode's steps to the RMS alone.
 
+The model's MODE step dipped 56 to 90 mV too deep
+   With both modes as the follower, ERDR fell 72.8 mV below the transistors at the change into
+   low-power mode (mode_step, the model bench's mode_lp condition at tt; 56.0 and 90.2 mV at
+   slow_cold and fast_hot), and the reset after it recovered 36 % apart. VB stayed at fast mode's
+   level, 0.12 V under low-power mode's, so M1 carried seven times its current and X and M2 pulled
+   ERDR down. The circuit's kick capacitor steps VB by that amount at the edge. The model now has
+   one, taken out of VB's fitted capacitance and sized from the two modes' VB levels, and the dip
+   agrees within 0.8 mV at tt (model bench at tt). Its kick also reaches ERDR through M1's gate at
+   the very instant MODE crosses in the model, a few ns before the circuit's inverters pass it on,
+   so a window that a MODE edge ends now stops 20 ns before the edge.
+
 Fast-mode recovery in the column stays apart
    The follower matches the regulator alone in fast mode within 0.19 mV RMS on the charge steps
    with RDRX low and 0.13 mV with RDRX high, but in the whole column the model undershoots after

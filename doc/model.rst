@@ -29,7 +29,9 @@ MODE, while the capacitances are shared by both modes. With ``e = ERDR - VREF - 
 * X: ``c_x dX/dt + (X - cx) / r_c + g_x (X - v_x) = i_m1 - Ib``, with Ib falling as X nears VSS, and
   ``c_c dcx/dt = (X - cx) / r_c``, plus ``c_c_fast`` linked to cx in fast mode only;
 * VB: ``c_vb dVB/dt + g_vb (VB - v_vb) = -i_tail tanh(g_ota e / i_tail)``, the OTA lowering VB as
-  ERDR rises, with ``c_vb_erdr`` from VB to ERDR (M1's gate) and ``c_vb_x`` from VB to X;
+  ERDR rises, with ``c_vb_erdr`` from VB to ERDR (M1's gate), ``c_vb_x`` from VB to X, and the kick
+  capacitor ``c_kick`` from MODE's low-power signal (the supply in low-power mode, VSS in fast
+  mode), which steps VB at a MODE edge as the circuit's kick capacitor does;
 * ERDR: ``Is = i_b + i_m2,rest`` in, ``i_m1`` and ``i_m2`` out, ``c_erdr``, ``g_erdr`` and ``g_ds1``
   (M1's drain-source) to their nodes, and ``c_erdr_x`` to X (M1's drain to its well).
 
@@ -146,19 +148,22 @@ keep their names in the extracted netlist.
        after RDRX rises and the 20 ns after it falls, ``timed_power`` and ``timed_off`` from ERDR
        after RDRX falls
 
-The supply capacitance is shared by both modes (the mean of each mode's free fit). The follower's
-elements start from the schematic's sizes (Ib 1.5 and 15 uA at gm/ID 17 /V, Cvb 1.5 pF, Rc 30 kohm
-with 0.6 kohm across it in fast mode, Cc 1.25 and 2.5 pF). Only the ratios of the VB node's
-elements reach ERDR, so a pull of 3 % per e-fold towards the starting values holds their common
-scale near Cvb. The OTA's tail follows from its transconductance with the slope of M1, its pair
-being PMOS in weak inversion too. The charge steps are shaped like a reset: 75 fC in 2 ns and,
-10 ns later, 190 fC in 6 ns, then the same at half size 1.5 us later, with RDRX low. M1's slope
-is found by a grid of eight points from 20 to 100 mV and golden sections around the best, run on
-the model alone, minimising the larger relative error of the recovery times plus 0.1 per mV of
-RMS difference; a slope at either end of the range fails the fit. Only events that take 100 ns or
-longer to recover enter by their recovery time. Fast-mode ERDR recovers within about 50 ns and
-undershoots to near the band's edge, so whether it touches the band would move its recovery by
-tens of percent, and its slope is left to the RMS.
+The supply capacitance is shared by both modes (the mean of each mode's free fit). The kick
+capacitor is taken out of VB's fitted capacitance and sized so that the supply's swing steps VB
+from one mode's operating level to the other's: ``c_kick = (c_vb + c_vb_erdr + c_vb_x) (lp_v_vb -
+fast_v_vb) / vdd_nominal``, 53 fF at tt against the circuit's 76 fF, part of whose charge goes
+elsewhere. The follower's elements start from the schematic's sizes (Ib 1.5 and 15 uA at gm/ID 17
+/V, Cvb 1.5 pF, Rc 30 kohm with 0.6 kohm across it in fast mode, Cc 1.25 and 2.5 pF). Only the
+ratios of the VB node's elements reach ERDR, so a pull of 3 % per e-fold towards the starting
+values holds their common scale near Cvb. The OTA's tail follows from its transconductance with the
+slope of M1, its pair being PMOS in weak inversion too. The charge steps are shaped like a reset:
+75 fC in 2 ns and, 10 ns later, 190 fC in 6 ns, then the same at half size 1.5 us later, with RDRX
+low. M1's slope is found by a grid of eight points from 20 to 100 mV and golden sections around the
+best, run on the model alone, minimising the larger relative error of the recovery times plus 0.1
+per mV of RMS difference; a slope at either end of the range fails the fit. Only events that take
+100 ns or longer to recover enter by their recovery time. Fast-mode ERDR recovers within about 50
+ns and undershoots to near the band's edge, so whether it touches the band would move its recovery
+by tens of percent, and its slope is left to the RMS.
 
 The timed source is fitted the same way on the source steps, on the model alone and never on the
 column. ``c_rdrx`` (0 to 30 fF) and ``q_timed`` (0 to 150 fC) come from a six by six grid and golden
@@ -400,20 +405,20 @@ difference.
      - 1.3889 / 1.3821 V, -6.8 mV
      - 1.3754 / 1.3574 V, -18.0 mV
    * - ``mode_lp``, falling
-     - 159 / 101 ns, 36.2 %
-     - 187 / 478 ns, 156 %
-     - 143 / 112 ns, 21.5 %
+     - 159 / 144 ns, 9.32 %
+     - 187 / 156 ns, 16.7 %
+     - 143 / 129 ns, 9.32 %
    * - ``mode_lp``, rising
-     - 378 / 311 ns, 17.9 %
-     - 411 / 354 ns, 14.1 %
-     - 353 / 279 ns, 21 %
+     - 376 / 308 ns, 18 %
+     - 407 / 342 ns, 15.8 %
+     - 353 / 278 ns, 21.4 %
    * - ``mode_lp``, lowest ERDR
-     - 1.3716 / 1.2988 V, -72.8 mV
-     - 1.3742 / 1.3182 V, -56.0 mV
-     - 1.3671 / 1.2768 V, -90.2 mV
+     - 1.3716 / 1.3724 V, +0.8 mV
+     - 1.3742 / 1.3769 V, +2.7 mV
+     - 1.3671 / 1.3532 V, -13.9 mV
    * - ``mode_fast``, falling
-     - 18.5 / 16.7 ns, 9.77 %
-     - 20.4 / 18 ns, 11.5 %
+     - 18.5 / 16.9 ns, 8.94 %
+     - 20.4 / 18.1 ns, 11.4 %
      - 18.1 / 16.9 ns, 6.68 %
    * - ``mode_fast``, rising
      - 2.99 / 0 ns, 29.9 %
@@ -421,10 +426,10 @@ difference.
      - 5.38 / 0 ns, 53.8 %
    * - ``mode_fast``, lowest ERDR
      - 1.3822 / 1.3758 V, -6.5 mV
-     - 1.3903 / 1.3910 V, +0.7 mV
-     - 1.3756 / 1.3573 V, -18.2 mV
+     - 1.3903 / 1.3872 V, -3.1 mV
+     - 1.3756 / 1.3573 V, -18.3 mV
    * - ``unfitted_error_pct``
-     - 36.2 %
+     - 29.9 %
      - 461 %
      - 53.8 %
    * - ``highlight_erdr_min_error_mv``
@@ -433,12 +438,13 @@ difference.
      - 14.2 mV
 
 The highlight is met at tt and slow_cold (3.0 and 2.7 mV) and missed at fast_hot (14.2 mV), where
-the model's lowest ERDR in every condition is the dip at the RDRX edge, from the fitted pass
-return of 8.5 fF. The MODE step is the largest disagreement in level: the model dips 56 to 90 mV
-below the transistors at the change into low-power mode, because the kick capacitor that steps
-VB with MODE is not modelled, and its recovery after the reset that follows differs by up to
-156 % (slow_cold). The bright low-power reset at slow_cold recovers in 29 ns in the transistors
-and 162 ns in the model.
+the model's lowest ERDR in every condition is its dip at the RDRX edge, from the pass return of 8.5
+fF fitted there, 14 to 18 mV below the transistors' lowest. The worst edge is the bright low-power
+reset at slow_cold, which recovers in 29 ns in the transistors and 162 ns in the model, and then
+the fast rising edges, which leave the band for 3 to 5 ns in the transistors and not at all in the
+model. At the change into low-power mode the model's lowest ERDR lies within 2.7 mV of the
+transistors' at tt and slow_cold, since the model has the kick capacitor (Design notes, the model's
+MODE step dipped 56 to 90 mV too deep).
 
 Output impedance and PSRR
 -------------------------
@@ -497,7 +503,8 @@ more in low-power mode) moves the model most in M2's low-power resting current `
 0.665 to 1.81 uA (+172 %), where the extra Is goes, in the low-power source limit ``lp_i_source``
 from 2.01 to 3.01 uA (+50 %), in ``lp_i_quiescent`` from 3.07 to 4.08 uA (+33 %) and in ERDR's
 low-power conductance ``lp_g_erdr`` from 7.9 to 14.9 uS (+88 %). The agreement figures move too:
-``recovery_error_pct`` from 62.7 to 79.1 % and ``unfitted_error_pct`` from 36.2 to 97.4 %, while
-``highlight_erdr_min_error_mv`` goes from 3.0 to 4.0 mV. These come from ``signoff sim`` of the
+``recovery_error_pct`` from 62.7 to 79.1 % and ``unfitted_error_pct`` from 29.9 to 97.4 % (the
+bright low-power reset's falling edge), while ``highlight_erdr_min_error_mv`` goes from 3.0 to
+4.0 mV. These come from ``signoff sim`` of the
 model bench at tt on a patched scratch copy, outside CI, against the unpatched run above.
 Sign-off catches the fault on ``supply_lp_budget``.
