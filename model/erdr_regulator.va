@@ -10,8 +10,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     // the follower's VB, X, compensation node, fast mode's extra compensation capacitor and M2's
     // degenerated source, taken from ground (VSS in every bench)
     electrical vb, x, cx, cx_fast, s2;
-    // timed source, as a share of its full current
-    electrical timed;
+    // timed source, as a share of its full current, and the time since RDRX fell in units of timed_off
+    electrical timed, age;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
     electrical rsfast1, rsfast2, rsfast3, rslp1, rslp2, rslp3;
@@ -69,9 +69,11 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real rail_width = 0.02 from (0:inf);              // V, width of the rails of VB and X
     parameter real i_ceiling = 1e-3 from (0:inf);               // A, bound of M1's and M2's exponentials
 
-    // timed source, both modes: full while RDRX is high, then (1 + t / timed_off)^-timed_power
+    // timed source, both modes: full while RDRX is high and timed_hold after it falls, then
+    // (1 + (t - timed_hold) / timed_off)^-timed_power
     parameter real i_timed = 12e-6 from [0:inf);                // A, while RDRX is high
     parameter real timed_on = 1e-9 from (0:inf);                // s, time constant of switching on
+    parameter real timed_hold = 0.0 from [0:inf);               // s, full current kept after RDRX falls
     parameter real timed_off = 0.5e-6 from (0:inf);             // s, scale of the ramp after RDRX falls
     parameter real timed_power = 2.0 from (0:inf);              // power of the ramp's fall
     parameter real c_rdrx = 0.0 from [0:inf);                   // F, RDRX's inverse to ERDR (the pass return)
@@ -209,10 +211,14 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         // timed source: the share rises to one while RDRX is high and falls as a power of time
         // after it falls. The leak, a thousandth of the fall's rate, gives the node a DC path.
         reset = 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width));
+        // The age counts from zero when RDRX falls and levels off at a thousand times timed_off, and
+        // the share's fall waits until it passes timed_hold.
+        I(age) <+ timed_on * ddt(V(age)) - (1 - reset) * (timed_on / timed_off) * (1 - 1e-3 * V(age)) + reset * V(age);
         share = V(timed);
         I(timed) <+ timed_on * ddt(V(timed)) - reset * (1 - share)
                     + (1 - reset) * (timed_on / timed_off)
-                      * (timed_power * share * pow(share * share + 1e-12, 0.5 / timed_power) + 1e-3 * share);
+                      * (0.5 * (1 + tanh((V(age) - timed_hold / timed_off - 0.02) / 0.01))
+                         * timed_power * share * pow(share * share + 1e-12, 0.5 / timed_power) + 1e-3 * share);
         // The source's drain node, charged up while it is off, empties into ERDR as it switches on.
         // That charge goes with the share's rise while RDRX is high, and not with its fall.
         i_reset = enable * (i_timed * share + q_timed * reset * (1 - share) / timed_on);

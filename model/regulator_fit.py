@@ -58,6 +58,7 @@ SOURCE_SETTLE = 20e-9
 SOURCE_RETURN = (0.0, 30e-15)
 SOURCE_DUMP = (0.0, 150e-15)
 SOURCE_POWERS = (1.0, 1.5, 2.0, 3.0)
+SOURCE_HOLDS = (0.0, 50e-9, 100e-9, 200e-9)
 SOURCE_SCALES = (20e-9, 5e-6)
 SOURCE_POINTS = 6
 # Only steps whose ERDR takes this long to recover enter a fit by their recovery time. Fast-mode
@@ -974,33 +975,35 @@ def fit_timed_source(data, fitted, values, folder, vdd):
         q_timed = x
     values = dict(values, c_rdrx=float(c_rdrx), q_timed=float(q_timed))
 
-    # the ramp's power and scale, by ERDR after RDRX falls
-    def ramp_costs(power, points):
-        trials = [dict(values, timed_power=power, timed_off=float(10.0 ** x)) for x in points]
+    # the ramp's hold, power and scale, by ERDR after RDRX falls
+    def ramp_costs(hold, power, points):
+        trials = [dict(values, timed_hold=hold, timed_power=power, timed_off=float(10.0 ** x)) for x in points]
         costs = []
         for x, result in zip(points, run(trials)):
             spread, timing = source_mismatch(steps, result, "fall")
-            found[(power, float(x))] = (spread, timing)
+            found[(hold, power, float(x))] = (spread, timing)
             costs.append(timing + STEP_RMS_WEIGHT * spread / 1e-3)
         return costs
 
     low, high = np.log10(SOURCE_SCALES[0]), np.log10(SOURCE_SCALES[1])
     best = None
-    for power in SOURCE_POWERS:
-        grid = list(np.linspace(low, high, SOURCE_POINTS))
-        coarse = ramp_costs(power, grid)
-        k = int(np.argmin(coarse))
-        x, value = golden_minimum(lambda x: ramp_costs(power, [x])[0], grid[max(k - 1, 0)],
-                                  grid[min(k + 1, len(grid) - 1)], GOLDEN_STEPS)
-        if coarse[k] <= value:
-            x, value = grid[k], coarse[k]
-        if best is None or value < best[0]:
-            best = (value, power, x)
-    _, power, x = best
+    for hold in SOURCE_HOLDS:
+        for power in SOURCE_POWERS:
+            grid = list(np.linspace(low, high, SOURCE_POINTS))
+            coarse = ramp_costs(hold, power, grid)
+            k = int(np.argmin(coarse))
+            x, value = golden_minimum(lambda x: ramp_costs(hold, power, [x])[0], grid[max(k - 1, 0)],
+                                      grid[min(k + 1, len(grid) - 1)], GOLDEN_STEPS)
+            if coarse[k] <= value:
+                x, value = grid[k], coarse[k]
+            if best is None or value < best[0]:
+                best = (value, hold, power, x)
+    _, hold, power, x = best
     if not low + 1e-6 < x < high - 1e-6:
         raise FitError(f"the timed source's ramp fits at the end of its range ({10 ** x:.3g} s)")
-    values = dict(values, timed_power=float(power), timed_off=float(10.0 ** x))
-    return values, {"kick": source_mismatch(steps, run([values])[0], "edges")[0], "ramp": found[(power, float(x))]}
+    values = dict(values, timed_hold=float(hold), timed_power=float(power), timed_off=float(10.0 ** x))
+    return values, {"kick": source_mismatch(steps, run([values])[0], "edges")[0],
+                    "ramp": found[(hold, power, float(x))]}
 
 
 # model card
