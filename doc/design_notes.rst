@@ -332,6 +332,12 @@ Model agreement on ERDR recovery
           RDRX high
         - same
         - 62.7 / 100 / 50.2
+      * - plus the kick capacitor from MODE's low-power signal to VB
+        - same, the kick sized from the two modes' VB levels
+        - 62.7 / 100 / 50.2
+      * - plus a hold of the timed current after RDRX falls
+        - same, the hold from the source steps
+        - 62.1 / 100 / 32.4
 
    The first eight attempts described low-power mode from ERDR alone, and none came within 20 % at
    both tt and slow_cold. The linear model, fitted within 0.3 dB of the transistors' output
@@ -452,6 +458,14 @@ The model's MODE step dipped 56 to 90 mV too deep
    agrees within 0.8 mV at tt (model bench at tt). Its kick also reaches ERDR through M1's gate at
    the very instant MODE crosses in the model, a few ns before the circuit's inverters pass it on,
    so a window that a MODE edge ends now stops 20 ns before the edge.
+
+The timed source's ramp-off started at once
+   The power law of the timed share fell from the instant RDRX fell, while the circuit's ramp node
+   first has to charge to where the switch starts to limit. On the regulator alone the model's
+   low-power dip after RDRX fell came 18 % early in recovery time, and in the column it recovered in
+   224 against 398 ns at tt (model bench at tt). The share now holds for a fitted time first, 50 ns
+   at tt, which brings the regulator alone's recovery within 2.4 % and the column's to 282 ns (the
+   low-power reset deck with the model alone at tt, outside CI).
 
 Fast-mode recovery in the column stays apart
    The follower matches the regulator alone in fast mode within 0.19 mV RMS on the charge steps

@@ -43,8 +43,10 @@ While EN is low, VB and X are held at their operating point by ``g_hold``.
 its own:
 
 * while RDRX is high, ``timed_on dh/dt = 1 - h``, so the source switches on within a nanosecond;
-* after RDRX falls, ``dh/dt = -(timed_power / timed_off) h^(1 + 1/timed_power)``, so that
-  ``h = (1 + t / timed_off)^-timed_power``, the fall of a diode charging the ramp capacitor.
+* after RDRX falls, ``h`` stays at one for ``timed_hold``, while the ramp node charges up to where
+  the switch starts to limit, and then ``dh/dt = -(timed_power / timed_off) h^(1 + 1/timed_power)``,
+  so that ``h = (1 + (t - timed_hold) / timed_off)^-timed_power``, the fall of a diode charging the
+  ramp capacitor. A second node counts the time since RDRX fell and gates the fall.
 
 As it switches on, the source's drain node empties ``q_timed`` into ERDR (the current
 ``q_timed r (1 - h) / timed_on``, where ``r`` is the decoded RDRX), and the pass-return device is a
@@ -104,6 +106,12 @@ Parameters that are not fitted
      - 1/1000 of its fall rate
      - gives the share node a DC path at zero; the leak's time constant is a thousand times
        ``timed_off``, far past a frame
+   * - end of the age count
+     - 1000 ``timed_off``
+     - the time since RDRX fell levels off there, so that the node has a DC level; far past a frame
+   * - gate of the share's fall
+     - 2 % of ``timed_off`` after ``timed_hold``, 1 % wide
+     - the fall starts right after the hold, smoothly enough for the solver
    * - link of ``c_c_fast`` in low-power mode
      - 1e-6 of ``g_hold``
      - the capacitor floats in low-power mode, as its switched plate does, but keeps a DC level
@@ -145,8 +153,8 @@ keep their names in the extracted netlist.
        10 ns after RDRX rises until 10 ns before it falls, both modes
      - ``i_timed`` from X at the end of the low-power dark step through M2's law, ``timed_on`` from
        the ramp node's fall after RDRX rises, ``c_rdrx`` and ``q_timed`` from ERDR in the 100 ns
-       after RDRX rises and the 20 ns after it falls, ``timed_power`` and ``timed_off`` from ERDR
-       after RDRX falls
+       after RDRX rises and the 20 ns after it falls, ``timed_hold``, ``timed_power`` and
+       ``timed_off`` from ERDR after RDRX falls
 
 The supply capacitance is shared by both modes (the mean of each mode's free fit). The kick
 capacitor is taken out of VB's fitted capacitance and sized so that the supply's swing steps VB
@@ -168,10 +176,11 @@ by tens of percent, and its slope is left to the RMS.
 The timed source is fitted the same way on the source steps, on the model alone and never on the
 column. ``c_rdrx`` (0 to 30 fF) and ``q_timed`` (0 to 150 fC) come from a six by six grid and golden
 sections on each, minimising the RMS difference of ERDR just after the two RDRX edges. For each
-power of 1, 1.5, 2 and 3, ``timed_off`` is found by a grid of six points from 20 ns to 5 us and
+hold of 0, 50, 100 and 200 ns and each power of 1, 1.5, 2 and 3, ``timed_off`` is found by a grid
+of six points from 20 ns to 5 us and
 golden sections, minimising the relative error of the recovery time after RDRX falls plus 0.1 per
-mV of RMS difference, with the same 100 ns rule, which leaves the low-power steps. The best power
-and scale are kept, and a scale at either end of its range fails the fit.
+mV of RMS difference, with the same 100 ns rule, which leaves the low-power steps. The best hold,
+power and scale are kept, and a scale at either end of its range fails the fit.
 
 The fitted timed source and the fit's own figures, from the model bench at each corner (the
 runs named under agreement below):
@@ -194,11 +203,16 @@ runs named under agreement below):
      - 0.298
      - 0.366
      - 0.228
+   * - ``timed_hold``
+     - ns
+     - 50
+     - 50
+     - 50
    * - ``timed_off``
      - ns
      - 449
-     - 423
-     - 493
+     - 431
+     - 465
    * - ``timed_power``
      - 
      - 3
@@ -206,29 +220,29 @@ runs named under agreement below):
      - 3
    * - ``c_rdrx``
      - fF
-     - 6.18
-     - 4.33
-     - 8.5
+     - 6.24
+     - 4.43
+     - 8.6
    * - ``q_timed``
      - fC
-     - 1.43
-     - 2.95
+     - 1.67
+     - 3.1
      - 0
    * - RMS after the RDRX edges
      - mV
-     - 5.13
-     - 4.6
-     - 5.94
+     - 4.71
+     - 4.33
+     - 5.42
    * - RMS after RDRX falls
      - mV
-     - 1.92
-     - 1.8
-     - 2.49
+     - 2.47
+     - 2.63
+     - 2.23
    * - low-power recovery after RDRX falls, error
      - %
-     - 18.1
-     - 15
-     - 23.3
+     - 2.41
+     - 2.6
+     - 5.28
    * - charge steps, RMS, low-power
      - mV
      - 0.669
@@ -250,8 +264,8 @@ runs named under agreement below):
      - 49.2
      - 60.6
 
-The ramp's power comes out at 3, the largest tried, at every corner, so the share halves about
-115 ns after RDRX falls and has fallen to a tenth after about 520 ns at tt.
+The hold comes out at 50 ns and the ramp's power at 3, the largest tried, at every corner, so at
+tt the share halves about 165 ns after RDRX falls and has fallen to a tenth after about 570 ns.
 
 Agreement with the transistors
 ------------------------------
@@ -289,34 +303,36 @@ the model's recovery and the edge's error.
      - slow_cold
      - fast_hot
    * - fast, falling
-     - 19.1 / 31 ns, 62.7 %
-     - 20.8 / 32.7 ns, 57.5 %
+     - 19.1 / 30.9 ns, 62.1 %
+     - 20.8 / 32.7 ns, 57.4 %
      - 19.6 / 17.3 ns, 11.9 %
    * - fast, rising
      - 0 / 0 ns, 0 %
      - 35.3 / 0 ns, 100 %
-     - 5.16 / 2.21 ns, 29.5 %
+     - 5.16 / 2.59 ns, 25.7 %
    * - low-power, falling
-     - 167 / 151 ns, 9.43 %
+     - 167 / 151 ns, 9.41 %
      - 180 / 161 ns, 10.5 %
      - 152 / 136 ns, 10.5 %
    * - low-power, rising
-     - 398 / 224 ns, 43.8 %
-     - 448 / 275 ns, 38.5 %
-     - 359 / 179 ns, 50.2 %
+     - 398 / 282 ns, 29 %
+     - 448 / 332 ns, 25.9 %
+     - 359 / 242 ns, 32.4 %
    * - ``recovery_error_pct``
-     - 62.7 %
+     - 62.1 %
      - 100 %
-     - 50.2 %
+     - 32.4 %
 
 The specification asks for 20 % and the project aims at 10 %. The low-power falling edge agrees
 within 10.5 % at every corner, but the row is missed. After the low-power rising edge, where the
-timed source ramps off, the model recovers in about half the transistors' time: on the regulator
-alone its dip follows the transistors' within 2 mV RMS, but in the column the transistors stay
-near 20 mV low for 200 ns longer. In fast mode the model undershoots after the RDR falling edge
-by a few mV more than the transistors, and the band's edge turns that into 31 against 19 ns at tt
-and slow_cold (Design notes, fast-mode recovery in the column stays apart). At slow_cold the fast
-rising edge leaves the band for 35 ns in the transistors and not at all in the model.
+timed source ramps off, the model recovers in 68 to 74 % of the transistors' time: on the regulator
+alone its dip follows the transistors' within 2.6 mV RMS and 5.3 % in recovery time, but in the
+column the transistors stay near 20 mV low for about 100 ns longer. In fast mode the model
+undershoots after the RDR falling edge by a few mV more than the transistors, and the band's edge
+turns that into 31 and 33 ns against 19 and 21 ns at tt and slow_cold (Design notes, fast-mode
+recovery in the column stays apart). At slow_cold the fast rising edge leaves the band for 35 ns in
+the transistors and not at all in the model, and at fast_hot the low-power rising edge is the worst
+at 32.4 %.
 
 Conditions outside the fit
 --------------------------
@@ -371,78 +387,78 @@ difference.
    * - ``bright_lp_10ua``, falling
      - 24.7 / 21.9 ns, 11.5 %
      - 28.9 / 162 ns, 461 %
-     - 80.2 / 50.7 ns, 36.8 %
+     - 80.2 / 50.8 ns, 36.7 %
    * - ``bright_lp_10ua``, rising
-     - 420 / 375 ns, 10.7 %
-     - 449 / 394 ns, 12.3 %
-     - 392 / 352 ns, 10.2 %
+     - 420 / 407 ns, 3.05 %
+     - 449 / 431 ns, 3.98 %
+     - 392 / 381 ns, 2.85 %
    * - ``bright_lp_10ua``, lowest ERDR
-     - 1.3759 / 1.3729 V, -3.0 mV
-     - 1.3826 / 1.3853 V, +2.7 mV
-     - 1.3679 / 1.3537 V, -14.2 mV
+     - 1.3759 / 1.3726 V, -3.2 mV
+     - 1.3826 / 1.3848 V, +2.3 mV
+     - 1.3679 / 1.3532 V, -14.7 mV
    * - ``bright_lp_3ua``, falling
-     - 153 / 141 ns, 7.81 %
+     - 153 / 141 ns, 7.87 %
      - 157 / 143 ns, 8.93 %
      - 139 / 125 ns, 10.1 %
    * - ``bright_lp_3ua``, rising
-     - 391 / 333 ns, 15 %
-     - 425 / 366 ns, 14 %
-     - 366 / 304 ns, 16.9 %
+     - 391 / 384 ns, 1.99 %
+     - 425 / 418 ns, 1.69 %
+     - 366 / 354 ns, 3.29 %
    * - ``bright_lp_3ua``, lowest ERDR
-     - 1.3761 / 1.3729 V, -3.2 mV
-     - 1.3798 / 1.3815 V, +1.8 mV
-     - 1.3682 / 1.3537 V, -14.5 mV
+     - 1.3761 / 1.3726 V, -3.5 mV
+     - 1.3798 / 1.3791 V, -0.7 mV
+     - 1.3682 / 1.3532 V, -15.0 mV
    * - ``bright_fast_10ua``, falling
      - 41 / 47.1 ns, 14.9 %
      - 46.5 / 54.2 ns, 16.8 %
      - 32.1 / 41.5 ns, 29.1 %
    * - ``bright_fast_10ua``, rising
-     - 21.2 / 23.1 ns, 9.29 %
-     - 19.9 / 24.3 ns, 21.8 %
-     - 22.6 / 23.6 ns, 4.5 %
+     - 21.2 / 26.4 ns, 24.9 %
+     - 19.9 / 27.4 ns, 37.5 %
+     - 22.6 / 27.1 ns, 19.9 %
    * - ``bright_fast_10ua``, lowest ERDR
-     - 1.3821 / 1.3757 V, -6.4 mV
+     - 1.3821 / 1.3755 V, -6.7 mV
      - 1.3889 / 1.3821 V, -6.8 mV
-     - 1.3754 / 1.3574 V, -18.0 mV
+     - 1.3754 / 1.3569 V, -18.5 mV
    * - ``mode_lp``, falling
-     - 159 / 144 ns, 9.32 %
+     - 159 / 144 ns, 9.38 %
      - 187 / 156 ns, 16.7 %
-     - 143 / 129 ns, 9.32 %
+     - 143 / 130 ns, 9.17 %
    * - ``mode_lp``, rising
-     - 376 / 308 ns, 18 %
-     - 407 / 342 ns, 15.8 %
-     - 353 / 278 ns, 21.4 %
+     - 376 / 367 ns, 2.21 %
+     - 407 / 401 ns, 1.48 %
+     - 353 / 338 ns, 4.28 %
    * - ``mode_lp``, lowest ERDR
-     - 1.3716 / 1.3724 V, +0.8 mV
-     - 1.3742 / 1.3769 V, +2.7 mV
-     - 1.3671 / 1.3532 V, -13.9 mV
+     - 1.3716 / 1.3722 V, +0.6 mV
+     - 1.3742 / 1.3775 V, +3.3 mV
+     - 1.3671 / 1.3527 V, -14.4 mV
    * - ``mode_fast``, falling
-     - 18.5 / 16.9 ns, 8.94 %
+     - 18.5 / 16.9 ns, 9.02 %
      - 20.4 / 18.1 ns, 11.4 %
-     - 18.1 / 16.9 ns, 6.68 %
+     - 18.1 / 16.9 ns, 6.62 %
    * - ``mode_fast``, rising
      - 2.99 / 0 ns, 29.9 %
      - 0 / 0 ns, 0 %
      - 5.38 / 0 ns, 53.8 %
    * - ``mode_fast``, lowest ERDR
-     - 1.3822 / 1.3758 V, -6.5 mV
-     - 1.3903 / 1.3872 V, -3.1 mV
-     - 1.3756 / 1.3573 V, -18.3 mV
+     - 1.3822 / 1.3755 V, -6.8 mV
+     - 1.3903 / 1.3873 V, -3.0 mV
+     - 1.3756 / 1.3568 V, -18.7 mV
    * - ``unfitted_error_pct``
      - 29.9 %
      - 461 %
      - 53.8 %
    * - ``highlight_erdr_min_error_mv``
-     - 2.99 mV
-     - 2.74 mV
-     - 14.2 mV
+     - 3.21 mV
+     - 2.3 mV
+     - 14.7 mV
 
-The highlight is met at tt and slow_cold (3.0 and 2.7 mV) and missed at fast_hot (14.2 mV), where
-the model's lowest ERDR in every condition is its dip at the RDRX edge, from the pass return of 8.5
-fF fitted there, 14 to 18 mV below the transistors' lowest. The worst edge is the bright low-power
+The highlight is met at tt and slow_cold (3.2 and 2.3 mV) and missed at fast_hot (14.7 mV), where
+the model's lowest ERDR in every condition is its dip at the RDRX edge, from the pass return of 8.6
+fF fitted there, 14 to 19 mV below the transistors' lowest. The worst edge is the bright low-power
 reset at slow_cold, which recovers in 29 ns in the transistors and 162 ns in the model, and then
 the fast rising edges, which leave the band for 3 to 5 ns in the transistors and not at all in the
-model. At the change into low-power mode the model's lowest ERDR lies within 2.7 mV of the
+model. At the change into low-power mode the model's lowest ERDR lies within 3.3 mV of the
 transistors' at tt and slow_cold, since the model has the kick capacitor (Design notes, the model's
 MODE step dipped 56 to 90 mV too deep).
 
@@ -503,8 +519,8 @@ more in low-power mode) moves the model most in M2's low-power resting current `
 0.665 to 1.81 uA (+172 %), where the extra Is goes, in the low-power source limit ``lp_i_source``
 from 2.01 to 3.01 uA (+50 %), in ``lp_i_quiescent`` from 3.07 to 4.08 uA (+33 %) and in ERDR's
 low-power conductance ``lp_g_erdr`` from 7.9 to 14.9 uS (+88 %). The agreement figures move too:
-``recovery_error_pct`` from 62.7 to 79.1 % and ``unfitted_error_pct`` from 29.9 to 97.4 % (the
-bright low-power reset's falling edge), while ``highlight_erdr_min_error_mv`` goes from 3.0 to
-4.0 mV. These come from ``signoff sim`` of the
+``recovery_error_pct`` from 62.1 to 79.2 % and ``unfitted_error_pct`` from 29.9 to 97.3 % (the
+bright low-power reset's falling edge), while ``highlight_erdr_min_error_mv`` goes from 3.2 to
+4.2 mV and the timed source's ``timed_off`` from 449 to 487 ns. These come from ``signoff sim`` of the
 model bench at tt on a patched scratch copy, outside CI, against the unpatched run above.
 Sign-off catches the fault on ``supply_lp_budget``.

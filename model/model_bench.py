@@ -153,7 +153,8 @@ def edge_errors(transistor, model):
     errors = {}
     for case, times in transistor.items():
         if case not in model or set(times) != set(EDGES) or set(model[case]) != set(EDGES):
-            raise measure.MeasureError(f"{case}: the transistors and the model must both give {' and '.join(EDGES)} edges")
+            raise measure.MeasureError(f"{case}: the transistors and the model must both give "
+                                       f"{' and '.join(EDGES)} edges")
         slower = max(times.values())
         if slower <= 0:
             raise measure.MeasureError(f"the transistors' ERDR never leaves the band in {case}")
@@ -194,7 +195,8 @@ def reset_window(data, index):
         raise measure.MeasureError("rstx_in never goes high")
     instants = {
         "start": float(before[-1]) if len(before) else rise,
-        "rdr_fall": measure.first_crossing(t, data["rdr"], level, "fall", rise, fall, f"RDR falling edge of reset {index}"),
+        "rdr_fall": measure.first_crossing(t, data["rdr"], level, "fall", rise, fall,
+                                           f"RDR falling edge of reset {index}"),
         "rstx_fall": measure.first_crossing(t, data["rstx_in"], 0.5 * rstx_high, "fall", rise, fall,
                                             f"RSTX falling edge in reset {index}"),
         "stop": float(after[0]) - MODE_GUARD if len(after) else following,
@@ -236,11 +238,13 @@ def unfitted_figures(transistor, model):
                         (f"unfitted_{case}_{edge}_error_pct", errors[(case, edge)])]
         figures += [(f"unfitted_{case}_erdr_min_transistor_v", transistor[case]["lowest"]),
                     (f"unfitted_{case}_erdr_min_model_v", model[case]["lowest"]),
-                    (f"unfitted_{case}_erdr_min_difference_mv", 1e3 * (model[case]["lowest"] - transistor[case]["lowest"]))]
+                    (f"unfitted_{case}_erdr_min_difference_mv",
+                     1e3 * (model[case]["lowest"] - transistor[case]["lowest"]))]
     if HIGHLIGHT not in transistor:
         raise measure.MeasureError(f"the unfitted conditions leave out {HIGHLIGHT}")
     figures.append(("unfitted_error_pct", max(errors.values())))
-    figures.append(("highlight_erdr_min_error_mv", 1e3 * abs(model[HIGHLIGHT]["lowest"] - transistor[HIGHLIGHT]["lowest"])))
+    difference = model[HIGHLIGHT]["lowest"] - transistor[HIGHLIGHT]["lowest"]
+    figures.append(("highlight_erdr_min_error_mv", 1e3 * abs(difference)))
     return figures
 
 
@@ -287,13 +291,16 @@ def ac_figures(transistor, model):
 
 
 def ac_curves(runs, regulator):
-    return {("zout", mode): zout_db(os.path.join(runs[(regulator, "ac", "zout")], f"zout_{mode}.txt")) for mode in MODES} | \
-           {("psrr", mode): psrr_db(os.path.join(runs[(regulator, "ac", f"psrr_{mode}")], "psrr.txt")) for mode in MODES}
+    curves = {("zout", mode): zout_db(os.path.join(runs[(regulator, "ac", "zout")], f"zout_{mode}.txt"))
+              for mode in MODES}
+    for mode in MODES:
+        curves[("psrr", mode)] = psrr_db(os.path.join(runs[(regulator, "ac", f"psrr_{mode}")], "psrr.txt"))
+    return curves
 
 
 # printed units of the parameters, by the start of their names after any mode
-UNITS = [("gm_id", 1.0, "per_v"), ("timed_power", 1.0, "exponent"), ("timed_", 1e9, "ns"), ("c_", 1e12, "pf"), ("q_", 1e15, "fc"),
-         ("i_", 1e6, "ua"),
+UNITS = [("gm_id", 1.0, "per_v"), ("timed_power", 1.0, "exponent"), ("timed_", 1e9, "ns"), ("c_", 1e12, "pf"),
+         ("q_", 1e15, "fc"), ("i_", 1e6, "ua"),
          ("offset", 1e3, "mv"), ("n_ut", 1e3, "mv"), ("r_", 1e-3, "kohm"), ("v_", 1.0, "v"), ("g", 1e3, "ms"),
          ("f", 1e-3, "khz"), ("bn_gm_id", 1.0, "per_v"), ("bn_current", 1e6, "ua"), ("bn_voltage", 1.0, "v"),
          ("vdd", 1.0, "v")]

@@ -59,7 +59,7 @@ nearest the limit. `doc/extracted.rst` sets each worst figure beside the schemat
 | dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | typical corner only | 0.8 to 1.2 | log_response |
 | ERDR excursion after a MODE change (stretch) | 21.9 mV | 32.9 mV (fast_hot) | 40 mV | mode_step |
 | lowest ERDR with a 10 uA pixel in a reset (stretch) | 0.850 V (missed) | 0.838 V (slow_cold, missed) | 1.36 V | bright_pixel |
-| Verilog-A model against the transistors on ERDR recovery, worst edge (missed) | 62.7 % | 100 % (slow_cold) | 20 % | model |
+| Verilog-A model against the transistors on ERDR recovery, worst edge (missed) | 62.1 % | 100 % (slow_cold) | 20 % | model |
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
 slope factor is larger than its body effect accounts for. IBIAS comes from a PMOS mirror of
@@ -112,8 +112,8 @@ hold. `model/regulator_fit.py` fits it at each corner to the extracted regulator
 point, AC to ERDR and to the labelled nodes VB, X and cx, DC load sweeps, charge steps and RDRX
 source steps), and the model bench then runs both reset benches, the bright-pixel and MODE-step
 benches and the zout and psrr benches with the transistors and with the model. On the circuit
-with the timed source the worst recovery edge differs by 62.7 % at tt, 100 % at slow_cold and
-50.2 % at fast_hot against the specification's 20 %, so model_recovery is open, while Zout and
+with the timed source the worst recovery edge differs by 62.1 % at tt, 100 % at slow_cold and
+32.4 % at fast_hot against the specification's 20 %, so model_recovery is open, while Zout and
 PSRR agree within 1.65 dB (`doc/model.rst`, `doc/model_agreement.png`, `doc/design_notes.rst`).
 `make records` runs the long records on the model, outside CI (`doc/records.rst`).
 
