@@ -4,10 +4,14 @@ CONFIGS := signoff/erdr_regulator.toml signoff/rdr_driver.toml $(CONFIG)
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
-	datasheet-table crossings records clean compare
+.PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
+	datasheet-table readme-table supply-branches highlight crossings crossings-table records clean compare
 
-all: tables column
+all: deps tables column
+
+# Python packages of the scripts and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tables:
 	$(PYTHON) tools/sizing_tables.py --corner tt --temp 27 --vdd 3.3 --out build/tables
@@ -32,7 +36,7 @@ layout-plots:
 	$(PYTHON_EXE) tools/layout_png.py build/gds/rdr_driver.gds doc/rdr_driver_layout.png
 	$(PYTHON_EXE) tools/layout_png.py build/gds/erdr_regulator.gds doc/erdr_regulator_layout.png
 
-test: tables pytest layout model signoff
+test: deps tables pytest layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -94,10 +98,32 @@ datasheet-table:
 		--netlist "build/signoff/rdr_driver/spec=extracted layout" \
 		build/signoff/logdrive/spec build/signoff/erdr_regulator/spec build/signoff/rdr_driver/spec
 
+# README's results table from the last make test run (make signoff)
+readme-table:
+	$(PYTHON) tools/readme_table.py --readme README.md
+
+# Supply current by branch at tt, on the schematics (device currents are read by instance name)
+BRANCHES_RUN := signoff sim tools/supply_branches.toml branches --corner tt --schematic
+supply-branches: layout model
+	$(BRANCHES_RUN)
+	$(PYTHON) tools/supply_branches.py --page doc/supply_branches.rst --command "$(BRANCHES_RUN)" \
+		--run build/signoff/supply_branches.sim.branches/spec/branches/tt
+
+# Highlight limit at the three corners, outside CI. Its brightest runs can stop ngspice, so a
+# corner that gave no figure fails the target after every corner has run.
+HIGHLIGHT_CORNERS := tt slow_cold fast_hot
+highlight: layout model
+	mkdir -p build/highlight
+	for corner in $(HIGHLIGHT_CORNERS); do \
+	  signoff sim $(CONFIG) highlight --corner $$corner --out build/highlight/$$corner > build/highlight/$$corner.log 2>&1 & \
+	done; wait
+	cat build/highlight/*.log
+	! grep -h "SIGNOFF ERROR\|gave no value\|exited with\|ngspice:" build/highlight/*.log
+
 # Each bench once at the crossings of the specification's ranges, outside CI.
 # A missed row ends signoff sim non-zero, so the logs are read instead of the status,
 # and a run that gave no figure fails the target.
-CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response
+CROSSING_BENCHES := erdr_dc loop psrr startup reset_fast reset_lp log_response mode_step bright_pixel
 CROSSING_CORNERS := ss_passives_low ff_passives_high sf_cold fs_hot
 crossings: layout model
 	mkdir -p build/crossings
@@ -111,6 +137,11 @@ crossings: layout model
 	  done > build/crossings/fast_hot_3v0.log 2>&1; true )
 	! grep -h "SIGNOFF ERROR\|gave no value\|exited with" build/crossings/*.log
 	grep -h "^row" build/crossings/*.log
+
+# The table of doc/crossings.rst from the last make crossings
+crossings-table:
+	$(PYTHON) tools/crossings_table.py --page doc/crossings.rst $(foreach corner,$(CROSSING_CORNERS),$(corner)=build/crossings/$(corner).log) \
+		"fast_hot 3.0 V=build/crossings/fast_hot_3v0.log"
 
 # Long records of the column, outside CI. A failed run still writes its page, and then
 # the target fails.

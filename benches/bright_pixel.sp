@@ -30,9 +30,8 @@ let light_1 = 1e-6
 let light_3 = 3e-6
 let light_10 = 10e-6
 
-* The dark run is the reference for the others. At 30 uA and above the pixel draws more than
-* the timed source gives, ERDR collapses, the bright SN forward-biases its photodiode and
-* ngspice can stop on a too-small timestep, so the sweep ends at 10 uA.
+* The dark run is the reference for the others. The sweep on to 30 and 100 uA is the
+* highlight testbench, because those runs can stop ngspice once ERDR falls below VSS.
 foreach mode fast lp
   alter vmode dc = mode_{$mode}
   foreach light 0 1 3 10

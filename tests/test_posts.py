@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POSTS = ["post_erdr_dc", "post_reset", "post_psrr", "post_loop", "post_startup", "post_log_response",
-         "post_mode_step", "post_bright_pixel", "post_regulator_dc", "post_zout"]
+         "post_mode_step", "post_bright_pixel", "post_highlight", "post_regulator_dc", "post_zout"]
 
 
 class Piecewise:
@@ -545,39 +545,110 @@ def test_loop_fails_on_bad_case(run_post, tmp_path, write_table, change, reason)
 
 # startup
 
-def startup_columns(peak, settled, final, bias, end=5.0):
-    """EN rises over 0.45 to 0.55 us, ERDR ramps to peak at 1.6 us and falls to final at `settled` us."""
+def startup_columns(peak, settled, final, bias, end=6.0, vref=1.4, tail=()):
+    """EN rises over 0.45 to 0.55 us, ERDR ramps to peak at 1.6 us and falls to final at `settled` us.
+
+    `tail` adds later (us, V) breakpoints of ERDR after it has settled.
+    """
     trace = Piecewise()
     trace.add("en_in", (450, 0), (550, 3.3))
-    trace.add("erdr", (0, 0), (600, 0), (1600, peak), (settled * 1000, final))
+    trace.add("erdr", (0, 0), (600, 0), (1600, peak), (settled * 1000, final),
+              *[(time * 1000, value) for time, value in tail])
+    trace.add("vref", (0, vref))
     trace.add("vb", (0, 0), (600, 0), (1600, bias))
-    return trace.columns(["en_in", "erdr", "vb"], end * 1000)
+    return trace.columns(["en_in", "erdr", "vref", "vb"], end * 1000)
+
+
+def run_startup(run_post, tmp_path, write_table, fast, lp):
+    write_table(tmp_path / "startup_fast.txt", fast)
+    write_table(tmp_path / "startup_lp.txt", lp)
+    return run_post("post_startup", tmp_path)
 
 
 def test_startup_known_settling(run_post, tmp_path, write_table):
-    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
-    write_table(tmp_path / "startup_lp.txt", startup_columns(1.3, 3.6, 1.4, 0.40))
-    code, figures, errors = run_post("post_startup", tmp_path)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.4, 0.45),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
     assert code == 0, errors
     # fast mode falls from 1.5 V into the band at 2.32 us, and LP mode rises from 1.3 V into it at 3.04 us
-    check(figures, {"settle_fast_us": 2.32 - 0.5, "settle_lp_us": 3.04 - 0.5,
+    check(figures, {"settle_fast_us": 2.32 - 0.5, "settle_lp_us": 3.04 - 0.5, "settle_us": 3.04 - 0.5,
                     "vb_final_fast_v": 0.45, "vb_final_lp_v": 0.40})
-    assert list(figures) == ["settle_fast_us", "settle_lp_us", "vb_final_fast_v", "vb_final_lp_v"]
+    assert list(figures) == ["settle_fast_us", "settle_lp_us", "settle_us", "vb_final_fast_v", "vb_final_lp_v"]
+
+
+def test_startup_worse_mode_in_both_orders(run_post, tmp_path, write_table):
+    slow, quick = startup_columns(1.3, 3.6, 1.4, 0.40), startup_columns(1.5, 2.6, 1.4, 0.45)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, slow, quick)
+    assert code == 0, errors
+    assert figures["settle_fast_us"] == pytest.approx(2.54)
+    assert figures["settle_lp_us"] == pytest.approx(1.82)
+    assert figures["settle_us"] == pytest.approx(2.54)
+
+
+@pytest.mark.parametrize("columns, reason", [
+    (startup_columns(2.3, 2.6, 2.3, 0.45), "ERDR ends at 2.3 V, +900.0 mV from VREF"),
+    (startup_columns(0.0, 2.6, 0.0, 0.0), "ERDR ends at 0 V, -1400.0 mV from VREF"),
+    (startup_columns(1.5, 2.6, 1.4, 0.45, vref=1.2), "+200.0 mV from VREF"),
+    (startup_columns(1.5, 2.6, 1.445, 0.45), "+45.0 mV from VREF"),
+])
+def test_startup_fails_off_vref(run_post, tmp_path, write_table, columns, reason):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.3, 3.6, 1.4, 0.40),
+                                        columns)
+    assert code != 0 and figures == {}
+    assert "startup_lp.txt" in errors and reason in errors
+
+
+def test_startup_final_within_40_mv_of_vref(run_post, tmp_path, write_table):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.435, 0.45),
+                                        startup_columns(1.3, 3.6, 1.365, 0.40))
+    assert code == 0, errors
+    assert figures["vb_final_fast_v"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("tail, reason", [
+    # a 60 mV dip 1.5 us before the end, 32 mV outside the band
+    (((4.4, 1.4), (4.5, 1.34), (4.6, 1.4)), "leaves its 2% band by 32.0 mV in the last 2 us"),
+    # still ringing down at the end
+    (((5.0, 1.4), (5.2, 1.45), (5.4, 1.38), (5.6, 1.41), (6.0, 1.4)), "leaves its 2% band by 22.0 mV"),
+])
+def test_startup_fails_when_erdr_leaves_band_at_the_end(run_post, tmp_path, write_table, tail, reason):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 2.6, 1.4, 0.45, tail=tail),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
+    assert code != 0 and figures == {}
+    assert "startup_fast.txt" in errors and reason in errors
+
+
+def test_startup_excursion_before_the_hold_counts_in_settling(run_post, tmp_path, write_table):
+    # a dip out of the band at 3.5 us, before the last 2 us, moves the settling time there
+    tail = ((3.4, 1.4), (3.5, 1.34), (3.6, 1.4))
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 2.6, 1.4, 0.45, tail=tail),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
+    assert code == 0, errors
+    # back inside 1.372 V on the way up from 1.34 V at 3.5 + 0.1 * 32 / 60 us
+    assert figures["settle_fast_us"] == pytest.approx(3.5 + 0.1 * 32 / 60 - 0.5, abs=1e-5)
+    assert figures["settle_us"] == pytest.approx(3.5 + 0.1 * 32 / 60 - 0.5, abs=1e-5)
 
 
 def test_startup_fails_on_short_trace(run_post, tmp_path, write_table):
-    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45, end=1.45))
-    write_table(tmp_path / "startup_lp.txt", startup_columns(1.3, 3.6, 1.4, 0.40))
-    code, figures, errors = run_post("post_startup", tmp_path)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 2.6, 1.4, 0.45, end=1.45),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
     assert code != 0 and figures == {} and "startup_fast.txt" in errors
+
+
+def test_startup_fails_when_hold_reaches_before_en(run_post, tmp_path, write_table):
+    code, figures, errors = run_startup(run_post, tmp_path, write_table,
+                                        startup_columns(1.5, 1.8, 1.4, 0.45, end=2.0),
+                                        startup_columns(1.3, 3.6, 1.4, 0.40))
+    assert code != 0 and figures == {} and "within 2 us of EN rising" in errors
 
 
 def test_startup_fails_without_en_edge(run_post, tmp_path, write_table):
     columns = startup_columns(1.3, 3.6, 1.4, 0.40)
     columns["en_in"][:] = 3.3
-    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
-    write_table(tmp_path / "startup_lp.txt", columns)
-    code, figures, errors = run_post("post_startup", tmp_path)
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.4, 0.45),
+                                        columns)
     assert code != 0 and figures == {} and "startup_lp.txt: en_in never rises" in errors
 
 
@@ -585,6 +656,29 @@ def test_startup_fails_on_missing_mode(run_post, tmp_path, write_table):
     write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
     code, figures, errors = run_post("post_startup", tmp_path)
     assert code != 0 and figures == {} and "startup_lp.txt is missing" in errors
+
+
+def test_startup_fails_without_vref_column(run_post, tmp_path, write_table):
+    columns = startup_columns(1.3, 3.6, 1.4, 0.40)
+    del columns["vref"]
+    code, figures, errors = run_startup(run_post, tmp_path, write_table, startup_columns(1.5, 2.6, 1.4, 0.45),
+                                        columns)
+    assert code != 0 and figures == {} and "startup_lp.txt: missing column vref" in errors
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("1.400000000000000e+00", "1.4OO", "cannot read"),
+    (None, "1.0 2.0\n", "fields under a header"),
+])
+def test_startup_fails_on_garbled_file(run_post, tmp_path, write_table, old, new, reason):
+    write_table(tmp_path / "startup_fast.txt", startup_columns(1.5, 2.6, 1.4, 0.45))
+    path = tmp_path / "startup_lp.txt"
+    write_table(path, startup_columns(1.3, 3.6, 1.4, 0.40))
+    text = path.read_text()
+    path.write_text(text.replace(old, new, 1) if old else text + new)
+    code, figures, errors = run_post("post_startup", tmp_path)
+    assert code != 0 and figures == {}
+    assert "startup_lp.txt line" in errors and reason in errors
 
 
 # log_response
@@ -742,6 +836,7 @@ def test_mode_step_fails_on_garbled_table(run_post, tmp_path):
 # bright_pixel
 
 BRIGHT_LIGHTS = (0, 1, 3, 10)
+HIGHLIGHT_LIGHTS = (0, 1, 3, 10, 30, 100)
 
 
 def bright_columns(lowest=1.3, offsets=(0.0,) * 7):
@@ -760,19 +855,22 @@ def bright_columns(lowest=1.3, offsets=(0.0,) * 7):
     return trace.columns(["erdr", "rstx_in"] + [f"sn{k}" for k in range(1, 8)], 4000)
 
 
-def write_bright(tmp_path, write_table, mode, lowest, offsets_mv, skip=None):
-    """offsets_mv gives, per light, the offset of each dark pixel in mV."""
-    for light in BRIGHT_LIGHTS:
+def write_bright(tmp_path, write_table, mode, lowest, offsets_mv, skip=None, lights=BRIGHT_LIGHTS):
+    """offsets_mv gives, per light, the offset of each dark pixel in mV ("loose" for the repeated 10 uA run)."""
+    for light in lights + (("loose",) if lights == HIGHLIGHT_LIGHTS else ()):
         if light == skip:
             continue
         offsets = [1e-3 * value for value in offsets_mv.get(light, (0.0,) * 7)]
-        write_table(tmp_path / f"bright_{mode}_{light}ua.txt", bright_columns(lowest if light == 10 else 1.35, offsets))
+        name = "loose_{mode}_10ua.txt" if light == "loose" else f"bright_{mode}_{light}ua.txt"
+        write_table(tmp_path / name.format(mode=mode), bright_columns(lowest if light in (10, "loose") else 1.35, offsets))
 
 
-# fast: every light holds; the worst pixel at 10 uA is pixel 5, 8 mV low
-FAST_OFFSETS = {1: (0.5, 0, 0, 0, 0, 0, 0), 3: (0, 2, 0, 0, 0, 0, 0), 10: (1, 0, 0, 0, 8, 0, -3)}
-# LP: 3 uA misses by pixel 2 reading 12 mV high, so the highlight stops at 1 uA though 10 uA holds
-LP_OFFSETS = {1: (0, 0, 0, 0, 0, 0, 4), 3: (0, -12, 0, 0, 0, 0, 0), 10: (0, 0, 6, 0, 0, 0, 0)}
+# fast: every light up to 10 uA holds, the worst pixel at 10 uA is pixel 5, 8 mV low, and 30 uA misses
+FAST_OFFSETS = {1: (0.5, 0, 0, 0, 0, 0, 0), 3: (0, 2, 0, 0, 0, 0, 0), 10: (1, 0, 0, 0, 8, 0, -3),
+                30: (0, 0, 25, 0, 0, 0, 0), 100: (0, 0, 0, 0, 0, 300, 0), "loose": (1, 0, 0, 0, 8.02, 0, -3)}
+# LP: 3 uA misses by pixel 2 reading 12 mV high, so the highlight stops at 1 uA though 10 and 30 uA hold
+LP_OFFSETS = {1: (0, 0, 0, 0, 0, 0, 4), 3: (0, -12, 0, 0, 0, 0, 0), 10: (0, 0, 6, 0, 0, 0, 0),
+              100: (50, 0, 0, 0, 0, 0, 0), "loose": (0, 0, 6.5, 0, 0, 0, 0)}
 
 
 @pytest.mark.parametrize("fast, lp", [(1.30, 1.25), (1.25, 1.30)])
@@ -784,9 +882,9 @@ def test_bright_pixel_known_run(run_post, tmp_path, write_table, fast, lp):
     check(figures, {
         "erdr_min_v": 1.25, "bright_sn_mv": 8.0, "bright_ripple_mv": 150.0,
         "erdr_min_fast_v": fast, "bright_sn_fast_mv": 8.0, "bright_ripple_fast_mv": 1e3 * (1.4 - fast),
-        "highlight_fast_ua": 10, "bright_sn_fast_1ua_mv": 0.5, "bright_sn_fast_3ua_mv": 2.0, "bright_sn_fast_10ua_mv": 8.0,
+        "bright_sn_fast_1ua_mv": 0.5, "bright_sn_fast_3ua_mv": 2.0, "bright_sn_fast_10ua_mv": 8.0,
         "erdr_min_lp_v": lp, "bright_sn_lp_mv": 6.0, "bright_ripple_lp_mv": 1e3 * (1.4 - lp),
-        "highlight_lp_ua": 1, "bright_sn_lp_1ua_mv": 4.0, "bright_sn_lp_3ua_mv": 12.0, "bright_sn_lp_10ua_mv": 6.0,
+        "bright_sn_lp_1ua_mv": 4.0, "bright_sn_lp_3ua_mv": 12.0, "bright_sn_lp_10ua_mv": 6.0,
     }, abs_tol=1e-6)
 
 
@@ -801,12 +899,41 @@ def test_bright_pixel_worst_mode(run_post, tmp_path, write_table, fast_mv, lp_mv
     assert figures["bright_sn_lp_mv"] == pytest.approx(lp_mv, abs=1e-6)
 
 
-def test_bright_pixel_no_light_holds(run_post, tmp_path, write_table):
-    write_bright(tmp_path, write_table, "fast", 1.3, {1: (11, 0, 0, 0, 0, 0, 0)})
-    write_bright(tmp_path, write_table, "lp", 1.3, {})
-    code, figures, errors = run_post("post_bright_pixel", tmp_path)
+def test_highlight_known_run(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, FAST_OFFSETS, lights=HIGHLIGHT_LIGHTS)
+    write_bright(tmp_path, write_table, "lp", 1.3, LP_OFFSETS, lights=HIGHLIGHT_LIGHTS)
+    code, figures, errors = run_post("post_highlight", tmp_path)
     assert code == 0, errors
-    assert figures["highlight_fast_ua"] == 0 and figures["highlight_lp_ua"] == 10
+    check(figures, {
+        "highlight_fast_ua": 10, "highlight_sn_fast_1ua_mv": 0.5, "highlight_sn_fast_3ua_mv": 2.0,
+        "highlight_sn_fast_10ua_mv": 8.0, "highlight_sn_fast_30ua_mv": 25.0, "highlight_sn_fast_100ua_mv": 300.0,
+        "solver_shift_fast_mv": 0.02,
+        "highlight_lp_ua": 1, "highlight_sn_lp_1ua_mv": 4.0, "highlight_sn_lp_3ua_mv": 12.0,
+        "highlight_sn_lp_10ua_mv": 6.0, "highlight_sn_lp_30ua_mv": 0.0, "highlight_sn_lp_100ua_mv": 50.0,
+        "solver_shift_lp_mv": 0.5,
+    }, abs_tol=1e-6)
+
+
+def test_highlight_no_light_or_every_light_holds(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {1: (11, 0, 0, 0, 0, 0, 0)}, lights=HIGHLIGHT_LIGHTS)
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, lights=HIGHLIGHT_LIGHTS)
+    code, figures, errors = run_post("post_highlight", tmp_path)
+    assert code == 0, errors
+    assert figures["highlight_fast_ua"] == 0 and figures["highlight_lp_ua"] == 100
+
+
+def test_highlight_fails_without_the_repeated_run(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {}, lights=HIGHLIGHT_LIGHTS)
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, lights=HIGHLIGHT_LIGHTS, skip="loose")
+    code, figures, errors = run_post("post_highlight", tmp_path)
+    assert code != 0 and figures == {} and "loose_lp_10ua.txt is missing" in errors
+
+
+def test_highlight_fails_without_the_brightest_run(run_post, tmp_path, write_table):
+    write_bright(tmp_path, write_table, "fast", 1.3, {}, lights=HIGHLIGHT_LIGHTS, skip=100)
+    write_bright(tmp_path, write_table, "lp", 1.3, {}, lights=HIGHLIGHT_LIGHTS)
+    code, figures, errors = run_post("post_highlight", tmp_path)
+    assert code != 0 and figures == {} and "bright_fast_100ua.txt is missing" in errors
 
 
 def test_bright_pixel_fails_without_rstx_edge(run_post, tmp_path, write_table):
