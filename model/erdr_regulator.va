@@ -12,6 +12,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     electrical vb, x, cx, cx_fast, s2;
     // timed source, as a share of its full current, and the time since RDRX fell in units of timed_off
     electrical timed, age;
+    // MODE and RDRX as the regulator's own inverters pass them on
+    electrical mode_late, rdrx_late;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
     electrical rsfast1, rsfast2, rsfast3, rslp1, rslp2, rslp3;
@@ -19,6 +21,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     // operating point of the fit
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
     parameter real logic_width = 0.05 from (0:inf);             // V, MODE and EN decode width
+    parameter real logic_delay = 1e-9 from (0:inf);             // s, lag of the MODE and RDRX inverters
 
     // ERDR against VREF
     parameter real fast_offset = 0.0;                           // V
@@ -148,7 +151,13 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
 
     analog begin
         // MODE and EN decode
-        fast = 0.5 * (1 + tanh((V(MODE, VSS) - 0.5 * vdd_nominal) / logic_width));
+        // MODE and RDRX reach the regulator's switches through inverters, which the lag stands for.
+        // Without it a kick would reach ERDR at the very instant the pin crosses.
+        I(mode_late) <+ V(mode_late) - 0.5 * (1 + tanh((V(MODE, VSS) - 0.5 * vdd_nominal) / logic_width))
+                        + logic_delay * ddt(V(mode_late));
+        I(rdrx_late) <+ V(rdrx_late) - 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width))
+                        + logic_delay * ddt(V(rdrx_late));
+        fast = V(mode_late);
         enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd_nominal) / logic_width));
 
         // supply deviation and ERDR's excess over its set point in the mode in force
@@ -210,7 +219,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
 
         // timed source: the share rises to one while RDRX is high and falls as a power of time
         // after it falls. The leak, a thousandth of the fall's rate, gives the node a DC path.
-        reset = 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width));
+        reset = V(rdrx_late);
         // The age counts from zero when RDRX falls and levels off at a thousand times timed_off, and
         // the share's fall waits until it passes timed_hold.
         I(age) <+ timed_on * ddt(V(age)) - (1 - reset) * (timed_on / timed_off) * (1 - 1e-3 * V(age)) + reset * V(age);
