@@ -352,9 +352,9 @@ equations, the fit and the fitted figures at every corner.
 The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches, the
 bright-pixel and MODE-step benches and the zout and psrr benches with the transistor regulator and
 with the model, the real drivers and column in both. In its runs at each corner the worst
-recovery edge differs by 62.1 % at tt, 100 % at slow_cold and 32.4 % at fast_hot, against the
-specification's 20 %, so the model row is open. The low-power falling edge agrees within 10.5 %,
-and Zout and PSRR within 1.65 dB from 1 kHz to 10 MHz.
+recovery edge differs by 58.1 % at tt, 24.5 % at slow_cold and 63.5 % at fast_hot, against the
+specification's 20 %, all on fast-mode edges, so the model row is open. The low-power edges agree
+within 19 %, and Zout and PSRR within 2.05 dB from 1 kHz to 10 MHz.
 
 .. image:: model_agreement.png
 

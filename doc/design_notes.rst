@@ -371,6 +371,12 @@ Model agreement on ERDR recovery
       * - plus a hold of the timed current after RDRX falls
         - same, the hold from the source steps
         - 62.1 / 100 / 32.4
+      * - the same on the circuit with the 10 um RDR pass and its 5 um return dummy
+        - same
+        - 58.0 / 36.0 / 401
+      * - plus a 1 ns lag on MODE and RDRX
+        - same
+        - 58.1 / 24.5 / 63.5
 
    The first eight attempts described low-power mode from ERDR alone, and none came within 20 % at
    both tt and slow_cold. The linear model, fitted within 0.3 dB of the transistors' output
@@ -499,6 +505,14 @@ The timed source's ramp-off started at once
    224 against 398 ns at tt (model bench at tt). The share now holds for a fitted time first, 50 ns
    at tt, which brings the regulator alone's recovery within 2.4 % and the column's to 282 ns (the
    low-power reset deck with the model alone at tt, outside CI).
+
+A kick at the crossing instant read as a 1.8 us recovery
+   After the merge of the 10 um RDR pass, the model's low-power rising edge at fast_hot read
+   1765 against 352 ns (model bench at fast_hot) although its waveform lay within a few mV of the
+   transistors'. The reset benches take the rising edge's final level where the next RDRX pulse
+   starts, and the model's pass return, decoded at the pin, had already pulled ERDR 10 mV down at
+   that instant, so a tail 1 mV off the final level counted as outside the band. MODE and RDRX
+   now reach the model's switches through a 1 ns lag, as the regulator's inverters pass them on.
 
 Fast-mode recovery in the column stays apart
    The follower matches the regulator alone in fast mode within 0.19 mV RMS on the charge steps

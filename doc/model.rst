@@ -13,7 +13,8 @@ reset benches and on conditions that the fit never sees.
 Equations
 ---------
 
-MODE, EN and RDRX are decoded by tanh steps 50 mV wide around half the supply. The sourced current
+MODE, EN and RDRX are decoded by tanh steps 50 mV wide around half the supply, and MODE and RDRX
+then pass a first-order lag of 1 ns, as the regulator's own inverters delay them. The sourced current
 is taken from VDD and the sunk current goes to VSS. Both are clamped softly at ``i_source`` and
 ``i_sink``, one after the other, and the source limit is raised by the timed source's present
 current.
@@ -78,6 +79,11 @@ Parameters that are not fitted
      - 50 mV
      - MODE, EN and RDRX switch within a few ns through their 1 kohm pin resistors, so any width
        well under the logic swing gives the same edges; 50 mV keeps the decode smooth for the solver
+   * - ``logic_delay``
+     - 1 ns
+     - the ramp node falls 0.5 to 1 ns after RDRX crosses in the source steps; without a lag the
+       model's kicks would reach ERDR at the very instant the pin crosses, where the benches take
+       their final levels
    * - ``ib_saturation``
      - 0.1 V
      - Ib's sink leaves saturation about 0.1 V above VSS (a few Ut for the BN-biased NMOS); X only
@@ -159,7 +165,7 @@ keep their names in the extracted netlist.
 The supply capacitance is shared by both modes (the mean of each mode's free fit). The kick
 capacitor is taken out of VB's fitted capacitance and sized so that the supply's swing steps VB
 from one mode's operating level to the other's: ``c_kick = (c_vb + c_vb_erdr + c_vb_x) (lp_v_vb -
-fast_v_vb) / vdd_nominal``, 53 fF at tt against the circuit's 76 fF, part of whose charge goes
+fast_v_vb) / vdd_nominal``, 52 fF at tt against the circuit's 76 fF, part of whose charge goes
 elsewhere. The follower's elements start from the schematic's sizes (Ib 1.5 and 15 uA at gm/ID 17
 /V, Cvb 1.5 pF, Rc 30 kohm with 0.6 kohm across it in fast mode, Cc 1.25 and 2.5 pF). Only the
 ratios of the VB node's elements reach ERDR, so a pull of 3 % per e-fold towards the starting
@@ -200,8 +206,8 @@ runs named under agreement below):
      - 12.2
    * - ``timed_on``
      - ns
-     - 0.298
-     - 0.366
+     - 0.314
+     - 0.365
      - 0.228
    * - ``timed_hold``
      - ns
@@ -210,9 +216,9 @@ runs named under agreement below):
      - 50
    * - ``timed_off``
      - ns
-     - 449
-     - 431
-     - 465
+     - 436
+     - 347
+     - 493
    * - ``timed_power``
      - 
      - 3
@@ -220,52 +226,52 @@ runs named under agreement below):
      - 3
    * - ``c_rdrx``
      - fF
-     - 6.24
-     - 4.43
-     - 8.6
+     - 12.9
+     - 11
+     - 9.25
    * - ``q_timed``
      - fC
-     - 1.67
-     - 3.1
-     - 0
+     - 26.3
+     - 27.1
+     - 2.31
    * - RMS after the RDRX edges
      - mV
-     - 4.71
-     - 4.33
-     - 5.42
+     - 4.91
+     - 4.8
+     - 5.3
    * - RMS after RDRX falls
      - mV
+     - 2.34
+     - 2.12
      - 2.47
-     - 2.63
-     - 2.23
    * - low-power recovery after RDRX falls, error
      - %
-     - 2.41
-     - 2.6
-     - 5.28
+     - 3.25
+     - 6.85
+     - 4.87
    * - charge steps, RMS, low-power
      - mV
-     - 0.669
-     - 0.751
-     - 0.601
+     - 0.589
+     - 0.541
+     - 0.799
    * - charge steps, RMS, fast
      - mV
-     - 0.187
-     - 0.336
-     - 0.115
+     - 0.181
+     - 0.144
+     - 0.208
    * - ``lp_n_ut1``
      - mV
      - 51.4
-     - 45.4
-     - 59.4
+     - 45
+     - 59.2
    * - ``fast_n_ut1``
      - mV
-     - 52.6
-     - 49.2
-     - 60.6
+     - 51.3
+     - 46.1
+     - 58.2
 
-The hold comes out at 50 ns and the ramp's power at 3, the largest tried, at every corner, so at
-tt the share halves about 165 ns after RDRX falls and has fallen to a tenth after about 570 ns.
+The hold comes out at 50 ns and the ramp's power at 3, the largest tried, at every corner, so at tt
+the share halves about 165 ns after RDRX falls and has fallen to a tenth after about 555 ns.
 
 Agreement with the transistors
 ------------------------------
@@ -292,8 +298,8 @@ keeps its figure because the specification bounds the recovery time after each e
 
 The figures below come from ``signoff sim signoff/logdrive.toml model --corner tt``, and likewise
 at slow_cold and fast_hot, each with ``--out build/runs/final_CORNER``, on the regulator and RDR
-driver extracted and the commit that last changed this page. Each cell gives the transistors' and
-the model's recovery and the edge's error.
+driver extracted, at commit 74656cb. Each cell gives the transistors' and the model's recovery and
+the edge's error.
 
 .. list-table::
    :header-rows: 1
@@ -303,36 +309,33 @@ the model's recovery and the edge's error.
      - slow_cold
      - fast_hot
    * - fast, falling
-     - 19.1 / 30.9 ns, 62.1 %
-     - 20.8 / 32.7 ns, 57.4 %
-     - 19.6 / 17.3 ns, 11.9 %
+     - 19.3 / 30.5 ns, 58.1 %
+     - 33 / 24.9 ns, 24.5 %
+     - 31.6 / 36.1 ns, 14.3 %
    * - fast, rising
-     - 0 / 0 ns, 0 %
-     - 35.3 / 0 ns, 100 %
-     - 5.16 / 2.59 ns, 25.7 %
+     - 0 / 2.94 ns, 29.4 %
+     - 0 / 1.77 ns, 17.7 %
+     - 6.36 / 0.0131 ns, 63.5 %
    * - low-power, falling
-     - 167 / 151 ns, 9.41 %
-     - 180 / 161 ns, 10.5 %
-     - 152 / 136 ns, 10.5 %
+     - 166 / 150 ns, 9.33 %
+     - 191 / 171 ns, 10.5 %
+     - 145 / 129 ns, 10.5 %
    * - low-power, rising
-     - 398 / 282 ns, 29 %
-     - 448 / 332 ns, 25.9 %
-     - 359 / 242 ns, 32.4 %
+     - 394 / 356 ns, 9.71 %
+     - 466 / 377 ns, 19 %
+     - 352 / 333 ns, 5.41 %
    * - ``recovery_error_pct``
-     - 62.1 %
-     - 100 %
-     - 32.4 %
+     - 58.1 %
+     - 24.5 %
+     - 63.5 %
 
-The specification asks for 20 % and the project aims at 10 %. The low-power falling edge agrees
-within 10.5 % at every corner, but the row is missed. After the low-power rising edge, where the
-timed source ramps off, the model recovers in 68 to 74 % of the transistors' time: on the regulator
-alone its dip follows the transistors' within 2.6 mV RMS and 5.3 % in recovery time, but in the
-column the transistors stay near 20 mV low for about 100 ns longer. In fast mode the model
-undershoots after the RDR falling edge by a few mV more than the transistors, and the band's edge
-turns that into 31 and 33 ns against 19 and 21 ns at tt and slow_cold (Design notes, fast-mode
-recovery in the column stays apart). At slow_cold the fast rising edge leaves the band for 35 ns in
-the transistors and not at all in the model, and at fast_hot the low-power rising edge is the worst
-at 32.4 %.
+The specification asks for 20 % and the project aims at 10 %. The low-power edges agree within 10.5
+% at every corner but for the rising edge at slow_cold (19.0 %), and the row is missed on the fast
+edges. In fast mode the model undershoots after the RDR falling edge by a few mV more than the
+transistors, and at tt the band's edge turns that into 30.5 against 19.3 ns (Design notes,
+fast-mode recovery in the column stays apart). At slow_cold the fast falling edge recovers in 24.9
+against 33.0 ns, and at fast_hot the fast rising edge leaves the band for 6.4 ns in the transistors
+and barely at all in the model.
 
 Conditions outside the fit
 --------------------------
@@ -385,82 +388,82 @@ difference.
      - slow_cold
      - fast_hot
    * - ``bright_lp_10ua``, falling
-     - 24.7 / 21.9 ns, 11.5 %
-     - 28.9 / 162 ns, 461 %
-     - 80.2 / 50.8 ns, 36.7 %
+     - 24.3 / 21.7 ns, 10.6 %
+     - 31 / 26.8 ns, 13.5 %
+     - 65.5 / 41.8 ns, 36.1 %
    * - ``bright_lp_10ua``, rising
-     - 420 / 407 ns, 3.05 %
-     - 449 / 431 ns, 3.98 %
-     - 392 / 381 ns, 2.85 %
+     - 418 / 402 ns, 3.82 %
+     - 426 / 392 ns, 8.19 %
+     - 394 / 386 ns, 1.87 %
    * - ``bright_lp_10ua``, lowest ERDR
-     - 1.3759 / 1.3726 V, -3.2 mV
-     - 1.3826 / 1.3848 V, +2.3 mV
-     - 1.3679 / 1.3532 V, -14.7 mV
+     - 1.3729 / 1.3791 V, +6.2 mV
+     - 1.3818 / 1.3882 V, +6.5 mV
+     - 1.3636 / 1.3689 V, +5.3 mV
    * - ``bright_lp_3ua``, falling
-     - 153 / 141 ns, 7.87 %
-     - 157 / 143 ns, 8.93 %
-     - 139 / 125 ns, 10.1 %
+     - 153 / 141 ns, 7.76 %
+     - 169 / 155 ns, 8.68 %
+     - 133 / 119 ns, 10.3 %
    * - ``bright_lp_3ua``, rising
-     - 391 / 384 ns, 1.99 %
-     - 425 / 418 ns, 1.69 %
-     - 366 / 354 ns, 3.29 %
+     - 388 / 377 ns, 2.89 %
+     - 417 / 392 ns, 6.01 %
+     - 365 / 356 ns, 2.42 %
    * - ``bright_lp_3ua``, lowest ERDR
-     - 1.3761 / 1.3726 V, -3.5 mV
-     - 1.3798 / 1.3791 V, -0.7 mV
-     - 1.3682 / 1.3532 V, -15.0 mV
+     - 1.3731 / 1.3757 V, +2.6 mV
+     - 1.3819 / 1.3820 V, +0.1 mV
+     - 1.3638 / 1.3674 V, +3.6 mV
    * - ``bright_fast_10ua``, falling
-     - 41 / 47.1 ns, 14.9 %
-     - 46.5 / 54.2 ns, 16.8 %
-     - 32.1 / 41.5 ns, 29.1 %
+     - 40.5 / 48 ns, 18.3 %
+     - 20.5 / 43.9 ns, 114 %
+     - 42.3 / 46.8 ns, 10.5 %
    * - ``bright_fast_10ua``, rising
-     - 21.2 / 26.4 ns, 24.9 %
-     - 19.9 / 27.4 ns, 37.5 %
-     - 22.6 / 27.1 ns, 19.9 %
+     - 20.9 / 25 ns, 19.7 %
+     - 27 / 45.8 ns, 69.8 %
+     - 19.8 / 24.1 ns, 22 %
    * - ``bright_fast_10ua``, lowest ERDR
-     - 1.3821 / 1.3755 V, -6.7 mV
-     - 1.3889 / 1.3821 V, -6.8 mV
-     - 1.3754 / 1.3569 V, -18.5 mV
+     - 1.3789 / 1.3790 V, +0.1 mV
+     - 1.3881 / 1.3955 V, +7.4 mV
+     - 1.3709 / 1.3742 V, +3.3 mV
    * - ``mode_lp``, falling
-     - 159 / 144 ns, 9.38 %
-     - 187 / 156 ns, 16.7 %
-     - 143 / 130 ns, 9.17 %
+     - 161 / 144 ns, 10.3 %
+     - 209 / 163 ns, 21.8 %
+     - 137 / 124 ns, 9.55 %
    * - ``mode_lp``, rising
-     - 376 / 367 ns, 2.21 %
-     - 407 / 401 ns, 1.48 %
-     - 353 / 338 ns, 4.28 %
+     - 373 / 361 ns, 2.97 %
+     - 405 / 382 ns, 5.69 %
+     - 350 / 339 ns, 3.3 %
    * - ``mode_lp``, lowest ERDR
-     - 1.3716 / 1.3722 V, +0.6 mV
-     - 1.3742 / 1.3775 V, +3.3 mV
-     - 1.3671 / 1.3527 V, -14.4 mV
+     - 1.3727 / 1.3749 V, +2.3 mV
+     - 1.3810 / 1.3804 V, -0.6 mV
+     - 1.3614 / 1.3679 V, +6.4 mV
    * - ``mode_fast``, falling
-     - 18.5 / 16.9 ns, 9.02 %
-     - 20.4 / 18.1 ns, 11.4 %
-     - 18.1 / 16.9 ns, 6.62 %
+     - 18.5 / 16.8 ns, 9.11 %
+     - 31.6 / 24 ns, 24.2 %
+     - 33.7 / 36.9 ns, 9.3 %
    * - ``mode_fast``, rising
-     - 2.99 / 0 ns, 29.9 %
-     - 0 / 0 ns, 0 %
-     - 5.38 / 0 ns, 53.8 %
+     - 2.79 / 2.82 ns, 0.225 %
+     - 0 / 1.68 ns, 16.8 %
+     - 6.28 / 0.0113 ns, 62.7 %
    * - ``mode_fast``, lowest ERDR
-     - 1.3822 / 1.3755 V, -6.8 mV
-     - 1.3903 / 1.3873 V, -3.0 mV
-     - 1.3756 / 1.3568 V, -18.7 mV
+     - 1.3791 / 1.3857 V, +6.6 mV
+     - 1.3883 / 1.3915 V, +3.2 mV
+     - 1.3703 / 1.3784 V, +8.1 mV
    * - ``unfitted_error_pct``
-     - 29.9 %
-     - 461 %
-     - 53.8 %
+     - 19.7 %
+     - 114 %
+     - 62.7 %
    * - ``highlight_erdr_min_error_mv``
-     - 3.21 mV
-     - 2.3 mV
-     - 14.7 mV
+     - 6.18 mV
+     - 6.46 mV
+     - 5.32 mV
 
-The highlight is met at tt and slow_cold (3.2 and 2.3 mV) and missed at fast_hot (14.7 mV), where
-the model's lowest ERDR in every condition is its dip at the RDRX edge, from the pass return of 8.6
-fF fitted there, 14 to 19 mV below the transistors' lowest. The worst edge is the bright low-power
-reset at slow_cold, which recovers in 29 ns in the transistors and 162 ns in the model, and then
-the fast rising edges, which leave the band for 3 to 5 ns in the transistors and not at all in the
-model. At the change into low-power mode the model's lowest ERDR lies within 3.3 mV of the
-transistors' at tt and slow_cold, since the model has the kick capacitor (Design notes, the model's
-MODE step dipped 56 to 90 mV too deep).
+The highlight is met at every corner (6.2, 6.5 and 5.3 mV), and the worst edge is met at tt (19.7
+%, the bright fast reset's rising edge). At slow_cold the bright fast reset recovers in 43.9
+against 20.5 ns after its falling edge (114 %) and 45.8 against 27.0 ns after its rising edge; at
+fast_hot the fast reset after a MODE change leaves the band for 6.3 ns in the transistors and
+barely at all in the model (62.7 %), and the bright low-power reset's falling edge differs by 36 %.
+At the change into low-power mode the model's lowest ERDR lies within 6.5 mV of the transistors' at
+every corner, since the model has the kick capacitor (Design notes, the model's MODE step dipped 56
+to 90 mV too deep).
 
 Output impedance and PSRR
 -------------------------
@@ -480,23 +483,23 @@ Figures from the same runs:
      - slow_cold
      - fast_hot
    * - Zout, fast
-     - -0.37 / -0.11 / -0.52 / -0.16
-     - -0.12 / -0.04 / -0.37 / +0.05
-     - -0.34 / -0.11 / -0.58 / -0.28
+     - -0.39 / -0.05 / -0.66 / +0.00
+     - -0.67 / -0.25 / -0.91 / -0.18
+     - -0.23 / +0.06 / -0.59 / +0.05
    * - Zout, low-power
-     - -1.45 / -0.74 / -1.15 / -0.05
-     - -1.57 / -0.76 / -0.99 / -0.08
-     - -1.42 / -0.74 / -1.27 / +0.02
+     - -1.60 / -0.78 / -1.20 / -0.14
+     - -1.99 / -1.03 / -1.25 / -0.41
+     - -1.49 / -0.69 / -1.22 / +0.11
    * - PSRR, fast
-     - +0.59 / +0.15 / +0.67 / -0.65
-     - +0.48 / +0.05 / +0.41 / -0.79
-     - +0.52 / +0.15 / +0.74 / -0.53
+     - +0.63 / +0.10 / +0.85 / -0.80
+     - +0.98 / +0.26 / +0.97 / -0.54
+     - +0.45 / -0.02 / +0.80 / -0.83
    * - PSRR, low-power
-     - +1.52 / +1.08 / -0.75 / +0.76
-     - +1.64 / +1.18 / -0.86 / +0.75
-     - +1.48 / +1.02 / -0.68 / +0.97
+     - +1.66 / +1.05 / -0.45 / +0.60
+     - +2.04 / +1.24 / +0.06 / +0.63
+     - +1.53 / +0.92 / +0.28 / +1.16
 
-Every error lies within 1.65 dB. The PSRR figures hold because each mode's supply coupling is
+Every error lies within 2.05 dB. The PSRR figures hold because each mode's supply coupling is
 also fitted with RDRX high (Design notes, PSRR with the reset on read 12 to 22 dB too good).
 
 The full table
@@ -516,11 +519,11 @@ Planted fault
 
 The planted fault ``erdr_regulator_is_unit_always_on`` (two Is units in the always-on group, 1 uA
 more in low-power mode) moves the model most in M2's low-power resting current ``lp_i_m2``, from
-0.665 to 1.81 uA (+172 %), where the extra Is goes, in the low-power source limit ``lp_i_source``
-from 2.01 to 3.01 uA (+50 %), in ``lp_i_quiescent`` from 3.07 to 4.08 uA (+33 %) and in ERDR's
-low-power conductance ``lp_g_erdr`` from 7.9 to 14.9 uS (+88 %). The agreement figures move too:
-``recovery_error_pct`` from 62.1 to 79.2 % and ``unfitted_error_pct`` from 29.9 to 97.3 % (the
-bright low-power reset's falling edge), while ``highlight_erdr_min_error_mv`` goes from 3.2 to
-4.2 mV and the timed source's ``timed_off`` from 449 to 487 ns. These come from ``signoff sim`` of the
-model bench at tt on a patched scratch copy, outside CI, against the unpatched run above.
-Sign-off catches the fault on ``supply_lp_budget``.
+0.552 to 1.70 uA (+208 %), where the extra Is goes, in ERDR's low-power conductance ``lp_g_erdr``
+from 7.2 to 15.4 uS (+113 %), in the low-power source limit ``lp_i_source`` from 2.01 to 3.01 uA
+(+50 %), in ``lp_i_quiescent`` from 3.07 to 4.08 uA (+33 %) and in the kick capacitor ``c_kick``
+from 52 to 39 fF (-26 %). The agreement figures move too: ``recovery_error_pct`` from 58.1 to 75.7
+% (the fast falling edge), ``unfitted_error_pct`` from 19.7 to 92.6 % (the bright low-power reset's
+falling edge) and ``highlight_erdr_min_error_mv`` from 6.2 to 0.4 mV. These come from ``signoff
+sim`` of the model bench at tt on a patched scratch copy of commit 74656cb, outside CI, against the
+unpatched run above. Sign-off catches the fault on ``supply_lp_budget``.

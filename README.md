@@ -121,9 +121,9 @@ hold. `model/regulator_fit.py` fits it at each corner to the extracted regulator
 point, AC to ERDR and to the labelled nodes VB, X and cx, DC load sweeps, charge steps and RDRX
 source steps), and the model bench then runs both reset benches, the bright-pixel and MODE-step
 benches and the zout and psrr benches with the transistors and with the model. On the circuit
-with the timed source the worst recovery edge differs by 62.1 % at tt, 100 % at slow_cold and
-32.4 % at fast_hot against the specification's 20 %, so model_recovery is open, while Zout and
-PSRR agree within 1.65 dB (`doc/model.rst`, `doc/model_agreement.png`, `doc/design_notes.rst`).
+with the timed source the worst recovery edge differs by 58.1 % at tt, 24.5 % at slow_cold and
+63.5 % at fast_hot against the specification's 20 %, all on fast-mode edges, so model_recovery is
+open, while the low-power edges agree within 19 % and Zout and PSRR within 2.05 dB (`doc/model.rst`, `doc/model_agreement.png`, `doc/design_notes.rst`).
 `make records` runs the long records on the model, outside CI (`doc/records.rst`).
 
 The IP has no synthesised logic. MODE and EN are decoded by transistor gates inside the blocks, so
