@@ -310,7 +310,7 @@ Wiring on boost_n slows the boost
 Model agreement on ERDR recovery
    The model's recovery time is compared with the transistors' by the model bench
    (``signoff sim signoff/logdrive.toml model``), which fits the model to the regulator alone at the
-   corner and then runs both reset benches twice. The attempts, in order; the last row comes from
+   corner and then runs both reset benches twice. The attempts, in order; the ninth row comes from
    the sign-off run of ``make test``, the others from ``signoff sim`` runs of the model bench:
 
    .. list-table::
@@ -348,6 +348,35 @@ Model agreement on ERDR recovery
         - transfer impedances from ERDR to its four nodes, M2's law and the boost from X in the
           load sweeps, M1's slope from the charge steps
         - 5.6 / 11.9 / 6.1
+      * - the same with each edge against its own time (floored at 10 ns), release-3 circuit
+        - same
+        - 5.4 / 11.3 / 5.9
+      * - the regulator with RDRX and the timed source: the same model with the timed source, the
+          pass return and its dump, boost dropped
+        - plus RDRX source steps on the regulator alone
+        - 57.3 / not run / not run
+      * - plus a fast-mode admittance fitted with RDRX high, weighted by the timed share
+        - same
+        - 121.6 / not run / not run
+      * - both modes as the follower, sharing its capacitances
+        - same, both modes' follower from AC, charge steps and sweeps
+        - 61.5 / stopped (fast slope at the end of its range) / 49.3
+      * - same, only recoveries of 100 ns or more in the fits' costs, supply coupling also with
+          RDRX high
+        - same
+        - 62.7 / 100 / 50.2
+      * - plus the kick capacitor from MODE's low-power signal to VB
+        - same, the kick sized from the two modes' VB levels
+        - 62.7 / 100 / 50.2
+      * - plus a hold of the timed current after RDRX falls
+        - same, the hold from the source steps
+        - 62.1 / 100 / 32.4
+      * - the same on the circuit with the 10 um RDR pass and its 5 um return dummy
+        - same
+        - 58.0 / 36.0 / 401
+      * - plus a 1 ns lag on MODE and RDRX
+        - same
+        - 58.1 / 24.5 / 63.5
 
    The first eight attempts described low-power mode from ERDR alone, and none came within 20 % at
    both tt and slow_cold. The linear model, fitted within 0.3 dB of the transistors' output
@@ -391,3 +420,105 @@ Model agreement on ERDR recovery
    * The boost's largest current at first had a parameter of its own, which the source sweep cannot
      fix (the fit ran it to 6.8 A): the boost is largest when M2 has let go entirely, so it is now the
      gain times the let-go current.
+
+Model runs stalled on a mode-switched capacitance
+   One trial of M1's slope in the fit (``n_ut1`` 49.05 mV, ``signoff sim`` of the model bench at
+   tt) ran for 384 s where every other trial took 0.05 s, and the whole bench took 7 min 55 s.
+   ERDR sat still while ngspice accepted 548000 time points in 80 ns. ERDR's capacitance and its
+   couplings to VB and X were each a mode-dependent factor times ``ddt``, which OpenVAF turns into
+   an implicit equation, and the derivative held on it rang under trapezoidal integration. All
+   three capacitances now stay in both modes, and fast mode's admittance fit takes their sum as
+   its capacitance (0.667 pF against the free fit's 0.654 pF at tt), so the same trial runs in
+   0.04 s and the bench in 1 min 21 s.
+
+Recovery error hid the low-power rising edge
+   The model bench divided each edge's recovery difference by the slower edge of its mode, so the
+   low-power rising edge, 2.84 ns for the transistors against 2.21 ns for the model (22 % of its
+   own time), counted as 0.7 % (model bench at tt). Each edge is now taken against its own time,
+   floored at 10 ns (the reset benches' largest time step) and capped at the slower edge, so no
+   edge reads looser than before.
+
+The model's boost acted at once where the circuit's took 20 to 60 ns
+   On the release-3 regulator the bright low-power reset (one pixel at 10 uA) fell to 1.241 V in
+   the model against 0.850 V in the transistors at tt, 391, 439 and 322 mV apart at tt, slow_cold
+   and fast_hot, and the transistors rang 75 mV peak to peak for the rest of the reset while the
+   model settled, so its falling edge differed by 79 to 82 % (model bench at each corner, before
+   the merge of the timed source). The model's boost followed M2's current with no delay and was
+   fitted from DC sweeps alone. The circuit's timed source replaced the boost, and the model
+   follows it.
+
+The passive boost's fit failed on the timed source
+   With the regulator taking RDRX and its passive boost removed, the model bench stopped on "the
+   source sweep shows no boost" (``signoff sim`` of the model bench at tt after the merge). The
+   boost is gone from the model and its fit, and the timed source takes its place.
+
+A power-law ramp fitted to recovery times chose the wrong shape
+   The first fit of the timed source's ramp-off minimised the recovery-time error of the source
+   steps as the charge steps do. Fast-mode ERDR barely leaves the 10 mV band after RDRX falls, so
+   the relative recovery error of one fast case (117 %) decided the fit, which chose a fall as
+   1/t over 99 ns. ERDR then dipped 45 mV against the transistors' 23 mV in the low-power dark step
+   (model runs of the fit at tt, outside CI). The ramp's power and scale are now fitted on the RMS
+   of ERDR after RDRX falls, and the M2 current read back from X follows (1 + t / 0.7 us)^-2
+   within a few percent, as a diode charging a capacitor in strong inversion does.
+
+Fast-mode admittance missed the timed source
+   With RDRX held high, the compiled model's output impedance in fast mode read 11.6 dB above the
+   transistors' from 1 kHz to 1 MHz, and the fast falling-edge recovery took 30.4 against 19.3 ns
+   (model bench at tt). The timed source raises M2's current about threefold while a reset is on,
+   and the loop's gain with it, while the fitted admittance was taken with RDRX low. A second
+   admittance fitted with RDRX high and weighted by the timed source's share brought the output
+   impedance within 0.2 dB, but the fast falling edge then took 42.8 ns, because a linear
+   admittance cannot follow M2's exponential sink through a reset's charge. Fast mode is now the
+   follower too, with low-power mode's capacitances and its own currents and conductances, so M2's
+   current follows the timed source as it does in the circuit.
+
+PSRR with the reset on read 12 to 22 dB too good
+   With both modes as the follower, the model's PSRR in the psrr and zout decks, which hold the
+   reset, read 12.4 dB (fast) and 21.6 dB (low-power) above the transistors' at 1 kHz (model bench at
+   tt). The timed source's path from VDD joins ERDR while RDRX is high, and the supply coupling had
+   been fitted with RDRX low. Each mode's coupling is now fitted again with RDRX high and weighted
+   by the timed source's share, and the errors are within 1.6 dB.
+
+The fast slope fit ran to the end of its range at slow_cold
+   At slow_cold the fit of M1's slope in fast mode ended at 0.1 V and stopped the bench (model bench
+   at slow_cold). The half-size charge step recovers in 19 ns in the transistors, and the model's
+   undershoot touched the 10 mV band at every slope up to 0.1 V (35 ns) and not above it (20 ns), so
+   the recovery term jumped from 0.78 to 0.06 there while the RMS was best at 50 mV. Only steps
+   that take 100 ns or longer to recover now enter a fit by their recovery time, which leaves fast
+   mode's steps to the RMS alone.
+
+The model's MODE step dipped 56 to 90 mV too deep
+   With both modes as the follower, ERDR fell 72.8 mV below the transistors at the change into
+   low-power mode (mode_step, the model bench's mode_lp condition at tt; 56.0 and 90.2 mV at
+   slow_cold and fast_hot), and the reset after it recovered 36 % apart. VB stayed at fast mode's
+   level, 0.12 V under low-power mode's, so M1 carried seven times its current and X and M2 pulled
+   ERDR down. The circuit's kick capacitor steps VB by that amount at the edge. The model now has
+   one, taken out of VB's fitted capacitance and sized from the two modes' VB levels, and the dip
+   agrees within 0.8 mV at tt (model bench at tt). Its kick also reaches ERDR through M1's gate at
+   the very instant MODE crosses in the model, a few ns before the circuit's inverters pass it on,
+   so a window that a MODE edge ends now stops 20 ns before the edge.
+
+The timed source's ramp-off started at once
+   The power law of the timed share fell from the instant RDRX fell, while the circuit's ramp node
+   first has to charge to where the switch starts to limit. On the regulator alone the model's
+   low-power dip after RDRX fell came 18 % early in recovery time, and in the column it recovered in
+   224 against 398 ns at tt (model bench at tt). The share now holds for a fitted time first, 50 ns
+   at tt, which brings the regulator alone's recovery within 2.4 % and the column's to 282 ns (the
+   low-power reset deck with the model alone at tt, outside CI).
+
+A kick at the crossing instant read as a 1.8 us recovery
+   After the merge of the 10 um RDR pass, the model's low-power rising edge at fast_hot read
+   1765 against 352 ns (model bench at fast_hot) although its waveform lay within a few mV of the
+   transistors'. The reset benches take the rising edge's final level where the next RDRX pulse
+   starts, and the model's pass return, decoded at the pin, had already pulled ERDR 10 mV down at
+   that instant, so a tail 1 mV off the final level counted as outside the band. MODE and RDRX
+   now reach the model's switches through a 1 ns lag, as the regulator's inverters pass them on.
+
+Fast-mode recovery in the column stays apart
+   The follower matches the regulator alone in fast mode within 0.19 mV RMS on the charge steps
+   with RDRX low and 0.13 mV with RDRX high, but in the whole column the model undershoots after
+   the RDR falling edge (-5 mV at 25 to 30 ns against +2 to +5 mV), so the recovery reads 30.8
+   against 19.1 ns at tt (model bench at tt). Raising the OTA's tail to the schematic's 4.5 uA left
+   it at 31.7 ns and lowering ERDR's conductance made it 37.1 ns (the reset decks run with the
+   model alone at tt, outside CI), and the fit may not use the column. The row model_recovery
+   stays open.

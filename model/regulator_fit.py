@@ -12,6 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 MODES = ("fast", "lp")
+# The regulator's pins, in the order of its subcircuit and of the Verilog-A module
+PORTS = ("VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "RDRX", "ERDR", "BN")
 BRANCHES = 3
 # ERDR moving this far from its unloaded level marks a current limit in the load sweep
 LIMIT_EXCURSION = 0.05
@@ -37,21 +39,54 @@ STEP_RMS_WEIGHT = 0.1
 STEP_STOP = 3.5e-6
 STEP_RESOLUTION = 0.5e-9
 STEP_LONGEST = 2e-9
-# Low-power mode is modelled as the flipped voltage follower itself, fitted to the transfer
-# impedances from ERDR to its internal nodes. Fast mode keeps the fitted output admittance, which
-# recovers within 7 % of the transistors at every corner (Design notes, model agreement).
-FOLLOWER_MODES = ("lp",)
+# Source steps on the regulator alone: RDRX high for a 2 us reset, with and without a pixel's
+# 10 uA drawn from 10 ns after RDRX rises until 10 ns before it falls, beside 0.5 pF
+SOURCE_RISE = 0.5e-6
+SOURCE_WIDTH = 2.02e-6
+SOURCE_EDGE = 1e-9
+SOURCE_LOAD = 10e-6
+SOURCE_LOAD_DELAY = 10e-9
+SOURCE_STOP = 4.5e-6
+SOURCE_CASES = {"dark": 0, "bright": 1}
+# The timed source's fit: the pass return and the charge that the source dumps as it switches on,
+# from ERDR in SOURCE_KICK after RDRX rises and SOURCE_SETTLE after it falls, by a grid over
+# SOURCE_RETURN (F) and SOURCE_DUMP (C) and golden sections on each around the best point; then the
+# ramp's power from SOURCE_POWERS and its time scale by a grid and golden sections over
+# SOURCE_SCALES (s), from ERDR after RDRX falls, weighted as the charge steps are
+SOURCE_KICK = 100e-9
+SOURCE_SETTLE = 20e-9
+SOURCE_RETURN = (0.0, 30e-15)
+SOURCE_DUMP = (0.0, 150e-15)
+SOURCE_POWERS = (1.0, 1.5, 2.0, 3.0)
+SOURCE_HOLDS = (0.0, 50e-9, 100e-9, 200e-9)
+SOURCE_SCALES = (20e-9, 5e-6)
+SOURCE_POINTS = 6
+# Only steps whose ERDR takes this long to recover enter a fit by their recovery time. Fast-mode
+# ERDR undershoots to about the band's edge, so whether it touches the band moves its recovery by
+# tens of percent, and such an edge would decide the fit.
+RECOVERY_COUNTS = 100e-9
+# Both modes are modelled as the flipped voltage follower itself, fitted to the transfer impedances
+# from ERDR to its internal nodes, low-power mode first. Fast mode takes low-power mode's
+# capacitances but for the compensation capacitor, whose fast-mode half is switched in.
+FOLLOWER_MODES = ("lp", "fast")
+SHARED_CAPACITANCES = ("c_erdr", "c_erdr_x", "c_vb_erdr", "c_x", "c_vb", "c_vb_x")
 # The follower's nodes in the regulator's netlist, labelled in its layout
 FOLLOWER_NODES = ("x", "vb", "cx")
 # Fine sink sweep for M2's law, fitted up to this share of the sink limit
 SHUNT_SWEEP = (100e-6, 0.5e-6)
 SHUNT_SHARE = 0.5
-# Starting values of the follower fit, from the schematic's sizes: Ib 2 uA at gm/ID 17 /V, the
-# OTA pair at 0.5 uA each, Cvb 1.5 pF, Rc 30 kohm and Cc 2.5 pF. Only the ratios of the VB node's
+# Starting values of the follower fit, from the schematic's sizes: Ib 1.5 uA (low-power) and
+# 15 uA (fast) at gm/ID 17 /V, the OTA pair at 0.25 and 2.5 uA each, Cvb 1.5 pF, Rc 30 kohm (0.6 kohm
+# across it in fast mode) and Cc 1.25 pF (2.5 pF in fast mode). Only the ratios of the VB node's
 # elements reach ERDR, so their scale is held near Cvb by a pull of FOLLOWER_PRIOR per e-fold.
-FOLLOWER_START = {"g_erdr": 1e-6, "gm1": 34e-6, "g_ds1": 0.1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
-                  "c_x": 0.1e-12, "g_x": 0.1e-6, "r_c": 30e3, "c_c": 2.5e-12, "g_ota": 10e-6, "g_vb": 10e-9,
-                  "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15}
+FOLLOWER_START = {
+    "lp": {"g_erdr": 1e-6, "gm1": 25e-6, "g_ds1": 0.1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
+           "c_x": 0.1e-12, "g_x": 0.1e-6, "r_c": 30e3, "c_c": 1.25e-12, "g_ota": 5e-6, "g_vb": 10e-9,
+           "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15},
+    "fast": {"g_erdr": 10e-6, "gm1": 250e-6, "g_ds1": 1e-6, "c_erdr": 0.4e-12, "c_erdr_x": 0.1e-12,
+             "c_x": 0.1e-12, "g_x": 1e-6, "r_c": 0.6e3, "c_c": 2.5e-12, "g_ota": 50e-6, "g_vb": 100e-9,
+             "c_vb": 1.5e-12, "c_vb_erdr": 0.2e-12, "c_vb_x": 50e-15},
+}
 FOLLOWER_PRIOR = 0.03
 # weights of the log error of each node's transfer impedance
 FOLLOWER_WEIGHTS = (1.0, 0.5, 0.5, 0.3)
@@ -62,7 +97,7 @@ LEAST_SQUARES_STEPS = 300
 SLOPE_RANGE = (0.02, 0.1)
 SLOPE_POINTS = 8
 GOLDEN_STEPS = 8
-PARALLEL_RUNS = 4
+PARALLEL_RUNS = 2
 
 
 CONTROL_HEAD = """set num_threads=1
@@ -72,13 +107,44 @@ set wr_vecnames
 """
 
 
-def step_sources(enable, mode):
-    """Reference, enable, MODE and the charge steps of a step deck, around the regulator."""
+def instance(name, target, nodes=None):
+    """An instance line of the regulator or its model; each pin goes to the node of its lower-case
+    name unless nodes names another."""
+    nodes = nodes or {}
+    unknown = set(nodes) - set(PORTS)
+    if unknown:
+        raise FitError(f"the regulator has no pin {', '.join(sorted(unknown))}")
+    return f"{name} {' '.join(nodes.get(port, port.lower()) for port in PORTS)} {target}"
+
+
+def control_pins(enable, mode, rdrx="dc 0"):
+    """Reference and control pins of the regulator alone, as in the column benches. RDRX is held
+    low unless given, so that no reset is on."""
     return f"""vvref vref_in 0 dc 1.4
 rvref vref_in vref 10k
 ven en 0 dc {enable}
 vmode mode 0 dc {mode}
-istep 0 erdr pwl({step_pwl()})
+vrdrx rdrx 0 {rdrx}
+"""
+
+
+def source_sources(vdd):
+    """Control pins of a source step deck, RDRX pulsed as a reset, with the pixel's current while
+    RST would be high, switched on by the voltage on loadon."""
+    rise, fall = SOURCE_RISE, SOURCE_RISE + SOURCE_WIDTH
+    rdrx = f"pwl(0 0 {rise:.6g} 0 {rise + SOURCE_EDGE:.6g} {vdd} {fall:.6g} {vdd} {fall + SOURCE_EDGE:.6g} 0)"
+    start, stop = rise + SOURCE_LOAD_DELAY, fall - SOURCE_LOAD_DELAY
+    shape = f"pwl(0 0 {start:.6g} 0 {start + SOURCE_EDGE:.6g} 1 {stop:.6g} 1 {stop + SOURCE_EDGE:.6g} 0)"
+    return f"""{control_pins(vdd, vdd, rdrx)}vloadshape loadshape 0 {shape}
+vloadon loadon 0 dc 0
+bload erdr 0 i = {SOURCE_LOAD:g} * v(loadshape) * v(loadon)
+cload erdr 0 {STEP_LOAD:g}
+"""
+
+
+def step_sources(enable, mode):
+    """Reference, enable, MODE and the charge steps of a step deck, around the regulator."""
+    return f"""{control_pins(enable, mode)}istep 0 erdr pwl({step_pwl()})
 cstep erdr 0 {STEP_LOAD:g}
 """
 
@@ -116,6 +182,26 @@ def follower_probes(mode):
     }
 
 
+def reset_ac(mode, vdd):
+    """Output impedance and PSRR again with RDRX high, where the timed source's path from VDD
+    joins ERDR."""
+    return f"""alter vrdrx dc = {vdd:g}
+alter iout ac = 1
+ac dec 20 1 1g
+let zre = real(v(erdr))
+let zim = imag(v(erdr))
+wrdata zout_{mode}_reset.txt zre zim
+alter iout ac = 0
+alter vsupply ac = 1
+ac dec 20 1 1g
+let hre = real(v(erdr) / v(vdd))
+let him = imag(v(erdr) / v(vdd))
+wrdata psrr_{mode}_reset.txt hre him
+alter vsupply ac = 0
+alter vrdrx dc = 0
+"""
+
+
 def characterisation_deck(header, netlist, vdd):
     mode_blocks = []
     for mode in MODES:
@@ -145,7 +231,7 @@ let hre = real(v(erdr) / v(vdd))
 let him = imag(v(erdr) / v(vdd))
 wrdata psrr_{mode}.txt hre him
 alter vsupply ac = 0
-
+{reset_ac(mode, vdd)}
 dc iout 0 -50u -0.5u
 let erdr_v = v(erdr)
 wrdata source_{mode}.txt erdr_v
@@ -166,15 +252,11 @@ vpin vdd vdd_pin 0
 * bias and reference as in the column benches
 xbias vdd ibias_source bias_mirror
 vibias ibias_source ibias 0
-vvref vref_in 0 dc 1.4
-rvref vref_in vref 10k
-ven en 0 dc {{vdd}}
-vmode mode 0 dc {{vdd}}
-
+{control_pins("{vdd}", "{vdd}")}
 * test current into ERDR, AC for impedance and DC for the limits
 iout 0 erdr dc 0
 
-xreg vdd_pin 0 en mode ibias vref erdr bn erdr_regulator
+{instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"})}
 
 * BN diode slope
 ibn 0 ibias dc 0
@@ -214,7 +296,37 @@ wrdata step_{mode}.txt erdr_v
 vsupply supply 0 dc {{vdd}}
 rsupply supply vdd 100
 xbias vdd ibias bias_mirror
-{step_sources("{vdd}", "{vdd}")}xreg vdd 0 en mode ibias vref erdr bn erdr_regulator
+{step_sources("{vdd}", "{vdd}")}{instance("xreg", "erdr_regulator", {"VSS": "0"})}
+.control
+{CONTROL_HEAD}{"".join(blocks)}
+.endc
+.end
+"""
+
+
+def source_deck(header, netlist, vdd):
+    blocks = []
+    for mode in MODES:
+        level = f"{vdd:g}" if mode == "fast" else "0"
+        for case, load in SOURCE_CASES.items():
+            blocks.append(f"""
+alter vmode dc = {level}
+alter vloadon dc = {load}
+tran {STEP_RESOLUTION:g} {SOURCE_STOP:g} 0 {STEP_LONGEST:g}
+let erdr_v = v(erdr)
+let x_v = v(xreg.x)
+let ramp_v = v(xreg.ramp)
+linearize erdr_v x_v ramp_v
+wrdata source_step_{mode}_{case}.txt erdr_v x_v ramp_v
+""")
+    return f"""* erdr_regulator alone: RDRX pulsed, with and without a pixel's current
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, "benches", "bias_mirror.spice")}
+vsupply supply 0 dc {{vdd}}
+rsupply supply vdd 100
+xbias vdd ibias bias_mirror
+{source_sources("{vdd}")}{instance("xreg", "erdr_regulator", {"VSS": "0"})}
 .control
 {CONTROL_HEAD}{"".join(blocks)}
 .endc
@@ -265,13 +377,32 @@ def read_characterisation(folder):
                       "step": (step["time"], step["erdr_v"]),
                       "source": (-source["i-sweep"], source["erdr_v"]),
                       "sink": (sink["i-sweep"], sink["erdr_v"])}
+        reset_frequency, reset_zout = read_complex(os.path.join(folder, f"zout_{mode}_reset.txt"), "zre", "zim")
+        _, reset_psrr = read_complex(os.path.join(folder, f"psrr_{mode}_reset.txt"), "hre", "him")
+        if not np.array_equal(reset_frequency, frequency) or len(reset_psrr) != len(frequency):
+            raise FitError(f"the {mode} mode's AC with RDRX high has other frequencies")
+        data[mode]["reset"] = {"zout": reset_zout, "psrr": reset_psrr}
         if mode in FOLLOWER_MODES:
             data[mode]["follower"] = read_follower(folder, mode, frequency)
+    data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v"])
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
     data["bn"] = {"current": slope["ibias_a"] + slope["i-sweep"], "voltage": slope["bn_v"]}
     data["bn"]["frequency"], data["bn"]["impedance"] = read_complex(os.path.join(folder, "bn_ac.txt"),
                                                                      "bnre", "bnim")
     return data
+
+
+def read_source_steps(folder, prefix, columns):
+    """Each mode's and case's source step, {(mode, case): {"time": ..., column: ...}}."""
+    steps = {}
+    for mode in MODES:
+        for case in SOURCE_CASES:
+            path = os.path.join(folder, f"{prefix}_{mode}_{case}.txt")
+            table = measure.read_table(path, ["time"] + columns, axis="time")
+            if table["time"][-1] < SOURCE_STOP * (1 - 1e-6):
+                raise FitError(f"{os.path.basename(path)} ends before {SOURCE_STOP:g} s")
+            steps[(mode, case)] = table
+    return steps
 
 
 def read_follower(folder, mode, frequency):
@@ -453,15 +584,17 @@ def follower_response(values, gm2, s):
     return np.linalg.solve(matrix, drive)[:, :, 0]
 
 
-def fit_follower(frequency, zout, nodes, gm2):
-    """The follower's elements from the transfer impedances to ERDR, VB, X and the compensation node."""
-    names = list(FOLLOWER_START)
-    start = np.log([FOLLOWER_START[name] for name in names])
+def fit_follower(frequency, zout, nodes, gm2, starting, fixed=None):
+    """The follower's elements from the transfer impedances to ERDR, VB, X and the compensation node,
+    from their starting values; those in fixed keep their given values."""
+    fixed = fixed or {}
+    names = [name for name in starting if name not in fixed]
+    start = np.log([starting[name] for name in names])
     s = 2j * np.pi * np.asarray(frequency)
     measured = [zout] + [nodes[node] for node in ("vb", "x", "cx")]
 
     def residual(p):
-        response = follower_response(dict(zip(names, np.exp(p))), gm2, s)
+        response = follower_response(dict(fixed, **dict(zip(names, np.exp(p)))), gm2, s)
         parts = []
         for k, (weight, data) in enumerate(zip(FOLLOWER_WEIGHTS, measured)):
             error = weight * np.log(response[:, k] / data)
@@ -470,40 +603,22 @@ def fit_follower(frequency, zout, nodes, gm2):
         return np.concatenate(parts)
 
     p, _ = least_squares(residual, start)
-    return {name: float(value) for name, value in zip(names, np.exp(p))}
+    return dict(fixed, **{name: float(value) for name, value in zip(names, np.exp(p))})
 
 
-def fit_boost(source, law, erdr_rest):
-    """The boost from X in the source sweep: the load less what M2 gave up, while ERDR is within
-    LIMIT_EXCURSION of its unloaded level."""
-    current, erdr, x = (np.asarray(column, dtype=float) for column in source)
-    chosen = erdr_rest - erdr < LIMIT_EXCURSION
-    current, x = current[chosen], x[chosen] - x[0]
-    boost = current - law["i_m2"] + shunt_current(x, law)
-    # the boost must give more than M2 did at rest at four points at least
-    if np.count_nonzero(boost > law["i_m2"]) < 4:
-        raise FitError("the source sweep shows no boost")
-
-    def model(p):
-        gain, let_go = np.exp(p)
-        width = 0.05 * let_go
-        return gain * width * np.logaddexp(0, (let_go - shunt_current(x, law)) / width)
-
-    p, cost = least_squares(lambda p: (model(p) - boost) / 1e-6, np.log([20.0, 0.5 * law["i_m2"]]), largest_step=0.5)
-    gain, let_go = (float(v) for v in np.exp(p))
-    return {"boost_gain": gain, "i_let_go": let_go, "rms": 1e-6 * np.sqrt(cost / len(boost))}
-
-
-def fit_mode(mode_data, c_out, c_supply):
+def fit_mode(mode_data, mode, c_supply, fixed=None):
     s = 2j * np.pi * mode_data["frequency"]
     zout = mode_data["zout"]
     supply = mode_data["psrr"] / zout
     coupling = vector_fit(s, supply, starting_poles(mode_data["frequency"]), 1 / np.abs(supply),
                           capacitance=c_supply)
+    reset_supply = mode_data["reset"]["psrr"] / mode_data["reset"]["zout"]
     op = mode_data["op"]
     fitted = {
         "offset": op["erdr_v"] - op["vref_v"],
         "supply": coupling,
+        "supply_reset": vector_fit(s, reset_supply, starting_poles(mode_data["frequency"]), 1 / np.abs(reset_supply),
+                                   capacitance=c_supply),
         "i_source": limit_current(*mode_data["source"], "source"),
         "i_sink": limit_current(*mode_data["sink"], "sink"),
         "i_quiescent": op["ivdd_a"],
@@ -513,13 +628,11 @@ def fit_mode(mode_data, c_out, c_supply):
         law = fit_shunt(probes["sink"], fitted["i_sink"])
         gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
         fitted["shunt"] = law
-        fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2),
+        fitted["follower"] = dict(fit_follower(mode_data["frequency"], zout, probes["nodes"], gm2,
+                                               FOLLOWER_START[mode], fixed),
                                   v_x=probes["x"], v_vb=probes["vb"])
-        fitted["boost"] = fit_boost(probes["source"], law, op["erdr_v"])
     else:
-        admittance = 1 / zout
-        fitted["output"] = vector_fit(s, admittance, starting_poles(mode_data["frequency"]),
-                                      1 / np.abs(admittance), capacitance=c_out)
+        raise FitError(f"{mode} mode has no follower probes")
     return fitted
 
 
@@ -553,24 +666,31 @@ def fit_bn(bn):
 
 
 def fit(data):
-    # The supply capacitance is shared by both modes, so that a MODE edge moves no charge through
-    # it; the output capacitance is fast mode's, and low-power mode has the follower's own.
-    admittance_modes = [mode for mode in MODES if mode not in FOLLOWER_MODES]
-    c_out = free_capacitance(data, "output", admittance_modes)
+    # The supply capacitance and the follower's capacitances are the same in both modes, so that a
+    # MODE edge moves no charge through them. Low-power mode fits them, and fast mode adds its half
+    # of the compensation capacitor.
     c_supply = free_capacitance(data, "supply", MODES)
-    return {"vdd_nominal": data["fast"]["op"]["vdd_v"], "c_out": c_out, "c_supply": c_supply,
-            "modes": {mode: fit_mode(data[mode], c_out, c_supply) for mode in MODES},
-            "bn": fit_bn(data["bn"])}
+    first = FOLLOWER_MODES[0]
+    modes = {first: fit_mode(data[first], first, c_supply)}
+    shared = {name: modes[first]["follower"][name] for name in SHARED_CAPACITANCES}
+    for mode in FOLLOWER_MODES[1:]:
+        modes[mode] = fit_mode(data[mode], mode, c_supply, shared)
+    c_c_fast = max(modes["fast"]["follower"]["c_c"] - modes["lp"]["follower"]["c_c"], 0.0)
+    # The kick capacitor, part of VB's fitted capacitance, is sized to step VB from one mode's level
+    # to the other's as MODE's low-power signal swings the supply.
+    vdd = data["fast"]["op"]["vdd_v"]
+    step = modes["lp"]["follower"]["v_vb"] - modes["fast"]["follower"]["v_vb"]
+    c_kick = max(step, 0.0) * (shared["c_vb"] + shared["c_vb_erdr"] + shared["c_vb_x"]) / vdd
+    return {"vdd_nominal": vdd, "c_supply": c_supply, "c_c_fast": c_c_fast, "c_kick": c_kick,
+            "modes": {mode: modes[mode] for mode in MODES}, "bn": fit_bn(data["bn"])}
 
 
 def model_impedance(fitted, mode, s):
     """The model's small-signal output impedance in one mode."""
     chosen = fitted["modes"][mode]
-    if "follower" in chosen:
-        law = chosen["shunt"]
-        gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
-        return follower_response(chosen["follower"], gm2, s)[:, 0]
-    return 1 / evaluate(dict(chosen["output"], capacitance=fitted["c_out"]), s)
+    law = chosen["shunt"]
+    gm2 = 1 / (law["n_ut2"] / law["i_m2"] + law["r_s2"])
+    return follower_response(chosen["follower"], gm2, s)[:, 0]
 
 
 def fit_errors(data, fitted):
@@ -597,7 +717,7 @@ def model_step_deck(values, mode, vdd, ibias):
 vsupply supply 0 dc {vdd:g}
 rsupply supply vdd 100
 ibias 0 ibias dc {ibias:.6g}
-{step_sources(f"{vdd:g}", level)}nmodel vdd 0 en mode ibias vref erdr bn erdr_regulator_fitted
+{step_sources(f"{vdd:g}", level)}{instance("nmodel", "erdr_regulator_fitted", {"VSS": "0"})}
 .control
 {CONTROL_HEAD}tran {STEP_RESOLUTION:g} {STEP_STOP:g} 0 {STEP_LONGEST:g}
 let erdr_v = v(erdr)
@@ -632,7 +752,8 @@ def step_recoveries(time, erdr):
 
 def step_mismatch(reference, candidate):
     """RMS difference of two ERDR step responses after each event's first STEP_SETTLE, in V,
-    and the larger relative difference of their recovery times."""
+    and the larger relative difference of the recovery times of the events that take
+    RECOVERY_COUNTS or longer (zero if none does)."""
     time, erdr = reference
     chosen = np.zeros(len(time), dtype=bool)
     for start, stop in step_events(time):
@@ -643,7 +764,7 @@ def step_mismatch(reference, candidate):
     if min(wanted) <= 0:
         raise FitError("an event of the transistors' step response never leaves the recovery band")
     got = step_recoveries(time, other)
-    return rms, max(abs(a - b) / b for a, b in zip(got, wanted))
+    return rms, max([abs(a - b) / b for a, b in zip(got, wanted) if b >= RECOVERY_COUNTS], default=0.0)
 
 
 def golden_minimum(cost, low, high, steps):
@@ -716,33 +837,202 @@ def fit_follower_slopes(data, fitted, values, folder, vdd):
     return values, mismatch
 
 
+# timed source, by matching the source steps
+
+def model_source_deck(values, vdd, ibias):
+    card = "\n".join(f"+ {name}={value:.9g}" for name, value in values.items())
+    blocks = []
+    for mode in MODES:
+        level = f"{vdd:g}" if mode == "fast" else "0"
+        for case, load in SOURCE_CASES.items():
+            blocks.append(f"""alter vmode dc = {level}
+alter vloadon dc = {load}
+tran {STEP_RESOLUTION:g} {SOURCE_STOP:g} 0 {STEP_LONGEST:g}
+let erdr_v = v(erdr)
+linearize erdr_v
+wrdata model_source_{mode}_{case}.txt erdr_v
+""")
+    return f"""* erdr_regulator model alone: RDRX pulsed, with and without a pixel's current
+.model erdr_regulator_fitted erdr_regulator_model
+{card}
+vsupply supply 0 dc {vdd:g}
+rsupply supply vdd 100
+ibias 0 ibias dc {ibias:.6g}
+{source_sources(f"{vdd:g}")}{instance("nmodel", "erdr_regulator_fitted", {"VSS": "0"})}
+.control
+{CONTROL_HEAD}{"".join(blocks)}.endc
+.end
+"""
+
+
+def timed_current(steps, law):
+    """The timed source's current from X in the low-power dark step: what M2 sinks more at the end
+    of the reset than before it."""
+    step = steps[("lp", "dark")]
+    time, x = step["time"], step["x_v"]
+    rest = measure.interp(time, x, SOURCE_RISE - SOURCE_LOAD_DELAY)
+    held = measure.interp(time, x, SOURCE_RISE + SOURCE_WIDTH - SOURCE_LOAD_DELAY)
+    if held - rest < 1e-3:
+        raise FitError("X does not rise while RDRX is high, so the source step shows no timed source")
+    return float(shunt_current(held - rest, law) - law["i_m2"])
+
+
+def switch_time(steps):
+    """Time constant of the timed source's switching on: the 90 to 10 % fall of its ramp node after
+    RDRX rises, over ln 9, the slower of the modes."""
+    times = []
+    for (mode, case), step in steps.items():
+        time, ramp = step["time"], step["ramp_v"]
+        idle = measure.interp(time, ramp, SOURCE_RISE)
+        if idle <= 0:
+            raise FitError(f"the ramp node does not stand above VSS before RDRX rises ({mode}, {case})")
+        stop = SOURCE_RISE + SOURCE_KICK
+        early = measure.first_crossing(time, ramp, 0.9 * idle, "fall", SOURCE_RISE, stop, "ramp falling to 90 %")
+        late = measure.first_crossing(time, ramp, 0.1 * idle, "fall", SOURCE_RISE, stop, "ramp falling to 10 %")
+        times.append((late - early) / np.log(9))
+    return float(max(max(times), STEP_RESOLUTION / np.log(9)))
+
+
+def recovery_after(time, erdr, start):
+    """Time from start until ERDR stays within RECOVERY_BAND of its level at the end of the trace."""
+    length, _ = measure.settle_time(time, erdr, erdr[-1], RECOVERY_BAND, start, time[-1])
+    return length
+
+
+def source_mismatch(reference, candidate, window):
+    """Mismatch of the model's source steps to the transistors' in one window after an RDRX edge:
+    the RMS difference of ERDR over every step (V) and, after the falling edge, the largest
+    relative difference of the recovery times of the steps that take RECOVERY_COUNTS or longer."""
+    if set(candidate) != set(reference):
+        raise FitError("the model's source steps are not the transistors' cases")
+    squares, count, worst = 0.0, 0, 0.0
+    for key, wanted in reference.items():
+        time, erdr = wanted["time"], wanted["erdr_v"]
+        other = np.interp(time, candidate[key]["time"], candidate[key]["erdr_v"])
+        if window == "rise":
+            start, stop = SOURCE_RISE, SOURCE_RISE + SOURCE_KICK
+        elif window == "edges":
+            start, stop = SOURCE_RISE + SOURCE_WIDTH, SOURCE_RISE + SOURCE_WIDTH + SOURCE_SETTLE
+            chosen = ((time >= SOURCE_RISE) & (time <= SOURCE_RISE + SOURCE_KICK)) | ((time >= start) & (time <= stop))
+        elif window == "fall":
+            start, stop = SOURCE_RISE + SOURCE_WIDTH, time[-1]
+        else:
+            raise FitError(f"unknown window {window}")
+        if window != "edges":
+            chosen = (time >= start) & (time <= stop)
+        squares += float(np.sum((other[chosen] - erdr[chosen]) ** 2))
+        count += int(np.count_nonzero(chosen))
+        if window == "fall":
+            target = recovery_after(time, erdr, start)
+            if target >= RECOVERY_COUNTS:
+                worst = max(worst, abs(recovery_after(time, other, start) - target) / target)
+    return float(np.sqrt(squares / count)), worst
+
+
+def fit_timed_source(data, fitted, values, folder, vdd):
+    """The timed source: its current from X, its switching from the ramp node, then the pass return
+    and the ramp's power and scale from model runs against the source steps."""
+    steps = data["source_step"]
+    law = fitted["modes"]["lp"]["shunt"]
+    values = dict(values, i_timed=timed_current(steps, law), timed_on=switch_time(steps))
+    ibias = data["lp"]["op"]["ibias_a"]
+    found = {}
+
+    def run(trials):
+        def one(job):
+            slot, trial = job
+            place = os.path.join(folder, f"source_{slot}")
+            os.makedirs(place, exist_ok=True)
+            run_ngspice(model_source_deck(trial, vdd, ibias), place, "model_source", strict=True)
+            return read_source_steps(place, "model_source", ["erdr_v"])
+
+        results = []
+        for first in range(0, len(trials), PARALLEL_RUNS):
+            batch = list(enumerate(trials[first:first + PARALLEL_RUNS]))
+            with ThreadPoolExecutor(max_workers=len(batch)) as pool:
+                results += list(pool.map(one, batch))
+        return results
+
+    # pass return and dump, by ERDR just after the RDRX edges
+    def kick_costs(pairs):
+        trials = [dict(values, c_rdrx=float(c), q_timed=float(q)) for c, q in pairs]
+        return [source_mismatch(steps, result, "edges")[0] for result in run(trials)]
+
+    returns = np.linspace(*SOURCE_RETURN, SOURCE_POINTS)
+    dumps = np.linspace(*SOURCE_DUMP, SOURCE_POINTS)
+    pairs = [(c, q) for c in returns for q in dumps]
+    coarse = kick_costs(pairs)
+    k = int(np.argmin(coarse))
+    (c_rdrx, q_timed), least = pairs[k], coarse[k]
+    i, j = divmod(k, SOURCE_POINTS)
+    x, value = golden_minimum(lambda c: kick_costs([(c, q_timed)])[0], returns[max(i - 1, 0)],
+                              returns[min(i + 1, SOURCE_POINTS - 1)], GOLDEN_STEPS)
+    if value < least:
+        c_rdrx, least = x, value
+    x, value = golden_minimum(lambda q: kick_costs([(c_rdrx, q)])[0], dumps[max(j - 1, 0)],
+                              dumps[min(j + 1, SOURCE_POINTS - 1)], GOLDEN_STEPS)
+    if value < least:
+        q_timed = x
+    values = dict(values, c_rdrx=float(c_rdrx), q_timed=float(q_timed))
+
+    # the ramp's hold, power and scale, by ERDR after RDRX falls
+    def ramp_costs(hold, power, points):
+        trials = [dict(values, timed_hold=hold, timed_power=power, timed_off=float(10.0 ** x)) for x in points]
+        costs = []
+        for x, result in zip(points, run(trials)):
+            spread, timing = source_mismatch(steps, result, "fall")
+            found[(hold, power, float(x))] = (spread, timing)
+            costs.append(timing + STEP_RMS_WEIGHT * spread / 1e-3)
+        return costs
+
+    low, high = np.log10(SOURCE_SCALES[0]), np.log10(SOURCE_SCALES[1])
+    best = None
+    for hold in SOURCE_HOLDS:
+        for power in SOURCE_POWERS:
+            grid = list(np.linspace(low, high, SOURCE_POINTS))
+            coarse = ramp_costs(hold, power, grid)
+            k = int(np.argmin(coarse))
+            x, value = golden_minimum(lambda x: ramp_costs(hold, power, [x])[0], grid[max(k - 1, 0)],
+                                      grid[min(k + 1, len(grid) - 1)], GOLDEN_STEPS)
+            if coarse[k] <= value:
+                x, value = grid[k], coarse[k]
+            if best is None or value < best[0]:
+                best = (value, hold, power, x)
+    _, hold, power, x = best
+    if not low + 1e-6 < x < high - 1e-6:
+        raise FitError(f"the timed source's ramp fits at the end of its range ({10 ** x:.3g} s)")
+    values = dict(values, timed_hold=float(hold), timed_power=float(power), timed_off=float(10.0 ** x))
+    return values, {"kick": source_mismatch(steps, run([values])[0], "edges")[0],
+                    "ramp": found[(hold, power, float(x))]}
+
+
 # model card
 
 def parameters(fitted):
     """Model parameters by their names in the Verilog-A source. A follower mode's slope-dependent
     parameters are set at the middle of SLOPE_RANGE until the step fit sets them."""
-    values = {"vdd_nominal": fitted["vdd_nominal"], "c_out": fitted["c_out"], "c_supply": fitted["c_supply"]}
+    values = {"vdd_nominal": fitted["vdd_nominal"], "c_supply": fitted["c_supply"]}
+    shared = fitted["modes"][FOLLOWER_MODES[0]]["follower"]
+    values.update({name: shared[name] for name in SHARED_CAPACITANCES + ("c_c",)})
+    values["c_c_fast"] = fitted["c_c_fast"]
+    values["c_kick"] = fitted["c_kick"]
+    values["c_vb"] = shared["c_vb"] - fitted["c_kick"]
+    if values["c_vb"] <= 0:
+        raise FitError("the kick capacitor is larger than VB's capacitance")
     for mode in MODES:
         chosen = fitted["modes"][mode]
         values[f"{mode}_offset"] = chosen["offset"]
-        if "follower" in chosen:
-            for name, value in chosen["follower"].items():
-                if name != "gm1":
-                    values[f"{mode}_{name}"] = value
-            for name in ("i_m2", "n_ut2", "r_s2"):
-                values[f"{mode}_{name}"] = chosen["shunt"][name]
-            for name in ("boost_gain", "i_let_go"):
-                values[f"{mode}_{name}"] = chosen["boost"][name]
-            values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
-        else:
-            values[f"{mode}_g_direct"] = chosen["output"]["direct"]
-            for k, (conductance, frequency) in enumerate(chosen["output"]["branches"], 1):
-                values[f"{mode}_g{k}"] = conductance
-                values[f"{mode}_f{k}"] = frequency
-        values[f"{mode}_gs_direct"] = chosen["supply"]["direct"]
-        for k, (conductance, frequency) in enumerate(chosen["supply"]["branches"], 1):
-            values[f"{mode}_gs{k}"] = conductance
-            values[f"{mode}_fs{k}"] = frequency
+        for name, value in chosen["follower"].items():
+            if name != "gm1" and name not in SHARED_CAPACITANCES + ("c_c",):
+                values[f"{mode}_{name}"] = value
+        for name in ("i_m2", "n_ut2", "r_s2"):
+            values[f"{mode}_{name}"] = chosen["shunt"][name]
+        values = follower_slope(values, fitted, mode, np.sqrt(SLOPE_RANGE[0] * SLOPE_RANGE[1]))
+        for prefix, key in ((mode, "supply"), (f"{mode}_reset", "supply_reset")):
+            values[f"{prefix}_gs_direct"] = chosen[key]["direct"]
+            for k, (conductance, frequency) in enumerate(chosen[key]["branches"], 1):
+                values[f"{prefix}_gs{k}"] = conductance
+                values[f"{prefix}_fs{k}"] = frequency
         values[f"{mode}_i_source"] = chosen["i_source"]
         values[f"{mode}_i_sink"] = chosen["i_sink"]
         values[f"{mode}_i_quiescent"] = chosen["i_quiescent"]
@@ -758,12 +1048,36 @@ def parameters(fitted):
 def model_subckt(values):
     """SPICE text that puts the fitted model in place of the erdr_regulator subcircuit."""
     lines = ["* erdr_regulator as its fitted behavioural model",
-             ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN",
-             "nmodel VDD VSS EN MODE IBIAS VREF ERDR BN erdr_regulator_fitted",
+             f".subckt erdr_regulator {' '.join(PORTS)}",
+             instance("nmodel", "erdr_regulator_fitted", {port: port for port in PORTS}),
              ".ends erdr_regulator",
              ".model erdr_regulator_fitted erdr_regulator_model"]
     lines += [f"+ {name}={value:.9g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
+
+
+def subckt_ports(netlist_text, name):
+    """The pins of one subcircuit definition, upper case, continuation lines included."""
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            pins = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                pins += more[1:].split()
+            return tuple(pin.upper() for pin in pins if "=" not in pin)
+    raise FitError(f"the netlist has no subcircuit {name}")
+
+
+def model_cells(netlist_text, values):
+    """The cells of a netlist with the regulator replaced by its fitted model, whose pins must be the
+    regulator's own."""
+    ports = subckt_ports(netlist_text, "erdr_regulator")
+    if ports != PORTS:
+        raise FitError(f"the regulator's pins are {' '.join(ports)}, the model's {' '.join(PORTS)}")
+    return without_subckt(netlist_text, "erdr_regulator") + model_subckt(values)
 
 
 def without_subckt(netlist_text, name):
@@ -789,8 +1103,10 @@ def without_subckt(netlist_text, name):
 def characterise_and_fit(header, netlist, folder, vdd):
     run_ngspice(characterisation_deck(header, netlist, vdd), folder, "characterisation")
     run_ngspice(step_deck(header, netlist, vdd), folder, "step")
+    run_ngspice(source_deck(header, netlist, vdd), folder, "source_step")
     data = read_characterisation(folder)
     fitted = fit(data)
     values, mismatch = fit_follower_slopes(data, fitted, parameters(fitted), folder, vdd)
     fitted["step_mismatch"] = mismatch
+    values, fitted["source_mismatch"] = fit_timed_source(data, fitted, values, folder, vdd)
     return data, fitted, values

@@ -107,8 +107,9 @@ def test_step_recoveries_known_answer():
 
 
 def test_step_mismatch_in_both_orders():
-    reference = step_response([0.05, 0.02], [20e-9, 40e-9])
-    slower = step_response([0.05, 0.02], [20e-9, 60e-9])
+    # recoveries of 161 and 104 ns against 241 and 104 ns
+    reference = step_response([0.05, 0.02], [100e-9, 150e-9])
+    slower = step_response([0.05, 0.02], [150e-9, 150e-9])
     assert fit.step_mismatch(reference, reference) == (0.0, 0.0)
     rms, timing = fit.step_mismatch(reference, slower)
     assert timing == pytest.approx(0.5, rel=0.02)
@@ -116,6 +117,14 @@ def test_step_mismatch_in_both_orders():
     rms_back, timing_back = fit.step_mismatch(slower, reference)
     assert timing_back == pytest.approx(1 / 3, rel=0.02)
     assert rms_back == pytest.approx(rms)
+
+
+def test_step_mismatch_leaves_out_short_recoveries():
+    # 32 and 28 ns against 32 and 42 ns: only the RMS tells them apart
+    reference = step_response([0.05, 0.02], [20e-9, 40e-9])
+    slower = step_response([0.05, 0.02], [20e-9, 60e-9])
+    rms, timing = fit.step_mismatch(reference, slower)
+    assert timing == 0.0 and rms > 0
 
 
 def test_step_response_too_short_fails():
@@ -197,36 +206,28 @@ def test_fit_follower_known_answer():
     frequency = np.logspace(0, 9, 91)
     voltages = fit.follower_response(ELEMENTS, gm2, 2j * np.pi * frequency)
     nodes = {"vb": voltages[:, 1], "x": voltages[:, 2], "cx": voltages[:, 3]}
-    found = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2)
+    start = fit.FOLLOWER_START["lp"]
+    found = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2, start)
     for name in ("gm1", "r_c", "c_c", "c_erdr"):
         assert found[name] == pytest.approx(ELEMENTS[name], rel=0.05)
     again = fit.follower_response(found, gm2, 2j * np.pi * frequency)[:, 0]
     assert np.max(np.abs(20 * np.log10(np.abs(again / voltages[:, 0])))) < 0.1
-    halved = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2 / 2)
+    halved = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2 / 2, start)
     assert halved["gm1"] != pytest.approx(ELEMENTS["gm1"], rel=0.05)
-
-
-def test_fit_boost_known_answer():
-    gain, let_go = 27.0, 1.2e-6
-    x = np.linspace(0, -0.4, 81)
-    m2 = fit.shunt_current(x, LAW)
-    width = 0.05 * let_go
-    boost = gain * width * np.logaddexp(0, (let_go - m2) / width)
-    load = boost + LAW["i_m2"] - m2
-    found = fit.fit_boost((load, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
-    assert found["boost_gain"] == pytest.approx(gain, rel=1e-3)
-    assert found["i_let_go"] == pytest.approx(let_go, rel=1e-3)
-    with pytest.raises(fit.FitError, match="no boost"):
-        fit.fit_boost((LAW["i_m2"] - m2, np.full(len(x), 1.4), 0.82 + x), LAW, 1.4)
+    # elements held at given values stay there while the others fit
+    shared = {name: ELEMENTS[name] for name in fit.SHARED_CAPACITANCES}
+    held = fit.fit_follower(frequency, voltages[:, 0], nodes, gm2, start, shared)
+    assert {name: held[name] for name in shared} == shared
+    assert held["gm1"] == pytest.approx(ELEMENTS["gm1"], rel=0.05)
 
 
 def test_follower_slope_sets_ib_and_tail():
     fitted = {"modes": {"lp": {"follower": {"gm1": 35e-6, "g_ota": 6e-6}}}}
-    values = fit.follower_slope({"c_out": 1e-12}, fitted, "lp", 0.05)
+    values = fit.follower_slope({"c_supply": 1e-12}, fitted, "lp", 0.05)
     assert values["lp_n_ut1"] == 0.05
     assert values["lp_i_b"] == pytest.approx(1.75e-6)
     assert values["lp_i_tail"] == pytest.approx(0.6e-6)
-    assert values["c_out"] == 1e-12
+    assert values["c_supply"] == 1e-12
 
 
 def follower_fitted(zout_scale=1.0):
@@ -274,7 +275,7 @@ def test_golden_minimum():
 
 NETLIST = """* cells
 * erdr_regulator, extracted
-.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN
+.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
 x1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 .ends
 .subckt pixel VDD VSS RDR RST SEL SN COL
@@ -294,10 +295,37 @@ def test_without_subckt():
 
 
 def test_model_subckt_carries_every_parameter():
-    text = fit.model_subckt({"c_out": 6.4e-13, "fast_g1": 0.626})
-    assert ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF ERDR BN" in text
-    assert "+ c_out=6.4e-13" in text and "+ fast_g1=0.626" in text
+    text = fit.model_subckt({"c_supply": 4.4e-14, "fast_g1": 0.626})
+    assert ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN" in text
+    assert "nmodel VDD VSS EN MODE IBIAS VREF RDRX ERDR BN erdr_regulator_fitted" in text
+    assert "+ c_supply=4.4e-14" in text and "+ fast_g1=0.626" in text
     assert "erdr_regulator_model" in text
+
+
+# the regulator's pins
+
+def test_instance_takes_the_pin_list():
+    assert fit.instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"}) == \
+        "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator"
+    assert fit.instance("nmodel", "m") == "nmodel " + " ".join(port.lower() for port in fit.PORTS) + " m"
+    with pytest.raises(fit.FitError, match="no pin RDRY"):
+        fit.instance("xreg", "erdr_regulator", {"RDRY": "rdrx"})
+
+
+def test_subckt_ports_with_continuation():
+    text = ".subckt erdr_regulator VDD VSS EN MODE\n+ IBIAS VREF RDRX ERDR BN\nm1 a b c d n\n.ends\n"
+    assert fit.subckt_ports(text, "erdr_regulator") == fit.PORTS
+    with pytest.raises(fit.FitError, match="no subcircuit"):
+        fit.subckt_ports(text, "rdr_driver")
+
+
+def test_model_cells_needs_the_regulators_pins():
+    text = fit.model_cells(NETLIST, {"c_supply": 4.4e-14})
+    assert text.count(".subckt erdr_regulator") == 1 and "erdr_regulator_fitted" in text
+    assert ".subckt pixel" in text
+    changed = NETLIST.replace("IBIAS VREF RDRX ERDR BN", "IBIAS VREF ERDR BN")
+    with pytest.raises(fit.FitError, match="RDRX"):
+        fit.model_cells(changed, {"c_supply": 4.4e-14})
 
 
 def test_missing_characterisation_fails(tmp_path):
@@ -311,40 +339,110 @@ def test_garbled_characterisation_fails(tmp_path):
         fit.read_characterisation(str(tmp_path))
 
 
-# agreement figure
+def test_fit_shares_the_capacitances_of_low_power_mode(monkeypatch):
+    given = {}
 
-def test_recovery_error_worst_of_modes_and_edges():
-    transistor = {"fast": {"falling": 30.0, "rising": 2.0}, "lp": {"falling": 100.0, "rising": 4.0}}
-    model = {"fast": {"falling": 33.0, "rising": 2.0}, "lp": {"falling": 85.0, "rising": 4.0}}
-    assert model_bench.recovery_error(transistor, model) == pytest.approx(15.0)
-    swapped = {"fast": model["lp"], "lp": model["fast"]}
-    assert model_bench.recovery_error({"fast": transistor["lp"], "lp": transistor["fast"]},
-                                      swapped) == pytest.approx(15.0)
-    model["fast"]["rising"] = 11.0
-    assert model_bench.recovery_error(transistor, model) == pytest.approx(30.0)
+    def fake_mode(mode_data, mode, c_supply, fixed=None):
+        given[mode] = fixed
+        if mode == "lp":
+            return {"follower": dict(ELEMENTS, c_c=1.25e-12, v_vb=0.62)}
+        return {"follower": dict(ELEMENTS, c_c=2.4e-12, v_vb=0.50)}
+
+    monkeypatch.setattr(fit, "fit_mode", fake_mode)
+    monkeypatch.setattr(fit, "free_capacitance", lambda data, key, modes: 4.4e-14)
+    monkeypatch.setattr(fit, "fit_bn", lambda bn: {})
+    fitted = fit.fit({"fast": {"op": {"vdd_v": 3.3}}, "lp": {}, "bn": {}})
+    assert given["lp"] is None
+    assert given["fast"] == {name: ELEMENTS[name] for name in fit.SHARED_CAPACITANCES}
+    assert fitted["c_c_fast"] == pytest.approx(1.15e-12)
+    # the kick steps VB by 120 mV when the supply swings 3.3 V onto it
+    total = ELEMENTS["c_vb"] + ELEMENTS["c_vb_erdr"] + ELEMENTS["c_vb_x"]
+    assert fitted["c_kick"] == pytest.approx(total * 0.12 / 3.3)
+    assert list(fitted["modes"]) == list(fit.MODES)
 
 
-def test_recovery_error_needs_a_recovery():
-    flat = {"fast": {"falling": 0.0, "rising": 0.0}}
-    with pytest.raises(measure.MeasureError):
-        model_bench.recovery_error(flat, flat)
+# timed source
+
+def source_step(x_rise=0.0, ramp_tau=2e-9, tails=(40e-9, 40e-9), depth=0.03):
+    """A source step: X rises by x_rise while RDRX is high, the ramp node falls from 2.7 V with
+    ramp_tau after RDRX rises, and ERDR dips by depth after each RDRX edge with the given tails."""
+    time = np.arange(0, fit.SOURCE_STOP + 1e-9, 0.25e-9)
+    rise, fall = fit.SOURCE_RISE, fit.SOURCE_RISE + fit.SOURCE_WIDTH
+    on = (time >= rise) & (time < fall)
+    x = 0.74 + np.where(on, x_rise, 0.0)
+    ramp = np.where(time >= rise, 2.7 * np.exp(-np.clip(time - rise, 0, None) / ramp_tau), 2.7)
+    erdr = np.full(len(time), 1.4)
+    for start, tail in zip((rise, fall), tails):
+        after = time >= start
+        erdr[after] -= depth * np.exp(-(time[after] - start) / tail)
+    return {"time": time, "erdr_v": erdr, "x_v": x, "ramp_v": ramp}
 
 
-def test_parameter_figures_units():
-    figures = dict(model_bench.parameter_figures({"c_out": 6.4e-13, "fast_g1": 0.626, "fast_f1": 12.5e3,
-                                                  "lp_i_b": 2.6e-6, "lp_offset": 1.65e-3,
-                                                  "bn_gm_id": 14.9, "lp_n_ut1": 0.058, "lp_r_c": 33e3,
-                                                  "lp_v_x": 0.82, "lp_g_ota": 6e-6, "lp_boost_gain": 27.0}))
-    assert figures["model_c_out_pf"] == pytest.approx(0.64)
-    assert figures["model_fast_g1_ms"] == pytest.approx(626)
-    assert figures["model_fast_f1_khz"] == pytest.approx(12.5)
-    assert figures["model_lp_i_b_ua"] == pytest.approx(2.6)
-    assert figures["model_lp_offset_mv"] == pytest.approx(1.65)
-    assert figures["model_bn_gm_id_per_v"] == pytest.approx(14.9)
-    assert figures["model_lp_n_ut1_mv"] == pytest.approx(58)
-    assert figures["model_lp_r_c_kohm"] == pytest.approx(33)
-    assert figures["model_lp_v_x_v"] == pytest.approx(0.82)
-    assert figures["model_lp_g_ota_ms"] == pytest.approx(6e-3)
-    assert figures["model_lp_boost_gain_a_per_a"] == pytest.approx(27.0)
-    with pytest.raises(measure.MeasureError, match="no printed unit"):
-        model_bench.parameter_figures({"lp_unknown": 1.0})
+def steps_of(step):
+    return {(mode, case): step for mode in fit.MODES for case in fit.SOURCE_CASES}
+
+
+def test_timed_current_known_answer():
+    current = 11.4e-6
+    moved = LAW["n_ut2"] * np.log((LAW["i_m2"] + current) / LAW["i_m2"]) + LAW["r_s2"] * current
+    found = fit.timed_current(steps_of(source_step(x_rise=moved)), LAW)
+    assert found == pytest.approx(current, rel=1e-4)
+    with pytest.raises(fit.FitError, match="no timed source"):
+        fit.timed_current(steps_of(source_step(x_rise=-0.01)), LAW)
+
+
+def test_switch_time_takes_the_slower_case():
+    steps = steps_of(source_step(ramp_tau=2e-9))
+    assert fit.switch_time(steps) == pytest.approx(2e-9, rel=0.05)
+    for key in (("fast", "dark"), ("lp", "bright")):
+        slower = dict(steps)
+        slower[key] = source_step(ramp_tau=4e-9)
+        assert fit.switch_time(slower) == pytest.approx(4e-9, rel=0.05)
+    flat = dict(steps)
+    flat[("lp", "dark")] = dict(source_step(), ramp_v=np.zeros(len(source_step()["time"])))
+    with pytest.raises(fit.FitError, match="above VSS"):
+        fit.switch_time(flat)
+
+
+def test_source_mismatch_known_answer():
+    reference = steps_of(source_step(tails=(40e-9, 40e-9)))
+    assert fit.source_mismatch(reference, reference, "fall") == (0.0, 0.0)
+    shifted = {key: dict(step, erdr_v=step["erdr_v"] + 1e-3) for key, step in reference.items()}
+    assert fit.source_mismatch(reference, shifted, "rise")[0] == pytest.approx(1e-3)
+    # recoveries of 110 and 220 ns after RDRX falls
+    reference = steps_of(source_step(tails=(40e-9, 100e-9)))
+    slower = steps_of(source_step(tails=(40e-9, 200e-9)))
+    assert fit.source_mismatch(reference, slower, "fall")[1] == pytest.approx(1.0, rel=0.02)
+    assert fit.source_mismatch(slower, reference, "fall")[1] == pytest.approx(0.5, rel=0.02)
+    assert fit.source_mismatch(reference, slower, "rise")[0] == pytest.approx(0.0, abs=1e-12)
+    # a step that recovers within 44 ns does not enter by its recovery time
+    short = steps_of(source_step(tails=(40e-9, 40e-9)))
+    shorter = steps_of(source_step(tails=(40e-9, 20e-9)))
+    assert fit.source_mismatch(short, shorter, "fall")[1] == 0.0
+    with pytest.raises(fit.FitError, match="unknown window"):
+        fit.source_mismatch(reference, reference, "middle")
+    with pytest.raises(fit.FitError, match="cases"):
+        fit.source_mismatch(reference, {("lp", "dark"): reference[("lp", "dark")]}, "fall")
+
+
+def test_read_source_steps_missing_and_short(tmp_path, write_table):
+    step = source_step()
+    for mode in fit.MODES:
+        for case in fit.SOURCE_CASES:
+            write_table(tmp_path / f"source_step_{mode}_{case}.txt", step)
+    steps = fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v", "x_v", "ramp_v"])
+    assert steps[("lp", "bright")]["erdr_v"] == pytest.approx(step["erdr_v"])
+    short = {name: values[:1000] for name, values in step.items()}
+    write_table(tmp_path / "source_step_fast_dark.txt", short)
+    with pytest.raises(fit.FitError, match="ends before"):
+        fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v"])
+    (tmp_path / "source_step_fast_dark.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        fit.read_source_steps(str(tmp_path), "source_step", ["erdr_v"])
+
+
+def test_characterisation_probes_the_follower_in_both_modes():
+    deck = fit.characterisation_deck("header.spice", "cells.spice", 3.3)
+    assert "follower_fast.txt" in deck and "follower_lp.txt" in deck
+    assert "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator" in deck
+    assert "vrdrx rdrx 0 dc 0" in deck
