@@ -522,3 +522,16 @@ Fast-mode recovery in the column stays apart
    it at 31.7 ns and lowering ERDR's conductance made it 37.1 ns (the reset decks run with the
    model alone at tt, outside CI), and the fit may not use the column. The row model_recovery
    stays open.
+
+Fast-mode recovery, three more attempts on the regulator alone
+   Three changes to the fit's own decks, each run once through the model bench at tt on
+   2026-12-25 and then dropped, left the fast falling edge where it was (19.3 ns in the
+   transistors). Eight 55 fF loads behind 30 kOhm in place of 0.4 pF of the plain 0.5 pF step load,
+   so that the steps see the column's sense nodes, gave 30.5 ns. The charge steps taken with RDRX
+   high, as in a reset, gave 31.9 ns (65.7 %). A time constant of its own for the charge that the
+   timed source's drain node dumps into ERDR, fitted over 0.3, 3 and 10 ns on the source steps
+   (3 ns chosen), gave 31.6 ns. In every run the regulator alone still matched within a fraction
+   of a mV, while in the column the model sat 6 to 9 mV below the transistors from 20 to 40 ns
+   after the falling edge. The difference therefore comes from something the regulator alone does
+   not show, and the supply's own dip through the 100 ohm as both drivers switch is the next
+   suspect, since the fitted supply coupling is small-signal.
