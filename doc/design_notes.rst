@@ -526,7 +526,7 @@ Fast-mode recovery in the column stays apart
 Fast-mode recovery, three more attempts on the regulator alone
    Three changes to the fit's own decks, each run once through the model bench at tt on
    2026-12-25 and then dropped, left the fast falling edge where it was (19.3 ns in the
-   transistors). Eight 55 fF loads behind 30 kOhm in place of 0.4 pF of the plain 0.5 pF step load,
+   transistors). Eight 55 fF loads behind 30 kOhm in place of 0.44 pF of the plain 0.5 pF step load,
    so that the steps see the column's sense nodes, gave 30.5 ns. The charge steps taken with RDRX
    high, as in a reset, gave 31.9 ns (65.7 %). A time constant of its own for the charge that the
    timed source's drain node dumps into ERDR, fitted over 0.3, 3 and 10 ns on the source steps
