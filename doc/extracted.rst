@@ -2,7 +2,7 @@ Extracted figures
 =================
 
 The regulator and the RDR driver are simulated from Magic's extraction of their layouts in every
-bench, with capacitance only (1060 fF of wiring in the regulator, 27.6 fF in the driver). The RST
+bench, with capacitance only. The RST
 driver, the pixels and the column load are still schematics with estimated wire loads. The table
 below gives each row's figure at its worst corner, nearest its limit, once from the schematic of
 every block and once with the two blocks extracted. The schematic side comes from ``make
@@ -15,10 +15,10 @@ commit that last changed the table. Mismatch rows give mean plus or minus 3 sigm
 Shifts of more than 10%
 -----------------------
 
-Seven binding rows and two stretch rows shift by more than 10%, and none of the binding rows comes
-near its limit. The 1 MHz PSRR moves by 9.3%. Each cause below was found by rerunning the bench's
-deck from its run folder in ngspice, outside CI, with the extracted capacitance of one block or one
-net removed.
+The causes below were found on the third release's layouts, by rerunning each bench's deck from
+its run folder in ngspice, outside CI, with the extracted capacitance of one block or one net
+removed. The table above is from this version, whose regulator carries the timed source, but that
+analysis was not repeated on it, so the figures quoted below are the third release's.
 
 driver_low_level
    RDR ends 0.24 mV from ERDR (tt) instead of at most 0.17 mV (slow_cold). Only the driver's own 27.6 fF of wiring differs
