@@ -422,3 +422,12 @@ These stand in ``signoff/pending``:
 * ``dark_step_tt``: the dark SN step from 1 pA to 10 pA is 1.56 Ut ln10 at tt against 0.8 to 1.2,
   out of reach with this kit's device model.
 
+* ``model_recovery``: the behavioural model's recovery after a fast-mode RDR edge differs from the
+  transistors' by up to 63.5 % (fast_hot) against the specification's 20 %. The low-power edges
+  agree within 19 %.
+* ``model_unfitted``: on the column conditions outside the fit, the worst edge differs by 114 %
+  (slow_cold, the bright fast reset).
+* ``highlight_sweep``: the 30 and 100 uA points of the highlight sweep stop ngspice at tt and
+  slow_cold, so the highlight limit is known there only as at least 10 uA.
+* ``mode_step_crossings``: the MODE step reaches 55.2 mV at fast_hot with 3.0 V and 42.5 mV at
+  fs_hot, outside the sign-off corners, against its 40 mV.
