@@ -375,33 +375,34 @@ in reset, at tt, with the regulator and the RDR driver extracted (``make noise``
      - Low-power
      - Unit
    * - ERDR noise density at 100 kHz
-     - 64
-     - 91
+     - 66
+     - 108
      - nV/sqrt(Hz)
    * - ERDR noise density at 1 MHz
-     - 53
-     - 85
+     - 54
+     - 86
      - nV/sqrt(Hz)
    * - ERDR noise, 1 kHz to 100 MHz
-     - 151
-     - 185
+     - 146
+     - 264
      - uV rms
    * - SN reset level, ERDR part through the reset path
-     - 152
-     - 185
+     - 148
+     - 265
      - uV rms
    * - SN reset level, kT/C of SN (58 fF)
      - 267
      - 266
      - uV rms
    * - SN reset level, root-sum-square
-     - 307
-     - 324
+     - 305
+     - 375
      - uV rms
 
 The ERDR part is common to the eight pixels of the column, which are reset together. The kit gives
 fully-on g5v0d10v5 NMOS switches negative thermal noise in ``.noise``, so kT/C is computed by hand
-rather than read from ngspice, which gives 259 and 277 uV rms at SN.
+rather than read from ngspice, which gives 257 and 336 uV rms at SN. The low-power ERDR noise
+rose from 185 to 264 uV rms with this release, because the bias array's unit current was halved.
 
 Long records
 ------------
