@@ -402,7 +402,7 @@ in reset, at tt, with the regulator and the RDR driver extracted (``make noise``
 The ERDR part is common to the eight pixels of the column, which are reset together. The kit gives
 fully-on g5v0d10v5 NMOS switches negative thermal noise in ``.noise``, so kT/C is computed by hand
 rather than read from ngspice, which gives 257 and 336 uV rms at SN. The low-power ERDR noise
-rose from 185 to 264 uV rms with this release, because the bias array's unit current was halved.
+rose from 185 to 264 uV rms with this release. Its cause was not analysed.
 
 Long records
 ------------
@@ -410,10 +410,12 @@ Long records
 ``make records`` runs, outside CI and on the model fitted at tt, 50 frames in each mode with a
 random photocurrent per pixel and MODE changes between frames, and sweeps PSRR and output impedance
 from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results. Over that record, on the model, SN's
-reset level has a standard deviation of 3.9 uV (fast) and 3.7 uV (low-power) over all pixels and
-frames, so the photocurrent and the mode history barely move it. ERDR stays between 1.384 and
-1.477 V in fast mode and between 1.385 and 1.523 V in low-power mode, its edges included, and
-recovers in at most 35 and 106 ns.
+reset level has a standard deviation of 13.7 uV (fast) and 3.1 uV (low-power) over all pixels and
+frames, so the photocurrent and the mode history barely move it. ERDR stays between 1.386 and
+1.497 V in fast mode and between 1.375 and 1.574 V in low-power mode, its edges included, and
+recovers after a falling RDR edge in at most 17 and 144 ns. Because the model's fast-mode recovery
+differs from the transistors' (see the open items), the fast-mode figures of the record are the
+model's and not a prediction of the circuit's.
 
 Open items
 ----------
