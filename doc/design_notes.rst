@@ -533,5 +533,6 @@ Fast-mode recovery, three more attempts on the regulator alone
    (3 ns chosen), gave 31.6 ns. In every run the regulator alone still matched within a fraction
    of a mV, while in the column the model sat 6 to 9 mV below the transistors from 20 to 40 ns
    after the falling edge. The difference therefore comes from something the regulator alone does
-   not show, and the supply's own dip through the 100 ohm as both drivers switch is the next
-   suspect, since the fitted supply coupling is small-signal.
+   not show. It is not the supply's dip through the 100 ohm: with the resistor cut to 1 mOhm in
+   copies of both fast reset decks (tt, outside CI) the transistors still undershot by 5.3 mV and
+   the model by 12.7 mV, and the model's recovery read 31.5 against 19.1 ns.
