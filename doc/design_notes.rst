@@ -536,3 +536,16 @@ Fast-mode recovery, three more attempts on the regulator alone
    not show. It is not the supply's dip through the 100 ohm: with the resistor cut to 1 mOhm in
    copies of both fast reset decks (tt, outside CI) the transistors still undershot by 5.3 mV and
    the model by 12.7 mV, and the model's recovery read 31.5 against 19.1 ns.
+
+The ramp's decay rests on its wiring
+   The make compare run on this version put the low-power recovery at 1123 ns at fast_hot on the
+   schematic, against 352 ns with the regulator extracted, over the 1000 ns margin, although every
+   signed-off (extracted) figure holds. The rising edge is the slow one. The ramp node carries a
+   10 fF MIM and, once drawn, 34 fF of wiring, so on the schematic the timed source lets go about
+   four times sooner, and M2 is left sinking with X high. A 76 fF MIM on the ramp (reset_lp at each
+   corner, 2026-12-25, outside CI) brought the schematic to 120 ns and the extraction to 231, 531
+   and 231 ns at tt, slow_cold and fast_hot, with the low-power supply at 7.85 uA at tt. The same
+   change in a whole make test run pushed the model's lowest bright-reset ERDR 12.5 to 16.8 mV off
+   the transistors', over the 10 mV of model_highlight, because the fitted ramp law does not follow
+   the slower release, so it was taken back. The ramp is to be resized together with the model's
+   ramp law.
