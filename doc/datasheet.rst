@@ -434,3 +434,5 @@ These stand in ``signoff/pending``:
   slow_cold, so the highlight limit is known there only as at least 10 uA.
 * ``mode_step_crossings``: the MODE step reaches 55.2 mV at fast_hot with 3.0 V and 42.5 mV at
   fs_hot, outside the sign-off corners, against its 40 mV.
+* ``ramp_capacitor``: the timed source's release is set mostly by the wiring of its ramp node, so
+  the schematic alone recovers in 1123 ns at fast_hot in low-power mode, against 352 ns once drawn.
