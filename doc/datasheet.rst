@@ -168,8 +168,8 @@ Highlights
 
 A pixel that images the sun carries microamps, and during a reset that current is drawn from ERDR
 through the pixel's reset transistor. While RDRX is high the regulator therefore sources 12 uA more
-(24 unit PMOS of its bias array), in both modes, and after RDRX falls that current ramps off over a
-few hundred nanoseconds while X comes down. In a dark reset the shunt takes the extra current.
+(24 unit PMOS of its bias array), in both modes, and after RDRX falls that current ramps off over about
+two microseconds while X comes down. In a dark reset the shunt takes the extra current.
 The bright pixel's current also crosses the 10 um RDR pass device, so the dark pixels' SN, not
 ERDR, is the figure that shows a stripe down the column.
 
@@ -182,8 +182,8 @@ ERDR, is the figure that shows a stripe down the column.
      - fast_hot
      - Limit
    * - Lowest ERDR (bright_erdr)
-     - 1.378 V
-     - 1.388 V
+     - 1.383 V
+     - 1.396 V
      - 1.368 V
      - at least 1.36 V
    * - Dark pixels' SN against a dark reset (bright_sn)
@@ -192,19 +192,18 @@ ERDR, is the figure that shows a stripe down the column.
      - 4.0 mV
      - at most 10 mV
    * - ERDR peak to peak after the first 100 ns (bright_ripple)
-     - 4.8 mV
-     - 4.3 mV
-     - 3.1 mV
+     - 5.0 mV
+     - 4.2 mV
+     - 3.3 mV
      - at most 20 mV
 
-The figures are from ``signoff sim signoff/logdrive.toml bright_pixel`` at each corner on this
-version. The dark pixels' offset grows in proportion to the bright pixel's current (0.45, 1.4 and
+The figures are from the bright_pixel bench at each corner in the make test run of 2026-12-25. The dark pixels' offset grows in proportion to the bright pixel's current (0.45, 1.4 and
 4.5 mV at 1, 3 and 10 uA at tt), so the highlight limit, the largest photocurrent of the sweep
 (1, 3, 10, 30 and 100 uA) for which the dark pixels stay within 10 mV, is at least 10 uA in both
 modes at every corner. The sweep on to 30 and 100 uA is the highlight testbench (``make
 highlight``), outside CI, because at those currents the pixel draws more than the regulator can
-source beyond Ib, ERDR falls below VSS and ngspice can stop. On this version it completed at
-fast_hot only, where the limit is 10 uA in both modes (13.2 mV in fast mode and 1.78 V in
+source beyond Ib, ERDR falls below VSS and ngspice can stop. On this version (make highlight,
+2026-12-25) it completed at fast_hot only, where the limit is 10 uA in both modes (13.2 mV in fast mode and 1.78 V in
 low-power mode at 30 uA). At tt and slow_cold ngspice stopped on a too-small timestep in the 30 uA
 runs, so the limit there is stated as at least 10 uA.
 
@@ -217,10 +216,11 @@ the schematics (``make supply-branches``):
 .. include:: supply_branches.rst
    :start-line: 12
 
-The low-power total on the extracted regulator is 7.57 uA at tt (reset_lp), against the project's
-budget of 8 uA and the specification's 10 uA. Against the third release (9.67 uA), the passive
-boost is gone, every unit of the bias array carries 0.5 uA instead of 1 uA, and the timed source
-adds 1.25 uA on average.
+The low-power total on the extracted regulator is 7.85 uA at tt (reset_lp, make test of
+2026-12-25), against the project's budget of 8 uA and the specification's 10 uA. Against the third
+release (9.67 uA), the passive boost is gone, every unit of the bias array carries 0.5 uA instead
+of 1 uA, and the timed source adds 1.53 uA on average, since its 76 fF ramp capacitor lets it go
+over about 2 us after each reset.
 
 Driving RDRX and RSTX
 ---------------------
@@ -353,10 +353,11 @@ equations, the fit and the fitted figures at every corner.
 
 The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches, the
 bright-pixel and MODE-step benches and the zout and psrr benches with the transistor regulator and
-with the model, the real drivers and column in both. In its runs at each corner the worst
-recovery edge differs by 58.1 % at tt, 24.5 % at slow_cold and 63.5 % at fast_hot, against the
-specification's 20 %, all on fast-mode edges, so the model row is open. The low-power edges agree
-within 19 %, and Zout and PSRR within 2.05 dB from 1 kHz to 10 MHz.
+with the model, the real drivers and column in both. In the make test run of
+2026-12-25 the worst recovery edge differs by 8.8 % at tt, 62.5 % at slow_cold and 25.9 % at
+fast_hot, against the specification's 20 %, so the model row is open. Every fast-mode edge agrees
+within 16.5 %; the misses are low-power rising edges whose ERDR grazes the 10 mV band. Zout and
+PSRR agree within 2.04 dB from 1 kHz to 10 MHz.
 
 .. image:: model_agreement.png
 
@@ -410,12 +411,12 @@ Long records
 ``make records`` runs, outside CI and on the model fitted at tt, 50 frames in each mode with a
 random photocurrent per pixel and MODE changes between frames, and sweeps PSRR and output impedance
 from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results. Over that record, on the model, SN's
-reset level has a standard deviation of 13.7 uV (fast) and 3.1 uV (low-power) over all pixels and
-frames, so the photocurrent and the mode history barely move it. ERDR stays between 1.386 and
-1.497 V in fast mode and between 1.375 and 1.574 V in low-power mode, its edges included, and
-recovers after a falling RDR edge in at most 17 and 144 ns. Because the model's fast-mode recovery
-differs from the transistors' (see the open items), the fast-mode figures of the record are the
-model's and not a prediction of the circuit's.
+reset level has a standard deviation of 13.0 uV (fast) and 3.0 uV (low-power) over all pixels and
+frames (make records of 2026-12-25), so the photocurrent and the mode history barely move it. ERDR
+stays between 1.383 and 1.503 V in fast mode and between 1.379 and 1.579 V in low-power mode, its
+edges included, and recovers after a falling RDR edge in at most 18 and 148 ns. Because the model's
+low-power rising edge differs from the transistors' at slow_cold and fast_hot (see the open items),
+the record's figures are the model's and not a prediction of the circuit's there.
 
 Open items
 ----------
@@ -425,14 +426,12 @@ These stand in ``signoff/pending``:
 * ``dark_step_tt``: the dark SN step from 1 pA to 10 pA is 1.56 Ut ln10 at tt against 0.8 to 1.2,
   out of reach with this kit's device model.
 
-* ``model_recovery``: the behavioural model's recovery after a fast-mode RDR edge differs from the
-  transistors' by up to 63.5 % (fast_hot) against the specification's 20 %. The low-power edges
-  agree within 19 %.
-* ``model_unfitted``: on the column conditions outside the fit, the worst edge differs by 114 %
-  (slow_cold, the bright fast reset).
+* ``model_recovery``: the behavioural model's recovery after a low-power RDR rising edge differs
+  from the transistors' by up to 62.5 % (slow_cold) against the specification's 20 %; it is met at
+  tt (8.8 %).
+* ``model_unfitted``: on the column conditions outside the fit, the worst edge differs by 79.2 %
+  (slow_cold, the bright 3 uA low-power reset's rising edge).
 * ``highlight_sweep``: the 30 and 100 uA points of the highlight sweep stop ngspice at tt and
   slow_cold, so the highlight limit is known there only as at least 10 uA.
-* ``mode_step_crossings``: the MODE step reaches 55.2 mV at fast_hot with 3.0 V and 42.5 mV at
-  fs_hot, outside the sign-off corners, against its 40 mV.
-* ``ramp_capacitor``: the timed source's release is set mostly by the wiring of its ramp node, so
-  the schematic alone recovers in 1123 ns at fast_hot in low-power mode, against 352 ns once drawn.
+* ``mode_step_crossings``: the MODE step reaches 52.5 mV at fast_hot with 3.0 V, outside the
+  sign-off corners, against its 40 mV.

@@ -549,3 +549,35 @@ The ramp's decay rests on its wiring
    the transistors', over the 10 mV of model_highlight, because the fitted ramp law does not follow
    the slower release, so it was taken back. The ramp is to be resized together with the model's
    ramp law.
+
+The fast-mode undershoot came from the drawn regulator's RDRX edges
+   The column's regulator current, recorded in the fast reset deck at tt and replayed as a current
+   source into the regulator alone (outside CI, 2026-12-25), gave the same 6 to 7 mV gap between
+   the model and the extracted regulator 15 to 40 ns after RDR fell, so the column was not its
+   cause. With RDRX held low in the same replay the two agreed within 1.2 mV through both charge
+   pulses, and the schematic regulator behaved like the model, so the gap came from what the
+   drawn block couples at the RDRX edges. The supply pin's current in the source steps shows it:
+   switching the timed source on gives every PMOS source 10 to 14 % more current for about 100 ns
+   (their shared gate line is kicked), RDRX falling gives 13 to 20 % more, and the extraction puts
+   2.8 fF between RDRX's inverse and the OTA's mirror, which steps VB. The model now has the gate
+   line's kick, fitted from the supply pin's current, and VB's step, fitted with the pass return on
+   ERDR; the pass return follows a 0.3 ns lag of its own. On the regulator alone the fast dark
+   step's peak after RDRX rises now reads 1441.8 against 1439.4 mV, where it was 7 mV low, and the
+   two stay within 3.2 mV from 3 to 100 ns after the edge; model_recovery reads 8.8 % at tt (model
+   bench at each corner, 2026-12-25).
+
+Model recovery still grazes the band at slow_cold and fast_hot
+   After that change model_recovery reads 8.8, 62.5 and 25.9 % at tt, slow_cold and fast_hot
+   (model bench at each corner, 2026-12-25). The misses are low-power rising edges: at slow_cold
+   the transistors' ERDR sags a second time 500 ns after RDRX falls and touches the 10 mV band,
+   so their recovery reads 531 ns against the model's 199 ns, though the two waveforms lie within
+   3 mV of each other from 200 ns on. A release law with a knee, fitted to the supply pin's current
+   within 0.1 uA RMS, read 14.9, 68.8 and 19.5 % and broke model_highlight at tt and slow_cold (11.3
+   and 13.7 mV), so the power law fitted on ERDR stays. Each run is listed under model_recovery's
+   attempts in the pending list.
+
+The ramp capacitor now outweighs its wiring
+   The ramp node had 10 fF of MIM beside 34 fF of wiring, so the schematic released the timed source
+   about four times sooner than the drawn block (The ramp's decay rests on its wiring, above). The
+   MIM is now 76 fF (6 by 6 um, in the same row of the layout, which stays 27086 um2 and clean in
+   DRC and LVS), so that the wiring is under a third of the node.

@@ -53,6 +53,17 @@ As it switches on, the source's drain node empties ``q_timed`` into ERDR (the cu
 ``q_timed r (1 - h) / timed_on``, where ``r`` is the decoded RDRX), and the pass-return device is a
 capacitance ``c_rdrx`` from ERDR to the inverse of RDRX. The timed source runs in both modes.
 
+Every PMOS source shares one gate line, and the drawn block couples the timed source's drains and
+RDRX's inner inverters to it. Its kick is a node ``k`` of its own, a share of the current of every
+source: ``k + timed_kick_time dk/dt = timed_kick_time d/dt ((timed_kick + rdrx_kick) h - rdrx_kick e)``,
+where ``e`` is RDRX as its first inverter passes it on. The standing source and the timed source
+both carry ``k`` more, ``k (i_source + i_timed h)``, so the source gives ``timed_kick`` more just
+after it switches on, ``rdrx_kick`` more just after RDRX falls, and each kick decays with
+``timed_kick_time`` as the line settles. The same inverse of RDRX steps VB through
+``c_rdrx_vb``, as its wiring does past the OTA's mirror and tail. The pass return, the kick of
+RDRX on the gate line and VB's step follow ``e``, which lags the pin by ``return_delay``; the share
+``h`` follows RDRX through ``logic_delay``, as the ramp node falls a few stages later.
+
 The supply reaches ERDR as a current
 ``s c_supply (VDD - ERDR) + (gs_direct + sum_k gs_k / (1 + s / (2 pi fs_k))) (VDD - vdd_nominal)``
 in both modes. Each mode has a second set of branches (``reset_gs``, ``reset_fs``) fitted with
@@ -84,6 +95,12 @@ Parameters that are not fitted
      - the ramp node falls 0.5 to 1 ns after RDRX crosses in the source steps; without a lag the
        model's kicks would reach ERDR at the very instant the pin crosses, where the benches take
        their final levels
+   * - ``return_delay``
+     - 0.3 ns
+     - RDRX's first inverter, which drives the pass return, switches within a few hundred ps; the
+       return's dip in the source steps is over within a nanosecond of the pin's edge. 0.6 ns
+       was also run (model bench at each corner, 2026-12-25) and smeared the dip, so that
+       model_highlight read 12.7 and 13.4 mV at tt and slow_cold
    * - ``ib_saturation``
      - 0.1 V
      - Ib's sink leaves saturation about 0.1 V above VSS (a few Ut for the BN-biased NMOS); X only
@@ -158,9 +175,10 @@ keep their names in the extracted netlist.
    * - source steps: RDRX high for 2.02 us beside 0.5 pF, with no load and with 10 uA drawn from
        10 ns after RDRX rises until 10 ns before it falls, both modes
      - ``i_timed`` from X at the end of the low-power dark step through M2's law, ``timed_on`` from
-       the ramp node's fall after RDRX rises, ``c_rdrx`` and ``q_timed`` from ERDR in the 100 ns
-       after RDRX rises and the 20 ns after it falls, ``timed_hold``, ``timed_power`` and
-       ``timed_off`` from ERDR after RDRX falls
+       the ramp node's fall after RDRX rises, ``timed_kick``, ``rdrx_kick`` and
+       ``timed_kick_time`` from the supply pin's current in both dark steps, ``c_rdrx``,
+       ``q_timed`` and ``c_rdrx_vb`` from ERDR in the 100 ns after RDRX rises and the 20 ns after
+       it falls, ``timed_hold``, ``timed_power`` and ``timed_off`` from ERDR after RDRX falls
 
 The supply capacitance is shared by both modes (the mean of each mode's free fit). The kick
 capacitor is taken out of VB's fitted capacitance and sized so that the supply's swing steps VB
@@ -179,17 +197,24 @@ per mV of RMS difference; a slope at either end of the range fails the fit. Only
 ns and undershoots to near the band's edge, so whether it touches the band would move its recovery
 by tens of percent, and its slope is left to the RMS.
 
-The timed source is fitted the same way on the source steps, on the model alone and never on the
-column. ``c_rdrx`` (0 to 30 fF) and ``q_timed`` (0 to 150 fC) come from a six by six grid and golden
-sections on each, minimising the RMS difference of ERDR just after the two RDRX edges. For each
+The timed source is fitted on the source steps, and never on the column. The gate line's kicks
+come first, from the excess of the supply pin's current over its level before RDRX rises, in the
+dark step of each mode from 5 ns after each RDRX edge, where the inverters' own switching currents
+have passed. The model's source current, ``i_timed h (1 + k) + k i_source``, with ``h``'s fall as
+a power law of hold, scale and power 1, 1.5, 2 or 3, is fitted to it by least squares with each
+mode's standing source and its current at the end of the reset; its hold, power and scale are
+then set aside for the fit on ERDR below. The rest is fitted the same way as M1's slope, on the
+model alone. ``c_rdrx`` (0 to 30 fF), ``q_timed`` (0 to 150 fC) and ``c_rdrx_vb`` (-5 to 10 fF)
+come from a six-point grid on each and golden sections on each in turn, minimising the RMS
+difference of ERDR just after the two RDRX edges. For each
 hold of 0, 50, 100 and 200 ns and each power of 1, 1.5, 2 and 3, ``timed_off`` is found by a grid
 of six points from 20 ns to 5 us and
 golden sections, minimising the relative error of the recovery time after RDRX falls plus 0.1 per
 mV of RMS difference, with the same 100 ns rule, which leaves the low-power steps. The best hold,
 power and scale are kept, and a scale at either end of its range fails the fit.
 
-The fitted timed source and the fit's own figures, from the model bench at each corner (the
-runs named under agreement below):
+The fitted timed source and the fit's own figures, from the model bench at each corner in the
+make test run of 2026-12-25 (build/signoff/logdrive/spec/model):
 
 .. list-table::
    :header-rows: 1
@@ -206,19 +231,34 @@ runs named under agreement below):
      - 12.2
    * - ``timed_on``
      - ns
-     - 0.314
-     - 0.365
-     - 0.228
+     - 0.377
+     - 0.405
+     - 0.373
+   * - ``timed_kick``
+     - %
+     - 12.1
+     - 13.7
+     - 10.2
+   * - ``rdrx_kick``
+     - %
+     - 15.9
+     - 12.5
+     - 21.4
+   * - ``timed_kick_time``
+     - ns
+     - 58.0
+     - 72.3
+     - 39.0
    * - ``timed_hold``
      - ns
-     - 50
-     - 50
+     - 0
+     - 0
      - 50
    * - ``timed_off``
      - ns
-     - 436
-     - 347
-     - 493
+     - 1541
+     - 1197
+     - 1097
    * - ``timed_power``
      - 
      - 3
@@ -226,52 +266,59 @@ runs named under agreement below):
      - 3
    * - ``c_rdrx``
      - fF
-     - 12.9
-     - 11
-     - 9.25
+     - 6.65
+     - 4.43
+     - 9.01
    * - ``q_timed``
      - fC
-     - 26.3
-     - 27.1
-     - 2.31
+     - 0.244
+     - 2.55
+     - 0
+   * - ``c_rdrx_vb``
+     - fF
+     - 1.17
+     - 0.833
+     - 1.58
    * - RMS after the RDRX edges
      - mV
-     - 4.91
-     - 4.8
-     - 5.3
+     - 3.27
+     - 3.07
+     - 4.05
    * - RMS after RDRX falls
      - mV
-     - 2.34
-     - 2.12
-     - 2.47
+     - 1.10
+     - 1.10
+     - 1.52
    * - low-power recovery after RDRX falls, error
      - %
-     - 3.25
-     - 6.85
-     - 4.87
+     - 1.99
+     - 1.33
+     - 29.6
    * - charge steps, RMS, low-power
      - mV
      - 0.589
-     - 0.541
-     - 0.799
+     - 0.540
+     - 0.802
    * - charge steps, RMS, fast
      - mV
      - 0.181
-     - 0.144
-     - 0.208
+     - 0.145
+     - 0.209
    * - ``lp_n_ut1``
      - mV
      - 51.4
-     - 45
-     - 59.2
+     - 45.0
+     - 59.1
    * - ``fast_n_ut1``
      - mV
      - 51.3
      - 46.1
      - 58.2
 
-The hold comes out at 50 ns and the ramp's power at 3, the largest tried, at every corner, so at tt
-the share halves about 165 ns after RDRX falls and has fallen to a tenth after about 555 ns.
+With the 76 fF ramp capacitor the share falls slowly: at tt it halves about 400 ns after RDRX falls
+and has fallen to a tenth after about 1.8 us. The supply pin's current says the same within 0.1 to
+0.2 uA RMS. At fast_hot the fit's own low-power recovery error is 29.6 %: its ERDR grazes the band
+in the regulator alone too.
 
 Agreement with the transistors
 ------------------------------
@@ -296,10 +343,9 @@ edge by the slower edge of its mode, which let the low-power rising edge differ 
 time inside a reported 5.6 %. The present definition is never looser than that one, and the row
 keeps its figure because the specification bounds the recovery time after each edge.
 
-The figures below come from ``signoff sim signoff/logdrive.toml model --corner tt``, and likewise
-at slow_cold and fast_hot, each with ``--out build/runs/final_CORNER``, on the regulator and RDR
-driver extracted, at commit 74656cb. Each cell gives the transistors' and the model's recovery and
-the edge's error.
+The figures below come from the model bench at each corner in the make test run of 2026-12-25,
+on the regulator and RDR driver extracted (build/signoff/logdrive/spec/model). Each cell gives the
+transistors' and the model's recovery and the edge's error.
 
 .. list-table::
    :header-rows: 1
@@ -309,33 +355,34 @@ the edge's error.
      - slow_cold
      - fast_hot
    * - fast, falling
-     - 19.3 / 30.5 ns, 58.1 %
-     - 33 / 24.9 ns, 24.5 %
-     - 31.6 / 36.1 ns, 14.3 %
+     - 19.2 / 18.2 ns, 5.14 %
+     - 33.1 / 27.6 ns, 16.5 %
+     - 31.3 / 34 ns, 8.74 %
    * - fast, rising
-     - 0 / 2.94 ns, 29.4 %
-     - 0 / 1.77 ns, 17.7 %
-     - 6.36 / 0.0131 ns, 63.5 %
+     - 0 / 0 ns, 0 %
+     - 0 / 0 ns, 0 %
+     - 6.49 / 7.82 ns, 13.3 %
    * - low-power, falling
-     - 166 / 150 ns, 9.33 %
-     - 191 / 171 ns, 10.5 %
-     - 145 / 129 ns, 10.5 %
+     - 165 / 156 ns, 5.47 %
+     - 191 / 174 ns, 8.53 %
+     - 144 / 138 ns, 4.29 %
    * - low-power, rising
-     - 394 / 356 ns, 9.71 %
-     - 466 / 377 ns, 19 %
-     - 352 / 333 ns, 5.41 %
+     - 231 / 210 ns, 8.84 %
+     - 531 / 199 ns, 62.5 %
+     - 231 / 291 ns, 25.9 %
    * - ``recovery_error_pct``
-     - 58.1 %
-     - 24.5 %
-     - 63.5 %
+     - 8.84 %
+     - 62.5 %
+     - 25.9 %
 
-The specification asks for 20 % and the project aims at 10 %. The low-power edges agree within 10.5
-% at every corner but for the rising edge at slow_cold (19.0 %), and the row is missed on the fast
-edges. In fast mode the model undershoots after the RDR falling edge by a few mV more than the
-transistors, and at tt the band's edge turns that into 30.5 against 19.3 ns (Design notes,
-fast-mode recovery in the column stays apart). At slow_cold the fast falling edge recovers in 24.9
-against 33.0 ns, and at fast_hot the fast rising edge leaves the band for 6.4 ns in the transistors
-and barely at all in the model.
+The specification asks for 20 % and the project aims at 10 %. Every fast edge is now within 16.5
+%, since the model has the gate line's kick and VB's step at the RDRX edges (Design notes, the
+fast-mode undershoot came from the drawn regulator's RDRX edges). The row is met at tt and missed
+on the low-power rising edge at slow_cold and fast_hot. At slow_cold the transistors' ERDR sags a
+second time about 500 ns after RDRX falls and touches the 10 mV band, so it reads 531 against
+199 ns, though the two waveforms lie within 3 mV of each other from 200 ns on; at fast_hot the
+model is the slower, 291 against 231 ns (Design notes, model recovery still grazes the band at
+slow_cold and fast_hot).
 
 Conditions outside the fit
 --------------------------
@@ -388,82 +435,80 @@ difference.
      - slow_cold
      - fast_hot
    * - ``bright_lp_10ua``, falling
-     - 24.3 / 21.7 ns, 10.6 %
-     - 31 / 26.8 ns, 13.5 %
-     - 65.5 / 41.8 ns, 36.1 %
+     - 24.5 / 23.7 ns, 3.05 %
+     - 31.2 / 31.3 ns, 0.331 %
+     - 66.5 / 60.5 ns, 9.03 %
    * - ``bright_lp_10ua``, rising
-     - 418 / 402 ns, 3.82 %
-     - 426 / 392 ns, 8.19 %
-     - 394 / 386 ns, 1.87 %
+     - 93.7 / 90.7 ns, 3.23 %
+     - 114 / 112 ns, 1.66 %
+     - 502 / 370 ns, 26.4 %
    * - ``bright_lp_10ua``, lowest ERDR
-     - 1.3729 / 1.3791 V, +6.2 mV
-     - 1.3818 / 1.3882 V, +6.5 mV
-     - 1.3636 / 1.3689 V, +5.3 mV
+     - 1.3727 / 1.3785 V, +5.9 mV
+     - 1.3816 / 1.3912 V, +9.6 mV
+     - 1.3635 / 1.3642 V, +0.7 mV
    * - ``bright_lp_3ua``, falling
-     - 153 / 141 ns, 7.76 %
-     - 169 / 155 ns, 8.68 %
-     - 133 / 119 ns, 10.3 %
+     - 154 / 144 ns, 6.26 %
+     - 170 / 155 ns, 8.86 %
+     - 133 / 125 ns, 6.24 %
    * - ``bright_lp_3ua``, rising
-     - 388 / 377 ns, 2.89 %
-     - 417 / 392 ns, 6.01 %
-     - 365 / 356 ns, 2.42 %
+     - 218 / 226 ns, 4.04 %
+     - 163 / 33.9 ns, 79.2 %
+     - 433 / 327 ns, 24.5 %
    * - ``bright_lp_3ua``, lowest ERDR
-     - 1.3731 / 1.3757 V, +2.6 mV
-     - 1.3819 / 1.3820 V, +0.1 mV
-     - 1.3638 / 1.3674 V, +3.6 mV
+     - 1.3728 / 1.3785 V, +5.7 mV
+     - 1.3817 / 1.3912 V, +9.4 mV
+     - 1.3636 / 1.3642 V, +0.6 mV
    * - ``bright_fast_10ua``, falling
-     - 40.5 / 48 ns, 18.3 %
-     - 20.5 / 43.9 ns, 114 %
-     - 42.3 / 46.8 ns, 10.5 %
+     - 40.3 / 44 ns, 9.1 %
+     - 20.5 / 20.1 ns, 2.18 %
+     - 42.2 / 44.4 ns, 5.16 %
    * - ``bright_fast_10ua``, rising
-     - 20.9 / 25 ns, 19.7 %
-     - 27 / 45.8 ns, 69.8 %
-     - 19.8 / 24.1 ns, 22 %
+     - 22.6 / 23.8 ns, 5.28 %
+     - 31.8 / 40.3 ns, 26.5 %
+     - 21.1 / 20.3 ns, 3.5 %
    * - ``bright_fast_10ua``, lowest ERDR
-     - 1.3789 / 1.3790 V, +0.1 mV
-     - 1.3881 / 1.3955 V, +7.4 mV
-     - 1.3709 / 1.3742 V, +3.3 mV
+     - 1.3787 / 1.3826 V, +3.8 mV
+     - 1.3880 / 1.3955 V, +7.5 mV
+     - 1.3707 / 1.3693 V, -1.4 mV
    * - ``mode_lp``, falling
-     - 161 / 144 ns, 10.3 %
-     - 209 / 163 ns, 21.8 %
-     - 137 / 124 ns, 9.55 %
+     - 160 / 148 ns, 7.33 %
+     - 207 / 164 ns, 20.5 %
+     - 136 / 131 ns, 3.61 %
    * - ``mode_lp``, rising
-     - 373 / 361 ns, 2.97 %
-     - 405 / 382 ns, 5.69 %
-     - 350 / 339 ns, 3.3 %
+     - 211 / 219 ns, 3.8 %
+     - 186 / 207 ns, 11.1 %
+     - 229 / 303 ns, 32.4 %
    * - ``mode_lp``, lowest ERDR
-     - 1.3727 / 1.3749 V, +2.3 mV
-     - 1.3810 / 1.3804 V, -0.6 mV
-     - 1.3614 / 1.3679 V, +6.4 mV
+     - 1.3737 / 1.3782 V, +4.5 mV
+     - 1.3869 / 1.3906 V, +3.7 mV
+     - 1.3616 / 1.3641 V, +2.5 mV
    * - ``mode_fast``, falling
-     - 18.5 / 16.8 ns, 9.11 %
-     - 31.6 / 24 ns, 24.2 %
-     - 33.7 / 36.9 ns, 9.3 %
+     - 18.5 / 17.7 ns, 4.12 %
+     - 31.9 / 26.2 ns, 17.7 %
+     - 33.6 / 34.9 ns, 3.68 %
    * - ``mode_fast``, rising
-     - 2.79 / 2.82 ns, 0.225 %
-     - 0 / 1.68 ns, 16.8 %
-     - 6.28 / 0.0113 ns, 62.7 %
+     - 0 / 0 ns, 0 %
+     - 0 / 0 ns, 0 %
+     - 6.37 / 7.14 ns, 7.74 %
    * - ``mode_fast``, lowest ERDR
-     - 1.3791 / 1.3857 V, +6.6 mV
-     - 1.3883 / 1.3915 V, +3.2 mV
-     - 1.3703 / 1.3784 V, +8.1 mV
+     - 1.3789 / 1.3826 V, +3.7 mV
+     - 1.3881 / 1.3917 V, +3.6 mV
+     - 1.3699 / 1.3694 V, -0.5 mV
    * - ``unfitted_error_pct``
-     - 19.7 %
-     - 114 %
-     - 62.7 %
+     - 9.1 %
+     - 79.2 %
+     - 32.4 %
    * - ``highlight_erdr_min_error_mv``
-     - 6.18 mV
-     - 6.46 mV
-     - 5.32 mV
+     - 5.85 mV
+     - 9.56 mV
+     - 0.748 mV
 
-The highlight is met at every corner (6.2, 6.5 and 5.3 mV), and the worst edge is met at tt (19.7
-%, the bright fast reset's rising edge). At slow_cold the bright fast reset recovers in 43.9
-against 20.5 ns after its falling edge (114 %) and 45.8 against 27.0 ns after its rising edge; at
-fast_hot the fast reset after a MODE change leaves the band for 6.3 ns in the transistors and
-barely at all in the model (62.7 %), and the bright low-power reset's falling edge differs by 36 %.
-At the change into low-power mode the model's lowest ERDR lies within 6.5 mV of the transistors' at
-every corner, since the model has the kick capacitor (Design notes, the model's MODE step dipped 56
-to 90 mV too deep).
+The highlight is met at every corner (5.9, 9.6 and 0.7 mV) and the worst edge at tt (9.1 %). At
+slow_cold the bright 3 uA low-power reset's rising edge grazes the band as model_recovery's does
+(163 against 34 ns, 79.2 %); at fast_hot the low-power rising edges differ by 24 to 32 %, the model
+slower after a MODE change and faster in the bright resets. At the change into low-power mode the
+model's lowest ERDR lies within 4.5 mV of the transistors' at every corner, since the model has the
+kick capacitor (Design notes, the model's MODE step dipped 56 to 90 mV too deep).
 
 Output impedance and PSRR
 -------------------------
@@ -483,23 +528,23 @@ Figures from the same runs:
      - slow_cold
      - fast_hot
    * - Zout, fast
-     - -0.39 / -0.05 / -0.66 / +0.00
-     - -0.67 / -0.25 / -0.91 / -0.18
+     - -0.39 / -0.05 / -0.66 / -0.00
+     - -0.67 / -0.25 / -0.91 / -0.19
      - -0.23 / +0.06 / -0.59 / +0.05
    * - Zout, low-power
-     - -1.60 / -0.78 / -1.20 / -0.14
-     - -1.99 / -1.03 / -1.25 / -0.41
+     - -1.60 / -0.78 / -1.20 / -0.13
+     - -1.99 / -1.02 / -1.25 / -0.41
      - -1.49 / -0.69 / -1.22 / +0.11
    * - PSRR, fast
-     - +0.63 / +0.10 / +0.85 / -0.80
-     - +0.98 / +0.26 / +0.97 / -0.54
-     - +0.45 / -0.02 / +0.80 / -0.83
+     - +0.63 / +0.10 / +0.86 / -0.83
+     - +0.98 / +0.25 / +0.97 / -0.57
+     - +0.45 / -0.01 / +0.80 / -0.85
    * - PSRR, low-power
-     - +1.66 / +1.05 / -0.45 / +0.60
-     - +2.04 / +1.24 / +0.06 / +0.63
-     - +1.53 / +0.92 / +0.28 / +1.16
+     - +1.66 / +1.05 / -0.44 / +0.56
+     - +2.04 / +1.23 / +0.06 / +0.61
+     - +1.53 / +0.92 / +0.29 / +1.17
 
-Every error lies within 2.05 dB. The PSRR figures hold because each mode's supply coupling is
+Every error lies within 2.04 dB. The PSRR figures hold because each mode's supply coupling is
 also fitted with RDRX high (Design notes, PSRR with the reset on read 12 to 22 dB too good).
 
 The full table
@@ -526,4 +571,4 @@ from 52 to 39 fF (-26 %). The agreement figures move too: ``recovery_error_pct``
 % (the fast falling edge), ``unfitted_error_pct`` from 19.7 to 92.6 % (the bright low-power reset's
 falling edge) and ``highlight_erdr_min_error_mv`` from 6.2 to 0.4 mV. These come from ``signoff
 sim`` of the model bench at tt on a patched scratch copy of commit 74656cb, outside CI, against the
-unpatched run above. Sign-off catches the fault on ``supply_lp_budget``.
+unpatched run at that commit, and were not run again on the present model. Sign-off catches the fault on ``supply_lp_budget``.

@@ -102,7 +102,7 @@ CELLS = {
     "ce": (MIM, dict(w=12, l=12), "ERDR", "VSS"),
     "kick": (MIM, dict(w=6, l=6), "VB", "lowpower"),
     "timer_cap": (MIM, dict(w=5, l=5), "timer", "VSS"),
-    "ramp_cap": (MIM, dict(w=2, l=2), "ramp", "VDD"),
+    "ramp_cap": (MIM, dict(w=6, l=6), "ramp", "VDD"),
 }
 ROWS = [  # bottom to top; the MIMs first, so that no spine crosses a met4 plate
     ["bypass_bn", "bypass_bp", "timer_cap", "ramp_cap", "kick", "ce", "cvb", "cx1", "cx2"],

@@ -10,10 +10,11 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     // the follower's VB, X, compensation node, fast mode's extra compensation capacitor and M2's
     // degenerated source, taken from ground (VSS in every bench)
     electrical vb, x, cx, cx_fast, s2;
-    // timed source, as a share of its full current, and the time since RDRX fell in units of timed_off
-    electrical timed, age;
+    // timed source, as a share of its full current, the time since RDRX fell in units of timed_off,
+    // and the sources' common gate line's kick, as a share of their current
+    electrical timed, age, gate_kick;
     // MODE and RDRX as the regulator's own inverters pass them on
-    electrical mode_late, rdrx_late;
+    electrical mode_late, rdrx_late, rdrx_edge;
     // supply coupling branches
     electrical sfast1, sfast2, sfast3, slp1, slp2, slp3;
     electrical rsfast1, rsfast2, rsfast3, rslp1, rslp2, rslp3;
@@ -22,6 +23,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real vdd_nominal = 3.3 from (0:inf);              // V, supply of the fit
     parameter real logic_width = 0.05 from (0:inf);             // V, MODE and EN decode width
     parameter real logic_delay = 1e-9 from (0:inf);             // s, lag of the MODE and RDRX inverters
+    parameter real return_delay = 0.3e-9 from (0:inf);          // s, lag of RDRX's first inverter, which drives the pass return
 
     // ERDR against VREF
     parameter real fast_offset = 0.0;                           // V
@@ -80,7 +82,17 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real timed_off = 0.5e-6 from (0:inf);             // s, scale of the ramp after RDRX falls
     parameter real timed_power = 2.0 from (0:inf);              // power of the ramp's fall
     parameter real c_rdrx = 0.0 from [0:inf);                   // F, RDRX's inverse to ERDR (the pass return)
+    // RDRX's inverse runs beside the OTA's mirror and tail in the drawn regulator, so VB steps at each
+    // RDRX edge, as through a capacitor of this size (either sign) from that inverse
+    parameter real c_rdrx_vb = 0.0;                             // F
     parameter real q_timed = 0.0 from [0:inf);                  // C, into ERDR as the timed source switches on
+    // Switching the timed source's drains kicks the gate line that every PMOS source shares, so all
+    // of them carry this share more at once, decaying with timed_kick_time as the line settles.
+    parameter real timed_kick = 0.0 from [0:inf);               // share of the sourced current
+    parameter real timed_kick_time = 100e-9 from (0:inf);       // s
+    // RDRX's inverse reaches the same line through wiring, so each RDRX edge moves it too: by this
+    // share more current as RDRX falls and less as it rises (either sign)
+    parameter real rdrx_kick = 0.0;                             // share of the sourced current
 
     // output current limits
     parameter real fast_i_source = 30e-6 from (0:inf);          // A
@@ -157,6 +169,8 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
                         + logic_delay * ddt(V(mode_late));
         I(rdrx_late) <+ V(rdrx_late) - 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width))
                         + logic_delay * ddt(V(rdrx_late));
+        I(rdrx_edge) <+ V(rdrx_edge) - 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width))
+                        + return_delay * ddt(V(rdrx_edge));
         fast = V(mode_late);
         enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd_nominal) / logic_width));
 
@@ -231,7 +245,16 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         // The source's drain node, charged up while it is off, empties into ERDR as it switches on.
         // That charge goes with the share's rise while RDRX is high, and not with its fall.
         i_reset = enable * (i_timed * share + q_timed * reset * (1 - share) / timed_on);
-        I(ERDR, VSS) <+ c_rdrx * ddt(V(ERDR, VSS) - vdd_nominal * (1 - reset));
+        // the gate line's kick, as a share of the current of every source, the standing source and the
+        // timed source alike: what the share's and RDRX's changes moved it by, decaying as it settles
+        I(gate_kick) <+ V(gate_kick) + timed_kick_time
+                        * ddt(V(gate_kick) - (timed_kick + rdrx_kick) * share + rdrx_kick * V(rdrx_edge));
+        i_reset = i_reset + enable * V(gate_kick)
+                            * (fast * fast_i_source + (1 - fast) * lp_i_source + i_timed * share);
+        // RDRX's inverse, one inverter after the pin, drives the pass return and reaches VB; the timed
+        // source's switch follows a few stages later.
+        I(ERDR, VSS) <+ c_rdrx * ddt(V(ERDR, VSS) - vdd_nominal * (1 - V(rdrx_edge)));
+        I(vb) <+ c_rdrx_vb * ddt(vdd_nominal * (1 - V(rdrx_edge)));
 
         i_reg = enable * i_follower + i_reset;
 

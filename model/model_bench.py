@@ -299,7 +299,8 @@ def ac_curves(runs, regulator):
 
 
 # printed units of the parameters, by the start of their names after any mode
-UNITS = [("gm_id", 1.0, "per_v"), ("timed_power", 1.0, "exponent"), ("timed_", 1e9, "ns"), ("c_", 1e12, "pf"),
+UNITS = [("gm_id", 1.0, "per_v"), ("timed_power", 1.0, "exponent"), ("timed_kick_time", 1e9, "ns"),
+         ("timed_kick", 100.0, "pct"), ("rdrx_kick", 100.0, "pct"), ("timed_", 1e9, "ns"), ("c_", 1e12, "pf"),
          ("q_", 1e15, "fc"), ("i_", 1e6, "ua"),
          ("offset", 1e3, "mv"), ("n_ut", 1e3, "mv"), ("r_", 1e-3, "kohm"), ("v_", 1.0, "v"), ("g", 1e3, "ms"),
          ("f", 1e-3, "khz"), ("bn_gm_id", 1.0, "per_v"), ("bn_current", 1e6, "ua"), ("bn_voltage", 1.0, "v"),

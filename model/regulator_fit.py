@@ -48,15 +48,27 @@ SOURCE_LOAD = 10e-6
 SOURCE_LOAD_DELAY = 10e-9
 SOURCE_STOP = 4.5e-6
 SOURCE_CASES = {"dark": 0, "bright": 1}
-# The timed source's fit: the pass return and the charge that the source dumps as it switches on,
-# from ERDR in SOURCE_KICK after RDRX rises and SOURCE_SETTLE after it falls, by a grid over
-# SOURCE_RETURN (F) and SOURCE_DUMP (C) and golden sections on each around the best point; then the
-# ramp's power from SOURCE_POWERS and its time scale by a grid and golden sections over
-# SOURCE_SCALES (s), from ERDR after RDRX falls, weighted as the charge steps are
+# The timed source's fit: the gate line's kicks from the supply current (below); then the pass
+# return, the charge that the source dumps as it switches on and VB's step at the RDRX edges, from
+# ERDR in SOURCE_KICK after RDRX rises and SOURCE_SETTLE after it falls, by a grid over
+# SOURCE_RETURN (F), SOURCE_DUMP (C) and SOURCE_RETURN_VB (F) and golden sections on each in turn
+# around the best point; then the ramp's hold from SOURCE_HOLDS, its power from SOURCE_POWERS and
+# its time scale by a grid and golden sections over SOURCE_SCALES (s), from ERDR after RDRX falls,
+# weighted as the charge steps are
 SOURCE_KICK = 100e-9
+# The timed source's current as the regulator's supply pin draws it in the dark steps of both modes:
+# its excess over the level before RDRX rises, from SUPPLY_GUARD after each RDRX edge, where the
+# inverters' switching currents have passed, fitted by least squares for each power of
+# SOURCE_POWERS, with a high-pass filter run in blocks of SUPPLY_BLOCK points. It gives the kicks of
+# the sources' common gate line, and a ramp-off that the fit on ERDR below then replaces.
+SUPPLY_GUARD = 5e-9
+SUPPLY_BLOCK = 64
+# start of the supply fit: timed_kick, rdrx_kick, timed_kick_time (s), timed_off (s), timed_hold (s)
+SUPPLY_START = (0.1, 0.1, 100e-9, 0.5e-6, 10e-9)
 SOURCE_SETTLE = 20e-9
 SOURCE_RETURN = (0.0, 30e-15)
 SOURCE_DUMP = (0.0, 150e-15)
+SOURCE_RETURN_VB = (-5e-15, 10e-15)
 SOURCE_POWERS = (1.0, 1.5, 2.0, 3.0)
 SOURCE_HOLDS = (0.0, 50e-9, 100e-9, 200e-9)
 SOURCE_SCALES = (20e-9, 5e-6)
@@ -316,17 +328,19 @@ tran {STEP_RESOLUTION:g} {SOURCE_STOP:g} 0 {STEP_LONGEST:g}
 let erdr_v = v(erdr)
 let x_v = v(xreg.x)
 let ramp_v = v(xreg.ramp)
-linearize erdr_v x_v ramp_v
-wrdata source_step_{mode}_{case}.txt erdr_v x_v ramp_v
+let ivdd_a = i(vpin)
+linearize erdr_v x_v ramp_v ivdd_a
+wrdata source_step_{mode}_{case}.txt erdr_v x_v ramp_v ivdd_a
 """)
-    return f"""* erdr_regulator alone: RDRX pulsed, with and without a pixel's current
+    return f"""* erdr_regulator alone: RDRX pulsed, with and without a pixel's current, supply pin current measured
 .include {header}
 .include {netlist}
 .include {os.path.join(ROOT, "benches", "bias_mirror.spice")}
 vsupply supply 0 dc {{vdd}}
 rsupply supply vdd 100
+vpin vdd vdd_pin 0
 xbias vdd ibias bias_mirror
-{source_sources("{vdd}")}{instance("xreg", "erdr_regulator", {"VSS": "0"})}
+{source_sources("{vdd}")}{instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"})}
 .control
 {CONTROL_HEAD}{"".join(blocks)}
 .endc
@@ -384,7 +398,7 @@ def read_characterisation(folder):
         data[mode]["reset"] = {"zout": reset_zout, "psrr": reset_psrr}
         if mode in FOLLOWER_MODES:
             data[mode]["follower"] = read_follower(folder, mode, frequency)
-    data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v"])
+    data["source_step"] = read_source_steps(folder, "source_step", ["erdr_v", "x_v", "ramp_v", "ivdd_a"])
     slope = measure.read_table(os.path.join(folder, "bn_slope.txt"), ["i-sweep", "bn_v", "ibias_a"])
     data["bn"] = {"current": slope["ibias_a"] + slope["i-sweep"], "voltage": slope["bn_v"]}
     data["bn"]["frequency"], data["bn"]["impedance"] = read_complex(os.path.join(folder, "bn_ac.txt"),
@@ -877,6 +891,86 @@ def timed_current(steps, law):
     return float(shunt_current(held - rest, law) - law["i_m2"])
 
 
+def high_pass(time, drive, time_constant):
+    """First-order high-pass of drive: each change of drive decays with time_constant."""
+    change = np.diff(drive, prepend=drive[0])
+    out, carry, last = np.empty(len(time)), 0.0, time[0]
+    for start in range(0, len(time), SUPPLY_BLOCK):
+        t, d = time[start:start + SUPPLY_BLOCK], change[start:start + SUPPLY_BLOCK]
+        grow = np.exp((t - t[0]) / time_constant)
+        out[start:start + len(t)] = carry * np.exp(-(t - last) / time_constant) + np.cumsum(d * grow) / grow
+        carry, last = out[start + len(t) - 1], t[-1]
+    return out
+
+
+def falling_share(since, ramp):
+    """The timed source's share a time since after its hold, as the model's ramp-off gives it. ramp
+    is (timed_hold, timed_power, timed_off)."""
+    _, power, off = ramp
+    return (1 + np.maximum(since, 0.0) / off) ** -power
+
+
+def source_current(time, kicks, ramp, i_timed, i_source):
+    """The timed source's current as the model draws it: the share on i_timed, and the gate line's
+    kick on it and on the standing source i_source. kicks is (timed_kick, rdrx_kick, timed_kick_time),
+    ramp as falling_share takes it."""
+    timed_kick, rdrx_kick, kick_time = kicks
+    rise, fall = SOURCE_RISE + SOURCE_EDGE / 2, SOURCE_RISE + SOURCE_WIDTH + SOURCE_EDGE / 2
+    edge = ((time >= rise) & (time < fall)).astype(float)
+    share = np.where(time < rise, 0.0, np.where(time < fall, 1.0, falling_share(time - fall - ramp[0], ramp)))
+    line = high_pass(time, (timed_kick + rdrx_kick) * share - rdrx_kick * edge, kick_time)
+    return i_timed * share * (1 + line) + line * i_source
+
+
+def supply_excess(steps):
+    """Each mode's dark step: (time, excess of the supply pin's current over its level before RDRX
+    rises, the points fitted, the excess at the end of the reset)."""
+    found = {}
+    for mode in MODES:
+        step = steps[(mode, "dark")]
+        time, current = step["time"], step["ivdd_a"]
+        excess = current - measure.interp(time, current, SOURCE_RISE - SOURCE_LOAD_DELAY)
+        fall = SOURCE_RISE + SOURCE_WIDTH
+        chosen = ((time >= SOURCE_RISE + SUPPLY_GUARD) & (time <= fall)) | (time >= fall + SUPPLY_GUARD)
+        held = measure.interp(time, excess, fall - SOURCE_LOAD_DELAY)
+        if held <= 0:
+            raise FitError(f"the supply current does not rise while RDRX is high ({mode} dark step)")
+        found[mode] = (time, excess, chosen, held)
+    return found
+
+
+def fit_supply(steps, i_source):
+    """The ramp-off and the gate line's kicks from the supply current of the dark steps: (values,
+    RMS difference in A). i_source holds each mode's standing source."""
+    found = supply_excess(steps)
+
+    def unpack(p, power):
+        kicks = (float(p[0]), float(p[1]), SUPPLY_START[2] * float(np.exp(p[2])))
+        ramp = (SUPPLY_START[4] * float(p[4]) ** 2, power, SUPPLY_START[3] * float(np.exp(p[3])))
+        return kicks, ramp
+
+    best = None
+    for power in SOURCE_POWERS:
+        def residual(p, power=power):
+            kicks, ramp = unpack(p, power)
+            parts = []
+            for mode, (time, excess, chosen, held) in found.items():
+                model = source_current(time, kicks, ramp, held, i_source[mode])
+                parts.append((model[chosen] - excess[chosen]) / 1e-6)
+            return np.concatenate(parts)
+
+        p, cost = least_squares(residual, [SUPPLY_START[0], SUPPLY_START[1], 0.0, 0.0, 1.0])
+        if best is None or cost < best[0]:
+            best = (cost, p, power, len(residual(p)))
+    cost, p, power, count = best
+    (timed_kick, rdrx_kick, kick_time), (hold, power, off) = unpack(p, power)
+    if not SOURCE_SCALES[0] < off < SOURCE_SCALES[1]:
+        raise FitError(f"the timed source's ramp fits outside its range ({off:.3g} s)")
+    values = {"timed_kick": timed_kick, "rdrx_kick": rdrx_kick, "timed_kick_time": kick_time,
+              "timed_hold": hold, "timed_power": float(power), "timed_off": off}
+    return values, 1e-6 * float(np.sqrt(cost / count))
+
+
 def switch_time(steps):
     """Time constant of the timed source's switching on: the 90 to 10 % fall of its ramp node after
     RDRX rises, over ln 9, the slower of the modes."""
@@ -930,13 +1024,16 @@ def source_mismatch(reference, candidate, window):
 
 
 def fit_timed_source(data, fitted, values, folder, vdd):
-    """The timed source: its current from X, its switching from the ramp node, then the pass return
-    and the ramp's power and scale from model runs against the source steps."""
+    """The timed source: its current from X, its switching from the ramp node, the gate line's kicks
+    from the supply current, then the pass return, the dump, VB's step and the ramp-off from model
+    runs against the source steps."""
     steps = data["source_step"]
     law = fitted["modes"]["lp"]["shunt"]
     values = dict(values, i_timed=timed_current(steps, law), timed_on=switch_time(steps))
-    ibias = data["lp"]["op"]["ibias_a"]
+    supply, supply_rms = fit_supply(steps, {mode: values[f"{mode}_i_source"] for mode in MODES})
+    values = dict(values, **supply)
     found = {}
+    ibias = data["lp"]["op"]["ibias_a"]
 
     def run(trials):
         def one(job):
@@ -953,29 +1050,32 @@ def fit_timed_source(data, fitted, values, folder, vdd):
                 results += list(pool.map(one, batch))
         return results
 
-    # pass return and dump, by ERDR just after the RDRX edges
-    def kick_costs(pairs):
-        trials = [dict(values, c_rdrx=float(c), q_timed=float(q)) for c, q in pairs]
+    # pass return, dump and VB's step, by ERDR just after the RDRX edges
+    names = ("c_rdrx", "q_timed", "c_rdrx_vb")
+    axes = [np.linspace(*span, SOURCE_POINTS) for span in (SOURCE_RETURN, SOURCE_DUMP, SOURCE_RETURN_VB)]
+
+    def kick_costs(points):
+        trials = [dict(values, **{name: float(v) for name, v in zip(names, point)}) for point in points]
         return [source_mismatch(steps, result, "edges")[0] for result in run(trials)]
 
-    returns = np.linspace(*SOURCE_RETURN, SOURCE_POINTS)
-    dumps = np.linspace(*SOURCE_DUMP, SOURCE_POINTS)
-    pairs = [(c, q) for c in returns for q in dumps]
-    coarse = kick_costs(pairs)
+    points = [(c, q, v) for c in axes[0] for q in axes[1] for v in axes[2]]
+    coarse = kick_costs(points)
     k = int(np.argmin(coarse))
-    (c_rdrx, q_timed), least = pairs[k], coarse[k]
-    i, j = divmod(k, SOURCE_POINTS)
-    x, value = golden_minimum(lambda c: kick_costs([(c, q_timed)])[0], returns[max(i - 1, 0)],
-                              returns[min(i + 1, SOURCE_POINTS - 1)], GOLDEN_STEPS)
-    if value < least:
-        c_rdrx, least = x, value
-    x, value = golden_minimum(lambda q: kick_costs([(c_rdrx, q)])[0], dumps[max(j - 1, 0)],
-                              dumps[min(j + 1, SOURCE_POINTS - 1)], GOLDEN_STEPS)
-    if value < least:
-        q_timed = x
-    values = dict(values, c_rdrx=float(c_rdrx), q_timed=float(q_timed))
+    best, least = list(points[k]), coarse[k]
+    indices = np.unravel_index(k, (SOURCE_POINTS,) * len(axes))
+    spans = [(grid[max(index - 1, 0)], grid[min(index + 1, SOURCE_POINTS - 1)]) for grid, index in zip(axes, indices)]
+    for axis in range(len(axes)):
+        def along(v, axis=axis):
+            trial = list(best)
+            trial[axis] = v
+            return kick_costs([tuple(trial)])[0]
+        x, value = golden_minimum(along, *spans[axis], GOLDEN_STEPS)
+        if value < least:
+            best[axis], least = x, value
+    values = dict(values, **{name: float(v) for name, v in zip(names, best)})
 
-    # the ramp's hold, power and scale, by ERDR after RDRX falls
+    # the ramp's hold, power and scale, by ERDR after RDRX falls, with the gate line's kicks from the
+    # supply current
     def ramp_costs(hold, power, points):
         trials = [dict(values, timed_hold=hold, timed_power=power, timed_off=float(10.0 ** x)) for x in points]
         costs = []
@@ -1003,7 +1103,7 @@ def fit_timed_source(data, fitted, values, folder, vdd):
         raise FitError(f"the timed source's ramp fits at the end of its range ({10 ** x:.3g} s)")
     values = dict(values, timed_hold=float(hold), timed_power=float(power), timed_off=float(10.0 ** x))
     return values, {"kick": source_mismatch(steps, run([values])[0], "edges")[0],
-                    "ramp": found[(hold, power, float(x))]}
+                    "ramp": found[(hold, power, float(x))], "supply": supply_rms}
 
 
 # model card

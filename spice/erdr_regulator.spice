@@ -188,7 +188,7 @@ xit_switch is ramp it VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xramp_on ramp rdrxi VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch on within 2 ns of RDRX
 xramp_release ramp_src rdrxi VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the diode once RDRX falls
 xramp_diode ramp ramp ramp_src VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1:75 to xit_switch, sets the decay
-xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF beside 34 fF of wiring once drawn, sets the decay; the schematic alone releases about four times sooner
+xramp_cap ramp VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, sets the decay with the diode; about twice the wiring on the ramp once drawn, so that the schematic and the drawn block release alike
 
 * RDR pass charge return
 * The RDR pass device takes its channel charge out of ERDR as RDR rises. A dummy of half its

@@ -425,6 +425,69 @@ def test_source_mismatch_known_answer():
         fit.source_mismatch(reference, {("lp", "dark"): reference[("lp", "dark")]}, "fall")
 
 
+def test_high_pass_matches_its_recursion():
+    time = np.concatenate([np.arange(0, 300e-9, 0.5e-9), 300e-9 + np.arange(1, 200) * 2e-9])
+    drive = np.where(time >= 20e-9, 1.0, 0.0) - np.where(time >= 400e-9, 0.3, 0.0) + 1e-3 * np.sin(time / 7e-9)
+    found = fit.high_pass(time, drive, 50e-9)
+    expected = np.zeros(len(time))
+    for n in range(1, len(time)):
+        expected[n] = expected[n - 1] * np.exp(-(time[n] - time[n - 1]) / 50e-9) + drive[n] - drive[n - 1]
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
+KICKS = (0.12, 0.15, 80e-9)
+RAMP = (20e-9, 2.0, 600e-9)
+
+
+def supply_step(kicks=KICKS, ramp=RAMP, i_timed=11e-6, i_source=(18e-6, 2e-6)):
+    """Dark source steps whose supply pin draws the model's timed source on top of 20 uA."""
+    step = source_step()
+    steps = {}
+    for mode, standing in zip(fit.MODES, i_source):
+        for case in fit.SOURCE_CASES:
+            current = 20e-6 + fit.source_current(step["time"], kicks, ramp, i_timed, standing)
+            steps[(mode, case)] = dict(step, ivdd_a=current)
+    return steps
+
+
+def test_source_current_kicks_and_ramp():
+    time = np.arange(0, fit.SOURCE_STOP, 0.5e-9)
+    current = fit.source_current(time, KICKS, RAMP, 10e-6, 20e-6)
+    at = lambda t: np.interp(t, time, current)  # noqa: E731
+    rise, fall = fit.SOURCE_RISE, fit.SOURCE_RISE + fit.SOURCE_WIDTH
+    assert at(rise - 1e-9) == 0.0
+    # the gate line's kick on both sources right after RDRX rises, then its decay
+    assert at(rise + 1e-9) == pytest.approx(10e-6 + 0.12 * 30e-6, rel=0.02)
+    assert at(rise + 80e-9 + 1e-9) - 10e-6 == pytest.approx(0.12 * 30e-6 / np.e, rel=0.03)
+    assert at(fall - 1e-9) == pytest.approx(10e-6, rel=1e-3)
+    # RDRX's own kick as it falls, more current while the hold lasts
+    assert at(fall + 1e-9) == pytest.approx(10e-6 + 0.15 * 30e-6, rel=0.02)
+    # the ramp-off on its own, without the kicks: (1 + 600 / 600)^-2 after the 20 ns hold
+    plain = fit.source_current(time, (0.0, 0.0, 80e-9), RAMP, 10e-6, 20e-6)
+    assert np.interp(fall + 20e-9 + 600e-9, time, plain) == pytest.approx(10e-6 * 0.25, rel=0.01)
+    # with them, the line follows the ramp-off late and takes a little more current away
+    assert at(fall + 20e-9 + 600e-9) < 10e-6 * 0.25
+
+
+def test_fit_supply_recovers_the_model():
+    values, rms = fit.fit_supply(supply_step(), {"fast": 18e-6, "lp": 2e-6})
+    assert rms < 1e-9
+    assert values["timed_power"] == 2.0
+    assert values["timed_kick"] == pytest.approx(KICKS[0], rel=0.02)
+    assert values["rdrx_kick"] == pytest.approx(KICKS[1], rel=0.02)
+    assert values["timed_kick_time"] == pytest.approx(KICKS[2], rel=0.02)
+    assert values["timed_off"] == pytest.approx(RAMP[2], rel=0.02)
+    assert values["timed_hold"] == pytest.approx(RAMP[0], abs=2e-9)
+
+
+def test_fit_supply_needs_a_rising_supply():
+    steps = supply_step()
+    flat = dict(steps[("lp", "dark")], ivdd_a=np.full(len(steps[("lp", "dark")]["time"]), 20e-6))
+    steps[("lp", "dark")] = flat
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.fit_supply(steps, {"fast": 18e-6, "lp": 2e-6})
+
+
 def test_read_source_steps_missing_and_short(tmp_path, write_table):
     step = source_step()
     for mode in fit.MODES:
