@@ -66,7 +66,11 @@ iph5 sn5 0 dc 100p
 iph6 sn6 0 dc 316.2p
 iph7 sn7 0 dc 1n
 
-xdut vdd 0 rdrx erdr rdr rdr_driver
+* lin-log mode
+vlin lin 0 dc 0
+vlog log 0 dc 0
+
+xdut vdd 0 rdrx lin log erdr rdr rdr_driver
 xcol vdd 0 rdr rst col sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 column
 

@@ -20,6 +20,12 @@ cerst erst 0 10p
 * logic pins through 1 kohm
 ren en_in en 1k
 rmode mode_in mode 1k
+rlin lin_in lin 1k
+rlog log_in log 1k
+
+* lin-log mode unless a bench alters these
+vlin lin_in 0 dc 0
+vlog log_in 0 dc 0
 rrdrx rdrx_in rdrx 1k
 rrstx rstx_in rstx 1k
 rsel0 sel0_in sel0 1k
@@ -44,6 +50,6 @@ xpd7 0 sn7 sky130_fd_pr__diode_pw2nd_05v5 area=61 perim=38.5
 * next stage on COL
 ccol col 0 1p
 
-xdut vdd 0 en mode ibias vref erst rdrx rstx
+xdut vdd 0 en mode lin log ibias vref erst rdrx rstx
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 erdr col
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 logdrive

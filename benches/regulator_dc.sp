@@ -16,10 +16,14 @@ ren en_in en 1k
 vmode mode_in 0 dc {vdd}
 rmode mode_in mode 1k
 
+* lin-log mode
+vlin lin 0 dc 0
+vlog log 0 dc 0
+
 * no reset on the regulator alone
 vrdrx rdrx 0 dc 0
 
-xdut vdd 0 en mode ibias vref rdrx erdr bn erdr_regulator
+xdut vdd 0 en mode lin log ibias vref rdrx erdr bn erdr_regulator
 
 .control
 set num_threads=1

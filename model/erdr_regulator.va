@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
-    inout VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
-    electrical VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN;
+module erdr_regulator_model(VDD, VSS, EN, MODE, LIN, LOG, IBIAS, VREF, RDRX, ERDR, BN);
+    inout VDD, VSS, EN, MODE, LIN, LOG, IBIAS, VREF, RDRX, ERDR, BN;
+    electrical VDD, VSS, EN, MODE, LIN, LOG, IBIAS, VREF, RDRX, ERDR, BN;
 
     // the follower's VB, X, compensation node, fast mode's extra compensation capacitor and M2's
     // degenerated source, taken from ground (VSS in every bench)
@@ -145,7 +145,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
     parameter real g_off = 1e-3 from (0:inf);                   // S, ERDR and BN clamps
     parameter real r_link = 0.06 from (0:inf);                  // Ohm, IBIAS to BN
 
-    real fast, enable, error, supply, i_follower, i_reg, i_limited;
+    real fast, enable, powered, error, supply, i_follower, i_reg, i_limited;
     real i_source, i_sink, width, i_supply_fast, i_supply_lp, i_supply_reset, sourced;
     real e, i_m1, i_m2, i_ib, i_ota, reset, share, i_reset;
     real g_erdr, i_b, n_ut1, g_ds1, i_m2_rest, n_ut2, r_s2, g_x, r_c, v_x, v_vb, g_ota, i_tail, g_vb;
@@ -172,7 +172,10 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(rdrx_edge) <+ V(rdrx_edge) - 0.5 * (1 + tanh((V(RDRX, VSS) - 0.5 * vdd_nominal) / logic_width))
                         + return_delay * ddt(V(rdrx_edge));
         fast = V(mode_late);
-        enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd_nominal) / logic_width));
+        // EN powers the bias and BN; the regulation runs in lin-log mode alone (LIN and LOG low)
+        powered = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd_nominal) / logic_width));
+        enable = powered * 0.25 * (1 - tanh((V(LIN, VSS) - 0.5 * vdd_nominal) / logic_width))
+                 * (1 - tanh((V(LOG, VSS) - 0.5 * vdd_nominal) / logic_width));
 
         // supply deviation and ERDR's excess over its set point in the mode in force
         supply = V(VDD, VSS) - vdd_nominal;
@@ -320,6 +323,6 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, IBIAS, VREF, RDRX, ERDR, BN);
         I(IBIAS, BN) <+ V(IBIAS, BN) / r_link;
         I(BN, VSS) <+ bn_current * limexp(bn_gm_id * (V(BN, VSS) - bn_voltage));
         I(BN, VSS) <+ c_bn * ddt(V(BN, VSS));
-        I(BN, VSS) <+ (1 - enable) * g_off * V(BN, VSS);
+        I(BN, VSS) <+ (1 - powered) * g_off * V(BN, VSS);
     end
 endmodule

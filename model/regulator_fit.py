@@ -13,7 +13,7 @@ import measure  # noqa: E402
 
 MODES = ("fast", "lp")
 # The regulator's pins, in the order of its subcircuit and of the Verilog-A module
-PORTS = ("VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "RDRX", "ERDR", "BN")
+PORTS = ("VDD", "VSS", "EN", "MODE", "LIN", "LOG", "IBIAS", "VREF", "RDRX", "ERDR", "BN")
 BRANCHES = 3
 # ERDR moving this far from its unloaded level marks a current limit in the load sweep
 LIMIT_EXCURSION = 0.05
@@ -136,6 +136,8 @@ def control_pins(enable, mode, rdrx="dc 0"):
 rvref vref_in vref 10k
 ven en 0 dc {enable}
 vmode mode 0 dc {mode}
+vlin lin 0 dc 0
+vlog log 0 dc 0
 vrdrx rdrx 0 {rdrx}
 """
 

@@ -1,5 +1,5 @@
 * erdr_regulator: 5T OTA and P-type FVF holding ERDR at VREF, with a source timed by RDRX
-.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
+.subckt erdr_regulator VDD VSS EN MODE LIN LOG IBIAS VREF RDRX ERDR BN
 
 * enable decode
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter

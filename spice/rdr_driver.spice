@@ -1,5 +1,5 @@
 * rdr_driver: reset-drain line driver, VDD or ERDR
-.subckt rdr_driver VDD VSS RDRX ERDR RDR
+.subckt rdr_driver VDD VSS RDRX LIN LOG ERDR RDR
 
 * input inverter
 xinputp INVERTED RDRX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; tabulated 1/2.5 inverter, 0.17 ns into 22 fF (inverter_delay)

@@ -1,5 +1,5 @@
 * rst_driver: reset-gate line driver, VDD or ERST
-.subckt rst_driver VDD VSS RSTX ERST RST
+.subckt rst_driver VDD VSS RSTX LIN LOG ERST RST
 
 * input inverter and buffer
 xinputp INVERTED RSTX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; same as the RDR input inverter

@@ -275,7 +275,7 @@ def test_golden_minimum():
 
 NETLIST = """* cells
 * erdr_regulator, extracted
-.subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN
+.subckt erdr_regulator VDD VSS EN MODE LIN LOG IBIAS VREF RDRX ERDR BN
 x1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 .ends
 .subckt pixel VDD VSS RDR RST SEL SN COL
@@ -296,8 +296,8 @@ def test_without_subckt():
 
 def test_model_subckt_carries_every_parameter():
     text = fit.model_subckt({"c_supply": 4.4e-14, "fast_g1": 0.626})
-    assert ".subckt erdr_regulator VDD VSS EN MODE IBIAS VREF RDRX ERDR BN" in text
-    assert "nmodel VDD VSS EN MODE IBIAS VREF RDRX ERDR BN erdr_regulator_fitted" in text
+    assert ".subckt erdr_regulator VDD VSS EN MODE LIN LOG IBIAS VREF RDRX ERDR BN" in text
+    assert "nmodel VDD VSS EN MODE LIN LOG IBIAS VREF RDRX ERDR BN erdr_regulator_fitted" in text
     assert "+ c_supply=4.4e-14" in text and "+ fast_g1=0.626" in text
     assert "erdr_regulator_model" in text
 
@@ -306,14 +306,14 @@ def test_model_subckt_carries_every_parameter():
 
 def test_instance_takes_the_pin_list():
     assert fit.instance("xreg", "erdr_regulator", {"VDD": "vdd_pin", "VSS": "0"}) == \
-        "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator"
+        "xreg vdd_pin 0 en mode lin log ibias vref rdrx erdr bn erdr_regulator"
     assert fit.instance("nmodel", "m") == "nmodel " + " ".join(port.lower() for port in fit.PORTS) + " m"
     with pytest.raises(fit.FitError, match="no pin RDRY"):
         fit.instance("xreg", "erdr_regulator", {"RDRY": "rdrx"})
 
 
 def test_subckt_ports_with_continuation():
-    text = ".subckt erdr_regulator VDD VSS EN MODE\n+ IBIAS VREF RDRX ERDR BN\nm1 a b c d n\n.ends\n"
+    text = ".subckt erdr_regulator VDD VSS EN MODE\n+ LIN LOG IBIAS VREF RDRX ERDR BN\nm1 a b c d n\n.ends\n"
     assert fit.subckt_ports(text, "erdr_regulator") == fit.PORTS
     with pytest.raises(fit.FitError, match="no subcircuit"):
         fit.subckt_ports(text, "rdr_driver")
@@ -507,5 +507,5 @@ def test_read_source_steps_missing_and_short(tmp_path, write_table):
 def test_characterisation_probes_the_follower_in_both_modes():
     deck = fit.characterisation_deck("header.spice", "cells.spice", 3.3)
     assert "follower_fast.txt" in deck and "follower_lp.txt" in deck
-    assert "xreg vdd_pin 0 en mode ibias vref rdrx erdr bn erdr_regulator" in deck
+    assert "xreg vdd_pin 0 en mode lin log ibias vref rdrx erdr bn erdr_regulator" in deck
     assert "vrdrx rdrx 0 dc 0" in deck
