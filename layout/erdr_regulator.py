@@ -21,7 +21,7 @@ MIM, RHP, RM1 = "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35", 
 M1, V1, M2, V2, M3, V3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 GAP, MARGIN, PITCH, TRACK, SPINE = 2.5, 2.0, 0.72, 0.4, 1.2  # um
 NEAR = ["is_fast", "tail_fast", "ib_fast", "m2_fast", "it"]  # drains switched by MODE, tracks nearest their row
-LABELLED = ["VDD", "VSS", "EN", "MODE", "IBIAS", "VREF", "RDRX", "ERDR", "BN", "VB", "VO", "X", "XG", "ramp"]
+LABELLED = ["VDD", "VSS", "EN", "MODE", "LIN", "LOG", "IBIAS", "VREF", "RDRX", "ERDR", "BN", "VB", "VO", "X", "XG", "ramp"]
 
 
 def alt(s, d, nf):
@@ -65,16 +65,17 @@ CELLS = {
         ("modei", "modeb", "VDD"), ("modei", "modeb", "VDD"), ("lowpower", "modei", "VDD"),
         ("lowpower", "modei", "VDD"), ("tail", "modeb", "tail_fast"), ("tail", "bootb", "tail_fast"),
         ("rdrxi", "rdrxb", "VDD")), "VDD"),
-    "p2": (P, dict(w=2, l=0.5, nf=7, doverlap=0), *own(
-        ("enb", "EN", "VDD"), ("eni", "enb", "VDD"), ("modeb", "MODE", "VDD"), ("is", "modeb", "is_fast"),
+    "p2": (P, dict(w=2, l=0.5, nf=10, doverlap=0), *own(
+        ("enb", "EN", "VDD"), ("on_a", "LIN", "VDD"), ("on_b", "LOG", "on_a"), ("on", "enb", "on_b"),
+        ("off", "on", "VDD"), ("modeb", "MODE", "VDD"), ("is", "modeb", "is_fast"),
         ("rdrxb", "RDRX", "VDD"), ("boot", "timer", "VDD"), ("bootb", "boot", "VDD")), "VDD"),
     # the timed switch beside the cascode, so that node is keeps to one short track
     "it_switch": (P, dict(w=2, l=0.5), ["it", "is"], ["ramp"], "VDD"),
     "p1": (P, dict(w=1, l=0.5, nf=8, doverlap=0), *own(
-        ("bpc", "bpc", "bp"), ("bp", "eni", "VDD"), ("bpc", "eni", "VDD"), ("is", "eni", "VDD"),
-        ("is_fast", "eni", "VDD"), ("ramp_src", "rdrxi", "VDD"), ("it", "eni", "VDD"), ("ramp_src", "eni", "VDD")), "VDD"),
+        ("bpc", "bpc", "bp"), ("bp", "on", "VDD"), ("bpc", "on", "VDD"), ("is", "on", "VDD"),
+        ("is_fast", "on", "VDD"), ("ramp_src", "rdrxi", "VDD"), ("it", "on", "VDD"), ("ramp_src", "on", "VDD")), "VDD"),
     "bn": (N, dict(w=4, l=2), ["VSS", "BN"], ["BN"], "VSS"),
-    "ref": (N, dict(w=2, l=2, nf=2, doverlap=0), *own(("bpc", "BN", "VSS"), ("bpc", "BN", "ref_boot")), "VSS"),
+    "ref": (N, dict(w=2, l=2, nf=2, doverlap=0), *own(("ref_leg", "BN", "VSS"), ("ref_leg", "BN", "ref_boot")), "VSS"),
     "ib": (N, dict(w=6, l=2), ["VSS", "X"], ["BN"], "VSS"),
     "ib_fast": (N, dict(w=9, l=2, nf=6), alt("VSS", "ib_fast", 6), ["BN"] * 6, "VSS"),
     "m2": (N, dict(w=2, l=0.5), ["VSS", "ERDR"], ["XG"], "VSS"),
@@ -84,12 +85,13 @@ CELLS = {
         ("modei", "modeb", "VSS"), ("lowpower", "modei", "VSS"), ("X", "modei", "cx"), ("cx2", "modei", "cx")), "VSS"),
     "n2": (N, dict(w=2, l=0.5, nf=2, doverlap=0), *own(("rdrxi", "rdrxb", "VSS"), ("ramp", "rdrxi", "VSS")), "VSS"),
     "pass_return": (N, dict(w=5, l=0.5), ["ERDR", "ERDR"], ["rdrxb"], "VSS"),
-    "n1": (N, dict(w=1, l=0.5, nf=18, doverlap=0), *own(
-        ("enb", "EN", "VSS"), ("eni", "enb", "VSS"), ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
-        ("BN", "enb", "VSS"), ("VB", "enb", "VSS"), ("X", "enb", "VSS"), ("ERDR", "enb", "VSS"), ("tail", "enb", "VSS"),
-        ("tail_fast", "enb", "VSS"), ("mirror", "enb", "VSS"), ("rdrxb", "RDRX", "VSS"), ("timer", "enb", "VSS"),
-        ("boot", "timer", "VSS"), ("bootb", "boot", "VSS"), ("ref_boot", "boot", "VSS"), ("ref_boot", "enb", "VSS"),
-        ("cx2", "enb", "VSS")), "VSS"),
+    "n1": (N, dict(w=1, l=0.5, nf=22, doverlap=0), *own(
+        ("enb", "EN", "VSS"), ("on", "LIN", "VSS"), ("on", "LOG", "VSS"), ("on", "enb", "VSS"), ("off", "on", "VSS"),
+        ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
+        ("BN", "enb", "VSS"), ("VB", "off", "VSS"), ("X", "off", "VSS"), ("ERDR", "off", "VSS"), ("tail", "off", "VSS"),
+        ("tail_fast", "off", "VSS"), ("mirror", "off", "VSS"), ("rdrxb", "RDRX", "VSS"), ("timer", "off", "VSS"),
+        ("boot", "timer", "VSS"), ("bootb", "boot", "VSS"), ("ref_boot", "boot", "VSS"), ("ref_boot", "off", "VSS"),
+        ("cx2", "off", "VSS"), ("bpc", "on", "ref_leg")), "VSS"),
     "rc": (RHP, dict(l=29, viagr=100), ["X", "cx"], [], "VSS"),
     "rbias": (RM1, dict(w=2, l=1), ["IBIAS", "BN"], [], None),
     "rbreak_vb": (RM1, dict(w=2, l=1), ["VO", "VB"], [], None),

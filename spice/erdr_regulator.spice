@@ -4,8 +4,18 @@
 * enable decode
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xenb_p enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-xeni_n eni enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-xeni_p eni enb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+
+* operating mode decode
+* The regulator runs in lin-log mode alone (LIN and LOG low). Outside it everything but BN
+* is off, and BN keeps biasing the column load, so its clamp alone stays on EN.
+xon_pa on_a LIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR3 series, static signal
+xon_pb on_b LOG on_a VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR3 series
+xon_pc on enb on_b VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR3 series
+xon_na on LIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xon_nb on LOG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xon_nc on enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xoff_n off on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xoff_p off on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 
 * mode decode
 * The Is switches sit on modeb, one stage ahead of the Ib switches on modei in both
@@ -28,9 +38,10 @@ xrdrxi_p rdrxi rdrxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1
 * start-up timer
 * The low-power tail and the reference leg run at their start-up size until the timer
 * node reaches the inverter's threshold, 3.2 to 3.5 us after EN, when ERDR has settled.
-* Ending it at 2.7 us put the step inside the start-up window at slow_cold. EN low resets it.
+* Ending it at 2.7 us put the step inside the start-up window at slow_cold. It is reset while
+* the regulator is off, so a change into lin-log mode starts up as EN does.
 xtimer_charge timer bp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, a fraction of xbp's 0.5 uA
-xtimer_reset timer enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, empties the timer while EN is low
+xtimer_reset timer off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, empties the timer while the regulator is off
 xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF beside about 35 fF of wiring
 xboot_n boot timer VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xboot_p boot timer VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
@@ -44,8 +55,9 @@ xbootb_p bootb boot VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 * bypasses, because cancelling them moved the MODE step by under 3 mV.
 rbias IBIAS BN sky130_fd_pr__res_generic_m1 w=2 l=1 $ 0.06 Ohm link, IBIAS and BN are one node
 xbn BN BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA per column load finger
-xref bpc BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xbn, 0.5 uA, so every unit on bp is 0.5 uA
-xref_boot bpc BN ref_boot VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xref, doubles the leg while bp charges at start-up
+xref ref_leg BN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xbn, 0.5 uA, so every unit on bp is 0.5 uA
+xref_boot ref_leg BN ref_boot VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xref, doubles the leg while bp charges at start-up
+xref_switch bpc on ref_leg VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, the leg draws nothing while the regulator is off
 xref_boot_switch ref_boot boot VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, off once the timer has run
 xbypass_bn BN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, takes the charge of the column load and Ib fingers at a MODE edge
 xbypass_bp bp VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, to VDD like every BP gate
@@ -197,22 +209,22 @@ xpass_return ERDR rdrxb ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 
 
 * disable clamps
 xclamp_bn BN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, sinks IBIAS
-xclamp_vb VB enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xclamp_x X enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xclamp_erdr ERDR enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xclamp_bp bp eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xclamp_bpc bpc eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xclamp_vb VB off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xclamp_x X off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xclamp_erdr ERDR off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xclamp_bp bp on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xclamp_bpc bpc on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 
 * power-down ties
-* With every bias off these nodes have no DC path, and ngspice then finds the EN-low
-* operating point only by its transient fallback. Each tie is off while EN is high.
-xtie_tail tail enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pair off with its sources low
-xtie_tail_fast tail_fast enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_mirror mirror enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_is is eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, cascode off with bpc at VDD
-xtie_is_fast is_fast eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_it it eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_ramp_src ramp_src eni VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_ref_boot ref_boot enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
-xtie_cx2 cx2 enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+* With every bias off these nodes have no DC path, and ngspice then finds the off
+* operating point only by its transient fallback. Each tie is off while the regulator runs.
+xtie_tail tail off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, pair off with its sources low
+xtie_tail_fast tail_fast off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_mirror mirror off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_is is on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, cascode off with bpc at VDD
+xtie_is_fast is_fast on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_it it on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_ramp_src ramp_src on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_ref_boot ref_boot off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
+xtie_cx2 cx2 off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no current to hold
 .ends erdr_regulator
