@@ -2,7 +2,7 @@ Behavioural model of the regulator
 ==================================
 
 ``model/erdr_regulator.va`` is a continuous-time Verilog-A model of ``erdr_regulator`` with the
-same pins (VDD VSS EN MODE IBIAS VREF RDRX ERDR BN), so it can stand in the regulator's place in
+same pins (VDD VSS EN MODE LIN LOG IBIAS VREF RDRX ERDR BN), so it can stand in the regulator's place in
 the whole column. OpenVAF compiles it (``make model`` writes ``build/erdr_regulator.osdi``), and
 every simulation of ``signoff/logdrive.toml`` loads it through ``[spice] osdi``. It uses no cross,
 timer, transition, idtmod or absdelay. Its parameters are fitted at each corner by
@@ -13,7 +13,7 @@ reset benches and on conditions that the fit never sees.
 Equations
 ---------
 
-MODE, EN and RDRX are decoded by tanh steps 50 mV wide around half the supply, and MODE and RDRX
+MODE, EN, LIN, LOG and RDRX are decoded by tanh steps 50 mV wide around half the supply, and MODE and RDRX
 then pass a first-order lag of 1 ns, as the regulator's own inverters delay them. The sourced current
 is taken from VDD and the sunk current goes to VSS. Both are clamped softly at ``i_source`` and
 ``i_sink``, one after the other, and the source limit is raised by the timed source's present
@@ -38,7 +38,8 @@ MODE, while the capacitances are shared by both modes. With ``e = ERDR - VREF - 
 
 Each exponential bends over smoothly at 1 mA (``i_ceiling``), far above any current of regulation,
 and VB and X have soft rails at VSS, VDD and ERDR, so that a solver's trial point stays finite.
-While EN is low, VB and X are held at their operating point by ``g_hold``.
+While the regulator is off (EN low, or LIN or LOG high), VB and X are held at their operating point
+by ``g_hold``.
 
 **The timed source.** Its present current is ``i_timed h``, where the share ``h`` is a node of
 its own:
@@ -70,8 +71,9 @@ in both modes. Each mode has a second set of branches (``reset_gs``, ``reset_fs`
 RDRX high, where the timed source's path from VDD joins ERDR, and the coupling moves to it with the
 share ``h``. Each mode draws ``i_quiescent`` from VDD. BN is a diode with
 ``I = bn_current exp(bn_gm_id (V - bn_voltage))`` and ``c_bn`` to VSS, linked to IBIAS by
-``r_link``. With EN low the regulation current is off and ERDR and BN are clamped to VSS by
-``g_off``.
+``r_link``. With EN low, or LIN or LOG high, the regulation current is off and ERDR is clamped to
+VSS by ``g_off``, and with EN low BN is clamped too. In linear and logarithmic mode BN stays a
+diode, as the circuit keeps it to bias the column load, and the quiescent current is left out.
 
 No capacitance is multiplied by a mode-dependent factor. OpenVAF turns such a product into an
 implicit equation whose derivative rings under trapezoidal integration, and one such run stalled
