@@ -17,18 +17,20 @@ regulator and of the column load by 10.
 
 ::
 
-    VDD --[100 ohm, testbench]--+------------------------------------------+
-                                |                                          |
-    IBIAS -> +------------------+---+   ERDR    +------------+  RDR        |
-    VREF --> | erdr_regulator       |---------->| rdr_driver |-----+       |
-    EN ----> | 5T OTA -> FVF        |     RDRX->+------------+     |  +----+----------+
-    MODE --> | bias, MODE/EN decode |                              +->| column        |
-    RDRX --> | timed source         |                                |               |
-             +----------+-----------+   ERST    +------------+  RST    | 8 x pixel     |--> SN0..7
-                        | BN         ---------->| rst_driver |-------->| (3T)          |<-- SEL0..7
-                        v               RSTX -->+------------+         +-------+-------+
-             +----------------------+                                          |
-             | column_load          |<------------------- COL -----------------+----> COL (1 pF)
+    VDD --[100 ohm, testbench]--+---------------------------------------------+
+                                |                                             |
+    IBIAS -> +------------------+---+   ERDR     +------------+  RDR          |
+    VREF --> | erdr_regulator       |----------->| rdr_driver |------+        |
+    EN ----> | 5T OTA -> FVF        |   RDRX --->|            |      |   +----+----------+
+    MODE --> | bias                 |   LIN ---->| hold high  |      +-->| column        |
+    LIN ---> | EN/MODE/LIN/LOG      |   LOG ---->+------------+          |               |
+    LOG ---> | decode               |                                    | 8 x pixel     |--> SN0..7
+    RDRX --> | timed source         |   ERST --->+------------+  RST     | (3T)          |<-- SEL0..7
+             +----------+-----------+   RSTX --->| rst_driver |--------->|               |
+                        | BN            LIN ---->| pull-down, |          +-------+-------+
+                        v               LOG ---->| hold high  |                  |
+             +----------------------+            +------------+                  |
+             | column_load          |<------------------- COL -------------------+----> COL (1 pF)
              +----------------------+
 
 Pins
@@ -61,6 +63,14 @@ The pins are those of the ``logdrive`` subcircuit, in its order.
      - in
      - 3.3 V CMOS
      - 1 selects fast mode, 0 low-power mode.
+   * - LIN
+     - in
+     - 3.3 V CMOS
+     - 1 selects linear mode while LOG is 0.
+   * - LOG
+     - in
+     - 3.3 V CMOS
+     - 1 selects logarithmic mode, whatever LIN is.
    * - IBIAS
      - in
      - 1 uA into the pin
@@ -72,16 +82,17 @@ The pins are those of the ``logdrive`` subcircuit, in its order.
    * - ERST
      - in
      - 2.5 V
-     - Low level of RST.
+     - Low level of RST in lin-log mode.
    * - RDRX
      - in
      - 3.3 V CMOS
-     - Reset-drain timing, active high. RDR is at ERDR while RDRX is high, and the regulator
-       sources 12 uA more into ERDR.
+     - Reset-drain timing, active high. In lin-log mode RDR is at ERDR while RDRX is high, and the
+       regulator sources 12 uA more into ERDR. It has no effect in the other modes.
    * - RSTX
      - in
      - 3.3 V CMOS
-     - Reset-gate timing, active high. RST is at VDD while RSTX is high.
+     - Reset-gate timing, active high. RST is at VDD while RSTX is high, in lin-log and linear
+       mode. It has no effect in logarithmic mode.
    * - SEL0 to SEL7
      - in
      - 3.3 V CMOS
@@ -89,7 +100,8 @@ The pins are those of the ``logdrive`` subcircuit, in its order.
    * - ERDR
      - out
      - 1.4 V
-     - Regulator output, pinned out for test and for a later array.
+     - Regulator output, pinned out for test and for a later array. It is clamped to VSS while the
+       regulator is off (EN low, or LIN or LOG high).
    * - COL
      - out
      - 0.25 to 1.3 V
@@ -98,6 +110,60 @@ The pins are those of the ``logdrive`` subcircuit, in its order.
      - analog
      -
      - Sense nodes, where the photodiodes attach.
+
+Operating modes
+---------------
+
+LIN and LOG select the pixel's operating mode by the levels that the two drivers put on the reset
+drain (RDR) and the reset gate (RST). Every combination is defined, and LOG wins over LIN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LIN
+     - LOG
+     - Mode
+     - RDR
+     - RST
+     - Regulator
+   * - 0
+     - 0
+     - lin-log
+     - VDD, ERDR while RDRX is high
+     - ERST, VDD while RSTX is high
+     - on
+   * - 1
+     - 0
+     - linear
+     - VDD always
+     - VSS, VDD while RSTX is high
+     - off, BN kept for the column load
+   * - 0
+     - 1
+     - logarithmic
+     - VDD always
+     - VDD always
+     - off, BN kept for the column load
+   * - 1
+     - 1
+     - logarithmic
+     - VDD always
+     - VDD always
+     - off, BN kept for the column load
+
+Lin-log mode is the hard reset to ERDR followed by the logarithmic load that the rest of this
+datasheet describes, and a figure that names no other mode is measured in it. In linear mode a pulse on RSTX
+soft-resets every SN towards VDD less a threshold, and SN then integrates its photocurrent down
+through the frame. In logarithmic mode the reset transistor is the pixel's load all the time, so
+SN follows its log level continuously with nothing to reset it.
+
+Outside lin-log mode the regulator is off. Its bias, OTA and FVF draw nothing, its reference leg is
+switched out, and VB, X and ERDR are clamped to VSS as with EN low. BN stays alive, so the column
+load keeps its current, which MODE still sets. EN low turns everything off in every mode.
+
+A change back into lin-log mode starts the regulator from the same off state as EN rising. The
+first lin-log reset must therefore wait for the regulator's start-up, the same 5 us that
+`Driving RDRX and RSTX`_ gives after EN.
 
 Operating conditions
 --------------------
@@ -334,10 +400,10 @@ drawn yet.
 Logic
 -----
 
-The IP has no synthesised logic. MODE and EN are decoded by a few transistor gates inside the
-regulator, and the column load takes MODE straight on the gates of its finger switches. All of
-them are simulated as transistors in every bench. There is
-therefore no logic testbench, no logic fault and no OpenROAD flow.
+The IP has no synthesised logic. MODE, EN, LIN and LOG are decoded by a few transistor gates
+inside the regulator, LIN and LOG also inside the RDR and RST drivers, and the column load takes
+MODE straight on the gates of its finger switches. All of them are simulated as transistors in
+every bench. There is therefore no logic testbench, no logic fault and no OpenROAD flow.
 
 Behavioural model
 -----------------

@@ -177,10 +177,15 @@ to say.
        judges only RDR against ERDR at the end of a reset, when no current flows (0.15 to 0.24 mV
        against 10 mV).
      - the drawn driver's crowbar charge, excursion and delay go unmeasured
-     - The driver bench also runs beside the regulator's schematic and the RST driver, prints the
-       charge drawn per edge, RDR's excursion and its delay, and project rows hold them to the
-       budgets of the architecture.
-     - release 5, not built yet
+     - A second driver bench, ``driver_neighbours``, runs the extracted driver between the
+       regulator's schematic and the RST driver's, with the column and its load, in fast mode. Per RDR
+       edge it prints the charge drawn from VDD and from ERDR, RDR's peak above VDD and below ERDR,
+       the delay, and the crowbar, the charge that the pull-up and the pass device carry at once
+       (read from copies of the two devices, because the extraction renames them). Project rows hold
+       the crowbar to 10 fC and the delay to 5 ns, and the reset benches hold the RDR-to-RST skew to
+       3 ns.
+     - ``driver_neighbours`` at every corner (driver_crowbar, driver_delay), ``reset_fast`` and
+       ``reset_lp`` (skew_fast, skew_lp), and the tests of post_driver_neighbours and post_skew
    * - R20
      - One pixel at 10 uA through a low-power reset pulls ERDR down to 0.850 V at tt and 0.838 V at
        slow_cold. bright_erdr was a stretch row, so the run still passed.
@@ -346,8 +351,9 @@ to say.
      - With BN kept alive in linear and logarithmic mode, xref (gate on BN) still draws 1 uA, so the
        supply is 4.1 uA (low-power) and 13.1 uA (fast) against planned rows of 3.5 and 13 uA.
      - rows that the planned circuit misses
-     - Rows at 4.5 and 13.5 uA, or xref's leg switched off
-     - release 5, not built yet
+     - Rows at 4.5 and 13.5 uA, or xref's leg switched off. The regulator now switches the leg out
+       whenever it is off (LIN or LOG high).
+     - release 5, open until the linear and logarithmic benches measure the supply
    * - R40
      - No bench measures fixed-pattern noise, which is the figure that reset-drain actuation exists to
        reduce. The column's reset accuracy is judged, but never its spread across pixels.

@@ -13,24 +13,73 @@ the column, down. After RDRX falls that current ramps off over about two microse
 shunt is not left sinking it at the end of a dark reset.
 
 ```
- VDD --[100 ohm, testbench]--+------------------------------------------+
-                             |                                          |
- IBIAS -> +------------------+---+   ERDR    +------------+  RDR        |
- VREF --> | erdr_regulator       |---------->| rdr_driver |-----+       |
- EN ----> | 5T OTA -> FVF        |     RDRX->+------------+     |  +----+----------+
- MODE --> | bias, MODE/EN decode |                              +->| column        |
- RDRX --> | timed source         |                                |               |
-          +----------+-----------+   ERST    +------------+  RST    | 8 x pixel     |--> SN0..7
-                     | BN         ---------->| rst_driver |-------->| (3T)          |<-- SEL0..7
-                     v               RSTX -->+------------+         +-------+-------+
-          +----------------------+                                          |
-          | column_load          |<------------------- COL -----------------+----> COL (1 pF)
+ VDD --[100 ohm, testbench]--+---------------------------------------------+
+                             |                                             |
+ IBIAS -> +------------------+---+   ERDR     +------------+  RDR          |
+ VREF --> | erdr_regulator       |----------->| rdr_driver |------+        |
+ EN ----> | 5T OTA -> FVF        |   RDRX --->|            |      |   +----+----------+
+ MODE --> | bias                 |   LIN ---->| hold high  |      +-->| column        |
+ LIN ---> | EN/MODE/LIN/LOG      |   LOG ---->+------------+          |               |
+ LOG ---> | decode               |                                    | 8 x pixel     |--> SN0..7
+ RDRX --> | timed source         |   ERST --->+------------+  RST     | (3T)          |<-- SEL0..7
+          +----------+-----------+   RSTX --->| rst_driver |--------->|               |
+                     | BN            LIN ---->| pull-down, |          +-------+-------+
+                     v               LOG ---->| hold high  |                  |
+          +----------------------+            +------------+                  |
+          | column_load          |<------------------- COL -------------------+----> COL (1 pF)
           +----------------------+
 ```
 
 MODE = 1 selects fast mode (200 ns resets, for video line rates) and MODE = 0 low-power mode
 (2 us resets, for stills). Both run at a 20 us period. EN = 0 turns every bias off, clamps VB, X,
 ERDR and BN to VSS and ties the regulator's other internal nodes to a rail.
+
+## Operating modes
+
+The pixel has three operating modes, set by the levels on its reset drain and reset gate. Two pins,
+LIN and LOG, select the mode on chip, and g5v0d10v5 gates inside the regulator and the two drivers
+decode them, as they decode MODE and EN. Every combination is defined, and LOG wins over LIN:
+
+| LIN | LOG | mode | RDR | RST | regulator |
+|---|---|---|---|---|---|
+| 0 | 0 | lin-log | VDD, ERDR while RDRX is high | ERST, VDD while RSTX is high | on |
+| 1 | 0 | linear | VDD always | VSS, VDD while RSTX is high | off, BN kept for the column load |
+| 0 | 1 | logarithmic | VDD always | VDD always | off, BN kept for the column load |
+| 1 | 1 | logarithmic | VDD always | VDD always | off, BN kept for the column load |
+
+Lin-log mode is the one described above, and a result that names no other mode is measured in it.
+In linear mode RSTX soft-resets every SN towards VDD less a threshold, and SN then integrates its
+photocurrent down through the frame. In logarithmic mode the reset transistor is a load all the
+time, so SN follows its log level continuously and RDRX and RSTX have no effect. RDRX has no
+effect in linear mode either.
+
+While the regulator is off its bias, OTA and FVF draw nothing, its reference leg is switched out,
+and VB, X and ERDR are clamped to VSS as with EN low. BN stays alive, so the column load keeps its
+current in every mode, and MODE still sets that current. EN = 0 turns everything off in every
+mode. A change back into lin-log mode (LIN and LOG both low) starts the regulator from the same off
+state as EN rising, so the first lin-log reset must wait for the regulator's start-up, 5 us as after
+EN (`doc/datasheet.rst`).
+
+## Pins
+
+The pins are those of the `logdrive` subcircuit, in its order.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | rail and ground of every block |
+| EN | in | 3.3 V CMOS | enable of the regulator and of the column load |
+| MODE | in | 3.3 V CMOS | 1 fast, 0 low-power |
+| LIN | in | 3.3 V CMOS | 1 selects linear mode while LOG is 0 |
+| LOG | in | 3.3 V CMOS | 1 selects logarithmic mode |
+| IBIAS | in | 1 uA into the pin | bias reference, sunk by an NMOS diode in the regulator |
+| VREF | in | 1.4 V | reference of ERDR |
+| ERST | in | 2.5 V | low level of RST in lin-log mode |
+| RDRX | in | 3.3 V CMOS | reset-drain timing, active high, lin-log mode |
+| RSTX | in | 3.3 V CMOS | reset-gate timing, active high, lin-log and linear mode |
+| SEL0 to SEL7 | in | 3.3 V CMOS | row select, active high |
+| ERDR | out | 1.4 V, VSS while the regulator is off | regulator output, for test and a later array |
+| COL | out | 0.25 to 1.3 V in lin-log mode | column output of the selected row |
+| SN0 to SN7 | analog | | sense nodes, where the photodiodes attach |
 
 ## Results
 
@@ -142,8 +191,8 @@ ERDR grazes the 10 mV band. Zout and PSRR agree within 2.04 dB (`doc/model.rst`,
 `doc/model_agreement.png`, `doc/design_notes.rst`).
 `make records` runs the long records on the model, outside CI (`doc/records.rst`).
 
-The IP has no synthesised logic. MODE and EN are decoded by transistor gates inside the blocks, so
-there is no logic testbench, no logic fault and no OpenROAD flow. `doc/datasheet.rst` is the
+The IP has no synthesised logic. MODE, EN, LIN and LOG are decoded by transistor gates inside the
+blocks, so there is no logic testbench, no logic fault and no OpenROAD flow. `doc/datasheet.rst` is the
 datasheet.
 
 ## Layout
