@@ -17,20 +17,38 @@ MET2 = (69, 20)
 PIN = {MET1: (68, 16), MET2: (69, 16)}
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
-# one column each: PMOS over NMOS, (instance, kind, w, l)
+# one column each, PMOS over NMOS: (instance, kind, w, l, gate, drain, source)
 COLUMNS = [
-    (("inputp", "pfet", 2.5, 0.5), ("inputn", "nfet", 1, 0.5)),
-    (("pullgatep", "pfet", 2, 0.5), ("pullgaten", "nfet", 0.42, 1)),
-    (("passgatep", "pfet", 1.05, 1), ("passgaten", "nfet", 2.5, 0.5)),
-    (("pullup", "pfet", 2, 0.5), ("pass", "nfet", 10, 0.5)),
+    (("linp", "pfet", 1, 0.5, "LIN", "LINLOG_STACK", "VDD"), ("linn", "nfet", 0.42, 0.5, "LIN", "LINLOG", "VSS")),
+    (("logp", "pfet", 1, 0.5, "LOG", "LINLOG", "LINLOG_STACK"), ("logn", "nfet", 0.42, 0.5, "LOG", "LINLOG", "VSS")),
+    (("holdp", "pfet", 1, 0.5, "LINLOG", "INVERTED", "VDD"),
+     ("holdn", "nfet", 2, 0.5, "LINLOG", "INPUT_STACK", "VSS")),
+    (("inputp", "pfet", 2.5, 0.5, "RDRX", "INVERTED", "VDD"),
+     ("inputn", "nfet", 2, 0.5, "RDRX", "INVERTED", "INPUT_STACK")),
+    (("pullgatep", "pfet", 2, 0.5, "INVERTED", "PULLUP_GATE", "VDD"),
+     ("pullgaten", "nfet", 0.42, 1, "INVERTED", "PULLUP_GATE", "VSS")),
+    (("passgatep", "pfet", 1.05, 1, "INVERTED", "PASS_GATE", "VDD"),
+     ("passgaten", "nfet", 2.5, 0.5, "INVERTED", "PASS_GATE", "VSS")),
+    (("pullup", "pfet", 2, 0.5, "PULLUP_GATE", "RDR", "VDD"), ("pass", "nfet", 10, 0.5, "PASS_GATE", "RDR", "ERDR")),
 ]
-PITCH = 4.0
+GAP = 0.14
 TRACK = 0.3
 TRACK_PITCH = 0.75
 CHANNEL_MARGIN = 0.6
 
-# channel tracks on met1, top to bottom
-TRACKS = ["RDRX", "INVERTED", "PULLUP_GATE", "PASS_GATE", "RDR"]
+# channel rows on met1, top to bottom, nets sharing a row in order from the left
+# A PMOS wire comes down and an NMOS wire comes up at the same x in the first three columns,
+# so LINLOG_STACK sits above LINLOG and INVERTED above INPUT_STACK. PULLUP_GATE sits above
+# PASS_GATE for the same reason at the output column.
+ROWS = [
+    ["LINLOG_STACK", "INVERTED"],
+    ["LINLOG", "PULLUP_GATE"],
+    ["LIN", "INPUT_STACK", "PASS_GATE"],
+    ["LOG", "RDR"],
+    ["RDRX"],
+]
+RAILS = {"pfet": "VDD", "nfet": "VSS"}
+INPUTS = ["LIN", "LOG", "RDRX"]
 
 
 def generate():
@@ -38,7 +56,7 @@ def generate():
     os.makedirs(DEVICES, exist_ok=True)
     lines = []
     for pair in COLUMNS:
-        for name, kind, width, length in pair:
+        for name, kind, width, length, *_ in pair:
             top = 1 if kind == "nfet" else 0
             lines += [
                 f"load {name} -silent",
@@ -100,7 +118,7 @@ def main():
     # placement
     devices = {}
     for pair in COLUMNS:
-        for name, kind, _, _ in pair:
+        for name, kind, *_ in pair:
             cell, metal = load(name)
             if cell.name not in [known.name for known in library.cells]:
                 library.add(cell)
@@ -108,14 +126,22 @@ def main():
     nmos_top = max(devices[nmos[0]][1].bounding_box()[1][1] * 2 for _, nmos in COLUMNS)
     pmos_height = max(devices[pmos[0]][1].bounding_box()[1][1] * 2 for pmos, _ in COLUMNS)
     lowest_track = nmos_top + CHANNEL_MARGIN + TRACK / 2
-    track_y = {net: lowest_track + (len(TRACKS) - 1 - index) * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    pmos_bottom = track_y[TRACKS[0]] + TRACK / 2 + CHANNEL_MARGIN
+    track_y = {net: lowest_track + (len(ROWS) - 1 - index) * TRACK_PITCH
+               for index, row in enumerate(ROWS) for net in row}
+    pmos_bottom = lowest_track + (len(ROWS) - 1) * TRACK_PITCH + TRACK / 2 + CHANNEL_MARGIN
     pmos_top = pmos_bottom + pmos_height
 
+    # columns as close as their widest device allows
+    halves = [max(devices[name][1].bounding_box()[1][0] for name, *_ in pair) for pair in COLUMNS]
+    gate_x = [0.0]
+    for before, after in zip(halves, halves[1:]):
+        gate_x.append(gate_x[-1] + before + GAP + after)
+    left = -halves[0] - GAP / 2
+    right = gate_x[-1] + halves[-1] + GAP / 2
+
     place = {}
-    for column, pair in enumerate(COLUMNS):
-        x = column * PITCH
-        for name, kind, _, _ in pair:
+    for x, pair in zip(gate_x, COLUMNS):
+        for name, kind, *_ in pair:
             cell = devices[name][1]
             half = cell.bounding_box()[1][1]
             y = half if kind == "nfet" else pmos_top - half
@@ -143,24 +169,6 @@ def main():
     def wire(x, y0, y1):
         rect(MET2, x - 0.07, y0, x + 0.07, y1)
 
-    def drains_to_track(pmos, nmos, net):
-        """Both drains onto a track, with one via where the two wires land closer than the via spacing."""
-        y = track_y[net]
-        (xp, yp), (xn, yn) = strip_via(pmos, "drain"), strip_via(nmos, "drain")
-        wire(xp, yp, y)
-        wire(xn, yn, y)
-        via(xp, y)
-        if abs(xn - xp) > 0.5:
-            via(xn, y)
-        else:
-            rect(MET2, min(xn, xp) - 0.16, y - 0.16, max(xn, xp) + 0.16, y + 0.16)
-        return min(xp, xn)
-
-    def track(net, x0, x1):
-        y = track_y[net]
-        rect(MET1, x0 - 0.2, y - TRACK / 2, x1 + 0.2, y + TRACK / 2)
-        return y
-
     def to_rail(name):
         """Source strip stretched onto the guard ring's metal, which the rail covers."""
         _, strip = point(name, "source")
@@ -169,9 +177,6 @@ def main():
             rect(MET1, strip[0][0], strip[1][1] - 0.1, strip[1][0], ring[0][1] + 0.1)
         else:
             rect(MET1, strip[0][0], strip[0][1] + 0.1, strip[1][0], ring[1][1] - 0.1)
-
-    left = -PITCH / 2
-    right = (len(COLUMNS) - 0.5) * PITCH
 
     # wells: one n-well and thick-oxide marker over the PMOS row, one marker over the NMOS row
     rect(NWELL, left + 0.3, pmos_bottom, right - 0.3, pmos_top)
@@ -185,44 +190,52 @@ def main():
     _, ring = point(COLUMNS[0][1][0], "ring")
     rect(MET1, left, ring[0][1] - 0.2, right, ring[1][1])
     pin(MET1, "VSS", left, ring[0][1] - 0.2, left + 0.6, ring[1][1])
-    for pmos, nmos in COLUMNS:
-        to_rail(pmos[0])
-        if nmos[0] != "pass":
-            to_rail(nmos[0])
 
-    # inverters: shared gate, and both drains onto the output's track
-    outputs = {"inputp": "INVERTED", "pullgatep": "PULLUP_GATE", "passgatep": "PASS_GATE"}
-    drain_x = {}
-    for (pmos, _, _, _), (nmos, _, _, _) in COLUMNS[:3]:
-        x, y_top = gate_via(pmos)
-        _, y_bottom = gate_via(nmos)
-        wire(x, y_bottom, y_top)
-        drain_x[outputs[pmos]] = drains_to_track(pmos, nmos, outputs[pmos])
-    gate_x = [column * PITCH for column in range(len(COLUMNS))]
+    # gates, drains and sources: each net's wires run in met2 to its own track
+    landings = {net: [] for row in ROWS for net in row}
+    for x, (pmos, nmos) in zip(gate_x, COLUMNS):
+        if pmos[4] == nmos[4]:
+            _, y_top = gate_via(pmos[0])
+            _, y_bottom = gate_via(nmos[0])
+            wire(x, y_bottom, y_top)
+            landings[pmos[4]].append(x)
+        else:
+            for name, _, _, _, gate, *_ in (pmos, nmos):
+                _, y = gate_via(name)
+                wire(x, y, track_y[gate])
+                landings[gate].append(x)
+        for name, kind, _, _, _, drain, source in (pmos, nmos):
+            for shape, net in (("drain", drain), ("source", source)):
+                if net == RAILS[kind]:
+                    to_rail(name)
+                elif net in landings:
+                    xs, ys = strip_via(name, shape)
+                    wire(xs, ys, track_y[net])
+                    landings[net].append(xs)
 
-    # RDRX in from the left
-    track("RDRX", left, gate_x[0])
-    via(gate_x[0], track_y["RDRX"])
-    pin(MET1, "RDRX", left, track_y["RDRX"] - TRACK / 2, left + 0.6, track_y["RDRX"] + TRACK / 2)
+    # one via for each landing, or one pad where two land closer than the via spacing
+    for net, xs in landings.items():
+        y = track_y[net]
+        xs = sorted(xs)
+        groups = [[xs[0]]]
+        for x in xs[1:]:
+            if x - groups[-1][-1] < 0.5:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            via(group[0], y)
+            if len(group) > 1:
+                rect(MET2, group[0] - 0.16, y - 0.16, group[-1] + 0.16, y + 0.16)
+        start = left if net in INPUTS else xs[0] - 0.2
+        end = right if net == "RDR" else xs[-1] + 0.2
+        rect(MET1, start, y - TRACK / 2, end, y + TRACK / 2)
 
-    # INVERTED to both gate inverters
-    track("INVERTED", drain_x["INVERTED"], gate_x[2])
-    via(gate_x[1], track_y["INVERTED"])
-    via(gate_x[2], track_y["INVERTED"])
-
-    # output stage gates
-    x, y = gate_via("pullup")
-    wire(x, track_y["PULLUP_GATE"], y)
-    via(x, track_y["PULLUP_GATE"])
-    track("PULLUP_GATE", drain_x["PULLUP_GATE"], x)
-    x, y = gate_via("pass")
-    wire(x, y, track_y["PASS_GATE"])
-    via(x, track_y["PASS_GATE"])
-    track("PASS_GATE", drain_x["PASS_GATE"], x)
-
-    # RDR out to the right
-    xd = drains_to_track("pullup", "pass", "RDR")
-    y = track("RDR", xd, right)
+    # input pins on the left, RDR on the right
+    for net in INPUTS:
+        y = track_y[net]
+        pin(MET1, net, left, y - TRACK / 2, left + 0.6, y + TRACK / 2)
+    y = track_y["RDR"]
     pin(MET1, "RDR", right - 0.6, y - TRACK / 2, right, y + TRACK / 2)
 
     # ERDR on the pass device's source

@@ -1,9 +1,18 @@
-* rdr_driver: reset-drain line driver, VDD or ERDR
+* rdr_driver: reset-drain line driver, VDD or ERDR, held at VDD in linear and logarithmic mode
 .subckt rdr_driver VDD VSS RDRX LIN LOG ERDR RDR
 
-* input inverter
+* mode decode, LINLOG high in lin-log mode only
+xlinp LINLOG_STACK LIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static, only the mode pins move it
+xlogp LINLOG LOG LINLOG_STACK VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; static, only the mode pins move it
+xlinn LINLOG LIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+xlogn LINLOG LOG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+
+* input gate, RDRX passed in lin-log mode
+* RDRX drives the device next to the output, so the stack's inner node is already low when it rises.
 xinputp INVERTED RDRX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; tabulated 1/2.5 inverter, 0.17 ns into 22 fF (inverter_delay)
-xinputn INVERTED RDRX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tabulated 1/2.5 inverter
+xinputn INVERTED RDRX INPUT_STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two at twice the inverter's 1 um, same pull-down
+xholdn INPUT_STACK LINLOG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two at twice the inverter's 1 um, same pull-down
+xholdp INVERTED LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only a mode change uses it, and its drain loads INVERTED
 
 * pull-up gate, fast rise and slow fall
 xpullgatep PULLUP_GATE INVERTED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-up off within 0.25 ns, ahead of the pass gate
