@@ -14,8 +14,8 @@ NS = 1e9
 def skews(data):
     """Signed skew per reset at the leading and the trailing edge, in ns.
 
-    At the leading edge it is RST's rise past RDR's fall, less RSTX's rise past RDRX's rise,
-    so it is the RST driver's delay less the RDR driver's. The trailing edge mirrors it.
+    Each is the time from the first line's midpoint to the second's, less the same time between
+    the inputs, so a negative skew is guard lost between the pins and the lines.
     """
     t = data["time"]
     pulses = post_reset.find_pulses(data)

@@ -322,6 +322,63 @@ measured on the lines themselves, from RDR within 10% of its swing of ERDR to RS
 at every corner. With the 10 ns guard at the pins the shortest measured guard is 8.5 ns at tt and
 7.7 ns at slow_cold in both modes, so the drivers take at most 2.3 ns of each guard.
 
+The RDR driver has its own testbench beside its real neighbours (driver_neighbours in the
+driver's configuration): the extracted driver between the regulator's and the RST driver's
+schematics, with the column and its load, in fast mode. Per RDR edge it prints the charge drawn
+from VDD and from ERDR, RDR's peak above VDD and below ERDR, the delay, and the crowbar, the charge
+that the pull-up and the pass device carry at the same time. The table gives the worst edge of
+three resets (signoff sim of driver_neighbours at each corner, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Delay, RDRX at the pin through half of VDD to RDR through its midpoint
+     - 1.40 ns
+     - 1.97 ns
+     - 1.17 ns
+     - at most 5 ns (driver_delay)
+   * - Crowbar, both output devices conducting at once
+     - 0.003 fC
+     - 0.0002 fC
+     - 0.029 fC
+     - at most 10 fC (driver_crowbar)
+   * - Charge pushed into ERDR by the falling edge
+     - 91 fC
+     - 68 fC
+     - 156 fC
+     -
+   * - Charge drawn from ERDR by the rising edge
+     - 19 fC
+     - 13 fC
+     - 26 fC
+     -
+   * - RDR above VDD as it starts to fall
+     - 539 mV
+     - 540 mV
+     - 542 mV
+     -
+   * - RDR below ERDR as it starts to rise
+     - 335 mV
+     - 365 mV
+     - 315 mV
+     -
+
+The rising edge is the faster one (0.89 ns at tt). Break-before-make leaves RDR floating for about
+half a nanosecond on each edge, and the output devices' gate edges kick it while it floats, so the
+excursions are set by the two gate drives. The charge that a falling edge pushes into ERDR comes
+from the line, the pixels and the pass device's gate, not from the supply.
+
+The two drivers track. The skew between them is the time between RDR and RST crossing their
+midpoints at a reset edge, less the 10 ns between RDRX and RSTX at their sources. At tt it is
+-0.90 ns at the leading edge, where the RST driver is the faster, and +0.28 ns at the trailing edge,
+in both modes (reset_fast and reset_lp, signoff sim on 2026-12-25, regulator and RDR driver
+extracted). The worst absolute value must stay within 3 ns at every corner (skew_fast, skew_lp).
+
 A SEL edge kicks the SN of its own row by 20 to 30 mV. The reset testbenches therefore read SN at
 least 100 ns clear of every SEL edge.
 

@@ -29,7 +29,7 @@ def check(figures, wanted):
 
 def test_skew_known_run(run_post, tmp_path, write_table):
     # RDR's midpoints at P+3 and Q+3, RST's at P+12.5 and, the inputs 10 ns apart at both
-    # ends, so the RST driver leads by 0.5 ns at the leading edge and lags by 0.5 ns at the trailing one
+    # ends, so the lines lose 0.5 ns of guard at the leading edge and gain 0.5 ns at the trailing one
     code, figures, errors = run_skew(run_post, tmp_path, write_table, reset_columns())
     assert code == 0, errors
     check(figures, expected([-0.5] * 3, [0.5] * 3))
