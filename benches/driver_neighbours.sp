@@ -106,7 +106,7 @@ xpass_copy copy_rdr copy_pass_gate copy_erdr 0 sky130_fd_pr__nfet_g5v0d10v5 w=10
 set num_threads=1
 * wrdata prints 9 digits by default, too few for sub-picosecond steps at the edges
 set numdgt=15
-save v(rdrx) v(rstx) v(vdd) v(rdr) v(erdr) i(vpin_vdd) i(vpin_erdr)
+save v(rdrx) v(rstx) v(vdd) v(rdr) v(erdr) v(copy_pullup_gate) v(copy_pass_gate) i(vpin_vdd) i(vpin_erdr)
 + @m.xpullup_copy.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpass_copy.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 1n 41.5u 0 10n
 
@@ -117,6 +117,9 @@ let pullup_current = @m.xpullup_copy.msky130_fd_pr__pfet_g5v0d10v5[id]
 let pass_current = @m.xpass_copy.msky130_fd_pr__nfet_g5v0d10v5[id]
 set wr_singlescale
 set wr_vecnames
-wrdata driver_neighbours.txt rdrx rstx vdd rdr erdr vdd_current erdr_current pullup_current pass_current
+let pullup_gate = v(copy_pullup_gate)
+let pass_gate = v(copy_pass_gate)
+wrdata driver_neighbours.txt rdrx rstx vdd rdr erdr pullup_gate pass_gate vdd_current erdr_current
++ pullup_current pass_current
 .endc
 .end

@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-COLUMNS = ["time", "rdrx", "rstx", "vdd", "rdr", "erdr", "vdd_current", "erdr_current", "pullup_current",
-           "pass_current"]
+COLUMNS = ["time", "rdrx", "rstx", "vdd", "rdr", "erdr", "pullup_gate", "pass_gate", "vdd_current",
+           "erdr_current", "pullup_current", "pass_current"]
 
 # Each edge is judged from BEFORE ahead of the RDRX edge at the pin to AFTER past it. AFTER is
 # shorter than the 10 ns lead of RDRX, so the falling edge's window closes before RST moves.
@@ -117,8 +117,22 @@ def check_copies(folder):
     copies = copy_devices(os.path.join(folder, "run.sp"))
     for role in ("pullup", "pass"):
         if not np.allclose(driver[role], copies[role], rtol=1e-9, atol=0):
-            raise measure.MeasureError(f"the {role} copy is {copies[role][0]:g}/{copies[role][1]:g} um but the driver's "
-                                       f"{role} device is {driver[role][0]:g}/{driver[role][1]:g} um")
+            raise measure.MeasureError(f"the {role} copy is {copies[role][0]:g}/{copies[role][1]:g} um but the "
+                                       f"driver's {role} device is {driver[role][0]:g}/{driver[role][1]:g} um")
+
+
+def check_gates(data, pulses):
+    """Both copies' gates must follow RDRX, high inside every pulse and low before the first.
+
+    A copy whose gate stays at a rail would give a current that means nothing.
+    """
+    t, half = data["time"], 0.5 * data["vdd"]
+    before = 0.5 * (t[0] + pulses[0][0])
+    inside = [0.5 * (rise + fall) for rise, fall in pulses]
+    for name in ("pullup_gate", "pass_gate"):
+        level = data[name] - half
+        if measure.interp(t, level, before) >= 0 or any(measure.interp(t, level, at) <= 0 for at in inside):
+            raise measure.MeasureError(f"the {name} copy does not follow RDRX, so xdut.{name} is not the driver's net")
 
 
 # edges
@@ -172,6 +186,7 @@ def figures(folder):
     check_copies(folder)
     t = data["time"]
     pulses = input_edges(data)
+    check_gates(data, pulses)
 
     per_edge = []
     for index, (rise, fall) in enumerate(pulses):

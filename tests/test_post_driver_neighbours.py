@@ -7,7 +7,8 @@ import pytest
 from test_posts import ROOT, Piecewise
 
 VDD, ERDR, MICRO = 3.3, 1.4, 1e-6
-ORDER = ["rdrx", "rstx", "vdd", "rdr", "erdr", "vdd_current", "erdr_current", "pullup_current", "pass_current"]
+ORDER = ["rdrx", "rstx", "vdd", "rdr", "erdr", "pullup_gate", "pass_gate", "vdd_current", "erdr_current",
+         "pullup_current", "pass_current"]
 
 DRIVER = """* The cells of bench driver_neighbours
 .subckt rdr_driver VDD VSS RDRX LIN LOG ERDR RDR
@@ -46,13 +47,16 @@ def neighbour_columns(edges, starts=(100, 1100), width=220, end=2000, rstx_lead=
     trace.add("vdd", (0, VDD))
     trace.add("erdr", (0, ERDR))
     trace.add("rdr", (0, VDD))
-    for name in ("rdrx", "rstx", "vdd_current", "erdr_current", "pullup_current", "pass_current"):
+    for name in ("rdrx", "rstx", "pullup_gate", "pass_gate", "vdd_current", "erdr_current", "pullup_current",
+                 "pass_current"):
         trace.add(name, (0, 0.0))
 
     for index, start in enumerate(starts):
         fall, rise = edges[2 * index], edges[2 * index + 1]
         stop = start + width
         trace.add("rdrx", (start - 0.5, 0), (start + 0.5, VDD), (stop - 0.5, VDD), (stop + 0.5, 0))
+        for gate in ("pullup_gate", "pass_gate"):
+            trace.add(gate, (start, 0), (start + 1, VDD), (stop, VDD), (stop + 1, 0))
         trace.add("rstx", (start + rstx_lead - 0.5, 0), (start + rstx_lead + 0.5, VDD),
                   (stop - rstx_trail - 0.5, VDD), (stop - rstx_trail + 0.5, 0))
         trace.add("rdr", (start, VDD), (start + 0.3, VDD + fall["kick"]), (start + 0.6, VDD),
@@ -201,6 +205,16 @@ def test_neighbours_fails_on_wrong_timing(run_post, tmp_path, write_table, lead,
     assert code != 0 and figures == {} and reason in errors
 
 
+@pytest.mark.parametrize("gate, level", [("pass_gate", 0.0), ("pullup_gate", 0.0), ("pass_gate", VDD)])
+def test_neighbours_fails_when_a_copy_gate_does_not_follow(run_post, tmp_path, write_table, gate, level):
+    # a copy's gate stuck at either rail would make its current meaningless
+    columns = neighbour_columns(standard_edges())
+    columns[gate][:] = level
+    write_run(tmp_path, write_table, columns)
+    code, figures, errors = run_post("post_driver_neighbours", tmp_path)
+    assert code != 0 and figures == {} and f"the {gate} copy does not follow RDRX" in errors
+
+
 def test_neighbours_fails_when_rdr_never_falls(run_post, tmp_path, write_table):
     columns = neighbour_columns(standard_edges())
     columns["rdr"] = columns["vdd"].copy()
@@ -219,7 +233,7 @@ def test_neighbours_fails_on_missing_column(run_post, tmp_path, write_table):
 
 def test_neighbours_fails_on_garbled_table(run_post, tmp_path):
     (tmp_path / "driver_neighbours.txt").write_text(" ".join(["time"] + ORDER) + "\n"
-                                                    + " ".join(["0"] * 10) + "\n" + " ".join(["1e-9"] * 9) + " x\n")
+                                                    + " ".join(["0"] * 12) + "\n" + " ".join(["1e-9"] * 11) + " x\n")
     (tmp_path / "cells.spice").write_text(DRIVER)
     (tmp_path / "run.sp").write_text(COPIES)
     code, figures, errors = run_post("post_driver_neighbours", tmp_path)

@@ -65,7 +65,7 @@ def plot_linear(runs, out):
         current, drop = linear_response(folder)
         lit = current > 0
         if np.any(drop[lit] <= 0):
-            raise measure.MeasureError(f"{folder}: a lit pixel's drop is not positive, so it has no place on a log axis")
+            raise measure.MeasureError(f"{folder}: a lit pixel's drop is not positive and has no place on a log axis")
         dark = ", ".join(f"{value:.3g}" for value in drop[~lit])
         axis.loglog(current[lit], drop[lit], "o-", label=f"{label} (dark pixel {dark} mV)" if dark else label)
     axis.set_xlabel("photocurrent (A)")
@@ -104,8 +104,8 @@ def main(argv=None):
     try:
         plot_linear([("fast resets", args.linear_fast), ("low-power resets", args.linear_lp)],
                     os.path.join(args.out, "linear_response_tt.png"))
-        plot_log([("fast", os.path.join(args.log, "log_fast.txt")), ("low-power", os.path.join(args.log, "log_lp.txt"))],
-                 os.path.join(args.out, "log_mode_tt.png"))
+        plot_log([("fast", os.path.join(args.log, "log_fast.txt")),
+                  ("low-power", os.path.join(args.log, "log_lp.txt"))], os.path.join(args.out, "log_mode_tt.png"))
     except measure.MeasureError as error:
         print(f"mode_plots: {error}", file=sys.stderr)
         return 1
