@@ -442,6 +442,22 @@ DC response of row 3 to its photocurrent with the resets idle (log_response). SN
 level and COL falls by 81 mV per decade from 100 pA to 1 nA. Within a 20 us frame a pixel below
 about 0.3 nA does not reach this level, so the in-frame response is nearly linear there.
 
+.. image:: linear_response_tt.png
+
+Linear mode (reset_linear_fast and reset_linear_lp): each pixel's SN drop over the last whole
+frame against its photocurrent, with row 7 selected throughout. From 10 pA up the drop grows nearly in
+proportion to the light, to 396 mV at 1 nA with fast resets. Every pixel, the dark one too, also
+rises by about 0.9 mV over the frame, which outweighs the drop of the 1 pA pixel.
+
+.. image:: log_mode_tt.png
+
+Logarithmic mode (log_mode): DC levels of row 3 against its photocurrent, fast bias with LIN and
+LOG both high, and low-power bias with LOG alone. SN falls from 2.69 V at 1 pA to 2.40 V at 1 nA,
+and COL by 78 mV per decade in fast mode.
+
+The two plots come from ``signoff sim`` runs of those benches at tt on 2026-12-25, regulator and
+RDR driver extracted, drawn by ``tools/mode_plots.py``.
+
 Layout
 ------
 

@@ -76,8 +76,9 @@ def test_linear_response_known_answer(tmp_path, write_table):
 
 
 def test_main_draws_both_plots(tmp_path, write_table):
+    # the 1 pA pixel of the low-power run ends its frame above its reset level
     fast = linear_run(tmp_path / "fast", write_table)
-    lp = linear_run(tmp_path / "lp", write_table, drops=[2 * drop for drop in DROPS_MV])
+    lp = linear_run(tmp_path / "lp", write_table, drops=(-0.8, -0.4) + tuple(2 * drop for drop in DROPS_MV[2:]))
     log = log_run(tmp_path / "log", write_table)
     out = tmp_path / "doc"
     out.mkdir()
@@ -91,13 +92,11 @@ def test_main_draws_both_plots(tmp_path, write_table):
     ("missing log", "log_lp.txt is missing"),
     ("falling sweep", "not increasing"),
     ("missing deck", "run.sp is missing"),
-    ("negative drop", "not positive"),
     ("garbled linear", "line 5"),
 ])
 def test_main_fails_on_a_broken_run(tmp_path, write_table, capsys, damage, reason):
     fast = linear_run(tmp_path / "fast", write_table)
-    lp = linear_run(tmp_path / "lp", write_table,
-                    drops=(1.0, -2.0) + DROPS_MV[2:] if damage == "negative drop" else DROPS_MV)
+    lp = linear_run(tmp_path / "lp", write_table)
     log = log_run(tmp_path / "log", write_table, lp_order=-1 if damage == "falling sweep" else 1)
     if damage == "missing log":
         os.remove(log / "log_lp.txt")

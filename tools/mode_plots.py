@@ -60,19 +60,21 @@ def log_response(path):
 
 
 def plot_linear(runs, out):
+    # The dimmest pixels can end the frame slightly above their reset level, so the drop axis is
+    # logarithmic only beyond 1 mV and linear through zero.
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for label, folder in runs:
         current, drop = linear_response(folder)
         lit = current > 0
-        if np.any(drop[lit] <= 0):
-            raise measure.MeasureError(f"{folder}: a lit pixel's drop is not positive and has no place on a log axis")
         dark = ", ".join(f"{value:.3g}" for value in drop[~lit])
-        axis.loglog(current[lit], drop[lit], "o-", label=f"{label} (dark pixel {dark} mV)" if dark else label)
+        axis.plot(current[lit], drop[lit], "o-", label=f"{label} (dark pixel {dark} mV)" if dark else label)
+    axis.set_xscale("log")
+    axis.set_yscale("symlog", linthresh=1.0)
     axis.set_xlabel("photocurrent (A)")
     axis.set_ylabel("SN drop over the frame (mV)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Linear mode, in-frame response, tt")
+    axis.set_title("Linear mode, in-frame response, tt (reset_linear_fast, reset_linear_lp)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
@@ -88,7 +90,7 @@ def plot_log(runs, out):
     axis.set_ylabel("V")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Logarithmic mode, DC response of row 3, tt")
+    axis.set_title("Logarithmic mode, DC response of row 3, tt (log_mode)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)

@@ -60,6 +60,14 @@ mode. A change back into lin-log mode (LIN and LOG both low) starts the regulato
 state as EN rising, so the first lin-log reset must wait for the regulator's start-up, 5 us as after
 EN (`doc/datasheet.rst`).
 
+![Linear-mode response at tt](doc/linear_response_tt.png)
+
+![Logarithmic-mode response at tt](doc/log_mode_tt.png)
+
+The two plots are drawn by `tools/mode_plots.py` from `signoff sim` runs of reset_linear_fast,
+reset_linear_lp and log_mode at tt on 2026-12-25 (regulator and RDR driver extracted), and
+`doc/datasheet.rst` describes them.
+
 ## Pins
 
 The pins are those of the `logdrive` subcircuit, in its order.
