@@ -445,9 +445,9 @@ about 0.3 nA does not reach this level, so the in-frame response is nearly linea
 .. image:: linear_response_tt.png
 
 Linear mode (reset_linear_fast and reset_linear_lp): each pixel's SN drop over the last whole
-frame against its photocurrent, with row 7 selected throughout. From 10 pA up the drop grows nearly in
-proportion to the light, to 396 mV at 1 nA with fast resets. Every pixel, the dark one too, also
-rises by about 0.9 mV over the frame, which outweighs the drop of the 1 pA pixel.
+frame against its photocurrent, with row 7 selected throughout. From 10 pA up the drop grows
+nearly in proportion to the light, to 396 mV at 1 nA with fast resets. Every pixel, the dark one
+too, also rises by about 0.9 mV over the frame, which outweighs the drop of the 1 pA pixel.
 
 .. image:: log_mode_tt.png
 

@@ -338,7 +338,8 @@ to say.
      - a row that cannot fail
      - SN at the end of the first lin-log reset 5 us after the change against SN after a settled
        reset, within 10 mV, including the return from logarithmic mode (about 0.5 pC into ERDR)
-     - release 5, not built yet
+     - ``mode_change_fast`` and ``mode_change_lp`` at every corner (mode_change_fast,
+       mode_change_lp)
    * - R38
      - The planned log_mode row (a monotonic DC sweep) cannot fail, and the planned levels were wrong:
        SN sits about 0.6 V above the lin-log levels (2.3 to 2.6 V at tt), COL near 1.2 to 1.4 V, the
@@ -346,14 +347,17 @@ to say.
      - a row that cannot fail, and wrong figures
      - A row per mode on the line levels that fails when the decode is wrong, COL inside the column
        load's range, and the settling after a light step stated
-     - release 5, not built yet
+     - ``reset_linear_fast`` and ``reset_linear_lp`` (linear_rdr_fast, linear_rdr_lp,
+       linear_rst_fast, linear_rst_lp, linear_col_fast, linear_col_lp) and ``log_mode``
+       (log_mode_rdr, log_mode_rst, log_mode_monotonic, log_mode_col, and log_mode_settle stated)
    * - R39
      - With BN kept alive in linear and logarithmic mode, xref (gate on BN) still draws 1 uA, so the
        supply is 4.1 uA (low-power) and 13.1 uA (fast) against planned rows of 3.5 and 13 uA.
      - rows that the planned circuit misses
-     - Rows at 4.5 and 13.5 uA, or xref's leg switched off. The regulator now switches the leg out
-       whenever it is off (LIN or LOG high).
-     - release 5, open until the linear and logarithmic benches measure the supply
+     - Rows at 4.5 and 13.5 uA, and xref's leg switched out whenever the regulator is off (LIN or
+       LOG high)
+     - ``reset_linear_fast``, ``reset_linear_lp`` and ``log_mode`` at tt (linear_supply_fast,
+       linear_supply_lp, log_mode_supply_fast, log_mode_supply_lp)
    * - R40
      - No bench measures fixed-pattern noise, which is the figure that reset-drain actuation exists to
        reduce. The column's reset accuracy is judged, but never its spread across pixels.
@@ -361,4 +365,4 @@ to say.
      - An fpn bench with 30 mismatch samples, COL sampled at S1 and S2 where figure 10 of the reference
        dissertation places them, S2 alone against S2 - S1 in lin-log and logarithmic mode, and a row
        on the reduction
-     - release 5, not built yet
+     - ``fpn`` at tt with 30 samples (fpn_cds, and the spreads stated)
