@@ -176,7 +176,7 @@ below.
 
 ![DC log response at tt](doc/log_response_tt.png)
 
-The column holds 197 transistors: 136 in the regulator, 8 and 10 in the RDR and RST drivers, 3 in
+The column holds 221 transistors: 143 in the regulator, 14 and 21 in the RDR and RST drivers, 3 in
 each of the eight pixels and 19 in the column load. The regulator also holds 9 MIM capacitors,
 one poly resistor and three metal links (two of them the loop-break points of the loop bench).
 
