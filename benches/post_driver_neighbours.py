@@ -132,7 +132,7 @@ def check_gates(data, pulses):
     for name in ("pullup_gate", "pass_gate"):
         level = data[name] - half
         if measure.interp(t, level, before) >= 0 or any(measure.interp(t, level, at) <= 0 for at in inside):
-            raise measure.MeasureError(f"the {name} copy does not follow RDRX, so xdut.{name} is not the driver's net")
+            raise measure.MeasureError(f"the {name} copy does not follow RDRX")
 
 
 # edges
