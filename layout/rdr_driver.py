@@ -31,6 +31,8 @@ COLUMNS = [
      ("passgaten", "nfet", 2.5, 0.5, "INVERTED", "PASS_GATE", "VSS")),
     (("pullup", "pfet", 2, 0.5, "PULLUP_GATE", "RDR", "VDD"), ("pass", "nfet", 10, 0.5, "PASS_GATE", "RDR", "ERDR")),
 ]
+# hold pull-up fingers, PMOS alone, beside the output
+COLUMNS += [((f"holdup{k}", "pfet", 4, 0.5, "LINLOG", "RDR", "VDD"), None) for k in range(4)]
 GAP = 0.14
 TRACK = 0.3
 TRACK_PITCH = 0.75
@@ -38,14 +40,16 @@ CHANNEL_MARGIN = 0.6
 
 # channel rows on met1, top to bottom, nets sharing a row in order from the left
 # A PMOS wire comes down and an NMOS wire comes up at the same x in the first three columns,
-# so LINLOG_STACK sits above LINLOG and INVERTED above INPUT_STACK. PULLUP_GATE sits above
+# so LINLOG_STACK sits above LINLOG and INVERTED above INPUT_STACK. LINLOG runs alone at the
+# bottom, since it reaches the hold pull-up at the far right. PULLUP_GATE sits above
 # PASS_GATE for the same reason at the output column.
 ROWS = [
     ["LINLOG_STACK", "INVERTED"],
-    ["LINLOG", "PULLUP_GATE"],
+    ["PULLUP_GATE"],
     ["LIN", "INPUT_STACK", "PASS_GATE"],
     ["LOG", "RDR"],
     ["RDRX"],
+    ["LINLOG"],
 ]
 RAILS = {"pfet": "VDD", "nfet": "VSS"}
 INPUTS = ["LIN", "LOG", "RDRX"]
@@ -56,7 +60,7 @@ def generate():
     os.makedirs(DEVICES, exist_ok=True)
     lines = []
     for pair in COLUMNS:
-        for name, kind, width, length, *_ in pair:
+        for name, kind, width, length, *_ in filter(None, pair):
             top = 1 if kind == "nfet" else 0
             lines += [
                 f"load {name} -silent",
@@ -118,12 +122,12 @@ def main():
     # placement
     devices = {}
     for pair in COLUMNS:
-        for name, kind, *_ in pair:
+        for name, kind, *_ in filter(None, pair):
             cell, metal = load(name)
             if cell.name not in [known.name for known in library.cells]:
                 library.add(cell)
             devices[name] = (kind, cell, metal)
-    nmos_top = max(devices[nmos[0]][1].bounding_box()[1][1] * 2 for _, nmos in COLUMNS)
+    nmos_top = max(devices[nmos[0]][1].bounding_box()[1][1] * 2 for _, nmos in COLUMNS if nmos)
     pmos_height = max(devices[pmos[0]][1].bounding_box()[1][1] * 2 for pmos, _ in COLUMNS)
     lowest_track = nmos_top + CHANNEL_MARGIN + TRACK / 2
     track_y = {net: lowest_track + (len(ROWS) - 1 - index) * TRACK_PITCH
@@ -132,7 +136,7 @@ def main():
     pmos_top = pmos_bottom + pmos_height
 
     # columns as close as their widest device allows
-    halves = [max(devices[name][1].bounding_box()[1][0] for name, *_ in pair) for pair in COLUMNS]
+    halves = [max(devices[name][1].bounding_box()[1][0] for name, *_ in filter(None, pair)) for pair in COLUMNS]
     gate_x = [0.0]
     for before, after in zip(halves, halves[1:]):
         gate_x.append(gate_x[-1] + before + GAP + after)
@@ -141,7 +145,7 @@ def main():
 
     place = {}
     for x, pair in zip(gate_x, COLUMNS):
-        for name, kind, *_ in pair:
+        for name, kind, *_ in filter(None, pair):
             cell = devices[name][1]
             half = cell.bounding_box()[1][1]
             y = half if kind == "nfet" else pmos_top - half
@@ -187,24 +191,24 @@ def main():
     _, ring = point(COLUMNS[0][0][0], "ring")
     rect(MET1, left, ring[0][1], right, ring[1][1] + 0.2)
     pin(MET1, "VDD", left, ring[0][1], left + 0.6, ring[1][1] + 0.2)
-    _, ring = point(COLUMNS[0][1][0], "ring")
+    _, ring = point(next(nmos for _, nmos in COLUMNS if nmos)[0], "ring")
     rect(MET1, left, ring[0][1] - 0.2, right, ring[1][1])
     pin(MET1, "VSS", left, ring[0][1] - 0.2, left + 0.6, ring[1][1])
 
     # gates, drains and sources: each net's wires run in met2 to its own track
     landings = {net: [] for row in ROWS for net in row}
     for x, (pmos, nmos) in zip(gate_x, COLUMNS):
-        if pmos[4] == nmos[4]:
+        if nmos and pmos[4] == nmos[4]:
             _, y_top = gate_via(pmos[0])
             _, y_bottom = gate_via(nmos[0])
             wire(x, y_bottom, y_top)
             landings[pmos[4]].append(x)
         else:
-            for name, _, _, _, gate, *_ in (pmos, nmos):
+            for name, _, _, _, gate, *_ in filter(None, (pmos, nmos)):
                 _, y = gate_via(name)
                 wire(x, y, track_y[gate])
                 landings[gate].append(x)
-        for name, kind, _, _, _, drain, source in (pmos, nmos):
+        for name, kind, _, _, _, drain, source in filter(None, (pmos, nmos)):
             for shape, net in (("drain", drain), ("source", source)):
                 if net == RAILS[kind]:
                     to_rail(name)

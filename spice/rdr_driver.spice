@@ -26,5 +26,12 @@ xpassgaten PASS_GATE INVERTED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 a
 * Break-before-make leaves RDR floating for a few hundred ps on each edge. Gate coupling
 * kicks it up to 0.4 V above VDD as it starts to fall and 0.25 V below ERDR as it starts to rise.
 xpullup RDR PULLUP_GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 105 uA/um at 3.3 V (pfet_L0.5), RDR rises in 0.5 ns
+* hold pull-up
+* In linear mode each soft reset charges the sense nodes from RDR within a few ns, and the
+* 2 um pull-up alone let RDR sag 42 mV. Four more fingers hold it within about 6 mV.
+xholdup0 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; with the pull-up 18 um, RDR within 5.7 mV in linear mode at tt
+xholdup1 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xholdup0
+xholdup2 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xholdup0
+xholdup3 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xholdup0
 xpass RDR PASS_GATE ERDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.5 kOhm at tt and 1 kOhm at fs, 3.0 V, 85 C, so a 10 uA pixel drops under 10 mV between ERDR and RDR
 .ends rdr_driver
