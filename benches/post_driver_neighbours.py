@@ -79,6 +79,9 @@ def driver_devices(path):
                 raise measure.MeasureError(f"{label}: {name} has {len(nodes)} terminals, not 4")
             drain, gate, source, _ = nodes
             ends = {drain, source}
+            if kind == "pfet" and ends == {"vdd", "rdr"} and gate == "linlog":
+                # the hold pull-up, off in lin-log mode, the only mode this bench runs
+                continue
             if kind == "pfet" and ends == {"vdd", "rdr"}:
                 found["pullup"].append((name, gate, sizes))
             elif kind == "nfet" and ends == {"rdr", "erdr"}:
