@@ -66,9 +66,9 @@ CELLS = {
         ("lowpower", "modei", "VDD"), ("tail", "modeb", "tail_fast"), ("tail", "bootb", "tail_fast"),
         ("rdrxi", "rdrxb", "VDD")), "VDD"),
     "p2": (P, dict(w=2, l=0.5, nf=10, doverlap=0), *own(
-        ("enb", "EN", "VDD"), ("on_a", "LIN", "VDD"), ("on_b", "LOG", "on_a"), ("on", "enb", "on_b"),
-        ("off", "on", "VDD"), ("modeb", "MODE", "VDD"), ("is", "modeb", "is_fast"),
-        ("rdrxb", "RDRX", "VDD"), ("boot", "timer", "VDD"), ("bootb", "boot", "VDD")), "VDD"),
+        ("enb", "EN", "VDD"), ("modeb", "MODE", "VDD"), ("is", "modeb", "is_fast"),
+        ("rdrxb", "RDRX", "VDD"), ("boot", "timer", "VDD"), ("bootb", "boot", "VDD"),
+        ("on_a", "LIN", "VDD"), ("on_b", "LOG", "on_a"), ("on", "enb", "on_b"), ("off", "on", "VDD")), "VDD"),
     # the timed switch beside the cascode, so that node is keeps to one short track
     "it_switch": (P, dict(w=2, l=0.5), ["it", "is"], ["ramp"], "VDD"),
     "p1": (P, dict(w=1, l=0.5, nf=8, doverlap=0), *own(
@@ -86,12 +86,12 @@ CELLS = {
     "n2": (N, dict(w=2, l=0.5, nf=2, doverlap=0), *own(("rdrxi", "rdrxb", "VSS"), ("ramp", "rdrxi", "VSS")), "VSS"),
     "pass_return": (N, dict(w=5, l=0.5), ["ERDR", "ERDR"], ["rdrxb"], "VSS"),
     "n1": (N, dict(w=1, l=0.5, nf=22, doverlap=0), *own(
-        ("enb", "EN", "VSS"), ("on", "LIN", "VSS"), ("on", "LOG", "VSS"), ("on", "enb", "VSS"), ("off", "on", "VSS"),
-        ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
+        ("enb", "EN", "VSS"), ("off", "on", "VSS"), ("modeb", "MODE", "VSS"), ("X", "modei", "ib_fast"),
         ("BN", "enb", "VSS"), ("VB", "off", "VSS"), ("X", "off", "VSS"), ("ERDR", "off", "VSS"), ("tail", "off", "VSS"),
         ("tail_fast", "off", "VSS"), ("mirror", "off", "VSS"), ("rdrxb", "RDRX", "VSS"), ("timer", "off", "VSS"),
         ("boot", "timer", "VSS"), ("bootb", "boot", "VSS"), ("ref_boot", "boot", "VSS"), ("ref_boot", "off", "VSS"),
-        ("cx2", "off", "VSS"), ("bpc", "on", "ref_leg")), "VSS"),
+        ("cx2", "off", "VSS"), ("bpc", "on", "ref_leg"), ("on", "LIN", "VSS"), ("on", "LOG", "VSS"),
+        ("on", "enb", "VSS")), "VSS"),
     "rc": (RHP, dict(l=29, viagr=100), ["X", "cx"], [], "VSS"),
     "rbias": (RM1, dict(w=2, l=1), ["IBIAS", "BN"], [], None),
     "rbreak_vb": (RM1, dict(w=2, l=1), ["VO", "VB"], [], None),

@@ -88,7 +88,7 @@ module erdr_regulator_model(VDD, VSS, EN, MODE, LIN, LOG, IBIAS, VREF, RDRX, ERD
     parameter real q_timed = 0.0 from [0:inf);                  // C, into ERDR as the timed source switches on
     // Switching the timed source's drains kicks the gate line that every PMOS source shares, so all
     // of them carry this share more at once, decaying with timed_kick_time as the line settles.
-    parameter real timed_kick = 0.0 from [0:inf);               // share of the sourced current
+    parameter real timed_kick = 0.0;                            // share of the sourced current (either sign)
     parameter real timed_kick_time = 100e-9 from (0:inf);       // s
     // RDRX's inverse reaches the same line through wiring, so each RDRX edge moves it too: by this
     // share more current as RDRX falls and less as it rises (either sign)
