@@ -12,9 +12,7 @@ from post_reset import find_pulses  # noqa: E402
 
 PIXELS = 8
 
-# RST is judged from SETTLE after RSTX falls, once the pull-down has had time to act.
 # SN is sampled AFTER the reset, clear of RST's falling edge, and BEFORE the next one.
-SETTLE = 50e-9
 AFTER = 100e-9
 BEFORE = 100e-9
 
@@ -37,12 +35,12 @@ def largest_offset(t, signal, reference, intervals):
 
 
 def between_resets(pulses, start, stop):
-    """The intervals from start to stop that lie outside every RSTX pulse and its settling."""
+    """The intervals from start to stop that lie outside every reset, from RDRX's rise to its fall."""
     intervals = []
     for pulse in pulses:
-        if pulse["rstx_rise"] > start:
-            intervals.append((start, min(pulse["rstx_rise"], stop)))
-        start = max(start, pulse["rstx_fall"] + SETTLE)
+        if pulse["rise"] > start:
+            intervals.append((start, min(pulse["rise"], stop)))
+        start = max(start, pulse["fall"])
     intervals.append((start, stop))
     return intervals
 
@@ -57,8 +55,10 @@ def figures(folder):
 
     # normal operation runs from the second reset to the end of the trace
     start, end = pulses[1]["rise"], float(t[-1])
+    outside = between_resets(pulses, start, end)
     rdr_error = largest_offset(t, data["rdr"], data["vdd"], [(start, end)])
-    rst_error = largest_offset(t, data["rst"], 0.0, between_resets(pulses, start, end))
+    rdr_outside = largest_offset(t, data["rdr"], data["vdd"], outside)
+    rst_error = largest_offset(t, data["rst"], 0.0, outside)
 
     # in-frame drop of every pixel over the last whole frame
     first, last = pulses[-2], pulses[-1]
@@ -76,6 +76,7 @@ def figures(folder):
 
     result = [
         ("rdr_error_mv", 1e3 * rdr_error),
+        ("rdr_outside_mv", 1e3 * rdr_outside),
         ("rst_error_mv", 1e3 * rst_error),
         ("monotonic", monotonic),
         ("smallest_step_mv", 1e3 * float(np.min(steps))),

@@ -6,7 +6,7 @@ ven en_in 0 dc {vdd}
 vmode mode_in 0 dc {vdd}
 
 * reset timing
-* Three 200 ns resets at a 20 us period, the first from the DC point. RDRX leads and
+* Three 200 ns resets at a 20 us period. RDRX leads and
 * trails RSTX by 10 ns as in lin-log mode, though linear mode holds RDR at VDD.
 vrdrx rdrx_in 0 pwl(0 0 1u 0 1.001u {vdd} 1.221u {vdd} 1.222u 0
 + 21u 0 21.001u {vdd} 21.221u {vdd} 21.222u 0
@@ -40,9 +40,12 @@ iph7 sn7 0 dc 1n
 set num_threads=1
 set numdgt=15
 
-* linear mode
+* linear mode after a logarithmic start
+* In linear mode at DC every SN floats below VSS, and the first soft reset from there stops
+* ngspice at slow_cold. LOG therefore holds the pixels at their log levels until 0.5 us.
 let high = @vsupply[dc]
 alter vlin dc = high
+alter @vlog[pwl] = [ 0 $&high 0.5u $&high 0.501u 0 ]
 
 save v(rdrx_in) v(rstx_in) v(vdd) v(xdut.rdr) v(xdut.rst) v(col)
 + v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) v(sn7) i(vsupply)

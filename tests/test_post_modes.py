@@ -33,7 +33,8 @@ def linear_columns(drops=DROPS_MV, rdr_offsets=((2200, -0.006), (3000, 0.004)),
     """Three resets; the figures are read from the second on.
 
     Before the window, RDR dips by 0.5 V in the first reset, RST carries 50 mV at 1000 ns
-    and COL falls to 0.2 V. RST is still at 0.1 V 20 ns after RSTX falls, inside its settling.
+    and COL falls to 0.2 V. RST is still at 0.1 V 6 ns after RSTX falls, inside the reset, and
+    RDR's first offset lies inside the second reset.
     Pixel k resets to 2.0 + 0.01 k at 2100 ns and to 2.05 + 0.01 k at 4100 ns, and drops
     by drops[k] between 2410 and 4000 ns.
     """
@@ -49,7 +50,7 @@ def linear_columns(drops=DROPS_MV, rdr_offsets=((2200, -0.006), (3000, 0.004)),
     rst = [(0, 0.0), (999, 0.0), (1000, 0.05), (1001, 0.0)]
     for start in STARTS:
         rst += [(start + 12, 0.0), (start + 13, VDD), (start + 210, VDD), (start + 212, 0.12),
-                (start + 230, 0.1), (start + 240, 0.0)]
+                (start + 216, 0.1), (start + 219, 0.0)]
     for time, offset in rst_offsets:
         rst += [(time - 1, 0.0), (time, offset), (time + 1, 0.0)]
     trace.add("rst", *sorted(rst))
@@ -65,7 +66,7 @@ def linear_columns(drops=DROPS_MV, rdr_offsets=((2200, -0.006), (3000, 0.004)),
 
 
 def expected_linear(**changes):
-    figures = {"rdr_error_mv": 6.0, "rst_error_mv": 7.0, "monotonic": 1, "smallest_step_mv": 1.0,
+    figures = {"rdr_error_mv": 6.0, "rdr_outside_mv": 4.0, "rst_error_mv": 7.0, "monotonic": 1, "smallest_step_mv": 1.0,
                "soft_reset_v": 2.05, "lag_mv": 70.0, "col_min_v": 0.4, "supply_ua": 3.7}
     figures.update({f"sn_drop_mv_{k}": DROPS_MV[k] for k in range(8)})
     figures.update(changes)
@@ -83,22 +84,26 @@ def test_linear_known_run(run_post, tmp_path, write_table):
     check(figures, expected_linear())
 
 
-@pytest.mark.parametrize("offsets, error", [
-    (((2200, -0.006), (3000, 0.004)), 6.0),
-    (((2200, 0.004), (3000, -0.006)), 6.0),
-    (((2200, -0.006), (3000, 0.008)), 8.0),
+@pytest.mark.parametrize("offsets, error, outside", [
+    (((2200, -0.006), (3000, 0.004)), 6.0, 4.0),
+    (((2200, 0.004), (3000, -0.006)), 6.0, 6.0),
+    (((2200, -0.006), (3000, 0.008)), 8.0, 8.0),
+    (((2322, -0.005), (3000, 0.001)), 5.0, 5.0),
 ])
-def test_linear_rdr_largest_offset_either_sign(run_post, tmp_path, write_table, offsets, error):
+def test_linear_rdr_largest_offset_either_sign(run_post, tmp_path, write_table, offsets, error, outside):
     code, figures, errors = run_linear(run_post, tmp_path, write_table, linear_columns(rdr_offsets=offsets))
     assert code == 0, errors
     assert figures["rdr_error_mv"] == pytest.approx(error)
+    assert figures["rdr_outside_mv"] == pytest.approx(outside)
 
 
 @pytest.mark.parametrize("offsets, error", [
-    # 60 ns after RSTX falls lies outside the settling allowance
-    (((2370, 0.02), (3000, 0.007)), 20.0),
-    # just before RSTX rises counts too
-    (((3000, 0.007), (4105, -0.009)), 9.0),
+    # 12 ns after RSTX falls, RDRX has fallen and the reset is over
+    (((2322, 0.02), (3000, 0.007)), 20.0),
+    # just before RDRX rises counts too
+    (((3000, 0.007), (4098, -0.009)), 9.0),
+    # after RDRX rises it does not
+    (((3000, 0.007), (4105, -0.009)), 7.0),
     (((3000, -0.007),), 7.0),
 ])
 def test_linear_rst_counts_everything_outside_the_resets(run_post, tmp_path, write_table, offsets, error):
