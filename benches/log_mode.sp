@@ -6,7 +6,7 @@ vmode mode_in 0 dc {vdd}
 
 * reset timing, fast widths
 * The timing keeps running in logarithmic mode, and the lines must ignore it. The control
-* block widens the pulses to low-power widths for the second run.
+* block widens the pulses to low-power widths for the low-power run.
 vrdrx rdrx_in 0 dc 0 pulse(0 {vdd} 1u 1n 1n 220n 20u)
 vrstx rstx_in 0 dc 0 pulse(0 {vdd} 1.01u 1n 1n 200n 20u)
 
@@ -21,7 +21,7 @@ vsel6 sel6_in 0 dc 0
 vsel7 sel7_in 0 dc 0
 
 * photocurrents, pixel 0 dark
-* Row 3 carries 1 pA times 10^v(decade). The DC sweeps step the decade, and in the second
+* Row 3 carries 1 pA times 10^v(decade). The DC sweeps step the decade, and in the low-power
 * run the light falls from 1 nA to 10 pA at 45 us.
 iph1 sn1 0 dc 1p
 iph2 sn2 0 dc 3.162p

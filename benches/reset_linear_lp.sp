@@ -6,8 +6,8 @@ ven en_in 0 dc {vdd}
 vmode mode_in 0 dc 0
 
 * reset timing
-* Three 2 us resets at a 20 us period. RDRX leads and
-* trails RSTX by 10 ns as in lin-log mode, though linear mode holds RDR at VDD.
+* Three 2 us resets at a 20 us period. RDRX leads and trails RSTX by 10 ns as in
+* lin-log mode, though linear mode holds RDR at VDD.
 vrdrx rdrx_in 0 pwl(0 0 1u 0 1.001u {vdd} 3.021u {vdd} 3.022u 0
 + 21u 0 21.001u {vdd} 23.021u {vdd} 23.022u 0
 + 41u 0 41.001u {vdd} 43.021u {vdd} 43.022u 0)
@@ -42,7 +42,8 @@ set numdgt=15
 
 * linear mode after a logarithmic start
 * In linear mode at DC every SN floats below VSS, and the first soft reset from there stops
-* ngspice at slow_cold. LOG therefore holds the pixels at their log levels until 0.5 us.
+* ngspice at slow_cold. LOG therefore holds the pixels at their log levels until 0.5 us, which
+* is also where a dark pixel settles after many soft resets.
 let high = @vsupply[dc]
 alter vlin dc = high
 alter @vlog[pwl] = [ 0 $&high 0.5u $&high 0.501u 0 ]
