@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all deps tables column layout model model-table layout-plots test pytest signoff pending plots noise datasheet-plots \
-	datasheet-table readme-table supply-branches highlight crossings crossings-table records clean compare
+	datasheet-table readme-table supply-branches highlight crossings crossings-table records clean compare mode-plots
 
 all: deps tables column
 
@@ -97,6 +97,11 @@ datasheet-table:
 		--netlist "build/signoff/erdr_regulator/spec=extracted layout" \
 		--netlist "build/signoff/rdr_driver/spec=extracted layout" \
 		build/signoff/logdrive/spec build/signoff/erdr_regulator/spec build/signoff/rdr_driver/spec
+
+# Linear and logarithmic responses from the last whole sign-off run (make signoff)
+mode-plots:
+	$(PYTHON) tools/mode_plots.py --linear-fast build/signoff/logdrive/spec/reset_linear_fast/tt \
+		--linear-lp build/signoff/logdrive/spec/reset_linear_lp/tt --log build/signoff/logdrive/spec/log_mode/tt --out doc
 
 # README's results table from the last make test run (make signoff)
 readme-table:

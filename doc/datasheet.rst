@@ -461,7 +461,7 @@ RDR driver extracted, drawn by ``tools/mode_plots.py``.
 Layout
 ------
 
-The regulator (165.1 x 118.2 um) and the RDR driver (16.4 x 15.9 um) are drawn and pass KLayout's
+The regulator (205.1 x 140.0 um) and the RDR driver (36.1 x 24.2 um) are drawn and pass KLayout's
 DRC, Magic's DRC and netgen's LVS in their own sign-off configurations. In the regulator the OTA
 input pair is drawn in common centroid. The RST driver, the pixels and the column load are not
 drawn yet.

@@ -581,3 +581,44 @@ The ramp capacitor now outweighs its wiring
    about four times sooner than the drawn block (The ramp's decay rests on its wiring, above). The
    MIM is now 76 fF (6 by 6 um, in the same row of the layout, which stays 27086 um2 and clean in
    DRC and LVS), so that the wiring is under a third of the node.
+
+Operating modes (fifth release)
+-------------------------------
+
+The decode's tracks moved the gate line's coupling
+   With the LIN and LOG decode first placed among the regulator's other logic, the bright
+   low-power reset's ERDR swung 34.7 to 42.3 mV peak to peak after its first 100 ns against the
+   20 mV of bright_ripple (make test, 2026-12-25), while the schematic read 3.0 mV (bright_pixel at
+   tt on the schematic). The layout orders each channel's tracks by the leftmost pin, so the new
+   devices moved the tracks beside bp, and the extraction lost the 2.3 fF from RDRX's inner inverse
+   to bp that had offset the ramp node's and the timed drains' pull on it. The timed source then
+   gave less current just after it switched on instead of more, and the model's fit of the supply
+   current found the kick of the other sign. The decode's devices now sit at the end of their
+   groups, which leaves the older tracks where they were: 8.7, 7.5 and 7.8 mV at tt, slow_cold
+   and fast_hot (bright_pixel at each corner, 2026-12-25), and the model's timed kick takes either
+   sign. The coupling remains a matter of routing until the regulator is redrawn with shields.
+
+The RST pass overlapped the pull-up again once the pull-down gate was added
+   The first cut hung the pull-down gate's weak 0.42/4 PMOS and a 2 um NMOS on BUFFERED and more
+   than doubled its load, so the pull-up let go later on the falling RSTX edge: 0.016 to 0.022 fC
+   per edge, peak 1.0 to 1.4 uA at fast_hot, against 0.008 fC before (driver scratch deck at each
+   corner). The weak device now takes the static inverse of LIN next to the output, and BUFFERED
+   sees only a minimum PMOS and a 1 um NMOS: 0.0064 fC, peak 0.35 uA.
+
+Linear mode from its own DC point stopped ngspice
+   With RST at VSS at the DC point every SN floats 0.1 to 0.4 V below VSS, and the first soft reset
+   stopped ngspice on a too-small timestep at slow_cold. The linear benches start in logarithmic
+   mode until 0.5 us.
+
+RDR sagged through the soft resets of linear mode
+   RST's full swing into the reset transistors and the soft reset's charging current pulled RDR
+   42.3, 35.3 and 49.9 mV off VDD at tt, slow_cold and fast_hot (reset_linear_fast), through the
+   2 um pull-up alone. Four 4 um fingers on LINLOG now hold RDR in linear and logarithmic mode
+   (8 and 16 um in all were tried: 10.2 and 5.7 mV at tt on the schematic), and the driver's
+   layout grows from 509 to 873 um2.
+
+A crowbar counted at the pins read 27 to 47 fC
+   The driver's pin charges also carry the pass device's gate charge, the driver's own RDR node and
+   its gate drive, so they read 27 to 47 fC per edge while the output devices never conducted
+   together. The crowbar is now the charge of the smaller of the pull-up's and the pass device's
+   currents, from copies of the two driven by the driver's own terminals.

@@ -111,33 +111,33 @@ schematic's.
 |---|---|---|---|---|
 | SN reset level, fast / low-power | 1.4035 / 1.4013 V | 1.4073 / 1.4045 V (slow_cold) | 1.36 to 1.44 V | reset_fast, reset_lp |
 | ERDR at DC, fast / low-power | 1.4036 / 1.4013 V | 1.4077 / 1.4044 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
-| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3905 to 1.4167 V | 1.3888 (fast_hot) to 1.4209 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
-| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3884 to 1.4142 V | 1.3864 (fast_hot) to 1.4172 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
-| ERDR of the regulator alone, worse mode, mean +/- 3 sigma of 30 samples | 1.3864 to 1.4175 V | 1.3840 (fast_hot) to 1.4210 V (slow_cold) | 1.36 to 1.44 V | regulator_dc |
-| RDR against ERDR at the end of a 200 ns reset, driver alone | 0.08 mV | 0.11 mV (fast_hot) | at most 10 mV | driver_edge |
-| SN error at the end of the reset, fast / low-power | 0.5 / 0.01 mV | 0.82 / 0.084 mV (slow_cold) | at most 10 mV | reset_fast, reset_lp |
-| ERDR recovery after an RDR edge, fast / low-power | 19 / 231 ns | 33 / 531 ns (slow_cold) | at most 200 ns / at most 2000 ns | reset_fast, reset_lp |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, fast | 1.3908 to 1.4160 V | 1.3890 (fast_hot) to 1.4203 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
+| ERDR, mean +/- 3 sigma of 30 mismatch samples, low-power | 1.3885 to 1.4136 V | 1.3864 (fast_hot) to 1.4168 V (slow_cold) | 1.36 to 1.44 V | erdr_dc |
+| ERDR of the regulator alone, worse mode, mean +/- 3 sigma of 30 samples | 1.3860 to 1.4193 V | 1.3830 (fast_hot) to 1.4243 V (slow_cold) | 1.36 to 1.44 V | regulator_dc |
+| RDR against ERDR at the end of a 200 ns reset, driver alone | 0.082 mV | 0.11 mV (fast_hot) | at most 10 mV | driver_edge |
+| SN error at the end of the reset, fast / low-power | 0.52 / 0.016 mV | 0.78 / 0.13 mV (slow_cold) | at most 10 mV | reset_fast, reset_lp |
+| ERDR recovery after an RDR edge, fast / low-power | 19 / 203 ns | 32 ns (fast_hot) / 203 ns (tt) | at most 200 ns / at most 2000 ns | reset_fast, reset_lp |
 | PSRR at DC, fast | 63.6 dB | 57.0 dB (slow_cold) | at least 40 dB | psrr |
-| PSRR at 1 MHz, fast | 42.9 dB | 42.1 dB (slow_cold) | at least 20 dB, at least 30 dB (stretch) | psrr |
-| phase margin, worst loop and load, fast / low-power | 84.3 / 85.9 deg | 81.2 / 79.2 deg (fast_hot) | at least 45 deg | loop |
-| start-up to 2%, fast / low-power | 1.66 / 1.95 us | 2.05 / 2.42 us (slow_cold) | at most 5 us | startup |
-| start-up to 2%, worse mode (design margin) | 1.95 us | 2.42 us (slow_cold) | at most 3 us | startup |
-| supply current, fast / low-power | 36.1 / 7.85 uA | typical corner only | at most 100 uA / at most 10 uA | reset_fast, reset_lp |
-| shortest guard between RDR and RST, fast / low-power | 8.60 / 8.60 ns | 7.91 / 7.92 ns (slow_cold) | at least 5 ns | reset_fast, reset_lp |
-| lowest COL while the supply is averaged, fast / low-power | 0.434 / 0.564 V | 0.356 / 0.456 V (slow_cold) | at least 0.25 V | reset_fast, reset_lp |
+| PSRR at 1 MHz, fast | 40.5 dB | 39.9 dB (slow_cold) | at least 20 dB, at least 30 dB (stretch) | psrr |
+| phase margin, worst loop and load, fast / low-power | 84.6 / 85.5 deg | 81.5 / 79.2 deg (fast_hot) | at least 45 deg | loop |
+| start-up to 2%, fast / low-power | 1.66 / 1.96 us | 2.07 / 2.45 us (slow_cold) | at most 5 us | startup |
+| start-up to 2%, worse mode (design margin) | 1.96 us | 2.45 us (slow_cold) | at most 3 us | startup |
+| supply current, fast / low-power | 36.1 / 7.86 uA | typical corner only | at most 100 uA / at most 10 uA | reset_fast, reset_lp |
+| shortest guard between RDR and RST, fast / low-power | 8.55 / 8.56 ns | 7.75 / 7.74 ns (slow_cold) | at least 5 ns | reset_fast, reset_lp |
+| lowest COL while the supply is averaged, fast / low-power | 0.434 / 0.564 V | 0.358 / 0.457 V (slow_cold) | at least 0.25 V | reset_fast, reset_lp |
 | COL monotonic from 1 pA to 1 nA | yes | yes at every corner | yes (stretch) | log_response |
 | log-region slope of COL, 100 pA to 1 nA | -81.1 mV/decade | -84.9 (fast_hot) to -67.7 mV/decade (slow_cold) | stated (stretch) | log_response |
 | dark SN step from 1 pA to 10 pA, share of Ut ln10 | 1.56 (missed) | typical corner only | 0.8 to 1.2 | log_response |
-| ERDR excursion after a MODE change | 24.0 mV | 35.7 mV (fast_hot) | at most 40 mV (stretch) | mode_step |
-| lowest ERDR with a 10 uA pixel in a reset, worse mode | 1.3826 V | 1.3681 V (fast_hot) | at least 1.36 V | bright_pixel |
+| ERDR excursion after a MODE change | 22.2 mV | 36.2 mV (fast_hot) | at most 40 mV (stretch) | mode_step |
+| lowest ERDR with a 10 uA pixel in a reset, worse mode | 1.3863 V | 1.3744 V (fast_hot) | at least 1.36 V | bright_pixel |
 | dark pixels' SN with a 10 uA pixel in the reset, against a dark reset, worse mode | 4.53 mV | 6.98 mV (slow_cold) | at most 10 mV | bright_pixel |
-| ERDR peak to peak in that reset after its first 100 ns, worse mode | 5.00 mV | 5.00 mV (tt) | at most 20 mV | bright_pixel |
-| supply current against the budget, fast / low-power | 36.1 / 7.85 uA | typical corner only | at most 45 uA / at most 8 uA | reset_fast, reset_lp |
-| low-power supply current at every corner | 7.85 uA | 8.53 uA (fast_hot) | at most 10 uA | reset_lp |
-| ERDR recovery against the design margin, fast / low-power | 19 / 231 ns | 33 / 531 ns (slow_cold) | at most 100 ns / at most 1000 ns | reset_fast, reset_lp |
-| Verilog-A model against the transistors on ERDR recovery | 8.84 % | 62.5 % (slow_cold, missed) | at most 20 % | model |
-| model on column conditions outside its fit, worst recovery error | 9.1 % | 79.2 % (slow_cold, missed) | at most 20 % | model |
-| model against the transistors on the lowest ERDR of the bright reset | 5.85 mV | 9.56 mV (slow_cold) | at most 10 mV | model |
+| ERDR peak to peak in that reset after its first 100 ns, worse mode | 8.67 mV | 8.67 mV (tt) | at most 20 mV | bright_pixel |
+| supply current against the budget, fast / low-power | 36.1 / 7.86 uA | typical corner only | at most 45 uA / at most 8 uA | reset_fast, reset_lp |
+| low-power supply current at every corner | 7.86 uA | 8.55 uA (fast_hot) | at most 10 uA | reset_lp |
+| ERDR recovery against the design margin, fast / low-power | 19 / 203 ns | 32 ns (fast_hot) / 203 ns (tt) | at most 100 ns / at most 1000 ns | reset_fast, reset_lp |
+| Verilog-A model against the transistors on ERDR recovery | 27.8 % (missed) | 41.1 % (fast_hot, missed) | at most 20 % | model |
+| model on column conditions outside its fit, worst recovery error | 44.9 % (missed) | 48.3 % (slow_cold, missed) | at most 20 % | model |
+| model against the transistors on the lowest ERDR of the bright reset | 7.35 mV | 10 mV (slow_cold) | at most 10 mV | model |
 <!-- end of the generated results table -->
 
 The SN step in the dark is not Ut ln10 on this kit, because the g5v0d10v5 model's subthreshold
@@ -214,8 +214,11 @@ simulated from their schematics with estimated wire loads.
 
 | cell | size | area | wiring capacitance | devices |
 |---|---|---|---|---|
-| erdr_regulator | 205.1 x 131.1 um | 26881 um2 | 1329 fF | 136 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
-| rdr_driver | 16.4 x 19.9 um | 326 um2 | 31.1 fF | 8 MOSFETs |
+| erdr_regulator | 205.1 x 140.0 um | 28711 um2 | 1449 fF | 143 MOSFETs, 9 MIM, 1 poly resistor, 3 met1 links |
+| rdr_driver | 36.1 x 24.2 um | 873 um2 | 85.6 fF | 18 MOSFETs |
+
+Sizes, areas and wiring capacitance (the sum of the extraction's capacitors) are from the make test
+run of 2026-12-25.
 
 In the regulator the OTA input pair is drawn in common centroid (dummy, A, B, B, A, dummy, each
 device as two 5 um fingers), the mirror pair interdigitated (dummy, AA, BB, BB, AA, dummy), and
