@@ -165,6 +165,98 @@ A change back into lin-log mode starts the regulator from the same off state as 
 first lin-log reset must therefore wait for the regulator's start-up, the same 5 us that
 `Driving RDRX and RSTX`_ gives after EN.
 
+The figures below are from the make test run of 2026-12-25 (regulator and RDR driver extracted),
+worst of tt, slow_cold and fast_hot unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fast
+     - Low-power
+     - Limit
+   * - Supply current at tt, lin-log (reset benches)
+     - 36.1 uA
+     - 7.85 uA
+     - at most 45 / 8 uA (project budget)
+   * - Supply current at tt, linear (reset_linear)
+     - 12.0 uA
+     - 3.48 uA
+     - at most 13.5 / 4.5 uA
+   * - Supply current at tt, logarithmic (log_mode)
+     - 12.2 uA
+     - 3.48 uA
+     - at most 13.5 / 4.5 uA
+   * - Linear mode, RDR from VDD through the frame
+     - 7.4 mV
+     - 7.4 mV
+     - at most 10 mV
+   * - Linear mode, RST from VSS outside the resets
+     - 0.68 mV
+     - 0.68 mV
+     - at most 10 mV
+   * - Linear mode, soft-reset level of the dark pixel at tt
+     - 2.773 V
+     - 2.774 V
+     - stated
+   * - Linear mode, lag (SN's reset level after a 1 nA frame less the dark pixel's) at tt
+     - -471 mV
+     - -389 mV
+     - stated
+   * - Linear mode, lowest COL
+     - 0.494 V
+     - 0.668 V
+     - at least 0.25 V
+   * - Logarithmic mode, RDR and RST from VDD
+     - 2.1 / 7.4 mV
+     - 
+     - at most 10 mV
+   * - Logarithmic mode, lowest COL from 1 pA to 1 nA
+     - 0.836 V
+     - 
+     - at least 0.25 V
+   * - Logarithmic mode, slope of COL at tt
+     - -78.5 mV/decade
+     - 
+     - stated
+   * - Logarithmic mode, SN within 10 mV after a 1 nA to 10 pA step, at tt
+     - 316 us
+     - 
+     - stated
+   * - First lin-log reset 5 us after the return from logarithmic mode, SN against a settled reset
+     - 1.27 mV
+     - 0.027 mV
+     - at most 10 mV
+
+The soft reset leaves SN at VDD less a threshold only when the frame before has pulled it low, so
+a dark pixel keeps the level where it was left, and the lag above is that difference. The lag is
+what reset-drain actuation removes in lin-log mode, where every reset is hard.
+
+Fixed-pattern noise (fpn bench, 30 mismatch samples at tt, each pixel its own draw, all eight
+pixels at one light): COL is sampled at S1, 200 ns after the reset, and at S2, at the end of the
+frame. The spread across the pixels, mean over the samples at the worst light, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Spread
+     - Share of the swing per decade
+   * - S2 alone, lin-log
+     - 11.4 mV
+     - 30.7 %
+   * - S2 - S1, lin-log
+     - 0.122 mV
+     - 0.33 %
+   * - S2 alone, logarithmic
+     - 11.4 mV
+     - 14.7 %
+
+S2 - S1 spreads less than S2 alone at every light in every sample (fpn_cds, worst ratio 0.016).
+Chou, Yeh and Hsieh report 1.96 % FPN for a lin-log sensor with threshold cancellation (IEEE
+Sensors 2012). The figure here is a simulation of one column with the kit's mismatch models, so
+it leaves out the photodiode's own spread and the readout after COL.
+
 Operating conditions
 --------------------
 
@@ -248,9 +340,9 @@ ERDR, is the figure that shows a stripe down the column.
      - fast_hot
      - Limit
    * - Lowest ERDR (bright_erdr)
-     - 1.383 V
+     - 1.386 V
      - 1.396 V
-     - 1.368 V
+     - 1.374 V
      - at least 1.36 V
    * - Dark pixels' SN against a dark reset (bright_sn)
      - 4.5 mV
@@ -258,20 +350,21 @@ ERDR, is the figure that shows a stripe down the column.
      - 4.0 mV
      - at most 10 mV
    * - ERDR peak to peak after the first 100 ns (bright_ripple)
-     - 5.0 mV
-     - 4.2 mV
-     - 3.3 mV
+     - 8.7 mV
+     - 7.5 mV
+     - 7.8 mV
      - at most 20 mV
 
-The figures are from the bright_pixel bench at each corner in the make test run of 2026-12-25. The dark pixels' offset grows in proportion to the bright pixel's current (0.45, 1.4 and
-4.5 mV at 1, 3 and 10 uA at tt), so the highlight limit, the largest photocurrent of the sweep
-(1, 3, 10, 30 and 100 uA) for which the dark pixels stay within 10 mV, is at least 10 uA in both
-modes at every corner. The sweep on to 30 and 100 uA is the highlight testbench (``make
+The figures are from the bright_pixel bench at each corner in the make test run of 2026-12-25 on
+the fifth release's circuit. The dark pixels' offset grows in proportion to the bright pixel's
+current (0.45, 1.4 and 4.5 mV at 1, 3 and 10 uA at tt), so the highlight limit, the largest
+photocurrent of the sweep (1, 3, 10, 30 and 100 uA) for which the dark pixels stay within 10 mV,
+is at least 10 uA in both modes at every corner. The sweep on to 30 and 100 uA is the highlight testbench (``make
 highlight``), outside CI, because at those currents the pixel draws more than the regulator can
-source beyond Ib, ERDR falls below VSS and ngspice can stop. On this version (make highlight,
-2026-12-25) it completed at fast_hot only, where the limit is 10 uA in both modes (13.2 mV in fast mode and 1.78 V in
-low-power mode at 30 uA). At tt and slow_cold ngspice stopped on a too-small timestep in the 30 uA
-runs, so the limit there is stated as at least 10 uA.
+source beyond Ib, ERDR falls below VSS and ngspice can stop. On the fifth release's circuit (make
+highlight, 2026-12-25) it completed at every corner: the limit is 10 uA in both modes at tt,
+slow_cold and fast_hot, and at 30 uA the dark pixels end 13.2 mV (fast mode, fast_hot) to 2.0 V
+off.
 
 Supply current by branch
 ------------------------
@@ -282,7 +375,7 @@ the schematics (``make supply-branches``):
 .. include:: supply_branches.rst
    :start-line: 12
 
-The low-power total on the extracted regulator is 7.85 uA at tt (reset_lp, make test of
+The low-power total on the extracted regulator is 7.86 uA at tt (reset_lp, make test of
 2026-12-25), against the project's budget of 8 uA and the specification's 10 uA. Against the third
 release (9.67 uA), the passive boost is gone, every unit of the bias array carries 0.5 uA instead
 of 1 uA, and the timed source adds 1.53 uA on average, since its 76 fF ramp capacitor lets it go
@@ -492,11 +585,11 @@ equations, the fit and the fitted figures at every corner.
 
 The model bench (``signoff sim signoff/logdrive.toml model``) runs both reset benches, the
 bright-pixel and MODE-step benches and the zout and psrr benches with the transistor regulator and
-with the model, the real drivers and column in both. In the make test run of
-2026-12-25 the worst recovery edge differs by 8.8 % at tt, 62.5 % at slow_cold and 25.9 % at
-fast_hot, against the specification's 20 %, so the model row is open. Every fast-mode edge agrees
-within 16.5 %; the misses are low-power rising edges whose ERDR grazes the 10 mV band. Zout and
-PSRR agree within 2.04 dB from 1 kHz to 10 MHz.
+with the model, the real drivers and column in both. In the make test run of 2026-12-25 on the
+fifth release's circuit the worst recovery edge differs by 27.8 % at tt, 14.7 % at slow_cold and
+41.1 % at fast_hot, against the specification's 20 %, so the model row is open. Every fast-mode
+edge agrees within 14.7 %; the misses are low-power rising edges, where the model recovers later.
+Zout and PSRR agree within 2.37 dB from 1 kHz to 10 MHz.
 
 .. image:: model_agreement.png
 
@@ -550,12 +643,13 @@ Long records
 ``make records`` runs, outside CI and on the model fitted at tt, 50 frames in each mode with a
 random photocurrent per pixel and MODE changes between frames, and sweeps PSRR and output impedance
 from 1 Hz to 100 MHz. ``doc/records.rst`` gives its results. Over that record, on the model, SN's
-reset level has a standard deviation of 13.0 uV (fast) and 3.0 uV (low-power) over all pixels and
-frames (make records of 2026-12-25), so the photocurrent and the mode history barely move it. ERDR
-stays between 1.383 and 1.503 V in fast mode and between 1.379 and 1.579 V in low-power mode, its
-edges included, and recovers after a falling RDR edge in at most 18 and 148 ns. Because the model's
-low-power rising edge differs from the transistors' at slow_cold and fast_hot (see the open items),
-the record's figures are the model's and not a prediction of the circuit's there.
+reset level has a standard deviation of 11.6 uV (fast) and 3.3 uV (low-power) over all pixels and
+frames (make records of 2026-12-25, on the fifth release's circuit in lin-log mode), so the
+photocurrent and the mode history barely move it. ERDR stays between 1.382 and 1.514 V in fast mode
+and between 1.377 and 1.572 V in low-power mode, its edges included, and recovers after a falling
+RDR edge in at most 17 and 142 ns. Because the model's low-power rising edge differs from the
+transistors' at tt and fast_hot (see the open items), the record's low-power figures are the
+model's and not a prediction of the circuit's.
 
 Open items
 ----------
@@ -566,11 +660,11 @@ These stand in ``signoff/pending``:
   out of reach with this kit's device model.
 
 * ``model_recovery``: the behavioural model's recovery after a low-power RDR rising edge differs
-  from the transistors' by up to 62.5 % (slow_cold) against the specification's 20 %; it is met at
-  tt (8.8 %).
-* ``model_unfitted``: on the column conditions outside the fit, the worst edge differs by 79.2 %
-  (slow_cold, the bright 3 uA low-power reset's rising edge).
-* ``highlight_sweep``: the 30 and 100 uA points of the highlight sweep stop ngspice at tt and
-  slow_cold, so the highlight limit is known there only as at least 10 uA.
-* ``mode_step_crossings``: the MODE step reaches 52.5 mV at fast_hot with 3.0 V, outside the
+  from the transistors' by up to 41.1 % (fast_hot) against the specification's 20 %; it is met at
+  slow_cold (14.7 %).
+* ``model_unfitted``: on the column conditions outside the fit, the worst edge differs by 48.3 %
+  (slow_cold, the bright fast reset's rising edge).
+* ``highlight_sweep``: the 30 and 100 uA points of the highlight sweep run outside CI, in the
+  highlight testbench, where they completed on this circuit (limit 10 uA at every corner).
+* ``mode_step_crossings``: the MODE step reaches 52.8 mV at fast_hot with 3.0 V, outside the
   sign-off corners, against its 40 mV.

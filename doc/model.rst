@@ -216,7 +216,8 @@ mV of RMS difference, with the same 100 ns rule, which leaves the low-power step
 power and scale are kept, and a scale at either end of its range fails the fit.
 
 The fitted timed source and the fit's own figures, from the model bench at each corner in the
-make test run of 2026-12-25 (build/signoff/logdrive/spec/model):
+make test run of 2026-12-25 on the fifth release's circuit, with the LIN and LOG decode
+(build/signoff/logdrive/spec/model):
 
 .. list-table::
    :header-rows: 1
@@ -233,24 +234,24 @@ make test run of 2026-12-25 (build/signoff/logdrive/spec/model):
      - 12.2
    * - ``timed_on``
      - ns
-     - 0.377
-     - 0.405
-     - 0.373
+     - 0.379
+     - 0.413
+     - 0.375
    * - ``timed_kick``
      - %
-     - 12.1
-     - 13.7
-     - 10.2
+     - 21.4
+     - 21.8
+     - 19.7
    * - ``rdrx_kick``
      - %
-     - 15.9
-     - 12.5
-     - 21.4
+     - -2.14
+     - -3.55
+     - -2.86
    * - ``timed_kick_time``
      - ns
-     - 58.0
-     - 72.3
-     - 39.0
+     - 109
+     - 118
+     - 110
    * - ``timed_hold``
      - ns
      - 0
@@ -258,9 +259,9 @@ make test run of 2026-12-25 (build/signoff/logdrive/spec/model):
      - 50
    * - ``timed_off``
      - ns
-     - 1541
-     - 1197
-     - 1097
+     - 955.7
+     - 1046
+     - 1254
    * - ``timed_power``
      - 
      - 3
@@ -268,59 +269,58 @@ make test run of 2026-12-25 (build/signoff/logdrive/spec/model):
      - 3
    * - ``c_rdrx``
      - fF
-     - 6.65
-     - 4.43
-     - 9.01
+     - 7.51
+     - 5.41
+     - 9.66
    * - ``q_timed``
      - fC
+     - 2.07
+     - 3.74
      - 0.244
-     - 2.55
-     - 0
    * - ``c_rdrx_vb``
      - fF
-     - 1.17
-     - 0.833
-     - 1.58
+     - 1.2
+     - 1.01
+     - 1.29
    * - RMS after the RDRX edges
      - mV
-     - 3.27
-     - 3.07
-     - 4.05
+     - 3.2
+     - 3.04
+     - 3.76
    * - RMS after RDRX falls
      - mV
-     - 1.10
-     - 1.10
+     - 1.26
+     - 1.18
      - 1.52
    * - low-power recovery after RDRX falls, error
      - %
-     - 1.99
-     - 1.33
-     - 29.6
+     - 31.2
+     - 0.559
+     - 32.5
    * - charge steps, RMS, low-power
      - mV
-     - 0.589
-     - 0.540
-     - 0.802
+     - 0.567
+     - 0.514
+     - 0.765
    * - charge steps, RMS, fast
      - mV
-     - 0.181
-     - 0.145
-     - 0.209
+     - 0.155
+     - 0.112
+     - 0.193
    * - ``lp_n_ut1``
      - mV
-     - 51.4
-     - 45.0
-     - 59.1
+     - 51.1
+     - 44.8
+     - 59
    * - ``fast_n_ut1``
      - mV
-     - 51.3
-     - 46.1
-     - 58.2
+     - 51.8
+     - 47.7
+     - 58.5
 
-With the 76 fF ramp capacitor the share falls slowly: at tt it halves about 400 ns after RDRX falls
-and has fallen to a tenth after about 1.8 us. The supply pin's current says the same within 0.1 to
-0.2 uA RMS. At fast_hot the fit's own low-power recovery error is 29.6 %: its ERDR grazes the band
-in the regulator alone too.
+With the 76 fF ramp capacitor the share falls slowly: at tt it halves about 250 ns after RDRX falls
+and has fallen to a tenth after about 1.1 us. The timed kick came out negative on this circuit
+(Design notes, the decode's tracks moved the gate line's coupling).
 
 Agreement with the transistors
 ------------------------------
@@ -345,8 +345,9 @@ edge by the slower edge of its mode, which let the low-power rising edge differ 
 time inside a reported 5.6 %. The present definition is never looser than that one, and the row
 keeps its figure because the specification bounds the recovery time after each edge.
 
-The figures below come from the model bench at each corner in the make test run of 2026-12-25,
-on the regulator and RDR driver extracted (build/signoff/logdrive/spec/model). Each cell gives the
+The figures below come from the model bench at each corner in the make test run of 2026-12-25 on
+the fifth release's circuit, on the regulator and RDR driver extracted
+(build/signoff/logdrive/spec/model). Each cell gives the
 transistors' and the model's recovery and the edge's error.
 
 .. list-table::
@@ -357,34 +358,34 @@ transistors' and the model's recovery and the edge's error.
      - slow_cold
      - fast_hot
    * - fast, falling
-     - 19.2 / 18.2 ns, 5.14 %
-     - 33.1 / 27.6 ns, 16.5 %
-     - 31.3 / 34 ns, 8.74 %
+     - 18.9 / 17.7 ns, 6.43 %
+     - 31.6 / 27 ns, 14.7 %
+     - 32.2 / 33.9 ns, 5.17 %
    * - fast, rising
      - 0 / 0 ns, 0 %
      - 0 / 0 ns, 0 %
-     - 6.49 / 7.82 ns, 13.3 %
+     - 1.2 / 0 ns, 12 %
    * - low-power, falling
-     - 165 / 156 ns, 5.47 %
-     - 191 / 174 ns, 8.53 %
-     - 144 / 138 ns, 4.29 %
+     - 164 / 149 ns, 9.02 %
+     - 192 / 171 ns, 11 %
+     - 140 / 127 ns, 9.32 %
    * - low-power, rising
-     - 231 / 210 ns, 8.84 %
-     - 531 / 199 ns, 62.5 %
-     - 231 / 291 ns, 25.9 %
+     - 203 / 260 ns, 27.8 %
+     - 199 / 187 ns, 6.35 %
+     - 198 / 279 ns, 41.1 %
    * - ``recovery_error_pct``
-     - 8.84 %
-     - 62.5 %
-     - 25.9 %
+     - 27.8 %
+     - 14.7 %
+     - 41.1 %
 
-The specification asks for 20 % and the project aims at 10 %. Every fast edge is now within 16.5
-%, since the model has the gate line's kick and VB's step at the RDRX edges (Design notes, the
-fast-mode undershoot came from the drawn regulator's RDRX edges). The row is met at tt and missed
-on the low-power rising edge at slow_cold and fast_hot. At slow_cold the transistors' ERDR sags a
-second time about 500 ns after RDRX falls and touches the 10 mV band, so it reads 531 against
-199 ns, though the two waveforms lie within 3 mV of each other from 200 ns on; at fast_hot the
-model is the slower, 291 against 231 ns (Design notes, model recovery still grazes the band at
-slow_cold and fast_hot).
+The specification asks for 20 % and the project aims at 10 %. Every fast edge agrees within the
+row, since the model has the gate line's kick and VB's step at the RDRX edges (Design notes, the
+fast-mode undershoot came from the drawn regulator's RDRX edges). The row is met at slow_cold and
+missed on the low-power rising edge at tt and fast_hot, where the model recovers later (260
+against 203 ns and 279 against 198 ns). On the fourth release's circuit the same model read 8.8,
+62.5 and 25.9 %, the slow_cold miss a graze of the 10 mV band by a second sag of the transistors'
+ERDR 500 ns after RDRX falls (Design notes, model recovery still grazes the band at slow_cold and
+fast_hot).
 
 Conditions outside the fit
 --------------------------
@@ -437,79 +438,78 @@ difference.
      - slow_cold
      - fast_hot
    * - ``bright_lp_10ua``, falling
-     - 24.5 / 23.7 ns, 3.05 %
-     - 31.2 / 31.3 ns, 0.331 %
-     - 66.5 / 60.5 ns, 9.03 %
+     - 92.9 / 90.7 ns, 2.33 %
+     - 68.9 / 70.4 ns, 2.16 %
+     - 82.3 / 77.3 ns, 6.08 %
    * - ``bright_lp_10ua``, rising
-     - 93.7 / 90.7 ns, 3.23 %
-     - 114 / 112 ns, 1.66 %
-     - 502 / 370 ns, 26.4 %
+     - 495 / 341 ns, 31.1 %
+     - 113 / 113 ns, 0.469 %
+     - 524 / 371 ns, 29.3 %
    * - ``bright_lp_10ua``, lowest ERDR
-     - 1.3727 / 1.3785 V, +5.9 mV
-     - 1.3816 / 1.3912 V, +9.6 mV
-     - 1.3635 / 1.3642 V, +0.7 mV
+     - 1.3698 / 1.3771 V, +7.3 mV
+     - 1.3792 / 1.3892 V, +10.0 mV
+     - 1.3600 / 1.3627 V, +2.7 mV
    * - ``bright_lp_3ua``, falling
-     - 154 / 144 ns, 6.26 %
-     - 170 / 155 ns, 8.86 %
-     - 133 / 125 ns, 6.24 %
+     - 151 / 137 ns, 9.24 %
+     - 170 / 152 ns, 10.8 %
+     - 129 / 117 ns, 9.75 %
    * - ``bright_lp_3ua``, rising
-     - 218 / 226 ns, 4.04 %
-     - 163 / 33.9 ns, 79.2 %
-     - 433 / 327 ns, 24.5 %
+     - 205 / 297 ns, 44.9 %
+     - 20.9 / 21 ns, 0.514 %
+     - 471 / 322 ns, 31.7 %
    * - ``bright_lp_3ua``, lowest ERDR
-     - 1.3728 / 1.3785 V, +5.7 mV
-     - 1.3817 / 1.3912 V, +9.4 mV
-     - 1.3636 / 1.3642 V, +0.6 mV
+     - 1.3699 / 1.3771 V, +7.2 mV
+     - 1.3793 / 1.3892 V, +9.9 mV
+     - 1.3601 / 1.3627 V, +2.6 mV
    * - ``bright_fast_10ua``, falling
-     - 40.3 / 44 ns, 9.1 %
-     - 20.5 / 20.1 ns, 2.18 %
-     - 42.2 / 44.4 ns, 5.16 %
+     - 38.6 / 40.9 ns, 5.88 %
+     - 20.7 / 20.1 ns, 2.9 %
+     - 40.5 / 41.6 ns, 2.53 %
    * - ``bright_fast_10ua``, rising
-     - 22.6 / 23.8 ns, 5.28 %
-     - 31.8 / 40.3 ns, 26.5 %
-     - 21.1 / 20.3 ns, 3.5 %
+     - 18.9 / 22.5 ns, 19.1 %
+     - 28.5 / 42.3 ns, 48.3 %
+     - 17.5 / 20.1 ns, 14.8 %
    * - ``bright_fast_10ua``, lowest ERDR
-     - 1.3787 / 1.3826 V, +3.8 mV
-     - 1.3880 / 1.3955 V, +7.5 mV
-     - 1.3707 / 1.3693 V, -1.4 mV
+     - 1.3769 / 1.3818 V, +5.0 mV
+     - 1.3864 / 1.3941 V, +7.7 mV
+     - 1.3685 / 1.3691 V, +0.7 mV
    * - ``mode_lp``, falling
-     - 160 / 148 ns, 7.33 %
-     - 207 / 164 ns, 20.5 %
-     - 136 / 131 ns, 3.61 %
+     - 158 / 143 ns, 9.59 %
+     - 209 / 162 ns, 22.6 %
+     - 133 / 123 ns, 7.83 %
    * - ``mode_lp``, rising
-     - 211 / 219 ns, 3.8 %
-     - 186 / 207 ns, 11.1 %
-     - 229 / 303 ns, 32.4 %
+     - 197 / 272 ns, 38.1 %
+     - 171 / 200 ns, 16.6 %
+     - 213 / 294 ns, 37.6 %
    * - ``mode_lp``, lowest ERDR
-     - 1.3737 / 1.3782 V, +4.5 mV
-     - 1.3869 / 1.3906 V, +3.7 mV
-     - 1.3616 / 1.3641 V, +2.5 mV
+     - 1.3708 / 1.3769 V, +6.1 mV
+     - 1.3846 / 1.3886 V, +4.0 mV
+     - 1.3595 / 1.3626 V, +3.1 mV
    * - ``mode_fast``, falling
-     - 18.5 / 17.7 ns, 4.12 %
-     - 31.9 / 26.2 ns, 17.7 %
-     - 33.6 / 34.9 ns, 3.68 %
+     - 18.2 / 17.2 ns, 5.47 %
+     - 30.6 / 26.1 ns, 14.6 %
+     - 33.8 / 34.4 ns, 1.81 %
    * - ``mode_fast``, rising
      - 0 / 0 ns, 0 %
      - 0 / 0 ns, 0 %
-     - 6.37 / 7.14 ns, 7.74 %
+     - 0.795 / 0 ns, 7.95 %
    * - ``mode_fast``, lowest ERDR
-     - 1.3789 / 1.3826 V, +3.7 mV
-     - 1.3881 / 1.3917 V, +3.6 mV
-     - 1.3699 / 1.3694 V, -0.5 mV
+     - 1.3770 / 1.3819 V, +4.8 mV
+     - 1.3865 / 1.3912 V, +4.7 mV
+     - 1.3686 / 1.3692 V, +0.6 mV
    * - ``unfitted_error_pct``
-     - 9.1 %
-     - 79.2 %
-     - 32.4 %
+     - 44.9 %
+     - 48.3 %
+     - 37.6 %
    * - ``highlight_erdr_min_error_mv``
-     - 5.85 mV
-     - 9.56 mV
-     - 0.748 mV
+     - 7.35 mV
+     - 10 mV
+     - 2.68 mV
 
-The highlight is met at every corner (5.9, 9.6 and 0.7 mV) and the worst edge at tt (9.1 %). At
-slow_cold the bright 3 uA low-power reset's rising edge grazes the band as model_recovery's does
-(163 against 34 ns, 79.2 %); at fast_hot the low-power rising edges differ by 24 to 32 %, the model
-slower after a MODE change and faster in the bright resets. At the change into low-power mode the
-model's lowest ERDR lies within 4.5 mV of the transistors' at every corner, since the model has the
+The highlight is met at every corner (7.4, 10.0 and 2.7 mV at tt, slow_cold and fast_hot, the
+slow_cold figure 4 uV inside its limit). The worst edges are low-power rising edges at tt and
+fast_hot, and the bright fast reset's rising edge at slow_cold (48.3 %). At the change into
+low-power mode the model's lowest ERDR stays close to the transistors', since the model has the
 kick capacitor (Design notes, the model's MODE step dipped 56 to 90 mV too deep).
 
 Output impedance and PSRR
@@ -530,23 +530,23 @@ Figures from the same runs:
      - slow_cold
      - fast_hot
    * - Zout, fast
-     - -0.39 / -0.05 / -0.66 / -0.00
-     - -0.67 / -0.25 / -0.91 / -0.19
-     - -0.23 / +0.06 / -0.59 / +0.05
+     - -0.38 / -0.05 / -0.66 / -0.03
+     - -0.64 / -0.24 / -0.87 / -0.22
+     - -0.22 / +0.06 / -0.59 / +0.03
    * - Zout, low-power
-     - -1.60 / -0.78 / -1.20 / -0.13
-     - -1.99 / -1.02 / -1.25 / -0.41
-     - -1.49 / -0.69 / -1.22 / +0.11
+     - -1.60 / -0.78 / -1.21 / -0.18
+     - -1.99 / -1.02 / -1.25 / -0.44
+     - -1.49 / -0.69 / -1.22 / +0.04
    * - PSRR, fast
-     - +0.63 / +0.10 / +0.86 / -0.83
-     - +0.98 / +0.25 / +0.97 / -0.57
-     - +0.45 / -0.01 / +0.80 / -0.85
+     - +0.62 / +0.09 / +0.79 / -0.35
+     - +0.95 / +0.25 / +0.92 / -0.13
+     - +0.44 / -0.02 / +0.74 / -0.39
    * - PSRR, low-power
-     - +1.66 / +1.05 / -0.44 / +0.56
-     - +2.04 / +1.23 / +0.06 / +0.61
-     - +1.53 / +0.92 / +0.29 / +1.17
+     - +1.51 / +1.58 / -1.13 / +2.37
+     - +2.06 / +1.35 / -0.49 / +1.00
+     - +1.48 / +1.05 / +0.36 / +1.46
 
-Every error lies within 2.04 dB. The PSRR figures hold because each mode's supply coupling is
+Every error lies within 2.37 dB. The PSRR figures hold because each mode's supply coupling is
 also fitted with RDRX high (Design notes, PSRR with the reset on read 12 to 22 dB too good).
 
 The full table

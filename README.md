@@ -60,6 +60,12 @@ mode. A change back into lin-log mode (LIN and LOG both low) starts the regulato
 state as EN rising, so the first lin-log reset must wait for the regulator's start-up, 5 us as after
 EN (`doc/datasheet.rst`).
 
+At tt the column draws 12.0 uA (fast) and 3.48 uA (low-power) in linear mode and 12.2 and 3.48 uA
+in logarithmic mode, against the project's 13.5 and 4.5 uA, and the first lin-log reset 5 us after
+the return from logarithmic mode ends within 1.3 mV of a settled one (make test, 2026-12-25). With
+30 mismatch samples at tt the pixels' spread at the end of the frame is 11.4 mV in lin-log mode,
+and 0.12 mV once the sample just after the reset is subtracted (`doc/datasheet.rst`).
+
 ![Linear-mode response at tt](doc/linear_response_tt.png)
 
 ![Logarithmic-mode response at tt](doc/log_mode_tt.png)
@@ -192,10 +198,10 @@ hold. `model/regulator_fit.py` fits it at each corner to the extracted regulator
 point, AC to ERDR and to the labelled nodes VB, X and cx, DC load sweeps, charge steps and RDRX
 source steps, with the supply pin's current), and the model bench then runs both reset benches,
 the bright-pixel and MODE-step benches and the zout and psrr benches with the transistors and with
-the model. In the make test run of 2026-12-25 the worst recovery edge differs by 8.8 % at tt,
-62.5 % at slow_cold and 25.9 % at fast_hot against the specification's 20 %, so model_recovery is
-open: every fast-mode edge agrees within 16.5 %, and the misses are low-power rising edges whose
-ERDR grazes the 10 mV band. Zout and PSRR agree within 2.04 dB (`doc/model.rst`,
+the model. In the make test run of 2026-12-25 on the fifth release's circuit the worst recovery
+edge differs by 27.8 % at tt, 14.7 % at slow_cold and 41.1 % at fast_hot against the
+specification's 20 %, so model_recovery is open: every fast-mode edge agrees within 14.7 %, and
+the misses are low-power rising edges. Zout and PSRR agree within 2.37 dB (`doc/model.rst`,
 `doc/model_agreement.png`, `doc/design_notes.rst`).
 `make records` runs the long records on the model, outside CI (`doc/records.rst`).
 
