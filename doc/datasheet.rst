@@ -420,7 +420,7 @@ driver's configuration): the extracted driver between the regulator's and the RS
 schematics, with the column and its load, in fast mode. Per RDR edge it prints the charge drawn
 from VDD and from ERDR, RDR's peak above VDD and below ERDR, the delay, and the crowbar, the charge
 that the pull-up and the pass device carry at the same time. The table gives the worst edge of
-three resets (signoff sim of driver_neighbours at each corner, 2026-12-25).
+three resets (signoff sim of driver_neighbours at each corner, 2026-12-25, with the hold pull-up).
 
 .. list-table::
    :header-rows: 1
@@ -431,19 +431,19 @@ three resets (signoff sim of driver_neighbours at each corner, 2026-12-25).
      - fast_hot
      - Limit
    * - Delay, RDRX at the pin through half of VDD to RDR through its midpoint
-     - 1.40 ns
-     - 1.97 ns
-     - 1.17 ns
+     - 1.50 ns
+     - 2.13 ns
+     - 1.25 ns
      - at most 5 ns (driver_delay)
    * - Crowbar, both output devices conducting at once
-     - 0.003 fC
-     - 0.0002 fC
-     - 0.029 fC
+     - 0.00001 fC
+     - 0.0000001 fC
+     - 0.0004 fC
      - at most 10 fC (driver_crowbar)
    * - Charge pushed into ERDR by the falling edge
-     - 91 fC
-     - 68 fC
-     - 156 fC
+     - 126 fC
+     - 99 fC
+     - 191 fC
      -
    * - Charge drawn from ERDR by the rising edge
      - 19 fC
@@ -451,26 +451,27 @@ three resets (signoff sim of driver_neighbours at each corner, 2026-12-25).
      - 26 fC
      -
    * - RDR above VDD as it starts to fall
-     - 539 mV
-     - 540 mV
-     - 542 mV
+     - 326 mV
+     - 321 mV
+     - 322 mV
      -
    * - RDR below ERDR as it starts to rise
-     - 335 mV
-     - 365 mV
-     - 315 mV
+     - 264 mV
+     - 281 mV
+     - 251 mV
      -
 
-The rising edge is the faster one (0.89 ns at tt). Break-before-make leaves RDR floating for about
+The rising edge is the faster one (1.01 ns at tt). Break-before-make leaves RDR floating for about
 half a nanosecond on each edge, and the output devices' gate edges kick it while it floats, so the
 excursions are set by the two gate drives. The charge that a falling edge pushes into ERDR comes
 from the line, the pixels and the pass device's gate, not from the supply.
 
 The two drivers track. The skew between them is the time between RDR and RST crossing their
-midpoints at a reset edge, less the 10 ns between RDRX and RSTX at their sources. At tt it is
--0.90 ns at the leading edge, where the RST driver is the faster, and +0.28 ns at the trailing edge,
-in both modes (reset_fast and reset_lp, signoff sim on 2026-12-25, regulator and RDR driver
-extracted). The worst absolute value must stay within 3 ns at every corner (skew_fast, skew_lp).
+midpoints at a reset edge, less the 10 ns between RDRX and RSTX at their sources. The worst
+absolute value over the edges is 1.01, 1.57 and 0.77 ns at tt, slow_cold and fast_hot in fast mode
+and within 0.02 ns of that in low-power mode (make test of 2026-12-25, regulator and RDR driver
+extracted), against at most 3 ns (skew_fast, skew_lp). At the leading edge the RST driver is the
+faster.
 
 A SEL edge kicks the SN of its own row by 20 to 30 mV. The reset testbenches therefore read SN at
 least 100 ns clear of every SEL edge.
