@@ -477,7 +477,8 @@ A SEL edge kicks the SN of its own row by 20 to 30 mV. The reset testbenches the
 least 100 ns clear of every SEL edge.
 
 After EN rises, with RDRX low, the first reset must wait 5 us. ERDR is within 2% of its final
-value after 1.5 us (fast) and 2.4 us (low-power) at tt, and after at most 2.7 us at slow_cold.
+value after 1.7 us (fast) and 2.0 us (low-power) at tt, and after at most 2.4 us at slow_cold
+(startup, make test of 2026-12-25 on this version).
 
 MODE may change between resets. The testbench changes it 1 us before the next RDRX edge in both
 directions, and ERDR settles back within 10 mV in 119 ns at tt and 224 ns at fast_hot, after an

@@ -28,8 +28,8 @@ xpassgaten PASS_GATE INVERTED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 a
 xpullup RDR PULLUP_GATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 105 uA/um at 3.3 V (pfet_L0.5), RDR rises in 0.5 ns
 * hold pull-up
 * In linear mode each soft reset charges the sense nodes from RDR within a few ns, and the
-* 2 um pull-up alone let RDR sag 42 mV. Four more fingers hold it within about 6 mV.
-xholdup0 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; with the pull-up 18 um, RDR within 5.7 mV in linear mode at tt
+* 2 um pull-up alone let RDR sag 42 to 50 mV. Four more fingers hold it within 4.9 to 7.4 mV.
+xholdup0 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; with the pull-up 18 um, RDR within 7.4 mV of VDD in linear mode at every corner
 xholdup1 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xholdup0
 xholdup2 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xholdup0
 xholdup3 RDR LINLOG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xholdup0
