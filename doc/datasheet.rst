@@ -87,7 +87,7 @@ The pins are those of the ``logdrive`` subcircuit, in its order.
      - in
      - 3.3 V CMOS
      - Reset-drain timing, active high. In lin-log mode RDR is at ERDR while RDRX is high, and the
-       regulator sources 12 uA more into ERDR. It has no effect in the other modes.
+       regulator sources 12 uA more into ERDR. It does not move RDR in the other modes.
    * - RSTX
      - in
      - 3.3 V CMOS
@@ -158,8 +158,9 @@ through the frame. In logarithmic mode the reset transistor is the pixel's load 
 SN follows its log level continuously with nothing to reset it.
 
 Outside lin-log mode the regulator is off. Its bias, OTA and FVF draw nothing, its reference leg is
-switched out, and VB, X and ERDR are clamped to VSS as with EN low. BN stays alive, so the column
-load keeps its current, which MODE still sets. EN low turns everything off in every mode.
+switched out, and VB, X and ERDR are clamped to VSS as with EN low. While RDRX is high, though, the
+timed source's ramp diode conducts from VDD to VSS, with EN low as well. BN stays alive, so the
+column load keeps its current, which MODE still sets. EN low turns every bias off in every mode.
 
 A change back into lin-log mode starts the regulator from the same off state as EN rising. The
 first lin-log reset must therefore wait for the regulator's start-up, the same 5 us that
@@ -491,51 +492,55 @@ Typical curves
 Every curve comes from ``make datasheet-plots``, which runs ``signoff sim signoff/logdrive.toml
 BENCH --corner tt --samples 0`` for each bench and then ``tools/datasheet_plots.py``. The regulator
 and the RDR driver are Magic's extraction of their layouts, the other blocks are schematics, and
-the corner is tt (3.3 V through 100 ohm, 27 C).
+the corner is tt (3.3 V through 100 ohm, 27 C). The figures under the curves from the resets to
+the log response are the tt figures of the electrical table, from the make test run of 2026-12-25
+on this version, which runs the same benches.
 
 .. image:: datasheet_reset_fast.png
 
 A fast-mode reset (reset_fast, second reset of the run). The falling RDR edge dumps the charge of
-the line and of every SN into ERDR, and the RST edge 10 ns later kicks it again. ERDR is back
-within 10 mV after 34 ns.
+the line and of every SN into ERDR, and the RST edge 10 ns later kicks it again. After every RDR
+edge of the three 200 ns resets, ERDR is back within 10 mV in at most 18.9 ns.
 
 .. image:: datasheet_reset_lp.png
 
-The same reset in low-power mode (reset_lp). The dump is the same and the regulator is ten times
-slower, so ERDR recovers in 95 ns.
+The same reset in low-power mode (reset_lp). The dump is the same, and the regulator's loops
+are slower on the low-power bias, so ERDR recovers more slowly: after every RDR edge of the three
+2 us resets, it is back within 10 mV in at most 203 ns.
 
 .. image:: datasheet_psrr.png
 
 PSRR from the VDD pin to ERDR in fast mode, with the reset held so that the whole column loads
-ERDR (psrr). It is 64 dB at DC and 49 dB at 1 MHz, and its lowest point is about 24 dB near
-20 MHz.
+ERDR (psrr). It is 63.6 dB at DC and 40.5 dB at 1 MHz. It falls from a few hundred kilohertz on,
+down to its lowest point above 10 MHz.
 
 .. image:: datasheet_zout.png
 
 Output impedance of ERDR with the reset held, from a 1 A AC current into the ERDR pin (zout). It
-is 1.6 ohm (fast) and 8.4 ohm (low-power) at DC and 159 ohm and 9.7 kohm at 1 MHz, and peaks at
-2.4 kohm near 22 MHz (fast) and 16 kohm near 3.5 MHz (low-power). Above the peak the
-capacitance on ERDR takes over.
+is flat at low frequencies, rises as the loop gain falls, and peaks where the loops run out; the
+low-power curve lies above the fast one up to its peak. Above the peak the capacitance on ERDR
+takes over.
 
 .. image:: datasheet_loop_fast.png
 
 .. image:: datasheet_loop_lp.png
 
 Loop gain of the FVF loop and of the OTA loop, each broken in turn, with no load and with the
-reset held (loop). In fast mode the FVF loop crosses over at 12 MHz and the OTA loop at 2.3 MHz,
-and in low-power mode at 2.7 to 3.0 MHz and 0.72 MHz. The smallest phase margin is 86 degrees
-(fast) and 85 degrees (low-power).
+reset held (loop). The full load raises the FVF loop's gain and moves its crossover up. The
+smallest phase margin over both loops and loads is 84.6 degrees (fast) and 85.5 degrees
+(low-power).
 
 .. image:: datasheet_startup.png
 
-ERDR after EN rises at 1 us, with RDRX low (startup). In low-power mode the EN edge kicks ERDR up
-to 1.3 V for a few nanoseconds, and ERDR then sags to 0.7 V until the OTA has brought VB up.
+ERDR after EN rises at 1 us, with RDRX low (startup). ERDR stays near VSS at first, then rises to
+its level, and in low-power mode it overshoots before it settles. It is within 2% of its final
+value 1.66 us (fast) and 1.96 us (low-power) after EN.
 
 .. image:: datasheet_log_response.png
 
 DC response of row 3 to its photocurrent with the resets idle (log_response). SN follows its log
-level and COL falls by 81 mV per decade from 100 pA to 1 nA. Within a 20 us frame a pixel below
-about 0.3 nA does not reach this level, so the in-frame response is nearly linear there.
+level and COL falls by 81.1 mV per decade from 100 pA to 1 nA. Within a 20 us frame a dim pixel
+does not reach this level, so its in-frame response is nearly linear.
 
 .. image:: linear_response_tt.png
 

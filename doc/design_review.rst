@@ -366,3 +366,9 @@ to say.
        dissertation places them, S2 alone against S2 - S1 in lin-log and logarithmic mode, and a row
        on the reduction
      - ``fpn`` at tt with 30 samples (fpn_cds, and the spreads stated)
+   * - R41
+     - The documents said the off regulator draws nothing, yet with RDRX high its ramp diode conducts
+       from VDD to VSS.
+     - documents wrong
+     - Sentences narrowed
+     - none: no requirement or bench sets the off-state current

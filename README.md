@@ -50,12 +50,13 @@ decode them, as they decode MODE and EN. Every combination is defined, and LOG w
 Lin-log mode is the one described above, and a result that names no other mode is measured in it.
 In linear mode RSTX soft-resets every SN towards VDD less a threshold, and SN then integrates its
 photocurrent down through the frame. In logarithmic mode the reset transistor is a load all the
-time, so SN follows its log level continuously and RDRX and RSTX have no effect. RDRX has no
-effect in linear mode either.
+time, so SN follows its log level continuously and RDRX and RSTX do not move RDR or RST. RDRX
+does not move RDR in linear mode either.
 
 While the regulator is off its bias, OTA and FVF draw nothing, its reference leg is switched out,
-and VB, X and ERDR are clamped to VSS as with EN low. BN stays alive, so the column load keeps its
-current in every mode, and MODE still sets that current. EN = 0 turns everything off in every
+and VB, X and ERDR are clamped to VSS as with EN low. While RDRX is high, though, the timed source's
+ramp diode conducts from VDD to VSS, with EN low as well. BN stays alive, so the column load keeps
+its current in every mode, and MODE still sets that current. EN = 0 turns every bias off in every
 mode. A change back into lin-log mode (LIN and LOG both low) starts the regulator from the same off
 state as EN rising, so the first lin-log reset must wait for the regulator's start-up, 5 us as after
 EN (`doc/datasheet.rst`).
